@@ -1,0 +1,53 @@
+# bidiramp: netlists, benches, trim and checks
+
+CELLS := bda_ctrl bda_bias bda_header bda_stage
+CORNER ?= tt
+DIR ?= forward
+SEED ?=
+PYTHON ?= python3
+XSCHEM_FLAGS := -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
+
+export PDK := ihp-sg13g2
+
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: netlist bench trim check test signoff layout model sweeps clean
+
+netlist: $(NETLISTS) build/xschem/cells.spice
+
+# xschem exits 1 with no netlist when HOME has no .xschem folder
+build/xschem/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem $(XSCHEM_FLAGS) -o $(CURDIR)/build/xschem -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist $@ has no .subckt $*"; exit 1; }
+	@grep -q '^\.ends' $@ || { echo "netlist $@ is cut short"; exit 1; }
+
+build/xschem/cells.spice: $(NETLISTS)
+	cat $^ > $@
+
+# one direction's S-parameters at the trimmed code, outside sign-off
+bench: netlist
+	$(PYTHON) -m bidiramp.bench benches/sparam.cir --trimmed --corner $(CORNER) \
+	  --netlist build/xschem/cells.spice --run-dir build/bench/sparam_$(CORNER)_$(DIR) \
+	  | grep -E '^(code|trimmed|.*_$(if $(filter reverse,$(DIR)),rev,fwd)_)'
+
+trim: netlist
+	$(PYTHON) -m bidiramp.trim hold --corner $(CORNER) $(if $(SEED),--seed $(SEED)) \
+	  --netlist build/xschem/cells.spice
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlist
+	@set -e; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$config"; signoff run $$config; \
+	done
+
+check: test signoff
+
+layout model sweeps:
+	@echo "make $@: not built yet, listed in signoff/pending"; exit 1
+
+clean:
+	rm -rf build

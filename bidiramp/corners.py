@@ -1,0 +1,67 @@
+"""Model headers for runs outside the sign-off tool."""
+
+import os
+from dataclasses import dataclass
+from pathlib import Path
+
+
+@dataclass(frozen=True)
+class Corner:
+    mos: str
+    res: str
+    cap: str
+    hbt: str
+    dio: str
+    vdd: float
+    temp: float
+
+
+CORNERS = {
+    "tt": Corner(mos="tt", res="typ", cap="typ", hbt="typ", dio="tt", vdd=1.5, temp=27),
+    "slow": Corner(mos="ss", res="wcs", cap="wcs", hbt="wcs", dio="ss", vdd=1.425, temp=-40),
+    "fast": Corner(mos="ff", res="bcs", cap="bcs", hbt="bcs", dio="ff", vdd=1.575, temp=85),
+}
+
+
+def models_folder(pdk_root=None):
+    pdk_root = pdk_root or os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise RuntimeError("PDK_ROOT is not set, so the model libraries cannot be found")
+    folder = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    if not folder.is_dir():
+        raise RuntimeError(f"no model folder at {folder}")
+    return folder
+
+
+def header_text(name, seed=None, pdk_root=None):
+    if name not in CORNERS:
+        raise ValueError(f"unknown corner {name!r}, expected one of {', '.join(CORNERS)}")
+    corner = CORNERS[name]
+    models = models_folder(pdk_root)
+
+    # the diode library has no mismatch sections
+    suffix = "" if seed is None else "_mismatch"
+    sections = [
+        ("cornerMOSlv.lib", f"mos_{corner.mos}{suffix}"),
+        ("cornerMOShv.lib", f"mos_{corner.mos}{suffix}"),
+        ("cornerRES.lib", f"res_{corner.res}{suffix}"),
+        ("cornerCAP.lib", f"cap_{corner.cap}{suffix}"),
+        ("cornerHBT.lib", f"hbt_{corner.hbt}{suffix}"),
+        ("cornerDIO.lib", f"dio_{corner.dio}"),
+    ]
+
+    title = f"* models for corner {name}" + ("" if seed is None else f", mismatch seed {seed}")
+    lines = [title]
+    lines += [f".lib {models / library} {section}" for library, section in sections]
+    if seed is not None:
+        lines.append(f".option seed={int(seed)}")
+    lines.append(f".temp {corner.temp:g}")
+    lines.append(f".param vdd={corner.vdd:g}")
+    return "\n".join(lines) + "\n"
+
+
+def write_header(path, name, seed=None, pdk_root=None):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(header_text(name, seed, pdk_root))
+    return path

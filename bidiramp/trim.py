@@ -1,0 +1,463 @@
+"""Gain trim picker for bidiramp at 16 GHz."""
+
+import argparse
+import math
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from bidiramp import corners, ngspice
+
+TARGET_DB = 9.0
+FREQUENCY = 16e9
+CODES = tuple(range(16))
+TRIM_VDD = 1.5
+TRIM_TEMP = 27
+
+# direction name, DIR level, transmission of the active direction
+FORWARD = "fwd"
+REVERSE = "rev"
+DIRECTIONS = {FORWARD: (1, "S_2_1"), REVERSE: (0, "S_1_2")}
+
+MACRO_FILES = (
+    "spice/inductor.spice",
+    "spice/bda_wires.spice",
+    "spice/bda_core.spice",
+    "spice/bidiramp.spice",
+)
+FIXTURE = "benches/fixture.spice"
+
+TRIM_DECK = "trim.cir"
+TRIM_TABLE = "trim_table.txt"
+HOLD_DECK = "hold.cir"
+HOLD_TABLE = "hold_table.txt"
+
+# ngspice may settle a near-tie differently in the last bit, so a held code
+# this close to our own choice is accepted
+TIE_TOLERANCE_DB = 1e-9
+
+
+class TrimError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class SearchResult:
+    code: int
+    table: dict
+    gain_fwd_db: float
+    gain_rev_db: float
+    step_max_db: float
+    span_min_db: float
+    balance_db: float
+
+    def figures(self):
+        return {
+            "code": self.code,
+            "gain_fwd_db": self.gain_fwd_db,
+            "gain_rev_db": self.gain_rev_db,
+            "step_max_db": self.step_max_db,
+            "span_min_db": self.span_min_db,
+            "balance_db": self.balance_db,
+        }
+
+    def table_lines(self):
+        lines = []
+        for code in CODES:
+            line = (
+                f"code {code:2d}  fwd {self.table[(FORWARD, code)]:8.3f} dB"
+                f"  rev {self.table[(REVERSE, code)]:8.3f} dB"
+            )
+            if code == self.code:
+                line += "  chosen"
+            lines.append(line)
+        return lines
+
+
+@dataclass(frozen=True)
+class HoldResult:
+    code: int
+    gain_fwd_db: float
+    gain_rev_db: float
+    vdd: float
+    temp: float
+    search: SearchResult
+
+    def figures(self):
+        return {
+            "code": self.code,
+            "gain_fwd_db": self.gain_fwd_db,
+            "gain_rev_db": self.gain_rev_db,
+        }
+
+
+# choice rule
+
+def check_complete(table):
+    missing = [
+        f"{direction} code {code}"
+        for code in CODES
+        for direction in DIRECTIONS
+        if (direction, code) not in table
+    ]
+    if missing:
+        raise TrimError(
+            f"gain table lacks {len(missing)} of {2 * len(CODES)} points, first {missing[0]}"
+        )
+
+
+def worst_error(table, code):
+    return max(abs(table[(direction, code)] - TARGET_DB) for direction in DIRECTIONS)
+
+
+def choose_code(table):
+    """Return the code whose worse direction lies nearest 9 dB, the lower code on a tie."""
+    check_complete(table)
+    best_code = CODES[0]
+    best_error = worst_error(table, best_code)
+    for code in CODES[1:]:
+        error = worst_error(table, code)
+        if error < best_error:
+            best_code, best_error = code, error
+    return best_code
+
+
+def summarize(table):
+    code = choose_code(table)
+    steps = [
+        abs(table[(direction, code + 1)] - table[(direction, code)])
+        for direction in DIRECTIONS
+        for code in CODES[:-1]
+    ]
+    spans = [table[(direction, CODES[-1])] - table[(direction, CODES[0])] for direction in DIRECTIONS]
+    return SearchResult(
+        code=code,
+        table=dict(table),
+        gain_fwd_db=table[(FORWARD, code)],
+        gain_rev_db=table[(REVERSE, code)],
+        step_max_db=max(steps),
+        span_min_db=min(spans),
+        balance_db=table[(FORWARD, code)] - table[(REVERSE, code)],
+    )
+
+
+# table reader
+
+def read_table(path, hold=False):
+    """Read the gain table that the deck echoes, one analysis a line.
+
+    A line reads `mode direction code gain plot`, for example
+    `trim fwd 3 8.91234 sp7`. Returns the search table and the held points,
+    both as dicts keyed (direction, code).
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise TrimError(f"no gain table at {path}, so ngspice wrote no results")
+    text = path.read_text(errors="replace")
+    if not text.strip():
+        raise TrimError(f"gain table {path} is empty")
+
+    tables = {"trim": {}, "hold": {}}
+    plots = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        where = f"{path}:{number}"
+        fields = line.split()
+        if len(fields) != 5:
+            raise TrimError(f"{where}: expected 5 fields, read {line!r}")
+        mode, direction, code_text, gain_text, plot = fields
+
+        if mode not in tables:
+            raise TrimError(f"{where}: unknown mode {mode!r}")
+        if direction not in DIRECTIONS:
+            raise TrimError(f"{where}: unknown direction {direction!r}")
+        try:
+            code = int(code_text)
+        except ValueError:
+            raise TrimError(f"{where}: code {code_text!r} is not an integer") from None
+        if code not in CODES:
+            raise TrimError(f"{where}: code {code} is out of range")
+        try:
+            gain = float(gain_text)
+        except ValueError:
+            raise TrimError(f"{where}: gain {gain_text!r} is not a number") from None
+        if not math.isfinite(gain):
+            raise TrimError(f"{where}: gain {gain_text!r} is not finite")
+
+        # A failed analysis leaves the previous plot current, so a repeated
+        # plot name means an old result was echoed again.
+        if plot in plots:
+            raise TrimError(f"{where}: plot {plot} already read at line {plots[plot]}")
+        plots[plot] = number
+
+        key = (direction, code)
+        if key in tables[mode]:
+            raise TrimError(f"{where}: second {mode} result for {direction} code {code}")
+        tables[mode][key] = gain
+
+    table, held = tables["trim"], tables["hold"]
+    check_complete(table)
+    if hold:
+        held_codes = {code for _, code in held}
+        held_directions = sorted(direction for direction, _ in held)
+        if len(held_codes) != 1 or held_directions != sorted(DIRECTIONS):
+            raise TrimError(f"{path}: expected one held point per direction at one code, read {sorted(held)}")
+    elif held:
+        raise TrimError(f"{path}: unexpected hold results in a search table")
+    return table, held
+
+
+# deck
+
+def resolve(path, root):
+    path = Path(path)
+    return path if path.is_absolute() else Path(root) / path
+
+
+def point_lines(mode, direction, code, temp, table_name, indent=""):
+    level, transmission = DIRECTIONS[direction]
+    lines = [
+        f"alterparam code = {code}",
+        f"alterparam dir = {level}",
+        "reset",
+        f"option temp = {temp:g}",
+        f"sp lin 1 {FREQUENCY:g} {FREQUENCY:g}",
+        f"let gain = db({transmission})",
+        f"echo {mode} {direction} {code} $&gain $curplot >> {table_name}",
+    ]
+    return [indent + line for line in lines]
+
+
+def control_block(table_name, hold_at=None):
+    lines = [".control", "set num_threads=1", "option method=gear reltol=1e-4"]
+
+    # search
+    if hold_at:
+        lines += ["set best_code = -1", "set best_fwd = 1e30", "set best_rev = 1e30"]
+    lines.append("foreach code " + " ".join(str(code) for code in CODES))
+    for direction in DIRECTIONS:
+        lines += point_lines("trim", direction, "$code", TRIM_TEMP, table_name, "  ")
+        if hold_at:
+            lines.append(f'  set {direction} = "$&gain"')
+
+    # Choose in ngspice from the echoed strings, which Python reads back, so
+    # both sides compare the same numbers.
+    if hold_at:
+        lines += [
+            f"  let miss = abs($fwd - {TARGET_DB:g})",
+            f"  if abs($rev - {TARGET_DB:g}) > miss",
+            f"    let miss = abs($rev - {TARGET_DB:g})",
+            "  end",
+            f"  let best_miss = abs($best_fwd - {TARGET_DB:g})",
+            f"  if abs($best_rev - {TARGET_DB:g}) > best_miss",
+            f"    let best_miss = abs($best_rev - {TARGET_DB:g})",
+            "  end",
+            "  if miss < best_miss",
+            "    set best_code = $code",
+            "    set best_fwd = $fwd",
+            "    set best_rev = $rev",
+            "  end",
+        ]
+    lines.append("end")
+
+    # hold at the run's own supply and temperature
+    if hold_at:
+        vdd, temp = hold_at
+        for direction in DIRECTIONS:
+            lines.append(f"alterparam vdd = {vdd:g}")
+            lines += point_lines("hold", direction, "$best_code", temp, table_name)
+
+    lines += ["quit", ".endc"]
+    return lines
+
+
+def deck_text(header, netlist, macro_files, fixture, table_name, hold_at=None):
+    title = "* bidiramp gain trim at 16 GHz" + (", then held" if hold_at else "")
+    lines = [
+        title,
+        f".include {header}",
+        "",
+        "* search supply, after the header's own",
+        f".param vdd={TRIM_VDD:g}",
+        "* trim code, direction and enable",
+        ".param code=0 dir=1 en=1",
+        "",
+        "* cells, macro and bench fixture",
+        f".include {netlist}",
+    ]
+    lines += [f".include {path}" for path in macro_files]
+    lines += [
+        f".include {fixture}",
+        "",
+        "XDUT RFA RFB VDD 0 DIR EN CODE3 CODE2 CODE1 CODE0 IPTAT bidiramp",
+        "",
+        "* direction and enable",
+        "VDIR dir_drive 0 {dir*vdd}",
+        "RDIR dir_drive DIR 1k",
+        "VEN en_drive 0 {en*vdd}",
+        "REN en_drive EN 1k",
+        "",
+        "* 50 ohm ports",
+        "VPA RFA 0 dc 0 ac 1 portnum 1 z0 50",
+        "VPB RFB 0 dc 0 ac 1 portnum 2 z0 50",
+        "",
+    ]
+    lines += control_block(table_name, hold_at)
+    lines += [".end", ""]
+    return "\n".join(lines)
+
+
+def simulate(run_dir, header, netlist, macro_files, root, fixture, command, hold_at):
+    root = Path(root or Path.cwd()).resolve()
+    run_dir = Path(run_dir).resolve()
+    run_dir.mkdir(parents=True, exist_ok=True)
+
+    header = resolve(header, root)
+    netlist = resolve(netlist, root)
+    macro_files = [resolve(path, root) for path in (macro_files or MACRO_FILES)]
+    fixture = resolve(fixture or FIXTURE, root)
+    for label, path in [("header", header), ("cell netlist", netlist), ("fixture", fixture)] + [
+        ("macro file", path) for path in macro_files
+    ]:
+        if not path.is_file():
+            raise TrimError(f"{label} {path} not found")
+        if any(character.isspace() for character in str(path)):
+            raise TrimError(f"{label} path {path} contains white space, which .include cannot take")
+
+    deck_name, table_name = (HOLD_DECK, HOLD_TABLE) if hold_at else (TRIM_DECK, TRIM_TABLE)
+    deck = run_dir / deck_name
+    table = run_dir / table_name
+
+    # the deck appends to the table, so a stale one must go first
+    table.unlink(missing_ok=True)
+    deck.write_text(deck_text(header, netlist, macro_files, fixture, table_name, hold_at))
+    ngspice.run(deck, run_dir, command)
+    return table
+
+
+def search(run_dir, header, netlist, macro_files=None, root=None, fixture=None, command="ngspice"):
+    """Step every code in both directions at 27 C and 1.5 V and choose one."""
+    table_path = simulate(run_dir, header, netlist, macro_files, root, fixture, command, None)
+    table, _ = read_table(table_path)
+    return summarize(table)
+
+
+def hold(run_dir, header, netlist, vdd, temp, macro_files=None, root=None, fixture=None, command="ngspice"):
+    """Search as above, then run the chosen code at vdd and temp in the same process."""
+    hold_at = (float(vdd), float(temp))
+    table_path = simulate(run_dir, header, netlist, macro_files, root, fixture, command, hold_at)
+    table, held = read_table(table_path, hold=True)
+    result = summarize(table)
+
+    held_code = next(iter(held))[1]
+    if held_code != result.code:
+        gap = abs(worst_error(table, held_code) - worst_error(table, result.code))
+        if gap > TIE_TOLERANCE_DB:
+            raise TrimError(
+                f"{table_path}: ngspice held code {held_code}, but the search table gives code {result.code}"
+            )
+
+    return HoldResult(
+        code=held_code,
+        gain_fwd_db=held[(FORWARD, held_code)],
+        gain_rev_db=held[(REVERSE, held_code)],
+        vdd=hold_at[0],
+        temp=hold_at[1],
+        search=result,
+    )
+
+
+# command line
+
+def number_from_environment(name):
+    text = os.environ.get(name, "").strip()
+    if not text:
+        raise TrimError(f"{name} is not set")
+    try:
+        value = float(text)
+    except ValueError:
+        raise TrimError(f"{name}={text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise TrimError(f"{name}={text!r} is not finite")
+    return value
+
+
+def format_figure(name, value):
+    return f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}"
+
+
+def parse_arguments(argv):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m bidiramp.trim",
+        description="Choose the bidiramp gain trim code at 16 GHz.",
+    )
+    parser.add_argument("mode", choices=("trim", "hold"))
+    parser.add_argument("--corner", choices=sorted(corners.CORNERS), default="tt",
+                        help="process corner when SIGNOFF_HEADER is unset")
+    parser.add_argument("--seed", type=int, help="mismatch seed when SIGNOFF_HEADER is unset")
+    parser.add_argument("--root", default=".", help="project root (default: current folder)")
+    parser.add_argument("--macro", action="append", metavar="FILE",
+                        help="macro netlist file, repeated in include order")
+    parser.add_argument("--netlist", help="leaf cell netlist (default: SIGNOFF_NETLIST)")
+    parser.add_argument("--fixture", default=FIXTURE)
+    parser.add_argument("--run-dir", help="run folder (default: SIGNOFF_DIR or build/trim/CORNER)")
+    parser.add_argument("--ngspice", default="ngspice", help="ngspice command")
+    return parser.parse_args(argv)
+
+
+def run_command(arguments):
+    root = Path(arguments.root).resolve()
+
+    netlist = arguments.netlist or os.environ.get("SIGNOFF_NETLIST")
+    if not netlist:
+        raise TrimError("no cell netlist, so set SIGNOFF_NETLIST or pass --netlist")
+
+    header = os.environ.get("SIGNOFF_HEADER")
+    if header:
+        run_dir = arguments.run_dir or os.environ.get("SIGNOFF_DIR")
+        if not run_dir:
+            raise TrimError("SIGNOFF_HEADER is set but SIGNOFF_DIR is not")
+        if arguments.mode == "hold":
+            hold_at = (number_from_environment("SIGNOFF_VDD"), number_from_environment("SIGNOFF_TEMP"))
+    else:
+        name = arguments.corner
+        if arguments.seed is not None:
+            name += f"_seed{arguments.seed}"
+        run_dir = Path(arguments.run_dir or root / "build" / "trim" / name)
+        try:
+            header = corners.write_header(Path(run_dir) / "header.spice", arguments.corner, arguments.seed)
+        except (RuntimeError, ValueError) as problem:
+            raise TrimError(str(problem)) from None
+        corner = corners.CORNERS[arguments.corner]
+        hold_at = (corner.vdd, corner.temp)
+
+    common = dict(
+        macro_files=arguments.macro,
+        root=root,
+        fixture=arguments.fixture,
+        command=arguments.ngspice,
+    )
+    if arguments.mode == "trim":
+        result = search(run_dir, header, netlist, **common)
+        lines = result.table_lines()
+    else:
+        result = hold(run_dir, header, netlist, *hold_at, **common)
+        lines = result.search.table_lines()
+        lines.append(f"held at {result.vdd:g} V and {result.temp:g} C")
+    lines += [format_figure(name, value) for name, value in result.figures().items()]
+    return lines
+
+
+def main(argv=None):
+    arguments = parse_arguments(argv)
+    try:
+        lines = run_command(arguments)
+    except (TrimError, ngspice.SimulationError, OSError) as problem:
+        print(f"trim: {problem}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

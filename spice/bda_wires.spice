@@ -1,0 +1,22 @@
+* estimated wire loads on the bda_core ports, dropped once the core is extracted
+
+.subckt bda_wires PA PB VDD VSS DIR EN CODE3 CODE2 CODE1 CODE0 IPTAT VCF VCR EMF EMR
+* port nodes, each reaching one base cap and one collector array
+CPA PA VSS 15f
+CPB PB VSS 15f
+
+* emitter and header straps of the two stages
+CEMF EMF VSS 6f
+CEMR EMR VSS 6f
+CVCF VCF VSS 15f
+CVCR VCR VSS 15f
+
+* control and reference inputs
+CDIR DIR VSS 5f
+CEN EN VSS 5f
+CCODE3 CODE3 VSS 5f
+CCODE2 CODE2 VSS 5f
+CCODE1 CODE1 VSS 5f
+CCODE0 CODE0 VSS 5f
+CIPTAT IPTAT VSS 10f
+.ends bda_wires

@@ -1,0 +1,32 @@
+* bidiramp macro: core, port networks, pads and routes to the inductors
+
+.subckt bidiramp RFA RFB VDD VSS DIR EN CODE3 CODE2 CODE1 CODE0 IPTAT
+Xcore PA PB VDD VSS DIR EN CODE3 CODE2 CODE1 CODE0 IPTAT VCF VCR EMF EMR bda_core
+Xwires PA PB VDD VSS DIR EN CODE3 CODE2 CODE1 CODE0 IPTAT VCF VCR EMF EMR bda_wires
+
+* pads
+CPADA RFA VSS 15f
+CPADB RFB VSS 15f
+
+* port A: series peaking, DC block, reverse collector feed
+XLSA RFA SA inductor l=0.22n
+XCSA SA PA cap_cmim w=20.3u l=20.3u m=1
+XLPA VCR PA inductor l=0.74n
+XRPA VCR PA VSS rppd w=4u l=1.38u m=1 b=0
+
+* port B: the same, forward collector feed
+XLSB RFB SB inductor l=0.22n
+XCSB SB PB cap_cmim w=20.3u l=20.3u m=1
+XLPB VCF PB inductor l=0.74n
+XRPB VCF PB VSS rppd w=4u l=1.38u m=1 b=0
+
+* emitter returns
+XLEF EMF VSS inductor l=34p
+XLER EMR VSS inductor l=34p
+
+* routes from the core to the inductors
+CRTSA SA VSS 8f
+CRTSB SB VSS 8f
+CRTPA VCR VSS 8f
+CRTPB VCF VSS 8f
+.ends bidiramp

@@ -1,0 +1,251 @@
+"""Tests for the gain trim picker."""
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import pytest
+
+from bidiramp import corners, trim
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "trim"
+FAKE_NGSPICE = f"{sys.executable} {CASES / 'fake_ngspice.py'}"
+STUB = dict(
+    header=CASES / "stub_header.spice",
+    netlist=CASES / "stub_cells.spice",
+    macro_files=[CASES / "stub_macro.spice"],
+    root=ROOT,
+)
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)\s*$")
+
+BAD_TABLES = [
+    ("missing.txt", "no gain table"),
+    ("empty.txt", "is empty"),
+    ("truncated.txt", "lacks 11 of 32 points, first rev code 10"),
+    ("truncated_line.txt", "expected 5 fields"),
+    ("non_numeric.txt", "gain 'db\\(S_2_1\\)' is not a number"),
+    ("not_finite.txt", "gain 'nan' is not finite"),
+    ("repeated_plot.txt", "plot sp13 already read at line 13"),
+]
+
+
+def table_of(name):
+    table, _ = trim.read_table(CASES / name)
+    return table
+
+
+def run_command(mode, run_dir, extra_env=None, ngspice=FAKE_NGSPICE):
+    environment = dict(os.environ)
+    environment.update(
+        SIGNOFF_HEADER=str(STUB["header"]),
+        SIGNOFF_NETLIST=str(STUB["netlist"]),
+        SIGNOFF_DIR=str(run_dir),
+        SIGNOFF_CORNER="tt",
+        SIGNOFF_TEMP="-40",
+        SIGNOFF_VDD="1.425",
+        SIGNOFF_SEED="",
+    )
+    environment.update(extra_env or {})
+    return subprocess.run(
+        [sys.executable, "-m", "bidiramp.trim", mode, "--macro", str(STUB["macro_files"][0]),
+         "--ngspice", ngspice],
+        cwd=ROOT,
+        env=environment,
+        capture_output=True,
+        text=True,
+    )
+
+
+def figures_of(stdout):
+    figures = {}
+    for line in stdout.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            assert match.group(1) not in figures
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+# choice rule
+
+def test_known_best_code():
+    result = trim.summarize(table_of("known_best.txt"))
+    assert result.code == 7
+    assert result.gain_fwd_db == pytest.approx(9.15)
+    assert result.gain_rev_db == pytest.approx(9.09)
+    assert result.step_max_db == pytest.approx(0.47)
+    assert result.span_min_db == pytest.approx(6.75)
+    assert result.balance_db == pytest.approx(0.06)
+
+
+def test_tie_goes_to_lower_code():
+    table = table_of("tie.txt")
+    assert trim.worst_error(table, 5) == trim.worst_error(table, 6)
+    assert trim.choose_code(table) == 5
+
+
+@pytest.mark.parametrize("name, worse", [("forward_worse.txt", "fwd"), ("reverse_worse.txt", "rev")])
+def test_worse_direction_decides(name, worse):
+    table = table_of(name)
+    code = trim.choose_code(table)
+    assert code == 3
+
+    # the chosen code has its larger error in the expected direction
+    errors = {direction: abs(table[(direction, code)] - 9) for direction in trim.DIRECTIONS}
+    assert max(errors, key=errors.get) == worse
+
+    # either direction alone would have picked another code
+    for direction in trim.DIRECTIONS:
+        alone = min(trim.CODES, key=lambda c: abs(table[(direction, c)] - 9))
+        assert alone != code
+
+
+def test_incomplete_table_is_refused():
+    table = table_of("known_best.txt")
+    del table[("rev", 15)]
+    with pytest.raises(trim.TrimError, match="lacks 1 of 32 points, first rev code 15"):
+        trim.choose_code(table)
+
+
+# table reader
+
+@pytest.mark.parametrize("name, message", BAD_TABLES)
+def test_bad_table_raises(name, message):
+    with pytest.raises(trim.TrimError, match=message):
+        trim.read_table(CASES / name)
+
+
+def test_hold_rows_read():
+    table, held = trim.read_table(CASES / "hold_good.txt", hold=True)
+    assert held == {("fwd", 7): 8.71, ("rev", 7): 8.52}
+    with pytest.raises(trim.TrimError, match="unexpected hold results"):
+        trim.read_table(CASES / "hold_good.txt")
+    with pytest.raises(trim.TrimError, match="one held point per direction"):
+        trim.read_table(CASES / "known_best.txt", hold=True)
+
+
+# command line on a prepared table
+
+def test_command_prints_figures(tmp_path):
+    completed = run_command("trim", tmp_path, {"FAKE_TABLE": str(CASES / "known_best.txt")})
+    assert completed.returncode == 0, completed.stderr
+    figures = figures_of(completed.stdout)
+    assert set(figures) == {"code", "gain_fwd_db", "gain_rev_db", "step_max_db", "span_min_db", "balance_db"}
+    assert figures["code"] == 7
+    assert figures["gain_fwd_db"] == pytest.approx(9.15)
+    assert figures["balance_db"] == pytest.approx(0.06)
+
+    # one table line per code, none of them read as a figure
+    table_lines = [line for line in completed.stdout.splitlines() if line.startswith("code ") and "=" not in line]
+    assert len(table_lines) == 16
+
+
+@pytest.mark.parametrize("name, message", BAD_TABLES)
+def test_command_fails_on_bad_table(tmp_path, name, message):
+    completed = run_command("trim", tmp_path, {"FAKE_TABLE": str(CASES / name)})
+    assert completed.returncode != 0
+    assert re.search(message, completed.stderr)
+    assert figures_of(completed.stdout) == {}
+
+
+def test_command_fails_on_stale_table(tmp_path):
+    # a table left by an earlier run must not be read when ngspice writes none
+    shutil.copyfile(CASES / "known_best.txt", tmp_path / trim.TRIM_TABLE)
+    completed = run_command("trim", tmp_path, {"FAKE_TABLE": str(CASES / "missing.txt")})
+    assert completed.returncode != 0
+    assert "no gain table" in completed.stderr
+
+
+@pytest.mark.parametrize(
+    "extra_env, message",
+    [
+        ({"FAKE_STATUS": "3"}, "exited with status 3"),
+        ({"FAKE_LOG": "Error: no such vector S_2_1"}, "reported errors"),
+        ({"FAKE_LOG": "sp simulation(s) aborted"}, "reported errors"),
+    ],
+)
+def test_command_fails_on_ngspice_failure(tmp_path, extra_env, message):
+    extra_env = dict(extra_env, FAKE_TABLE=str(CASES / "known_best.txt"))
+    completed = run_command("trim", tmp_path, extra_env)
+    assert completed.returncode != 0
+    assert message in completed.stderr
+    assert figures_of(completed.stdout) == {}
+
+
+def test_command_fails_without_ngspice(tmp_path):
+    completed = run_command("trim", tmp_path, ngspice=str(tmp_path / "no_such_ngspice"))
+    assert completed.returncode != 0
+    assert "cannot start" in completed.stderr
+
+
+def test_command_hold(tmp_path):
+    completed = run_command("hold", tmp_path, {"FAKE_TABLE": str(CASES / "hold_good.txt")})
+    assert completed.returncode == 0, completed.stderr
+    assert figures_of(completed.stdout) == {"code": 7, "gain_fwd_db": 8.71, "gain_rev_db": 8.52}
+
+
+def test_command_hold_fails_on_other_code(tmp_path):
+    completed = run_command("hold", tmp_path, {"FAKE_TABLE": str(CASES / "hold_wrong_code.txt")})
+    assert completed.returncode != 0
+    assert "held code 9, but the search table gives code 7" in completed.stderr
+
+
+def test_command_hold_needs_supply(tmp_path):
+    completed = run_command("hold", tmp_path, {"FAKE_TABLE": str(CASES / "hold_good.txt"), "SIGNOFF_VDD": ""})
+    assert completed.returncode != 0
+    assert "SIGNOFF_VDD is not set" in completed.stderr
+
+
+# own header for make trim
+
+def test_corner_header(tmp_path):
+    models = tmp_path / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    models.mkdir(parents=True)
+    text = corners.header_text("slow", seed=5, pdk_root=tmp_path)
+    assert f".lib {models / 'cornerMOShv.lib'} mos_ss_mismatch" in text
+    assert f".lib {models / 'cornerHBT.lib'} hbt_wcs_mismatch" in text
+    assert f".lib {models / 'cornerDIO.lib'} dio_ss" in text
+    assert ".option seed=5" in text
+    assert ".temp -40" in text
+    assert ".param vdd=1.425" in text
+
+    text = corners.header_text("fast", pdk_root=tmp_path)
+    assert f".lib {models / 'cornerRES.lib'} res_bcs\n" in text
+    assert "seed" not in text
+    assert ".temp 85" in text
+
+
+# end to end on the stub macro
+
+def test_stub_end_to_end(tmp_path):
+    start = time.monotonic()
+
+    # the header asks for 85 C and 1.575 V, which the search must override
+    result = trim.search(tmp_path / "search", **STUB)
+    assert result.code == 8
+    assert result.gain_fwd_db == pytest.approx(9.2, abs=1e-3)
+    assert result.gain_rev_db == pytest.approx(9.0, abs=1e-3)
+    assert result.step_max_db == pytest.approx(0.5, abs=1e-3)
+    assert result.span_min_db == pytest.approx(7.5, abs=1e-3)
+    for code in trim.CODES:
+        assert result.table[("fwd", code)] == pytest.approx(5.2 + 0.5 * code, abs=1e-3)
+        assert result.table[("rev", code)] == pytest.approx(5.0 + 0.5 * code, abs=1e-3)
+
+    deck = (tmp_path / "search" / trim.TRIM_DECK).read_text()
+    assert deck.count(".control") == 1
+    assert "set num_threads=1" in deck
+
+    # held at -40 C and 1.425 V, 0.01 dB/K and 2 dB/V in the stub
+    completed = run_command("hold", tmp_path / "hold", ngspice="ngspice")
+    assert completed.returncode == 0, completed.stderr
+    figures = figures_of(completed.stdout)
+    assert figures["code"] == 8
+    assert figures["gain_fwd_db"] == pytest.approx(9.2 - 0.67 - 0.15, abs=1e-3)
+    assert figures["gain_rev_db"] == pytest.approx(9.0 - 0.67 - 0.15, abs=1e-3)
+
+    assert time.monotonic() - start < 10
