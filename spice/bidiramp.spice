@@ -9,20 +9,20 @@ CPADA RFA VSS 15f
 CPADB RFB VSS 15f
 
 * port A: series peaking, DC block, reverse collector feed
-XLSA RFA SA inductor l=0.22n
-XCSA SA PA cap_cmim w=20.3u l=20.3u m=1
-XLPA VCR PA inductor l=0.74n
-XRPA VCR PA VSS rppd w=4u l=1.38u m=1 b=0
+XLSA RFA SA inductor l=0.2n
+XCSA SA PA cap_cmim w=23.5u l=23.5u m=1
+XLPA VCR PA inductor l=0.72n
+XRPA VCR PA VSS rppd w=4u l=1.68u m=1 b=0
 
 * port B: the same, forward collector feed
-XLSB RFB SB inductor l=0.22n
-XCSB SB PB cap_cmim w=20.3u l=20.3u m=1
-XLPB VCF PB inductor l=0.74n
-XRPB VCF PB VSS rppd w=4u l=1.38u m=1 b=0
+XLSB RFB SB inductor l=0.2n
+XCSB SB PB cap_cmim w=23.5u l=23.5u m=1
+XLPB VCF PB inductor l=0.72n
+XRPB VCF PB VSS rppd w=4u l=1.68u m=1 b=0
 
 * emitter returns
-XLEF EMF VSS inductor l=34p
-XLER EMR VSS inductor l=34p
+XLEF EMF VSS inductor l=22p
+XLER EMR VSS inductor l=22p
 
 * routes from the core to the inductors
 CRTSA SA VSS 8f

@@ -27,12 +27,12 @@ C {sg13g2_pr/cap_cmim.sym} 520 -200 0 0 {name=CPG w=25.8u l=25.8u model=cap_cmim
 C {lab_pin.sym} 520 -230 0 1 {name=l5 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 520 -170 0 1 {name=l6 sig_type=std_logic lab=IPTAT}
 T {1 pF, quiet mirror gate line} 565 -245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 940 -200 0 0 {name=MB w=240u l=1u ng=48 l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 940 -200 0 0 {name=MB w=150u l=1u ng=30 l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 960 -170 0 1 {name=l7 sig_type=std_logic lab=BANK}
 C {lab_pin.sym} 920 -200 0 0 {name=l8 sig_type=std_logic lab=IPTAT}
 C {lab_pin.sym} 960 -230 0 1 {name=l9 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 960 -200 0 1 {name=l10 sig_type=std_logic lab=VDD}
-T {8 x input, 0.4 mA reference, shared} 985 -245 0 0 0.2 0.2 {}
+T {5 x input, 0.25 mA reference, shared} 985 -245 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1360 -200 0 0 {name=MTF w=100u ng=10 l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1380 -170 0 1 {name=l11 sig_type=std_logic lab=VREFF}
 C {lab_pin.sym} 1340 -200 0 0 {name=l12 sig_type=std_logic lab=ONB_F}
@@ -45,14 +45,14 @@ C {lab_pin.sym} 1760 -200 0 0 {name=l16 sig_type=std_logic lab=BRF}
 C {lab_pin.sym} 1800 -170 0 1 {name=l17 sig_type=std_logic lab=EF}
 C {lab_pin.sym} 1800 -200 0 1 {name=l18 sig_type=std_logic lab=VSS}
 T {8 separate units, own draws, self-heating off} 1825 -245 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2200 -200 0 0 {name=RBRF w=0.5u l=17u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {sg13g2_pr/rppd.sym} 2200 -200 0 0 {name=RBRF w=0.5u l=9.9u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {lab_pin.sym} 2200 -230 0 1 {name=l19 sig_type=std_logic lab=VREFF}
 C {lab_pin.sym} 2200 -170 0 1 {name=l20 sig_type=std_logic lab=BRF}
-T {9 kohm copies the stage base drop} 2245 -245 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 100 60 0 0 {name=REF w=4u l=2.04u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+T {5.3 kohm copies the stage base drop} 2245 -245 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 100 60 0 0 {name=REF w=4u l=2.5u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {lab_pin.sym} 100 30 0 1 {name=l21 sig_type=std_logic lab=EF}
 C {lab_pin.sym} 100 90 0 1 {name=l22 sig_type=std_logic lab=VSS}
-T {150 ohm, 2.5 mV per LSB} 145 15 0 0 0.2 0.2 {}
+T {180 ohm, 3 mV per LSB} 145 15 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 520 60 0 0 {name=CVF w=18.3u l=18.3u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 520 30 0 1 {name=l23 sig_type=std_logic lab=VREFF}
 C {lab_pin.sym} 520 90 0 1 {name=l24 sig_type=std_logic lab=VSS}
@@ -75,14 +75,14 @@ C {lab_pin.sym} 1760 60 0 0 {name=l34 sig_type=std_logic lab=BRR}
 C {lab_pin.sym} 1800 90 0 1 {name=l35 sig_type=std_logic lab=ER}
 C {lab_pin.sym} 1800 60 0 1 {name=l36 sig_type=std_logic lab=VSS}
 T {8 separate units, own draws, self-heating off} 1825 15 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2200 60 0 0 {name=RBRR w=0.5u l=17u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {sg13g2_pr/rppd.sym} 2200 60 0 0 {name=RBRR w=0.5u l=9.9u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {lab_pin.sym} 2200 30 0 1 {name=l37 sig_type=std_logic lab=VREFR}
 C {lab_pin.sym} 2200 90 0 1 {name=l38 sig_type=std_logic lab=BRR}
-T {9 kohm copies the stage base drop} 2245 15 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 100 320 0 0 {name=RER w=4u l=2.04u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+T {5.3 kohm copies the stage base drop} 2245 15 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 100 320 0 0 {name=RER w=4u l=2.5u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {lab_pin.sym} 100 290 0 1 {name=l39 sig_type=std_logic lab=ER}
 C {lab_pin.sym} 100 350 0 1 {name=l40 sig_type=std_logic lab=VSS}
-T {150 ohm, 2.5 mV per LSB} 145 275 0 0 0.2 0.2 {}
+T {180 ohm, 3 mV per LSB} 145 275 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 520 320 0 0 {name=CVR w=18.3u l=18.3u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 520 290 0 1 {name=l41 sig_type=std_logic lab=VREFR}
 C {lab_pin.sym} 520 350 0 1 {name=l42 sig_type=std_logic lab=VSS}

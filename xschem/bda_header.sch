@@ -54,3 +54,7 @@ C {sg13g2_pr/cap_cmim.sym} 1360 60 0 0 {name=CDEC w=51.6u l=51.6u model=cap_cmim
 C {lab_pin.sym} 1360 30 0 1 {name=l29 sig_type=std_logic lab=VC}
 C {lab_pin.sym} 1360 90 0 1 {name=l30 sig_type=std_logic lab=VSS}
 T {4 pF RF ground, holds VC while off} 1405 15 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 100 320 0 0 {name=RKEEP w=0.5u l=19u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {lab_pin.sym} 100 290 0 1 {name=l31 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 100 350 0 1 {name=l32 sig_type=std_logic lab=VC}
+T {10 kohm keeps the idle VC at VDD, no DC when on} 145 275 0 0 0.2 0.2 {}

@@ -15,7 +15,7 @@ C {lab_pin.sym} 120 -230 0 1 {name=l1 sig_type=std_logic lab=COL}
 C {lab_pin.sym} 80 -200 0 0 {name=l2 sig_type=std_logic lab=BASE}
 C {lab_pin.sym} 120 -170 0 1 {name=l3 sig_type=std_logic lab=EMIT}
 C {lab_pin.sym} 120 -200 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {one of 16 units at 0.65 mA, own mismatch draw} 145 -245 0 0 0.2 0.2 {}
+T {one of 16 units at 0.35 mA, own mismatch draw} 145 -245 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 520 -200 0 0 {name=Q1 Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0" model=npn13G2 spiceprefix=X}
 C {lab_pin.sym} 540 -230 0 1 {name=l5 sig_type=std_logic lab=COL}
 C {lab_pin.sym} 500 -200 0 0 {name=l6 sig_type=std_logic lab=BASE}
@@ -106,14 +106,14 @@ C {lab_pin.sym} 1340 580 0 0 {name=l62 sig_type=std_logic lab=BASE}
 C {lab_pin.sym} 1380 610 0 1 {name=l63 sig_type=std_logic lab=EMIT}
 C {lab_pin.sym} 1380 580 0 1 {name=l64 sig_type=std_logic lab=VSS}
 T {unit 16 of 16} 1405 535 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 100 840 0 0 {name=CB w=13.2u l=13.2u model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 100 840 0 0 {name=CB w=13.5u l=13.5u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 100 810 0 1 {name=l65 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 100 870 0 1 {name=l66 sig_type=std_logic lab=BASE}
-T {0.26 pF, input match with the port inductor} 145 795 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 840 0 0 {name=RB w=2u l=2.95u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+T {0.27 pF, input match with the port inductor} 145 795 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 520 840 0 0 {name=RB w=2u l=1.65u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {lab_pin.sym} 520 810 0 1 {name=l67 sig_type=std_logic lab=VB}
 C {lab_pin.sym} 520 870 0 1 {name=l68 sig_type=std_logic lab=BASE}
-T {420 ohm, low base impedance for BVceo} 565 795 0 0 0.2 0.2 {}
+T {250 ohm, low base impedance for BVceo} 565 795 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 940 840 0 0 {name=MPD w=4u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 960 810 0 1 {name=l69 sig_type=std_logic lab=VB}
 C {lab_pin.sym} 920 840 0 0 {name=l70 sig_type=std_logic lab=ONB}

@@ -1,0 +1,159 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the specification
+and the plan, and its budgets were recomputed against the kit's model files. The table keeps
+each fault they could show, with the fix and the run or row of the sign-off configuration
+that covers it. The lower part lists what was found while building the first cut, and the
+cases of a second reading of the plan. Severity is high where a binding row fails without the
+fix.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Every npn13G2 instance draws its own area factor (10 % sigma). With a separate
+       reference in each stage, forward minus reverse gain has a sigma near 1 dB, so one code
+       cannot hold both directions within 9 +/- 0.5 dB.
+     - high
+     - One shared PTAT mirror and DAC for both directions. Every matched HBT is an array of
+       separate instances (16 per RF stage, 8 per reference array). The build changed the
+       shared voltage reference into a steered current (see B below), so the two reference
+       arrays now add their own mismatch.
+     - Rows trim_gain_fwd_mismatch and trim_gain_rev_mismatch (8 samples at each corner); the
+       trim bench prints balance_db, forward minus reverse gain at the trimmed code.
+   * - 2
+     - A uniform current DAC gives a gain span of 2 to 3 dB because the gain rises only as a
+       small power of the collector current.
+     - high
+     - The DAC current flows through an rppd in the reference emitter, so each LSB is a fixed
+       voltage step and each code multiplies the current by one ratio.
+     - Rows trim_step, trim_span and their mismatch rows; the per-code table in each trim run's
+       log. Still short, see F.
+   * - 3
+     - S12 through the collector-base capacitance of both arrays in parallel reaches -14.4 dB
+       for two large devices.
+     - high
+     - Two arrays of 16 unit emitters (about 60 fF together).
+     - Rows isolation_fwd and isolation_rev; the sparam bench prints the inactive direction's
+       transmission from 8 to 24 GHz as iso_max_fwd_db and iso_max_rev_db.
+   * - 4
+     - A 1.5 pF bias bypass as the RF ground of the port inductor resonates between 4 and
+       9 GHz and shorts the port near 8 GHz.
+     - high
+     - Bases are AC-coupled and fed through R_B. In the build the port inductor returns to the
+       header output, whose 4 pF cap sits at VDD in both states (keeper resistor), so its
+       resonance with 0.74 nH is at 2.9 GHz and no grounding cap swings on a toggle.
+     - Rows band_gain_*, band_s11_*, band_s22_*; the sparam bench prints gain_8g_*, s11_8g_fwd_db
+       and s22_8g_fwd_db; rows toggle_settle_*.
+   * - 5
+     - At the slow corner with code 0, decode, dead time and a wide header take about 3 ns, and
+       self-heating creeps the current with a time constant near 9 ns.
+     - medium
+     - Logic budgeted from hv gate delays, the new header closes as the new pull-down releases,
+       RF devices spread over 16 instances, bench runs 30 ns after each edge.
+     - Rows toggle_settle_fwd and toggle_settle_rev at every corner; the toggle bench prints
+       vb_settle_fwd_ns and vb_settle_rev_ns for the base node. Self-heating is not simulated
+       yet, see D.
+   * - 6
+     - With -11 dBm available at the fast corner and code 15, the idle junction reaches 1 uA.
+     - low
+     - Internal port swing kept low; the AC-coupled idle base self-biases negative.
+     - Rows idle_stage_off and breakdown_veb_idle; the swing bench also prints
+       vbe_idle_peak_v, the forward peak on the idle junction.
+   * - 7
+     - The CI recount on 2 cores is 36 minutes.
+     - medium
+     - The picker runs as one ngspice process with alterparam; benches stay short.
+     - The CI wall time recorded in the README for each recorded run.
+
+Found while building
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A
+     - A DC block between each collector and its port node, with the collector inductor to the
+       decoupled header output, forms a series resonance at 11 GHz through the idle stage and
+       notches S21 to -0.6 dB at 10 GHz.
+     - high
+     - Collectors sit on the port nodes and the port inductor feeds them from the header output.
+     - Rows band_gain_fwd and band_gain_rev.
+   * - B
+     - A pfet or nfet pass switch cannot carry a 0.85 V reference on sg13_hv devices, whose
+       threshold is 0.8 to 0.9 V (2.3 to 4.2 kohm for 100 um devices).
+     - high
+     - The reference current is steered by a pfet pair near 1.1 V into one of two reference
+       arrays, and the DAC current by nfets near 0.1 V into the active reference emitter.
+     - Rows trim_gain_*, function_tt_*, toggle_settle_*.
+   * - C
+     - Switching a mirror bank at its gate leaves the stage off for more than 20 ns, because
+       only the 50 uA reference discharges the bank gate.
+     - high
+     - One bank with series steering, so the mirror line never moves.
+     - Rows toggle_settle_fwd and toggle_settle_rev, power_fwd and power_rev.
+   * - D
+     - With npn13G2 self-heating on, ngspice's operating point reports NaN in the thermal
+       limiter of the idle arrays and lands on different solutions for the two symmetric
+       directions (8.2 and 9.4 mA).
+     - medium
+     - Self-heating is off (selft=0) until a dependable operating point is found, which leaves
+       the thermal creep of finding 5 unsimulated.
+     - Pending row in signoff/pending.
+   * - E
+     - The idle header output floats, so its first toggle steps the port node by 0.44 V.
+     - low
+     - 10 kohm keeper from VDD.
+     - Row toggle_no_oscillation.
+   * - F
+     - The gain of one common-emitter stage with resistive port match flattens near 9 dB, so
+       a fixed step per LSB cannot give steps of at most 0.5 dB and a span of 4 dB together.
+     - high
+     - Open. Three DAC settings are recorded in the design failure notes.
+     - Rows trim_step, trim_span and trim_gain_* in signoff/pending.
+
+Second reading of the plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - If the old base is still on for 1 ns after the new one rises, the two stages form a loop
+       of about 18 dB that rings and dies out before the last 5 ns of the undriven window, so
+       ring_mv and the settling rows would still pass.
+     - medium
+     - The toggle bench reads the collector current of one unit of each stage through the
+       whole run and reports both_on_ua, the larger of the two currents' minimum after one
+       tone period of averaging. The project's own row toggle_no_overlap holds it to 10 uA.
+     - Row toggle_no_overlap.
+   * - 2
+     - A 50 ohm source resistor at the circuit temperature (358 K at the fast corner) makes the
+       noise figure read low, and the load's noise must not count.
+     - medium
+     - The noise bench uses ngspice's S-parameter ports, whose 50 ohm is noiseless, and adds
+       the source noise at 290 K, 4 k 290 K 50 ohm, whatever the circuit temperature. The load
+       port adds nothing.
+     - Rows noise_fwd and noise_rev.

@@ -1,0 +1,86 @@
+Design failure notes
+====================
+
+Each note gives what was seen, its cause and the fix. Figures are from ngspice at the
+typical corner on the schematic netlists unless a note says otherwise.
+
+Bias pass switch cannot pass the reference
+------------------------------------------
+
+The plan fed the shared reference voltage (about 0.85 V) to the active base through a
+pfet pass switch sized for 200 ohm. On this kit the sg13_hv threshold is 0.8 to 0.9 V, so
+with the gate at VSS the pfet has no overdrive at all, and an nfet with its gate at VDD has
+0.6 V of gate drive. A 100 um pfet plus 100 um nfet measured 2.3 kohm at the slow corner and
+4.2 kohm at typical (`pm2.cir` style operating point at 10 mV across the switch).
+
+Fix: the reference current is switched instead of the reference voltage. One pfet bank
+copies IPTAT and a pfet steering pair sends its 0.4 mA to the reference array of the active
+stage. The steering pfets sit near 1.1 V, where they have 0.2 V or more of overdrive. Each
+stage now has its own reference array of 8 separate units, so the direction balance depends
+on those two arrays as well as on the RF arrays.
+
+Reference bank switched at its gate settles in tens of ns
+---------------------------------------------------------
+
+A first version kept one pfet bank per direction and switched the bank's gate between the
+mirror line and VDD. After EN rose the bank gate sat at 0.97 V for the whole 20 ns power
+transient and the stage drew 0.24 mA instead of 10 mA. The mirror line is driven by the
+50 uA reference alone, which cannot pull 1 pF of bank gate down quickly.
+
+Fix: one bank with a series steering pair, as above. The mirror line never moves.
+
+Idle collector network notches the port at 10 GHz
+-------------------------------------------------
+
+With a DC-blocking cap between each collector and its port node, S21 dropped to -0.6 dB at
+10 GHz. The idle stage's 0.2 pF collector cap and its 1 nH collector inductor form a series
+resonance to the header's decoupling cap at 11 GHz, which shorts the other port.
+
+Fix: each collector sits directly on its output port node, and the port inductor returns
+that node to the header output of the stage whose collector it feeds. The port network
+then has one inductor and one de-Q resistor, and no capacitor that grounds an inductor
+changes voltage on a toggle because the keeper resistor holds the idle header output at
+VDD.
+
+Operating point with npn13G2 self-heating
+-----------------------------------------
+
+With the kit's self-heating on (selft=1), ngspice reported "The temperature limiting
+function received NaN" on the idle arrays, which carry no current. The trim search took
+3 minutes instead of 15 s, 5 of its 32 points fell back to a transient operating point that
+failed, and the two directions, which are symmetric, settled at 8.2 mA and 9.4 mA where the
+same circuit without self-heating gives 8.46 mA in both.
+
+Fix for now: every npn13G2 instance is netlisted with selft=0. Self-heating at 0.65 mA per
+unit is about 7 K, so its effect on the toggle settling is not simulated. This stays open
+in signoff/pending.
+
+Idle header output floats
+-------------------------
+
+With the header off, the idle collector supply is held only by leakage. In the operating
+point it settled at 0.97 V through ngspice's gmin, and the first toggle into that direction
+then stepped the port node by 0.44 V.
+
+Fix: a 10 kohm rppd keeper from VDD to each header output. It carries no current while the
+header is on.
+
+Trim span short of 4 dB
+-----------------------
+
+The gain of one common-emitter stage with resistive port matching flattens near 9 dB,
+because the port resistors, the emitter return and the base feed all add loss that does not
+scale with the collector current. With a fixed voltage step per LSB the first steps are the
+largest and the last are small. Three DAC settings were tried at the typical corner with
+`python3 -m bidiramp.trim trim`:
+
+============================  =========  ==========  ==========
+setting                       code 15    step max    span min
+============================  =========  ==========  ==========
+R_E 150 ohm, 0.4 mA bank      8.80 dB    0.16 dB     1.56 dB
+R_E 250 ohm, 0.2 mA bank      8.62 dB    0.59 dB     4.60 dB
+R_E 300 ohm, 0.2 mA bank      9.09 dB    0.55 dB     3.78 dB
+============================  =========  ==========  ==========
+
+No setting meets the step and the span together, and the gain ceiling near 9 dB leaves no
+room for process shift. The rows stay in signoff/pending with the figures of the latest run.
