@@ -6,10 +6,10 @@
 
 XDUT RFA RFB VDD 0 DIR EN CODE3 CODE2 CODE1 CODE0 IPTAT bidiramp
 
-* direction and enable
+* direction, and enable rising at 1 ns so that the run starts from the idle state
 VDIR dir_drive 0 {dir*vdd}
 RDIR dir_drive DIR 1k
-VEN en_drive 0 {en*vdd}
+VEN en_drive 0 PWL(0 0 1n 0 1.1n {en*vdd})
 REN en_drive EN 1k
 
 * -11 dBm available: 0.178 V EMF behind 50 ohm at the active input
@@ -25,14 +25,14 @@ option method=gear reltol=1e-4
 * forward: stage F active, stage R idle
 alterparam dir=1
 reset
-tran 2p 6n 0 2p
+tran 2p 14n 0 2p
 let vce = v(xdut.pb) - v(xdut.emf)
 let veb = v(xdut.emr) - v(xdut.xcore.xstager.base)
 let vbe = v(xdut.xcore.xstager.base) - v(xdut.emr)
-meas tran idle_fwd avg l.xdut.xler.l1#branch from=4n to=6n
-meas tran vce_fwd max vce from=2n to=6n
-meas tran veb_fwd max veb from=2n to=6n
-meas tran vbe_fwd max vbe from=2n to=6n
+meas tran idle_fwd avg l.xdut.xler.l1#branch from=10n to=14n
+meas tran vce_fwd max vce from=10n to=14n
+meas tran veb_fwd max veb from=10n to=14n
+meas tran vbe_fwd max vbe from=10n to=14n
 set idle_fwd = "$&idle_fwd"
 set vce_fwd = "$&vce_fwd"
 set veb_fwd = "$&veb_fwd"
@@ -41,14 +41,14 @@ set vbe_fwd = "$&vbe_fwd"
 * reverse: stage R active, stage F idle
 alterparam dir=0
 reset
-tran 2p 6n 0 2p
+tran 2p 14n 0 2p
 let vce = v(xdut.pa) - v(xdut.emr)
 let veb = v(xdut.emf) - v(xdut.xcore.xstagef.base)
 let vbe = v(xdut.xcore.xstagef.base) - v(xdut.emf)
-meas tran idle_rev avg l.xdut.xlef.l1#branch from=4n to=6n
-meas tran vce_rev max vce from=2n to=6n
-meas tran veb_rev max veb from=2n to=6n
-meas tran vbe_rev max vbe from=2n to=6n
+meas tran idle_rev avg l.xdut.xlef.l1#branch from=10n to=14n
+meas tran vce_rev max vce from=10n to=14n
+meas tran veb_rev max veb from=10n to=14n
+meas tran vbe_rev max vbe from=10n to=14n
 set idle_rev = "$&idle_rev"
 set vce_rev = "$&vce_rev"
 set veb_rev = "$&veb_rev"

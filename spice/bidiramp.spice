@@ -9,20 +9,20 @@ CPADA RFA VSS 15f
 CPADB RFB VSS 15f
 
 * port A: series peaking, DC block, reverse collector feed
-XLSA RFA SA inductor l=0.2n
+XLSA RFA SA inductor l=0.18n
 XCSA SA PA cap_cmim w=23.5u l=23.5u m=1
-XLPA VCR PA inductor l=0.72n
+XLPA VCR PA inductor l=0.7n
 XRPA VCR PA VSS rppd w=4u l=1.68u m=1 b=0
 
 * port B: the same, forward collector feed
-XLSB RFB SB inductor l=0.2n
+XLSB RFB SB inductor l=0.18n
 XCSB SB PB cap_cmim w=23.5u l=23.5u m=1
-XLPB VCF PB inductor l=0.72n
+XLPB VCF PB inductor l=0.7n
 XRPB VCF PB VSS rppd w=4u l=1.68u m=1 b=0
 
 * emitter returns
-XLEF EMF VSS inductor l=22p
-XLER EMR VSS inductor l=22p
+XLEF EMF VSS inductor l=24p
+XLER EMR VSS inductor l=24p
 
 * routes from the core to the inductors
 CRTSA SA VSS 8f

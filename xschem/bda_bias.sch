@@ -27,12 +27,12 @@ C {sg13g2_pr/cap_cmim.sym} 520 -200 0 0 {name=CPG w=25.8u l=25.8u model=cap_cmim
 C {lab_pin.sym} 520 -230 0 1 {name=l5 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 520 -170 0 1 {name=l6 sig_type=std_logic lab=IPTAT}
 T {1 pF, quiet mirror gate line} 565 -245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 940 -200 0 0 {name=MB w=150u l=1u ng=30 l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 940 -200 0 0 {name=MB w=160u l=1u ng=32 l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 960 -170 0 1 {name=l7 sig_type=std_logic lab=BANK}
 C {lab_pin.sym} 920 -200 0 0 {name=l8 sig_type=std_logic lab=IPTAT}
 C {lab_pin.sym} 960 -230 0 1 {name=l9 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 960 -200 0 1 {name=l10 sig_type=std_logic lab=VDD}
-T {5 x input, 0.25 mA reference, shared} 985 -245 0 0 0.2 0.2 {}
+T {5.3 x input, 0.27 mA reference, shared} 985 -245 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1360 -200 0 0 {name=MTF w=100u ng=10 l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1380 -170 0 1 {name=l11 sig_type=std_logic lab=VREFF}
 C {lab_pin.sym} 1340 -200 0 0 {name=l12 sig_type=std_logic lab=ONB_F}
