@@ -11,7 +11,7 @@ export PDK := ihp-sg13g2
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: netlist bench trim check test signoff layout model sweeps clean
+.PHONY: netlist bench trim check test signoff plots layout model sweeps clean
 
 netlist: $(NETLISTS) build/xschem/cells.spice
 
@@ -34,6 +34,14 @@ bench: netlist
 trim: netlist
 	$(PYTHON) -m bidiramp.trim hold --corner $(CORNER) $(if $(SEED),--seed $(SEED)) \
 	  --netlist build/xschem/cells.spice
+
+# datasheet plots from typical-corner runs, written to doc/
+plots: netlist
+	$(PYTHON) -m bidiramp.bench benches/sparam.cir --trimmed --corner tt \
+	  --netlist build/xschem/cells.spice --run-dir build/bench/sparam_tt_forward
+	$(PYTHON) -m bidiramp.bench benches/toggle.cir --trimmed --corner tt \
+	  --netlist build/xschem/cells.spice --run-dir build/bench/toggle_tt
+	$(PYTHON) -m bidiramp.plots
 
 test:
 	$(PYTHON) -m pytest -q tests

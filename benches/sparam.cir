@@ -41,6 +41,9 @@ echo "s11_8g_fwd_db = $&s11_8g_fwd_db"
 echo "s22_8g_fwd_db = $&s22_8g_fwd_db"
 echo "iso_max_fwd_db = $&iso_max_fwd_db"
 echo "gd_dev_fwd_ps = $&gd_dev_fwd_ps"
+set wr_singlescale
+set wr_vecnames
+wrdata sparam_fwd.txt db(s_2_1) db(s_1_1) db(s_2_2) db(s_1_2)
 
 * reverse: B to A, so the active gain is S12
 alterparam dir=0
@@ -60,5 +63,6 @@ echo "s11_max_rev_db = $&s11_max_rev_db"
 echo "s22_max_rev_db = $&s22_max_rev_db"
 echo "iso_max_rev_db = $&iso_max_rev_db"
 echo "gd_dev_rev_ps = $&gd_dev_rev_ps"
+wrdata sparam_rev.txt db(s_1_2) db(s_2_2) db(s_1_1) db(s_2_1)
 .endc
 .end

@@ -1,5 +1,5 @@
 * bidiramp large swing at code 15, -11 dBm available at 16 GHz
-* figures: idle_ua vce_peak_v veb_idle_v vbe_idle_peak_v
+* figures: idle_ua vce_peak_v veb_idle_v vbe_idle_peak_v port_peak_v
 
 .param code=15 dir=1 en=1
 .include $ROOT/benches/macro.spice
@@ -33,10 +33,12 @@ meas tran idle_fwd avg l.xdut.xler.l1#branch from=10n to=14n
 meas tran vce_fwd max vce from=10n to=14n
 meas tran veb_fwd max veb from=10n to=14n
 meas tran vbe_fwd max vbe from=10n to=14n
+meas tran port_fwd pp v(xdut.pb) from=10n to=14n
 set idle_fwd = "$&idle_fwd"
 set vce_fwd = "$&vce_fwd"
 set veb_fwd = "$&veb_fwd"
 set vbe_fwd = "$&vbe_fwd"
+set port_fwd = "$&port_fwd"
 
 * reverse: stage R active, stage F idle
 alterparam dir=0
@@ -49,10 +51,12 @@ meas tran idle_rev avg l.xdut.xlef.l1#branch from=10n to=14n
 meas tran vce_rev max vce from=10n to=14n
 meas tran veb_rev max veb from=10n to=14n
 meas tran vbe_rev max vbe from=10n to=14n
+meas tran port_rev pp v(xdut.pa) from=10n to=14n
 set idle_rev = "$&idle_rev"
 set vce_rev = "$&vce_rev"
 set veb_rev = "$&veb_rev"
 set vbe_rev = "$&vbe_rev"
+set port_rev = "$&port_rev"
 
 * worse direction
 let idle_ua = max(abs($idle_fwd), abs($idle_rev))*1e6
@@ -63,5 +67,9 @@ echo "idle_ua = $&idle_ua"
 echo "vce_peak_v = $&vce_peak_v"
 echo "veb_idle_v = $&veb_idle_v"
 echo "vbe_idle_peak_v = $&vbe_idle_peak_v"
+
+* output port node, half its peak-to-peak swing
+let port_peak_v = max($port_fwd, $port_rev)/2
+echo "port_peak_v = $&port_peak_v"
 .endc
 .end

@@ -6,7 +6,7 @@
 * window 70n 100n rev quiet
 * window 100n 130n fwd quiet
 
-.param code=8 en=1
+.param code=8 dir=1 en=1
 .include $ROOT/benches/macro.spice
 
 XDUT RFA RFB VDD 0 DIR EN CODE3 CODE2 CODE1 CODE0 IPTAT bidiramp
