@@ -52,7 +52,7 @@ Findings on the plan
      - high
      - Bases are AC-coupled and fed through R_B. In the build the port inductor returns to the
        header output, whose 4 pF cap sits at VDD in both states (keeper resistor), so its
-       resonance with 0.74 nH is at 2.9 GHz and no grounding cap swings on a toggle.
+       resonance with 0.7 nH is at 3.0 GHz and no grounding cap swings on a toggle.
      - Rows band_gain_*, band_s11_*, band_s22_*; the sparam bench prints gain_8g_*, s11_8g_fwd_db
        and s22_8g_fwd_db; rows toggle_settle_*.
    * - 5

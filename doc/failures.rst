@@ -11,7 +11,7 @@ The plan fed the shared reference voltage (about 0.85 V) to the active base thro
 pfet pass switch sized for 200 ohm. On this kit the sg13_hv threshold is 0.8 to 0.9 V, so
 with the gate at VSS the pfet has no overdrive at all, and an nfet with its gate at VDD has
 0.6 V of gate drive. A 100 um pfet plus 100 um nfet measured 2.3 kohm at the slow corner and
-4.2 kohm at typical (`pm2.cir` style operating point at 10 mV across the switch).
+4.2 kohm at typical, from an operating point with 10 mV across the switch.
 
 Fix: the reference current is switched instead of the reference voltage. One pfet bank
 copies IPTAT and a pfet steering pair sends its 0.4 mA to the reference array of the active
@@ -68,19 +68,37 @@ header is on.
 Trim span short of 4 dB
 -----------------------
 
-The gain of one common-emitter stage with resistive port matching flattens near 9 dB,
-because the port resistors, the emitter return and the base feed all add loss that does not
+The gain of one common-emitter stage with resistive port match flattens near 10 dB,
+because the port resistors, the emitter return and the base feed add loss that does not
 scale with the collector current. With a fixed voltage step per LSB the first steps are the
-largest and the last are small. Three DAC settings were tried at the typical corner with
-`python3 -m bidiramp.trim trim`:
+largest and the top steps are small, so raising the bias to centre the 9 dB code squeezes
+the span, and a larger LSB breaks the 0.5 dB step at the fast corner. Three attempts, each
+from `python3 -m bidiramp.trim trim` at 27 C and 1.5 V and then the whole sign-off run:
 
-============================  =========  ==========  ==========
-setting                       code 15    step max    span min
-============================  =========  ==========  ==========
-R_E 150 ohm, 0.4 mA bank      8.80 dB    0.16 dB     1.56 dB
-R_E 250 ohm, 0.2 mA bank      8.62 dB    0.59 dB     4.60 dB
-R_E 300 ohm, 0.2 mA bank      9.09 dB    0.55 dB     3.78 dB
-============================  =========  ==========  ==========
+.. list-table::
+   :header-rows: 1
 
-No setting meets the step and the span together, and the gain ceiling near 9 dB leaves no
-room for process shift. The rows stay in signoff/pending with the figures of the latest run.
+   * - attempt
+     - trimmed code, gain
+     - step max
+     - span min
+   * - first port network (L_e 34 pH, R_B 420 ohm), R_E 150 ohm, 0.4 mA bank, tt
+     - 15, 8.80 dB
+     - 0.16 dB
+     - 1.56 dB
+   * - ports retuned for gain (L_e 22 pH, R_B 250 ohm), R_E 180 ohm, 0.25 mA bank,
+       sign-off run over corners
+     - 13 to 15, 8.94 to 9.08 dB
+     - 0.50 dB (fast)
+     - 3.73 dB (slow)
+   * - L_e 24 pH for S11 at the slow corner, 0.27 mA bank, sign-off run over corners and mismatch
+     - 12 to 14, 8.87 to 9.10 dB
+     - 0.47 dB (fast, sample 1)
+     - 3.03 dB (slow, sample 8)
+
+A scan of R_E from 180 to 260 ohm and bank currents of 0.25 to 0.28 mA at typical gave
+spans of 2.4 to 4.4 dB with steps of 0.32 to 0.46 dB, never both rows at the slow corner.
+The third setting is kept because it centres the trimmed gain at every corner and sample.
+The span rows stay in signoff/pending. The likely way out is a gain curve that stays steep
+up to 9 dB, for example a lower emitter return inductance with the input real part taken
+from the port resistor, or a second, smaller DAC range.
