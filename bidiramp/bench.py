@@ -134,23 +134,11 @@ def main(argv=None):
     arguments = parse_arguments(argv)
     root = Path.cwd().resolve()
     try:
-        netlist = arguments.netlist or os.environ.get("SIGNOFF_NETLIST")
-        if not netlist:
-            raise BenchError("no cell netlist, so set SIGNOFF_NETLIST or pass --netlist")
-        header = os.environ.get("SIGNOFF_HEADER")
-        if header:
-            run_dir = arguments.run_dir or os.environ.get("SIGNOFF_DIR")
-            if not run_dir:
-                raise BenchError("SIGNOFF_HEADER is set but SIGNOFF_DIR is not")
-        else:
-            name = Path(arguments.deck).stem + "_" + arguments.corner
-            if arguments.seed is not None:
-                name += f"_seed{arguments.seed}"
-            run_dir = Path(arguments.run_dir or root / "build" / "bench" / name)
-            header = corners.write_header(Path(run_dir) / "header.spice", arguments.corner,
-                                          arguments.seed)
-        lines = run_bench(arguments.deck, run_dir, Path(header).resolve(),
-                          Path(netlist).resolve(), root, arguments.trimmed, arguments.code)
+        netlist, header, run_dir = corners.run_inputs(
+            arguments.netlist, arguments.run_dir, arguments.corner, arguments.seed,
+            root / "build" / "bench" / Path(arguments.deck).stem)
+        lines = run_bench(arguments.deck, run_dir, header.resolve(), netlist.resolve(), root,
+                          arguments.trimmed, arguments.code)
     except (BenchError, trim.TrimError, toggle.ToggleDataError, ngspice.SimulationError,
             OSError, RuntimeError, ValueError) as problem:
         print(f"bench: {problem}", file=sys.stderr)

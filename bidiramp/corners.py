@@ -65,3 +65,25 @@ def write_header(path, name, seed=None, pdk_root=None):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(header_text(name, seed, pdk_root))
     return path
+
+
+def run_inputs(netlist, run_dir, corner, seed, default_root):
+    """Cell netlist, model header and run folder of one command run.
+
+    Under the sign-off tool they come from its environment. Otherwise the header is
+    written here for the corner and seed, in default_root/CORNER[_seedN].
+    """
+    netlist = netlist or os.environ.get("SIGNOFF_NETLIST")
+    if not netlist:
+        raise RuntimeError("no cell netlist, so set SIGNOFF_NETLIST or pass --netlist")
+    header = os.environ.get("SIGNOFF_HEADER")
+    if header:
+        run_dir = run_dir or os.environ.get("SIGNOFF_DIR")
+        if not run_dir:
+            raise RuntimeError("SIGNOFF_HEADER is set but SIGNOFF_DIR is not")
+        return Path(netlist), Path(header), Path(run_dir)
+
+    name = corner if seed is None else f"{corner}_seed{seed}"
+    run_dir = Path(run_dir or Path(default_root) / name)
+    header = write_header(run_dir / "header.spice", corner, seed)
+    return Path(netlist), header, run_dir

@@ -408,26 +408,17 @@ def parse_arguments(argv):
 def run_command(arguments):
     root = Path(arguments.root).resolve()
 
-    netlist = arguments.netlist or os.environ.get("SIGNOFF_NETLIST")
-    if not netlist:
-        raise TrimError("no cell netlist, so set SIGNOFF_NETLIST or pass --netlist")
-
-    header = os.environ.get("SIGNOFF_HEADER")
-    if header:
-        run_dir = arguments.run_dir or os.environ.get("SIGNOFF_DIR")
-        if not run_dir:
-            raise TrimError("SIGNOFF_HEADER is set but SIGNOFF_DIR is not")
+    try:
+        netlist, header, run_dir = corners.run_inputs(
+            arguments.netlist, arguments.run_dir, arguments.corner, arguments.seed,
+            root / "build" / "trim")
+    except (RuntimeError, ValueError) as problem:
+        raise TrimError(str(problem)) from None
+    if os.environ.get("SIGNOFF_HEADER"):
+        hold_at = None
         if arguments.mode == "hold":
             hold_at = (number_from_environment("SIGNOFF_VDD"), number_from_environment("SIGNOFF_TEMP"))
     else:
-        name = arguments.corner
-        if arguments.seed is not None:
-            name += f"_seed{arguments.seed}"
-        run_dir = Path(arguments.run_dir or root / "build" / "trim" / name)
-        try:
-            header = corners.write_header(Path(run_dir) / "header.spice", arguments.corner, arguments.seed)
-        except (RuntimeError, ValueError) as problem:
-            raise TrimError(str(problem)) from None
         corner = corners.CORNERS[arguments.corner]
         hold_at = (corner.vdd, corner.temp)
 
