@@ -1,9 +1,6 @@
 bda_ctrl direction control testbench
 
-.param vdd=1.5
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.temp 27
-.include /tmp/helper_ctrl/net/bda_ctrl.spice
+* models, temperature, vdd and the bda_ctrl cell come from the sign-off tool
 
 * A 1 Tohm shunt on every node lets the operating point converge at -40 C, where the
 * nodes inside off stacks only see femtoamp leakage. It adds about 1.5 pA per node.
@@ -71,7 +68,7 @@ meas tran enable_overlap integ enabled_both from=0 to=28n
 
 * EN low
 * The idle check starts 3 ns after EN falls, because EN acts through the interlock
-* and takes up to about 2.8 ns to turn the active side off at the slow corner.
+* and takes up to about 2.7 ns to turn the active side off at the slow corner.
 let en_off = -100
 meas tran en_off trig v(EN) val=$&mid fall=1 td=17n targ v(ON_F) val=$&lo fall=1 td=17n
 let idle_f = -100

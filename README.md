@@ -101,6 +101,7 @@ trim picker and holds its code at the corner's own supply and temperature.
 ## Tools
 
 The flow needs ngspice 45 with the kit's OSDI models, xschem, the IHP SG13G2 kit under
-`PDK_ROOT`, Python 3 with numpy and pytest, and `signoff`, the project's sign-off command.
-Only a `signoff run` whose last line reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means
-every failure is listed in `signoff/pending` and the macro is not signed off yet.
+`PDK_ROOT`, Python 3 with numpy and pytest (matplotlib for `make plots`), and `signoff`, the
+project's sign-off command. Only a `signoff run` whose last line reads `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`, and the
+macro is not signed off yet.
