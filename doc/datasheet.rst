@@ -18,7 +18,8 @@ S-parameters at the trimmed code (13) in both directions, from `make plots`, whi
 
 Base bias nodes and collector currents of both stages while DIR toggles at 10, 40, 70 and
 100 ns, with a 16 GHz tone until 70 ns, from `benches/toggle.cir` in the same way. The old
-stage is off 1.5 ns after the edge and the new one reaches its current 5 ns after it.
+stage is off about 1.5 ns after the edge and the new one reaches its current about 6 ns after
+it.
 
 Trim steps
 ----------
@@ -53,5 +54,5 @@ Operating conditions
 supply                     1.425 to 1.575 V, 13.4 mW at code 15 (tt)
 reference                  50 uA PTAT at 27 C on IPTAT, drawn out of the pin
 control inputs             DIR, EN, CODE[3:0], 1.5 V CMOS
-direction change           settled within 1 dB in 5.2 ns (tt), 7.7 ns (slow)
+direction change           settled within 1 dB in 5.7 ns (tt), 7.6 ns (slow)
 =========================  =====================================================

@@ -91,10 +91,11 @@ from `python3 -m bidiramp.trim trim` at 27 C and 1.5 V and then the whole sign-o
      - 13 to 15, 8.94 to 9.08 dB
      - 0.50 dB (fast)
      - 3.73 dB (slow)
-   * - L_e 24 pH for S11 at the slow corner, 0.27 mA bank, sign-off run over corners and mismatch
-     - 12 to 14, 8.87 to 9.10 dB
-     - 0.47 dB (fast, sample 1)
-     - 3.03 dB (slow, sample 8)
+   * - L_e 24 pH for S11 at the slow corner, 0.27 mA bank, sign-off run of CI over corners
+       and mismatch
+     - 12 to 15, 8.85 to 9.17 dB
+     - 0.49 dB (fast, sample 2)
+     - 3.05 dB (slow, sample 3)
 
 A scan of R_E from 180 to 260 ohm and bank currents of 0.25 to 0.28 mA at typical gave
 spans of 2.4 to 4.4 dB with steps of 0.32 to 0.46 dB, never both rows at the slow corner.

@@ -36,43 +36,51 @@ serve as collector load for one stage and input shunt for the other. The bias mi
 the 50 uA PTAT reference into one 0.27 mA bank, which a pfet pair steers into the reference
 array of the active stage. The DAC current is steered by nfets into that array's 180 ohm
 emitter resistor, so each LSB raises the reference by 3 mV at 27 C and multiplies the stage
-current by a fixed ratio. The design and its changes from the plan are in
+current by a fixed ratio. The control block decodes DIR and EN into ON_F and ON_R with
+an interlock: a side may turn on only when the other side's predriver and ONB output both
+read off, DIR is at its level and EN is high, which gives a dead time of 0.9 to 1.3 ns over
+the corners. The design and its changes from the plan are in
 `doc/design_review.rst`, and the failures met on the way in `doc/failures.rst`.
 
 ## Results
 
 Typical corner (tt, 1.5 V, 27 C), schematic netlists with estimated wire loads, from the
-sign-off run `signoff run signoff/bidiramp.toml` of 2026-12-19 (RESULTS_RUN). No layout is
-drawn yet, so no figure is extracted. Figures at the slow and fast corners and over
+sign-off run `signoff run signoff/bidiramp.toml` that `bash .ci/run` made on a clean clone on
+2026-12-19. No layout is drawn yet, so no figure is extracted. Figures at the slow and fast corners and over
 mismatch are in that run's `build/signoff/bidiramp/spec/table.md`; every row that misses at
 any corner is listed in `signoff/pending`.
 
 | row | limit | tt | worst of tt, slow, fast | status |
 |---|---|---|---|---|
 | trimmed gain at 16 GHz, forward and reverse | 8.5 to 9.5 dB | 9.07 dB (code 13) | 8.96 dB, slow | met |
-| the same, 8 mismatch samples per corner | 8.5 to 9.5 dB | | 8.87 dB, fast sample 4 | met |
-| forward minus reverse gain at the trimmed code | (finding 1) | 0.00 dB | 0.10 dB, fast sample 1 | printed |
-| largest step between adjacent codes | at most 0.5 dB | 0.41 dB | 0.47 dB, fast sample 1 | met |
-| gain span, code 0 to code 15 | at least 4 dB | 3.80 dB | 3.03 dB, slow sample 8 | pending |
-| trimmed code held over supply and temperature | 7.5 to 10.5 dB | 9.30 dB (-40 C, 1.425 V) | 8.09 dB, slow at 85 C, 1.425 V | met |
+| the same, 8 mismatch samples per corner | 8.5 to 9.5 dB | | 8.85 dB, fast sample 1 | met |
+| forward minus reverse gain at the trimmed code | (finding 1) | 0.00 dB | -0.18 to +0.17 dB over the samples | printed |
+| largest step between adjacent codes | at most 0.5 dB | 0.41 dB | 0.49 dB, fast sample 2 | met |
+| gain span, code 0 to code 15 | at least 4 dB | 3.80 dB | 3.05 dB, slow sample 3 | pending |
+| trimmed code held over supply and temperature | 7.5 to 10.5 dB | 8.51 to 9.41 dB | 8.09 dB, slow at 85 C and 1.425 V | met |
 | lowest gain, 8 to 24 GHz | at least 4 dB | 6.56 dB | 6.21 dB, fast | met |
 | gain, S11 and S22 at 8 GHz | (finding 4) | 6.90, -8.1, -10.6 dB | | printed |
-| highest \|S11\|, \|S22\|, 8 to 24 GHz | at most -6 dB | -6.58 dB | -6.18 dB, slow | met |
+| highest S11 and S22, 8 to 24 GHz | at most -6 dB | -6.58 dB | -6.18 dB, slow | met |
 | inactive-direction transmission, 8 to 24 GHz | at most -15 dB | -17.9 dB | -17.4 dB, slow | met |
 | noise figure at 16 GHz | at most 6 dB | 4.59 dB | 5.24 dB, fast | met |
 | Rollett K, 1 to 60 GHz, codes 0 and 15 and idle | at least 1 | 1.39 | 1.27, slow | met |
-| \|delta\|, 1 to 60 GHz | at most 1 | 0.98 | 0.98, fast | met |
-| toggle settling to 1 dB, forward and reverse | at most 10 ns | 5.2, 5.7 ns | 7.1, 7.7 ns, slow | met |
+| magnitude of delta, 1 to 60 GHz | at most 1 | 0.98 | 0.98, fast | met |
+| toggle settling to 1 dB, forward and reverse | at most 10 ns | 5.7, 5.4 ns | 7.6, 7.4 ns, slow | met |
 | port ringing after a toggle, undriven | at most 1 mV | 0.004 mV | 0.004 mV, fast | met |
 | current both stages carry at once in a handover | at most 10 uA (own row) | 3.3 uA | 3.8 uA, slow | met |
-| toggled tone gain, whole macro (function rows) | 7.5 to 10.5 dB | 8.99 dB | 8.82 dB, fast | met |
-| idle stage current at -11 dBm, code 15 | at most 1 uA | 0.26 uA | 0.38 uA, fast | met |
+| toggled tone gain, whole macro (function rows) | 7.5 to 10.5 dB | 9.00 dB | 8.82 dB, fast | met |
+| control dead time, both orders | at least 0.4 ns (own row) | 1.09 ns | 0.93 ns, fast | met |
+| DIR to new ON at 90 % | at most 3 ns (own row) | 2.25 ns | 2.68 ns, slow | met |
+| idle stage current at -11 dBm, code 15 | at most 1 uA | 0.26 uA | 0.26 uA, tt | met |
 | peak Vce of the active stage | at most 3.8 V | 1.62 V | 1.70 V, fast | met |
 | peak reverse Veb of the idle stage | at most 1 V | 0.21 V | 0.21 V, tt | met |
 | idle junction forward peak, output port node peak | (finding 6) | 0.20 V, 0.27 V | | printed |
-| supply power, code 15 | at most 27 mW | 13.4 mW | (typical only) | met |
+| supply power, code 15 | at most 27 mW | 13.5 mW | (typical only) | met |
 | group delay, half peak-to-peak (stretch) | at most 10 ps | 21.5 ps | 21.9 ps, slow | stretch, missed |
 | model agreement, output P1dB (stretch) | 0.5 dB, -2 dBm | | | pending, no model yet |
+
+The whole CI run (`bash .ci/run` on a clean clone, finding 7) took 294 s of wall time and
+25 core-minutes on 8 cores, so about 13 minutes on 2 cores.
 
 ## Use
 
