@@ -102,6 +102,9 @@ def run_bench(deck, run_dir, header, netlist, root, trimmed, code=None):
     os.environ["ROOT"] = str(root)
     composed = run_dir / deck.name
     composed.write_text(compose(text, header, netlist, root, code))
+    if waveform:
+        # a waveform left by an earlier run must not pass for this one's
+        (run_dir / waveform[0]).unlink(missing_ok=True)
     log = ngspice.run(composed, run_dir)
     figures = read_figures(log, expected)
 
