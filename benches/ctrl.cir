@@ -35,10 +35,10 @@ tran 10p 28n
 * thresholds
 let vsup = -100
 meas tran vsup find v(VDD) at=1n
+* no threshold can be set without the supply, so no figure is printed
 if vsup < 1
   echo "supply level not found"
-  let failed = failed + 1
-  let vsup = 1.5
+  quit
 end
 set supply = "$&vsup"
 let lo = 0.1 * vsup
