@@ -50,8 +50,10 @@ specification asks for.
 Operating conditions
 --------------------
 
+Power and settling are from the sign-off run of the README's results table.
+
 =========================  =====================================================
-supply                     1.425 to 1.575 V, 13.4 mW at code 15 (tt)
+supply                     1.425 to 1.575 V, 13.5 mW at code 15 (tt)
 reference                  50 uA PTAT at 27 C on IPTAT, drawn out of the pin
 control inputs             DIR, EN, CODE[3:0], 1.5 V CMOS
 direction change           settled within 1 dB in 5.7 ns (tt), 7.6 ns (slow)
