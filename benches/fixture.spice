@@ -21,5 +21,5 @@ CIPTAT IPTAT 0 0.5p
 * The break-before-make loop in bda_ctrl sends the operating point through
 * gmin and source stepping, which fails at -40 C, so the decoded direction is
 * given as a first guess. The macro must be instance XDUT.
-.nodeset v(xdut.xcore.on_f)={en*dir*vdd} v(xdut.xcore.onb_f)={vdd-en*dir*vdd}
-.nodeset v(xdut.xcore.on_r)={en*vdd-en*dir*vdd} v(xdut.xcore.onb_r)={vdd-en*vdd+en*dir*vdd}
+.nodeset v(xdut.on_f)={en*dir*vdd} v(xdut.onb_f)={vdd-en*dir*vdd}
+.nodeset v(xdut.on_r)={en*vdd-en*dir*vdd} v(xdut.onb_r)={vdd-en*vdd+en*dir*vdd}

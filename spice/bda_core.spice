@@ -1,7 +1,6 @@
-* bidiramp core: control, shared bias, both headers and both stages
+* bidiramp core: shared bias, both headers and both stages
 
-.subckt bda_core PA PB VDD VSS DIR EN CODE3 CODE2 CODE1 CODE0 IPTAT VCF VCR EMF EMR
-Xctrl DIR EN ON_F ONB_F ON_R ONB_R VDD VSS bda_ctrl
+.subckt bda_core PA PB VDD VSS CODE3 CODE2 CODE1 CODE0 IPTAT ON_F ONB_F ON_R ONB_R VCF VCR EMF EMR
 Xbias IPTAT VDD VSS CODE3 CODE2 CODE1 CODE0 ON_F ONB_F ON_R ONB_R VREFF VREFR bda_bias
 
 * forward: A to B

@@ -1,6 +1,6 @@
 * estimated wire loads on the bda_core ports, dropped once the core is extracted
 
-.subckt bda_wires PA PB VDD VSS DIR EN CODE3 CODE2 CODE1 CODE0 IPTAT VCF VCR EMF EMR
+.subckt bda_wires PA PB VDD VSS DIR EN CODE3 CODE2 CODE1 CODE0 IPTAT ON_F ONB_F ON_R ONB_R VCF VCR EMF EMR
 * port nodes, each reaching one base cap and one collector array
 CPA PA VSS 15f
 CPB PB VSS 15f

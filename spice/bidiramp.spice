@@ -1,8 +1,9 @@
-* bidiramp macro: core, port networks, pads and routes to the inductors
+* bidiramp macro: direction control, core, port networks, pads and routes to the inductors
 
 .subckt bidiramp RFA RFB VDD VSS DIR EN CODE3 CODE2 CODE1 CODE0 IPTAT
-Xcore PA PB VDD VSS DIR EN CODE3 CODE2 CODE1 CODE0 IPTAT VCF VCR EMF EMR bda_core
-Xwires PA PB VDD VSS DIR EN CODE3 CODE2 CODE1 CODE0 IPTAT VCF VCR EMF EMR bda_wires
+Xctrl DIR EN ON_F ONB_F ON_R ONB_R VDD VSS bda_ctrl
+Xcore PA PB VDD VSS CODE3 CODE2 CODE1 CODE0 IPTAT ON_F ONB_F ON_R ONB_R VCF VCR EMF EMR bda_core
+Xwires PA PB VDD VSS DIR EN CODE3 CODE2 CODE1 CODE0 IPTAT ON_F ONB_F ON_R ONB_R VCF VCR EMF EMR bda_wires
 
 * pads
 CPADA RFA VSS 15f
@@ -29,4 +30,10 @@ CRTSA SA VSS 8f
 CRTSB SB VSS 8f
 CRTPA VCR VSS 8f
 CRTPB VCF VSS 8f
+
+* routes from the control block to the core
+CRTONF ON_F VSS 10f
+CRTONBF ONB_F VSS 10f
+CRTONR ON_R VSS 10f
+CRTONBR ONB_R VSS 10f
 .ends bidiramp
