@@ -15,11 +15,7 @@ RDRIFT drift VSS 1Meg
 BFWD RFB VSS I=V(RFA)*V(EN)/V(VDD)*V(DIR)/V(VDD)*exp((5.2+slope*V(step)+V(drift))*log(10)/20)/25
 BREV RFA VSS I=V(RFB)*V(EN)/V(VDD)*(1-V(DIR)/V(VDD))*exp((5.0+slope*V(step)+V(drift))*log(10)/20)/25
 
-* decoded direction nets, named as in the real core for the fixture's nodeset
-Xcore VSS stub_core
-.ends
-
-.subckt stub_core VSS
+* decoded direction nets, named as in the real macro for the fixture's nodeset
 RONF ON_F VSS 1Meg
 RONBF ONB_F VSS 1Meg
 RONR ON_R VSS 1Meg
