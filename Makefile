@@ -8,10 +8,13 @@ PYTHON ?= python3
 XSCHEM_FLAGS := -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
 export PDK := ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: netlist bench trim check test signoff plots layout model sweeps clean
+.PHONY: netlist core-netlist bench trim check test signoff plots layout layout-plot model sweeps clean
 
 netlist: $(NETLISTS) build/xschem/cells.spice
 
@@ -24,6 +27,25 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 
 build/xschem/cells.spice: $(NETLISTS)
 	cat $^ > $@
+
+# what LVS compares the drawn core against: its three drawn leaves and the core itself
+core-netlist: build/core/bda_core.spice
+
+build/core/bda_core.spice: build/xschem/bda_bias.spice build/xschem/bda_header.spice \
+		build/xschem/bda_stage.spice spice/bda_core.spice
+	@mkdir -p $(@D)
+	cat $^ > $@
+
+# Magic draws the core, then KLayout adds the EXTBlock that Magic leaves off rppd
+layout: build/layout/bda_core.gds
+
+build/layout/bda_core.gds: layout/bda_core.tcl layout/extblock.py
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/bda_core.tcl </dev/null
+	klayout -b -r layout/extblock.py -rd gds=$@
+
+layout-plot: build/layout/bda_core.gds
+	klayout -zz -r layout/plot.py -rd gds=$< -rd png=doc/layout_core.png
 
 # one direction's S-parameters at the trimmed code, outside sign-off
 bench: netlist
@@ -46,7 +68,7 @@ plots: netlist
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
+signoff: netlist core-netlist layout
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; signoff run $$config; \
@@ -54,7 +76,7 @@ signoff: netlist
 
 check: test signoff
 
-layout model sweeps:
+model sweeps:
 	@echo "make $@: not built yet, listed in signoff/pending"; exit 1
 
 clean:

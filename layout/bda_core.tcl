@@ -1,0 +1,1152 @@
+# bda_core drawn from scratch: magic -dnull -noconsole -rcfile <kit magicrc> layout/bda_core.tcl
+# The core is point symmetric about its centre: the forward half (stage F, its reference array,
+# bias switches and header) is drawn above the centre line and the same code draws the reverse
+# half turned by 180 degrees below it. The shared mirror, DAC and logic sit in the upper half.
+
+# Device sizes as the leaf schematics give them: MOS {w l ng}, resistors and MIMs {w l},
+# npn13G2 arrays as a count of Nx=1 units.
+set size {
+    stage_units     16
+    stage_cap       {13.5 13.5}
+    stage_res       {2 1.65}
+    stage_pulldown  {4 0.45 1}
+    ref_units       8
+    ref_base_res    {0.5 9.9}
+    ref_emit_res    {4 2.5}
+    ref_cap         {18.3 18.3}
+    ref_switch      {8 0.45 2}
+    steer           {100 0.45 10}
+    mirror_in       {30 1 6}
+    bank            {160 1 32}
+    dac             {{10 1 2} {20 1 4} {40 1 8} {80 1 16}}
+    dac_switch      {4 0.45 1}
+    dac_off         {4 0.45 1}
+    code_inv_p      {2 0.45 1}
+    code_inv_n      {1 0.45 1}
+    sum_off         {4 0.45 1}
+    nor_p           {4 0.45 1}
+    nor_n           {1 0.45 1}
+    mirror_cap      {25.8 25.8}
+    header          {1200 0.45 60}
+    driver_p        {{2 0.45 1} {8 0.45 2} {40 0.45 8}}
+    driver_n        {{1 0.45 1} {4 0.45 1} {20 0.45 4}}
+    header_cap      {51.6 51.6}
+    keeper          {0.5 19}
+}
+
+set out build/layout/bda_core.gds
+
+proc size {key {index {}}} {
+    set value [dict get $::size $key]
+    if {$index ne {}} { set value [lindex $value $index] }
+    return $value
+}
+
+# finger width, length and count of a {w l ng} entry
+proc fingers {entry} {
+    lassign $entry w l ng
+    return [list [expr {$w / double($ng)}] $l $ng]
+}
+
+# ---------------------------------------------------------------------------------------------
+# drawing helpers: um on the 5 nm grid, drawn through the current half turn
+set ::turn 1
+
+proc g {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
+
+proc place_box {x1 y1 x2 y2} {
+    set t $::turn
+    set xa [expr {$t * $x1}]; set xb [expr {$t * $x2}]
+    set ya [expr {$t * $y1}]; set yb [expr {$t * $y2}]
+    if {$xa > $xb} { lassign [list $xb $xa] xa xb }
+    if {$ya > $yb} { lassign [list $yb $ya] ya yb }
+    box values [g $xa] [g $ya] [g $xb] [g $yb]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    place_box $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc clear {layer x1 y1 x2 y2} {
+    place_box $x1 $y1 $x2 $y2
+    erase $layer
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name FreeSans 0.4um 0 0 0 c $layer
+}
+
+# kit npn13G2 unit with its emitter at (x, y), collector up or down
+proc npn {x y up} {
+    set orient [expr {$up ? 0 : "v"}]
+    if {$::turn < 0} { set orient [expr {$up ? 180 : "h"}] }
+    place_box $x $y $x $y
+    getcell npn13G2 $orient child 0 0
+}
+
+set ::metals {metal1 metal2 metal3 metal4 metal5 metal6 metal7}
+set ::cuts {via1 via2 via3 via4 via5 via6}
+
+# via between metal level and level + 1 over a rectangle, both metals painted
+proc via {level x1 y1 x2 y2} {
+    rect [lindex $::metals [expr {$level - 1}]] $x1 $y1 $x2 $y2
+    rect [lindex $::metals $level] $x1 $y1 $x2 $y2
+    rect [lindex $::cuts [expr {$level - 1}]] $x1 $y1 $x2 $y2
+    # TopVia1 needs 0.42 of TopMetal1 around its cut
+    if {$level == 5} {
+        rect metal6 [expr {$x1 - 0.45}] [expr {$y1 - 0.45}] [expr {$x2 + 0.45}] [expr {$y2 + 0.45}]
+    }
+}
+
+proc stack {from to x1 y1 x2 y2} {
+    for {set level $from} {$level < $to} {incr level} { via $level $x1 $y1 $x2 $y2 }
+}
+
+# vertical or horizontal wire of a given width along a centre line
+proc vwire {layer x y1 y2 {width 0.3}} {
+    rect $layer [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
+}
+proc hwire {layer y x1 x2 {width 0.3}} {
+    rect $layer $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
+}
+
+# ---------------------------------------------------------------------------------------------
+# devices
+
+# Thick-oxide MOS row: vertical gates of length l over a w high diffusion with its lower left
+# corner at (x, y). strips names the net of each source and drain strip, gates the net of each
+# finger; neighbouring fingers on one net share a contacted poly bar on the given side.
+# Returns the strips as {x net} and the gate bars as {x1 x2 net} with the bar's y span.
+proc fets {kind x y w l strips gates {side top}} {
+    set diff [expr {$kind eq "p" ? "hvpdiff" : "hvndiff"}]
+    set cont [expr {$kind eq "p" ? "hvpdc" : "hvndc"}]
+    set nf [llength $gates]
+    if {[llength $strips] != $nf + 1} { error "fets: [llength $strips] strips for $nf gates" }
+    set xs {}
+    for {set i 0} {$i <= $nf} {incr i} { lappend xs [expr {$x + 0.15 + $i * ($l + 0.38)}] }
+    rect $diff $x $y [expr {[lindex $xs end] + 0.15}] [expr {$y + $w}]
+    set out {}
+    foreach xc $xs net $strips {
+        rect $cont [expr {$xc - 0.08}] [expr {$y + 0.07}] [expr {$xc + 0.08}] [expr {$y + $w - 0.07}]
+        rect metal1 [expr {$xc - 0.08}] [expr {$y + 0.02}] [expr {$xc + 0.08}] [expr {$y + $w - 0.02}]
+        lappend out [list $xc $net]
+    }
+    set yb [expr {$side eq "top" ? $y + $w + 0.18 : $y - 0.48}]
+    set bars {}
+    set start 0
+    for {set i 0} {$i < $nf} {incr i} {
+        set gx [expr {[lindex $xs $i] + 0.19}]
+        rect poly $gx [expr {$y - 0.18}] [expr {$gx + $l}] [expr {$y + $w + 0.18}]
+        set net [lindex $gates $i]
+        if {$i == $nf - 1 || [lindex $gates [expr {$i + 1}]] ne $net} {
+            set x1 [expr {[lindex $xs $start] + 0.19}]
+            set x2 [expr {$gx + $l}]
+            gate_bar $x1 $x2 $yb
+            lappend bars [list $x1 $x2 $net]
+            set start [expr {$i + 1}]
+        }
+    }
+    return [dict create strips $out bars $bars bar [list $yb [expr {$yb + 0.3}]] \
+        y1 $y y2 [expr {$y + $w}] x1 $x x2 [expr {[lindex $xs end] + 0.15}]]
+}
+
+# contacted poly bar 0.3 high from y up, with Metal1 over it
+proc gate_bar {x1 x2 y} {
+    rect poly $x1 $y $x2 [expr {$y + 0.3}]
+    rect pc [expr {$x1 + 0.07}] [expr {$y + 0.07}] [expr {$x2 - 0.07}] [expr {$y + 0.23}]
+    rect metal1 [expr {$x1 + 0.02}] [expr {$y + 0.02}] [expr {$x2 - 0.02}] [expr {$y + 0.28}]
+}
+
+# substrate (p, hp for thick oxide) or well (n) tie with its contact and Metal1
+proc tap {kind x1 y1 x2 y2} {
+    set diff [dict get {p psubdiff hp hvpsubdiff n hvnsubdiff} $kind]
+    set cont [dict get {p psc hp hvpsc n hvnsc} $kind]
+    rect $diff $x1 $y1 $x2 $y2
+    rect $cont [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
+    rect metal1 [expr {$x1 + 0.02}] [expr {$y1 + 0.02}] [expr {$x2 - 0.02}] [expr {$y2 - 0.02}]
+}
+
+# MIM w by l with its lower left corner at (x, y): Metal5 bottom plate 0.6 larger all round,
+# top plate contact 0.2 inside the MIM
+proc mim {x y w l} {
+    rect metal5 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + $w + 0.6}] [expr {$y + $l + 0.6}]
+    rect mimcap $x $y [expr {$x + $w}] [expr {$y + $l}]
+    rect mimcc [expr {$x + 0.2}] [expr {$y + 0.2}] [expr {$x + $w - 0.2}] [expr {$y + $l - 0.2}]
+}
+
+# p+ poly resistor w wide with its body l long running up from (x, y). Each contact head is
+# 0.43 long and carries Metal1 centred 0.28 beyond the body. Returns the two head centres.
+proc rppd {x y w l} {
+    rect poly $x [expr {$y - 0.43}] [expr {$x + $w}] $y
+    rect pres $x $y [expr {$x + $w}] [expr {$y + $l}]
+    rect poly $x [expr {$y + $l}] [expr {$x + $w}] [expr {$y + $l + 0.43}]
+    set heads [list [expr {$y - 0.28}] [expr {$y + $l + 0.28}]]
+    foreach yc $heads {
+        rect pc [expr {$x + 0.07}] [expr {$yc - 0.08}] [expr {$x + $w - 0.07}] [expr {$yc + 0.08}]
+        rect metal1 [expr {$x + 0.02}] [expr {$yc - 0.13}] [expr {$x + $w - 0.02}] [expr {$yc + 0.13}]
+    }
+    return $heads
+}
+
+# the same resistor lying down, its body running right from (x, y)
+proc rppd_across {x y w l} {
+    rect poly [expr {$x - 0.43}] $y $x [expr {$y + $w}]
+    rect pres $x $y [expr {$x + $l}] [expr {$y + $w}]
+    rect poly [expr {$x + $l}] $y [expr {$x + $l + 0.43}] [expr {$y + $w}]
+    set heads [list [expr {$x - 0.28}] [expr {$x + $l + 0.28}]]
+    foreach xc $heads {
+        rect pc [expr {$xc - 0.08}] [expr {$y + 0.07}] [expr {$xc + 0.08}] [expr {$y + $w - 0.07}]
+        rect metal1 [expr {$xc - 0.13}] [expr {$y + 0.02}] [expr {$xc + 0.13}] [expr {$y + $w - 0.02}]
+    }
+    return $heads
+}
+
+# ---------------------------------------------------------------------------------------------
+# rails: each MOS strip reaches the Metal2 rail of its net on a Metal1 extension with a via,
+# each gate bar reaches the Metal3 rail of its net on a Metal2 riser
+
+proc rail {layer net y1 y2 x1 x2} {
+    rect $layer $x1 $y1 $x2 $y2
+    return [list $net [list $y1 $y2]]
+}
+
+proc strips_to_rails {row rails {skip {}}} {
+    set ydev [dict get $row y1]
+    set ytop [dict get $row y2]
+    foreach strip [dict get $row strips] {
+        lassign $strip x net
+        if {$net in $skip} continue
+        if {![dict exists $rails $net]} { error "no rail for strip net $net" }
+        lassign [dict get $rails $net] y1 y2
+        if {$y2 < $ydev} {
+            rect metal1 [expr {$x - 0.08}] $y1 [expr {$x + 0.08}] [expr {$ydev + 0.1}]
+        } else {
+            rect metal1 [expr {$x - 0.08}] [expr {$ytop - 0.1}] [expr {$x + 0.08}] $y2
+        }
+        via 1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+    }
+}
+
+proc gates_to_rails {row rails {skip {}}} {
+    lassign [dict get $row bar] yb1 yb2
+    foreach bar [dict get $row bars] {
+        lassign $bar x1 x2 net
+        if {$net in $skip} continue
+        if {![dict exists $rails $net]} { error "no rail for gate net $net" }
+        lassign [dict get $rails $net] y1 y2
+        set x [expr {($x1 + $x2) / 2.0}]
+        via 1 [expr {$x - 0.18}] [expr {$yb1 + 0.02}] [expr {$x + 0.18}] [expr {$yb2 - 0.02}]
+        if {$y1 > $yb2} {
+            rect metal2 [expr {$x - 0.13}] $yb1 [expr {$x + 0.13}] $y2
+        } else {
+            rect metal2 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $yb2
+        }
+        via 2 [expr {$x - 0.18}] $y1 [expr {$x + 0.18}] $y2
+    }
+}
+
+# ---------------------------------------------------------------------------------------------
+# npn13G2 arrays
+
+# Kit units in rows that share their rings, a dummy at each end of every row. Rows alternate
+# collector up and collector down from the top, so each row pair shares a base bus or a
+# collector bus (Metal1 with a Metal2 strip of the same height over it). The outer ring gets
+# substrate contacts and the dummies are tied to it.
+proc npn_array {x0 ytop rows active} {
+    if {$rows % 2} { error "npn_array: rows must pair up" }
+    set cols [expr {$active + 2}]
+    set xs {}
+    for {set c 0} {$c < $cols} {incr c} { lappend xs [expr {$x0 + 3.15 + 5.8 * $c}] }
+    set ys {}
+    set y [expr {$ytop - 3.58}]
+    for {set r 0} {$r < $rows} {incr r} {
+        lappend ys $y
+        set y [expr {$y - ($r % 2 ? 6.66 : 5.76)}]
+    }
+    set ybot [expr {[lindex $ys end] - 3.58}]
+    set xend [expr {[lindex $xs end] + 3.15}]
+    set emitters {}
+    for {set r 0} {$r < $rows} {incr r} {
+        foreach x $xs { npn $x [lindex $ys $r] [expr {$r % 2 == 0}] }
+        foreach x [lrange $xs 1 $active] { lappend emitters [list $x [lindex $ys $r]] }
+    }
+
+    # buses
+    set xa [expr {[lindex $xs 1] - 0.975}]
+    set xb [expr {[lindex $xs $active] + 0.975}]
+    set collectors [list [list [expr {[lindex $ys 0] + 1.0}] [expr {[lindex $ys 0] + 2.9}]]]
+    set bases {}
+    for {set r 0} {$r < $rows - 1} {incr r} {
+        set strip [list [expr {[lindex $ys [expr {$r + 1}]] + 1.0}] [expr {[lindex $ys $r] - 1.0}]]
+        if {$r % 2 == 0} { lappend bases $strip } else { lappend collectors $strip }
+    }
+    lappend collectors [list [expr {[lindex $ys end] - 2.9}] [expr {[lindex $ys end] - 1.0}]]
+    foreach strip [concat $collectors $bases] {
+        lassign $strip y1 y2
+        rect metal1 $xa $y1 $xb $y2
+        rect metal2 $xa $y1 $xb $y2
+        foreach xc [lrange $xs 1 $active] {
+            via 1 [expr {$xc - 0.8}] [expr {$y1 + 0.1}] [expr {$xc + 0.8}] [expr {$y2 - 0.1}]
+        }
+    }
+
+    # substrate contacts round the outer ring
+    foreach {x1 y1 x2 y2} [list $x0 $ybot [expr {$x0 + 0.5}] $ytop \
+            [expr {$xend - 0.5}] $ybot $xend $ytop \
+            $x0 $ybot $xend [expr {$ybot + 0.5}] \
+            $x0 [expr {$ytop - 0.5}] $xend $ytop] {
+        rect psc [expr {$x1 + 0.17}] [expr {$y1 + 0.17}] [expr {$x2 - 0.17}] [expr {$y2 - 0.17}]
+        rect metal1 [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
+    }
+
+    # dummies: collector, emitter and base tied to the ring
+    foreach c [list 0 [expr {$cols - 1}]] side {-1 1} {
+        set xc [lindex $xs $c]
+        set xi [expr {$xc + $side * 1.2}]
+        rect metal1 [expr {$xc + $side * 3.1}] [expr {$ybot + 0.12}] $xi [expr {$ytop - 0.12}]
+        for {set r 0} {$r < $rows} {incr r} {
+            set yc [lindex $ys $r]
+            set s [expr {$r % 2 ? -1 : 1}]
+            rect metal1 $xi [expr {$yc + $s * 1.02}] [expr {$xc - $side * 0.9}] [expr {$yc + $s * 1.26}]
+            rect metal1 $xi [expr {$yc - $s * 1.01}] [expr {$xc - $side * 0.9}] [expr {$yc - $s * 1.25}]
+            rect metal1 $xi [expr {$yc - 0.3}] $xc [expr {$yc + 0.3}]
+        }
+    }
+    return [dict create xs $xs ys $ys x1 $x0 x2 $xend y1 $ybot y2 $ytop xa $xa xb $xb \
+        collectors $collectors bases $bases emitters $emitters]
+}
+
+# Metal3 emitter plate from x1 to x2 over the array, with vias onto every active emitter pad
+proc emitter_plate {array x1 x2 {holes {}}} {
+    rect metal3 $x1 [expr {[dict get $array y1] + 0.2}] $x2 [expr {[dict get $array y2] - 0.2}]
+    foreach hole $holes { clear metal3 {*}$hole }
+    foreach e [dict get $array emitters] {
+        lassign $e x y
+        via 2 [expr {$x - 0.82}] [expr {$y - 0.66}] [expr {$x + 0.82}] [expr {$y + 0.66}]
+    }
+}
+
+proc array_height {rows} {
+    set h 7.16
+    for {set r 0} {$r < $rows - 1} {incr r} { set h [expr {$h + ($r % 2 ? 6.66 : 5.76)}] }
+    return $h
+}
+
+# ---------------------------------------------------------------------------------------------
+# floorplan of a stage row, left to right: port strap, base cap, base resistor, base bar, the
+# array, the collector bar under the other port's strap
+
+set rows 4
+set active [expr {[size stage_units] / $rows}]
+if {$active * $rows != [size stage_units]} { error "stage units do not fill $rows rows" }
+set ref_rows 2
+set ref_active [expr {[size ref_units] / $ref_rows}]
+if {$ref_active * $ref_rows != [size ref_units] || $ref_active > $active} {
+    error "reference units do not fit two rows over the stage array"
+}
+lassign [size stage_cap] cap_w cap_l
+lassign [size stage_res] res_w res_l
+set array_w [expr {5.8 * ($active + 2) + 0.5}]
+set W [expr {4.5 + $cap_w + 0.6 + 0.5 + $res_w + 0.8 + 2.0 + $array_w + 2.6}]
+set xL [expr {-$W / 2.0}]
+set xR [expr {$W / 2.0}]
+set cap_x [expr {$xL + 4.5}]
+set cap_edge [expr {$cap_x + $cap_w + 0.6}]
+set res_x [expr {$cap_edge + 0.5}]
+set base_bar [expr {$res_x + $res_w + 0.8}]
+set array_x [expr {$base_bar + 2.0}]
+set array_x2 [expr {$array_x + $array_w}]
+set array_top [expr {0.8 + [array_height $rows]}]
+set coll_bar [expr {$array_x2 + 0.6}]
+set ref_top [expr {$array_top - 0.5 + [array_height $ref_rows]}]
+
+# level A, beside and above the stage: Metal2 rails under the steering row, Metal3 gate rails
+# over it
+set rail_a {VDD 21.9 BANK 22.6 SUM 23.3 VREF 24.0 EF 24.7 VSS 25.4}
+set row_a [expr {[dict get $rail_a VSS] + 1.2}]
+set steer_w [lindex [fingers [size steer]] 0]
+set gate_a [expr {$row_a + $steer_w + 0.9}]
+set ::rails_a {}
+foreach {net y} $rail_a { dict set ::rails_a $net [list $y [expr {$y + 0.4}]] }
+dict set ::rails_a ONB [list $gate_a [expr {$gate_a + 0.4}]]
+dict set ::rails_a ON [list [expr {$gate_a + 0.8}] [expr {$gate_a + 1.2}]]
+
+# ---------------------------------------------------------------------------------------------
+# one half: stage row, reference array, steering and bias switch, header
+
+proc stage_row {} {
+    global xL xR cap_x cap_w cap_l cap_edge res_x res_w res_l base_bar array_x array_top coll_bar rows active
+    set a [npn_array $array_x $array_top $rows $active]
+    set yc [expr {([dict get $a y1] + [dict get $a y2]) / 2.0}]
+
+    # base: strips to the bar, stacked up to the cap's bottom plate
+    set ys {}
+    foreach strip [dict get $a bases] {
+        lassign $strip y1 y2
+        rect metal2 $base_bar $y1 [dict get $a xa] $y2
+        lappend ys $y1 $y2
+    }
+    set ys [lsort -real $ys]
+    rect metal2 $base_bar [lindex $ys 0] [expr {$base_bar + 1.2}] [lindex $ys end]
+    stack 2 5 $base_bar [expr {$yc - 1.2}] [expr {$base_bar + 1.2}] [expr {$yc + 1.2}]
+    mim $cap_x [expr {$yc - $cap_l / 2.0}] $cap_w $cap_l
+    rect metal5 [expr {$cap_edge - 1.0}] [expr {$yc - 1.5}] [expr {$base_bar + 1.2}] [expr {$yc + 1.5}]
+
+    # input: top plate out to the port strap at the left edge
+    rect metal6 $xL [expr {$yc - $cap_l / 2.0 + 0.2}] [expr {$cap_x + 0.2}] [expr {$yc + $cap_l / 2.0 - 0.2}]
+
+    # base feed resistor: near end to the bar, far end (VREF) on Metal3 up to its rail
+    lassign [rppd $res_x [expr {$yc + 2.0}] $res_w $res_l] y_vb y_base
+    via 1 [expr {$res_x + $res_w - 0.4}] [expr {$y_base - 0.13}] [expr {$res_x + $res_w - 0.02}] [expr {$y_base + 0.13}]
+    rect metal2 [expr {$res_x + $res_w - 0.4}] [expr {$y_base - 0.13}] [expr {$base_bar + 0.5}] [expr {$y_base + 0.3}]
+    stack 1 3 [expr {$res_x + 0.02}] [expr {$y_vb - 0.2}] [expr {$res_x + 0.42}] [expr {$y_vb + 0.2}]
+    lassign [dict get $::rails_a VREF] r1 r2
+    rect metal3 [expr {$res_x + 0.02}] [expr {$y_vb - 0.2}] [expr {$res_x + 0.42}] $r2
+    via 2 [expr {$res_x + 0.02}] $r1 [expr {$res_x + 0.42}] $r2
+
+    # pull-down on the far end, gate on a Metal3 riser to its rail
+    lassign [fingers [size stage_pulldown]] w l nf
+    set y2 [expr {$y_vb - 1.1}]
+    set pd [fets n $res_x [expr {$y2 - $w}] $w $l [lrepeat [expr {$nf + 1}] X] [lrepeat $nf ONB] bottom]
+    set xs [lmap s [dict get $pd strips] {lindex $s 0}]
+    foreach x $xs i [lsearch -all $xs *] {
+        if {$i % 2 == 0} {
+            rect metal1 [expr {$x - 0.08}] [expr {$y2 - 0.1}] [expr {$x + 0.08}] [expr {$y_vb - 0.1}]
+        } else {
+            rect metal1 [expr {$x - 0.08}] [expr {$y2 - $w + 0.5}] [expr {[dict get $pd x2] + 0.5}] [expr {$y2 - $w + 0.8}]
+        }
+    }
+    set xt [expr {[dict get $pd x2] + 0.4}]
+    tap hp $xt [expr {$y2 - $w}] [expr {$xt + 0.4}] $y2
+    lassign [dict get $pd bar] yb1 yb2
+    set xg [expr {$res_x + 1.05}]
+    via 1 [expr {$res_x + 0.44}] [expr {$yb1 + 0.02}] [expr {$res_x + 0.7}] [expr {$yb2 - 0.02}]
+    rect metal2 [expr {$res_x + 0.44}] $yb1 [expr {$xg + 0.3}] $yb2
+    via 2 $xg $yb1 [expr {$xg + 0.3}] $yb2
+    lassign [dict get $::rails_a ONB] r1 r2
+    rect metal3 $xg $yb1 [expr {$xg + 0.3}] $r2
+
+    # emitters: one plate over the array out to the right edge, open round the collector stacks
+    set holes {}
+    foreach strip [dict get $a collectors] {
+        lassign $strip y1 y2
+        lappend holes [list [expr {$coll_bar - 0.35}] [expr {$y1 - 0.25}] [expr {$xR + 1.0}] [expr {$y2 + 0.25}]]
+    }
+    emitter_plate $a [expr {[dict get $a x1] - 0.2}] $xR $holes
+
+    # collectors: strips to the bar, each stacked up to the port strap
+    set ys {}
+    foreach strip [dict get $a collectors] {
+        lassign $strip y1 y2
+        rect metal2 [dict get $a xb] $y1 [expr {$coll_bar + 1.5}] $y2
+        stack 2 6 $coll_bar [expr {$y1 + 0.1}] [expr {$coll_bar + 1.5}] [expr {$y2 - 0.1}]
+        lappend ys $y1 $y2
+    }
+    set ys [lsort -real $ys]
+    rect metal2 $coll_bar [lindex $ys 0] [expr {$coll_bar + 1.5}] [lindex $ys end]
+    rect metal6 [expr {$coll_bar - 0.45}] [expr {-($yc + $cap_l / 2.0 - 0.2)}] $xR [lindex $ys end]
+    return [dict create array $a yc $yc holes $holes]
+}
+
+# reference array over the stage array, its base resistor, emitter resistor, steering pfet and
+# bias switch, on the level A rails
+proc level_a {} {
+    global xL xR array_x array_x2 array_top ref_top ref_rows ref_active res_x row_a
+    set rails $::rails_a
+    set x1 $array_x
+    set a [npn_array $x1 $ref_top $ref_rows $ref_active]
+
+    # Metal2 rails from the left edge; VREF runs on to its bar beside the array
+    foreach net {VDD BANK SUM EF VSS} {
+        lassign [dict get $rails $net] y1 y2
+        rect metal2 [expr {$xL + 1.0}] $y1 [expr {$x1 - 2.8}] $y2
+    }
+    lassign [dict get $rails VREF] y1 y2
+    rect metal2 [expr {$xL + 1.0}] $y1 [expr {$x1 - 0.4}] $y2
+    lassign [dict get $rails VSS] y1 y2
+    via 1 [expr {$x1 - 3.3}] $y1 [expr {$x1 - 2.8}] $y2
+    rect metal1 [expr {$x1 - 3.3}] $y1 [expr {$x1 + 0.38}] $y2
+
+    # collectors (VREF) to the bar at the left
+    set ys {}
+    foreach strip [dict get $a collectors] {
+        lassign $strip y1 y2
+        rect metal2 [expr {$x1 - 1.4}] $y1 [dict get $a xa] $y2
+        lappend ys $y2
+    }
+    set vref_top [lindex [lsort -real $ys] end]
+    rect metal2 [expr {$x1 - 1.4}] [lindex [dict get $rails VREF] 0] [expr {$x1 - 0.4}] $vref_top
+
+    # base: over the dummy column on Metal3 to the base resistor, which runs up to VREF
+    lassign [lindex [dict get $a bases] 0] yb1 yb2
+    rect metal2 [expr {$x1 + 0.6}] $yb1 [dict get $a xa] $yb2
+    via 2 [expr {$x1 + 0.6}] [expr {$yb1 + 0.1}] [expr {$x1 + 2.0}] [expr {$yb2 - 0.1}]
+    rect metal3 [expr {$x1 - 2.3}] [expr {$yb1 + 0.1}] [expr {$x1 + 0.6}] [expr {$yb2 - 0.1}]
+    lassign [size ref_base_res] w l
+    lassign [rppd [expr {$x1 - 2.3}] [expr {$row_a + 0.2}] $w $l] y_base y_vref
+    rect metal3 [expr {$x1 - 2.3}] [expr {$y_base - 0.2}] [expr {$x1 - 2.3 + $w}] [expr {$yb2 - 0.1}]
+    stack 1 3 [expr {$x1 - 2.3}] [expr {$y_base - 0.2}] [expr {$x1 - 2.3 + $w}] [expr {$y_base + 0.2}]
+    via 1 [expr {$x1 - 2.3}] [expr {$y_vref - 0.2}] [expr {$x1 - 2.3 + $w}] [expr {$y_vref + 0.2}]
+    rect metal2 [expr {$x1 - 2.3}] [expr {$y_vref - 0.2}] [expr {$x1 - 0.4}] [expr {$y_vref + 0.2}]
+
+    # emitters (EF): plate over the active columns, on Metal4 to the emitter resistor
+    set ye1 [expr {[dict get $a y1] + 0.56}]
+    set ye2 [expr {[dict get $a y2] - 0.2}]
+    rect metal3 [expr {$x1 + 2.5}] $ye1 [expr {$array_x2 - 0.3}] $ye2
+    foreach e [dict get $a emitters] {
+        lassign $e x y
+        via 2 [expr {$x - 0.82}] [expr {$y - 0.66}] [expr {$x + 0.82}] [expr {$y + 0.66}]
+    }
+
+    # steering pfet (BANK to VREF, gate ONB) with its well tie, then the bias switch
+    # (SUM to EF, gate ON) and the emitter resistor
+    set x [expr {$xL + 1.0}]
+    lassign [fingers [size steer]] w l nf
+    tap n $x $row_a [expr {$x + 0.4}] [expr {$row_a + $w}]
+    lassign [dict get $rails VDD] y1 y2
+    rect metal1 [expr {$x + 0.05}] $y1 [expr {$x + 0.35}] [expr {$row_a + 0.1}]
+    via 1 [expr {$x + 0.05}] $y1 [expr {$x + 0.35}] $y2
+    set strips {}
+    for {set i 0} {$i <= $nf} {incr i} { lappend strips [expr {$i % 2 ? "VREF" : "BANK"}] }
+    set steer [fets p [expr {$x + 1.1}] $row_a $w $l $strips [lrepeat $nf ONB]]
+    rect nwell [expr {$x - 0.62}] [expr {$row_a - 0.62}] [expr {[dict get $steer x2] + 0.62}] [expr {$row_a + $w + 0.62}]
+    strips_to_rails $steer $rails
+    gates_to_rails $steer $rails
+
+    set x [expr {[dict get $steer x2] + 1.3}]
+    lassign [fingers [size ref_switch]] w l nf
+    set strips {}
+    for {set i 0} {$i <= $nf} {incr i} { lappend strips [expr {$i % 2 ? "SUM" : "EF"}] }
+    set switch [fets n $x $row_a $w $l $strips [lrepeat $nf ON]]
+    strips_to_rails $switch $rails
+    gates_to_rails $switch $rails
+
+    set x [expr {[dict get $switch x2] + 0.9}]
+    lassign [size ref_emit_res] w l
+    lassign [rppd $x [expr {$row_a + 0.43}] $w $l] y_ef y_vss
+    lassign [dict get $rails EF] y1 y2
+    rect metal1 [expr {$x + 0.1}] $y1 [expr {$x + 0.4}] $y_ef
+    via 1 [expr {$x + 0.1}] $y1 [expr {$x + 0.4}] $y2
+    via 1 [expr {$x + $w - 0.5}] [expr {$y_vss - 0.13}] [expr {$x + $w - 0.1}] [expr {$y_vss + 0.13}]
+    lassign [dict get $rails VSS] y1 y2
+    rect metal2 [expr {$x + $w - 0.5}] $y1 [expr {$x + $w - 0.1}] [expr {$y_vss + 0.13}]
+    set x_ef [expr {$x + 1.0}]
+    rect metal4 [expr {$x_ef}] [lindex [dict get $rails EF] 0] [expr {$x_ef + 0.6}] [expr {$ye1 + 4.3}]
+    stack 2 4 [expr {$x_ef}] [lindex [dict get $rails EF] 0] [expr {$x_ef + 0.6}] [lindex [dict get $rails EF] 1]
+    rect metal4 $x_ef [expr {$ye1 + 3.7}] [expr {$x1 + 3.5}] [expr {$ye1 + 4.3}]
+    via 3 [expr {$x1 + 2.6}] [expr {$ye1 + 3.7}] [expr {$x1 + 3.5}] [expr {$ye1 + 4.3}]
+
+    # gate rails to the left edge, where ON and ONB are labelled
+    foreach net {ONB ON} {
+        lassign [dict get $rails $net] y1 y2
+        rect metal3 $xL $y1 [expr {$res_x + 1.4}] $y2
+    }
+    return [dict create array $a vref_top $vref_top]
+}
+
+# header: the big pfet on VC and VDD rails with its driver chain beside it, the decoupling MIM
+# over level A and the keeper under the rails
+set hdr_vc 81.6
+set hdr_row [expr {$hdr_vc + 4.0}]
+set hdr_finger 25.0
+
+proc header {} {
+    global xL xR hdr_vc hdr_row hdr_finger
+    lassign [size header] w l
+    set nf [expr {int(ceil($w / $hdr_finger - 1e-9))}]
+    set w [expr {$w / double($nf)}]
+    set rails [dict create VC [list $hdr_vc [expr {$hdr_vc + 1.7}]] VDD [list [expr {$hdr_vc + 2.2}] [expr {$hdr_vc + 3.4}]]]
+    set x0 [expr {$xL + 1.9}]
+
+    # the header pfet in two halves with a well tie between them, ties at both ends and a tie
+    # along the top
+    set strips {}
+    for {set i 0} {$i <= $nf} {incr i} { lappend strips [expr {$i % 2 ? "VC" : "VDD"}] }
+    set n1 [expr {$nf / 2}]
+    set mh [fets p $x0 $hdr_row $w $l [lrange $strips 0 $n1] [lrepeat $n1 GATE]]
+    set xm [expr {[dict get $mh x2] + 0.7}]
+    set mh2 [fets p [expr {$xm + 1.1}] $hdr_row $w $l [lrange $strips 0 [expr {$nf - $n1}]] [lrepeat [expr {$nf - $n1}] GATE]]
+    set x2 [dict get $mh2 x2]
+    lassign [dict get $mh bar] b1 b2
+    rect metal1 [expr {[dict get $mh x2] - 0.36}] [expr {$b1 + 0.02}] [expr {$xm + 1.46}] [expr {$b2 - 0.02}]
+    tap n $xm $hdr_row [expr {$xm + 0.4}] [expr {$hdr_row + $w}]
+    set yt [expr {$hdr_row + $w + 1.1}]
+    tap n [expr {$x0 - 1.1}] $hdr_row [expr {$x0 - 0.7}] [expr {$yt + 0.4}]
+    tap n [expr {$x2 + 0.7}] $hdr_row [expr {$x2 + 1.1}] [expr {$yt + 0.4}]
+    tap n [expr {$x0 - 1.1}] $yt [expr {$x2 + 1.1}] [expr {$yt + 0.4}]
+    rect nwell [expr {$x0 - 1.72}] [expr {$hdr_row - 0.62}] [expr {$x2 + 1.72}] [expr {$yt + 1.02}]
+    foreach {net y1 y2} [concat VC [dict get $rails VC] VDD [dict get $rails VDD]] {
+        rect metal2 [expr {$x0 - 1.1}] $y1 [expr {$x2 + 1.1}] $y2
+    }
+    strips_to_rails $mh $rails
+    strips_to_rails $mh2 $rails
+    lassign [dict get $rails VDD] y1 y2
+    foreach xt [list [expr {$x0 - 1.1}] $xm [expr {$x2 + 0.7}]] {
+        rect metal1 [expr {$xt + 0.05}] $y1 [expr {$xt + 0.35}] [expr {$hdr_row + 0.1}]
+        via 1 [expr {$xt + 0.05}] $y1 [expr {$xt + 0.35}] $y2
+    }
+
+    # driver chain ON -> N1 -> N2 -> GATE right of the header: nfets below, pfets above, their
+    # strips meeting on Metal2 rails in the gap and their gates joined over the rows on Metal3
+    set xd [expr {$x2 + 2.4}]
+    set yn [expr {$hdr_row + 2.0}]
+    set gap [dict create VSS 0.7 N1 1.4 N2 2.1 GATE 2.8 VDD 3.5]
+    set wn_max 0; set wp_max 0
+    foreach n [size driver_n] p [size driver_p] {
+        set wn_max [expr {max($wn_max, [lindex [fingers $n] 0])}]
+        set wp_max [expr {max($wp_max, [lindex [fingers $p] 0])}]
+    }
+    set yg [expr {$yn + $wn_max}]
+    set drails {}
+    dict for {net dy} $gap { dict set drails $net [list [expr {$yg + $dy}] [expr {$yg + $dy + 0.4}]] }
+    set yp [expr {$yg + 4.6}]
+    set x $xd
+    foreach n [size driver_n] p [size driver_p] in {ON N1 N2} out {N1 N2 GATE} {
+        lassign [fingers $n] wn ln nfn
+        lassign [fingers $p] wp lp nfp
+        set sn {}; for {set i 0} {$i <= $nfn} {incr i} { lappend sn [expr {$i % 2 ? $out : "VSS"}] }
+        set sp {}; for {set i 0} {$i <= $nfp} {incr i} { lappend sp [expr {$i % 2 ? $out : "VDD"}] }
+        set fn [fets n $x $yn $wn $ln $sn [lrepeat $nfn $in] bottom]
+        set fp [fets p $x $yp $wp $lp $sp [lrepeat $nfp $in] top]
+        strips_to_rails $fn $drails
+        strips_to_rails $fp $drails
+        set xm [expr {$x + 0.6}]
+        foreach f [list $fn $fp] {
+            lassign [dict get $f bar] b1 b2
+            via 1 [expr {$xm - 0.18}] [expr {$b1 + 0.02}] [expr {$xm + 0.18}] [expr {$b2 - 0.02}]
+            via 2 [expr {$xm - 0.18}] [expr {$b1 - 0.05}] [expr {$xm + 0.18}] [expr {$b2 + 0.05}]
+        }
+        lassign [dict get $fn bar] b1 b2
+        lassign [dict get $fp bar] t1 t2
+        if {$in ne "ON"} {
+            rect metal3 [expr {$xm - 0.15}] $b1 [expr {$xm + 0.15}] $t2
+            lassign [dict get $drails $in] r1 r2
+            via 2 [expr {$xm - 0.15}] $r1 [expr {$xm + 0.15}] $r2
+        } else {
+            rect metal3 [expr {$xm - 0.15}] $b1 [expr {$xm + 0.15}] $t2
+            set x_on $xm
+            set y_on $t2
+        }
+        set x [expr {max([dict get $fn x2], [dict get $fp x2]) + 1.0}]
+    }
+    set xd2 [expr {$x - 1.0}]
+    tap n [expr {$xd2 + 0.5}] $yp [expr {$xd2 + 0.9}] [expr {$yp + $wp_max}]
+    lassign [dict get $drails VDD] r1 r2
+    rect metal1 [expr {$xd2 + 0.55}] $r1 [expr {$xd2 + 0.85}] [expr {$yp + 0.1}]
+    via 1 [expr {$xd2 + 0.55}] $r1 [expr {$xd2 + 0.85}] $r2
+    rect nwell [expr {$x2 + 1.0}] [expr {$yp - 0.62}] [expr {$xd2 + 1.52}] [expr {$yp + $wp_max + 0.62}]
+
+    # substrate tie under the nfets, on the VSS spine
+    tap hp $xd [expr {$yn - 1.8}] [expr {$xd2 + 0.3}] [expr {$yn - 1.4}]
+    rect metal1 $xd [expr {$yn - 1.78}] [expr {$::xR - 0.6}] [expr {$yn - 1.42}]
+    stack 1 4 [expr {$::xR - 1.6}] [expr {$yn - 1.78}] [expr {$::xR - 0.6}] [expr {$yn - 1.42}]
+    dict for {net r} $drails {
+        lassign $r y1 y2
+        rect metal2 [expr {$xd - 0.3}] $y1 [expr {$xd2 + ($net eq "VDD" ? 0.9 : 0.3)}] $y2
+    }
+    return [dict create mh $mh2 rails $rails drails $drails x0 $x0 x2 $x2 xd $xd xd2 $xd2 \
+        x_on $x_on y_on $y_on yn $yn yp $yp]
+}
+
+# decoupling MIM, reference MIM, keeper, and the supply and control spines of one half
+proc half_rest {hdr la} {
+    global xL xR array_x ref_top hdr_vc
+    set band_top [expr {$hdr_vc + 34.0}]
+
+    # header decoupling: Metal5 (VSS) over level A and the mirror, top plate (VC) to the left
+    # gap, where the header's VC rail comes up, and out to the right edge
+    lassign [size header_cap] w l
+    set cx [expr {$xR - 0.9 - $w}]
+    set cy [expr {$hdr_vc + 1.2 - 0.6 - $l}]
+    mim $cx $cy $w $l
+    set xs [expr {$xL + 5.0}]
+    lassign [dict get $hdr rails VC] y1 y2
+    stack 2 6 $xs $y1 [expr {$xs + 2.5}] $y2
+    rect metal6 $xs [expr {$y2 - 3.0}] [expr {$cx + 1.0}] [expr {$y2 + 0.45}]
+    rect metal6 [expr {$cx + $w - 1.0}] [expr {$cy + 20.0}] $xR [expr {$cy + 24.0}]
+
+    # keeper from the VC rail to VDD, lying under the rails: its VDD end right of the big pfet,
+    # its VC end up to the rail on Metal2 between the pfet's strips
+    lassign [size keeper] kw kl
+    set xk [expr {[dict get $hdr x2] + 1.13 - $kl}]
+    set yk [expr {$hdr_vc - 1.0 - $kw}]
+    lassign [rppd_across $xk $yk $kw $kl] x_vc x_vdd
+    lassign [dict get $hdr rails VC] r1 r2
+    via 1 [expr {$x_vc - 0.13}] [expr {$yk + 0.02}] [expr {$x_vc + 0.13}] [expr {$yk + $kw - 0.02}]
+    rect metal2 [expr {$x_vc - 0.13}] [expr {$yk + 0.02}] [expr {$x_vc + 0.13}] $r2
+    lassign [dict get $hdr rails VDD] r1 r2
+    rect metal1 [expr {$x_vdd - 0.13}] [expr {$yk + 0.02}] [expr {$x_vdd + 0.13}] $r2
+    via 1 [expr {$x_vdd - 0.13}] $r1 [expr {$x_vdd + 0.13}] $r2
+
+    # reference MIM over the driver, top plate (VREF) fed on Metal4 from the bar of level A
+    lassign [size ref_cap] w l
+    set rx [expr {$xR - 0.9 - $w}]
+    set ry [expr {$hdr_vc + 3.6}]
+    mim $rx $ry $w $l
+    set xv [expr {$array_x - 1.2}]
+    set yv [dict get $la vref_top]
+    stack 2 4 [expr {$array_x - 1.4}] [expr {$yv - 0.9}] [expr {$array_x - 0.4}] $yv
+    rect metal4 $xv [expr {$yv - 0.9}] [expr {$xv + 0.6}] [expr {$ry + 1.0}]
+    set xs2 [expr {$rx - 4.0}]
+    rect metal4 $xv [expr {$ry + 0.4}] [expr {$xs2 + 1.5}] [expr {$ry + 1.0}]
+    stack 4 6 $xs2 [expr {$ry + 0.4}] [expr {$xs2 + 1.5}] [expr {$ry + 2.0}]
+    rect metal6 [expr {$xs2 - 0.45}] [expr {$ry + 0.4}] [expr {$rx + 1.0}] [expr {$ry + 2.45}]
+
+    # VSS spine at the right edge: bottom plates, driver and level A
+    set xv1 [expr {$xR - 1.6}]
+    rect metal4 $xv1 [expr {$ref_top - 3.0}] [expr {$xR - 0.6}] $band_top
+    for {set y [expr {$cy + 1.0}]} {$y < $cy + $l - 2.0} {set y [expr {$y + 4.0}]} {
+        via 4 $xv1 $y [expr {$xR - 0.6}] [expr {$y + 1.0}]
+    }
+    via 4 $xv1 [expr {$ry + 3.0}] [expr {$xR - 0.6}] [expr {$ry + 4.0}]
+    lassign [dict get $hdr drails VSS] y1 y2
+    rect metal2 [dict get $hdr xd2] $y1 [expr {$xR - 0.6}] $y2
+    stack 2 4 $xv1 $y1 [expr {$xR - 0.6}] $y2
+    set a [dict get $la array]
+    set yr [expr {$ref_top - 2.4}]
+    rect metal1 [expr {[dict get $a x2] - 0.38}] $yr [expr {$xR - 0.6}] [expr {$yr + 0.6}]
+    stack 1 4 $xv1 $yr [expr {$xR - 0.6}] [expr {$yr + 0.6}]
+
+    # VDD spine at the left edge: level A, header and driver
+    set xv2 [expr {$xL + 0.3}]
+    lassign [dict get $::rails_a VDD] y1 y2
+    rect metal4 $xv2 $y1 [expr {$xL + 1.8}] $band_top
+    stack 2 4 [expr {$xL + 1.0}] $y1 [expr {$xL + 1.8}] $y2
+    lassign [dict get $hdr rails VDD] y1 y2
+    stack 2 4 [expr {$xL + 1.0}] $y1 [expr {$xL + 1.8}] $y2
+    set xd [dict get $hdr xd]
+    lassign [dict get $hdr drails VDD] d1 d2
+    rect metal2 [expr {$xd - 1.2}] $d1 [expr {$xd - 0.3}] $d2
+    rect metal2 [expr {[dict get $hdr x2] + 1.0}] $y1 [expr {$xd - 0.8}] $y2
+    rect metal3 [expr {$xd - 1.2}] $y1 [expr {$xd - 0.8}] $d2
+    via 2 [expr {$xd - 1.2}] $y1 [expr {$xd - 0.8}] $y2
+    via 2 [expr {$xd - 1.2}] $d1 [expr {$xd - 0.8}] $d2
+
+    # header output: the driver's GATE rail up to the header's gate bar
+    lassign [dict get $hdr drails GATE] g1 g2
+    lassign [dict get [dict get $hdr mh] bar] b1 b2
+    set xg [expr {$xd - 2.0}]
+    rect metal2 [expr {$xg - 0.1}] $g1 [expr {$xd - 0.3}] $g2
+    rect metal3 [expr {$xg - 0.1}] $g1 [expr {$xg + 0.3}] $b2
+    via 2 [expr {$xg - 0.1}] $g1 [expr {$xg + 0.3}] $g2
+    rect metal2 [expr {[dict get $hdr x2] - 0.6}] $b1 [expr {$xg + 0.3}] $b2
+    via 1 [expr {[dict get $hdr x2] - 0.72}] [expr {$b1 + 0.02}] [expr {[dict get $hdr x2] - 0.36}] [expr {$b2 - 0.02}]
+    via 2 [expr {$xg - 0.1}] $b1 [expr {$xg + 0.3}] $b2
+
+    # ON spine from the level A gate rail to the first driver stage
+    lassign [dict get $::rails_a ON] y1 y2
+    set xo [expr {$xL + 2.1}]
+    set yt [expr {$band_top - 4.0}]
+    via 3 $xo $y1 [expr {$xo + 0.5}] $y2
+    rect metal4 $xo $y1 [expr {$xo + 0.5}] $yt
+    rect metal4 $xo [expr {$yt - 0.5}] [expr {[dict get $hdr x_on] + 0.15}] $yt
+    rect metal3 [expr {[dict get $hdr x_on] - 0.15}] [dict get $hdr y_on] [expr {[dict get $hdr x_on] + 0.15}] $yt
+    via 3 [expr {[dict get $hdr x_on] - 0.25}] [expr {$yt - 0.5}] [expr {[dict get $hdr x_on] + 0.25}] $yt
+    return [dict create band_top $band_top xo $xo]
+}
+
+proc half {} {
+    set s [stage_row]
+    set la [level_a]
+    set hdr [header]
+    set rest [half_rest $hdr $la]
+    return [dict create stage $s level_a $la header $hdr rest $rest]
+}
+
+# ---------------------------------------------------------------------------------------------
+# shared bias in the upper half: the common-centroid pfet array and the DAC and NOR logic
+
+# Units for the mirror input, the bank and the DAC bits, all one finger size, spread over two
+# rows so that the lower row is the upper one turned about the array centre. Each finger has
+# its own drain strip and shares its source with its island neighbour.
+proc unit_order {counts n} {
+    set placed [lrepeat [llength $counts] 0]
+    set order {}
+    set total [tcl::mathop::+ {*}$counts]
+    for {set p 0} {$p < $n} {incr p} {
+        set best -1; set lead -1e9
+        foreach c $counts i [lsearch -all $counts *] {
+            set due [expr {$c * ($p + 1.0) / $total - [lindex $placed $i]}]
+            if {[lindex $placed $i] < $c && $due > $lead + 1e-9} { set best $i; set lead $due }
+        }
+        lappend order $best
+        lset placed $best [expr {[lindex $placed $best] + 1}]
+    }
+    return $order
+}
+
+proc mirror_array {yb} {
+    lassign [fingers [size mirror_in]] w l n_in
+    set nets [list IPTAT BANK]
+    set counts [list $n_in [lindex [fingers [size bank]] 2]]
+    foreach entry [size dac] bit [lsearch -all [size dac] *] {
+        lassign [fingers $entry] wd ld nd
+        if {abs($wd - $w) > 1e-6 || abs($ld - $l) > 1e-6 || abs([lindex [fingers [size bank]] 0] - $w) > 1e-6} {
+            error "mirror, bank and DAC fingers must share one size"
+        }
+        lappend nets D$bit
+        lappend counts $nd
+    }
+    set half {}
+    foreach c $counts {
+        if {$c % 2} { error "every mirror device needs an even finger count" }
+        lappend half [expr {$c / 2}]
+    }
+    set n [tcl::mathop::+ {*}$half]
+    if {$n % 2} { error "mirror rows need an even finger count" }
+    set top [lmap i [unit_order $half $n] {lindex $nets $i}]
+    set bottom [lreverse $top]
+
+    set iw [expr {0.3 + 2 * ($l + 0.38)}]
+    set pitch [expr {$iw + 0.24}]
+    set islands [expr {$n / 2}]
+    set span [expr {$islands * $pitch - 0.24}]
+    set xa [expr {-$span / 2.0}]
+    set xe [expr {$xa + $span}]
+    if {$xa - 1.0 < $::xL || $xe + 2.7 > $::xR} { error "mirror array wider than the core" }
+
+    # channel rails: the upper row's set over the lower row's, D0 shared in the middle
+    set bits [lrange $nets 2 end]
+    set upper [concat VDD IPTAT BANK [lreverse $bits]]
+    set names {}
+    foreach net $upper { lappend names ${net}_a }
+    set names [lreplace $names end end D0]
+    foreach net [lrange $bits 1 end] { lappend names ${net}_b }
+    lappend names BANK_b IPTAT_b VDD_b
+    set yc [expr {$yb + $w + 0.5}]
+    set rails {}
+    foreach name [lreverse $names] i [lsearch -all $names *] {
+        dict set rails $name [list [expr {$yc + 0.7 * $i}] [expr {$yc + 0.7 * $i + 0.4}]]
+    }
+    set yt [expr {$yc + 0.7 * [llength $names] + 0.5}]
+    dict for {name r} $rails {
+        lassign $r y1 y2
+        rect metal2 [expr {$xa - 1.7}] $y1 [expr {$xe + 2.6}] $y2
+    }
+    set upper_map {}; set lower_map {}
+    foreach net [concat VDD IPTAT BANK $bits] {
+        dict set upper_map $net [dict get $rails [expr {$net eq "D0" ? "D0" : "${net}_a"}]]
+        dict set lower_map $net [dict get $rails [expr {$net eq "D0" ? "D0" : "${net}_b"}]]
+    }
+
+    # the two rows of islands, gates joined along each row
+    for {set k 0} {$k < $islands} {incr k} {
+        set x [expr {$xa + $k * $pitch}]
+        set f [fets p $x $yt $w $l [list [lindex $top [expr {2 * $k}]] VDD [lindex $top [expr {2 * $k + 1}]]] {IPTAT IPTAT} top]
+        strips_to_rails $f $upper_map
+        set f [fets p $x $yb $w $l [list [lindex $bottom [expr {2 * $k}]] VDD [lindex $bottom [expr {2 * $k + 1}]]] {IPTAT IPTAT} bottom]
+        strips_to_rails $f $lower_map
+    }
+    set bar_top [expr {$yt + $w + 0.18}]
+    set bar_bottom [expr {$yb - 0.48}]
+    foreach y [list $bar_top $bar_bottom] {
+        rect metal1 [expr {$xa - 0.65}] [expr {$y + 0.02}] [expr {$xe - 0.34}] [expr {$y + 0.28}]
+    }
+
+    # gates to the IPTAT rails at the left end, well ties at both ends onto the VDD rails
+    set xg [expr {$xa - 0.65}]
+    rect metal3 $xg $bar_bottom [expr {$xg + 0.3}] [expr {$bar_top + 0.3}]
+    foreach y [list $bar_top $bar_bottom] {
+        via 1 $xg [expr {$y + 0.02}] [expr {$xg + 0.3}] [expr {$y + 0.28}]
+        via 2 [expr {$xg - 0.05}] [expr {$y - 0.05}] [expr {$xg + 0.35}] [expr {$y + 0.35}]
+    }
+    foreach name {IPTAT_a IPTAT_b} {
+        lassign [dict get $rails $name] y1 y2
+        via 2 $xg $y1 [expr {$xg + 0.3}] $y2
+    }
+    # well ties along the top and the bottom of the array, on the VDD spine
+    set y_taps [list [expr {$yb - 1.35}] [expr {$yt + $w + 0.95}]]
+    foreach y $y_taps {
+        tap n $xa $y $xe [expr {$y + 0.4}]
+        rect metal1 [expr {$::xL + 0.3}] [expr {$y + 0.02}] [expr {$xa + 0.1}] [expr {$y + 0.38}]
+        stack 1 4 [expr {$::xL + 0.3}] [expr {$y + 0.02}] [expr {$::xL + 0.9}] [expr {$y + 0.38}]
+    }
+    rect nwell [expr {$xa - 0.62}] [expr {$yb - 1.97}] [expr {$xe + 0.62}] [expr {$yt + $w + 1.97}]
+    foreach name {VDD_a VDD_b} {
+        lassign [dict get $rails $name] y1 y2
+        rect metal2 [expr {$::xL + 0.3}] $y1 [expr {$xa - 1.7}] $y2
+        stack 2 4 [expr {$::xL + 0.3}] $y1 [expr {$::xL + 0.9}] $y2
+    }
+
+    # upper and lower rails of one net joined at the right end
+    set xj [expr {$xe + 0.5}]
+    foreach net [concat BANK [lrange $bits 1 end]] {
+        lassign [dict get $rails ${net}_a] a1 a2
+        lassign [dict get $rails ${net}_b] b1 b2
+        rect metal3 $xj $b1 [expr {$xj + 0.3}] $a2
+        via 2 $xj $a1 [expr {$xj + 0.3}] $a2
+        via 2 $xj $b1 [expr {$xj + 0.3}] $b2
+        set xj [expr {$xj + 0.55}]
+    }
+    return [dict create rails $rails xa $xa xe $xe top [expr {$yt + $w + 1.35}] bits $bits]
+}
+
+# Code inverters and the NOR as pfet-over-nfet cells, then one nfet island for the DAC
+# switches and the SUM pull-down. Gates and outputs meet on Metal3 tracks between the rows.
+proc logic {y0} {
+    global xL xR
+    set bits [llength [size dac]]
+    set y_ln [expr {$y0 + 1.6}]
+    set tracks {}
+    set k 0
+    foreach net [concat [lmap b [lsearch -all [size dac] *] {set _ CODE$b}] \
+            [lmap b [lsearch -all [size dac] *] {set _ CB$b}] IDLE ON_F ON_R] {
+        set y [expr {$y_ln + 4.9 + 0.5 * $k}]
+        dict set tracks $net [list $y [expr {$y + 0.26}]]
+        incr k
+    }
+    set y_lp [expr {$y_ln + 4.9 + 0.5 * $k + 0.64}]
+    set x [expr {$xL + 3.0}]
+
+    # inverters: CODEk in, CBk out
+    lassign [fingers [size code_inv_n]] wn ln
+    lassign [fingers [size code_inv_p]] wp lp
+    lassign [fingers [size nor_p]] wq lq
+    set top [expr {$y_lp + max($wp, $wq)}]
+    for {set b 0} {$b < $bits} {incr b} {
+        set fn [fets n $x $y_ln $wn $ln [list VSS CB$b] [list CODE$b] top]
+        set fp [fets p $x $y_lp $wp $lp [list VDD CB$b] [list CODE$b] bottom]
+        inputs_and_outputs $x $y_ln $wn $y_lp $tracks [list CODE$b] CB$b
+        rect metal1 [expr {$x + 0.07}] [expr {$y0 + 0.6}] [expr {$x + 0.23}] [expr {$y_ln + 0.1}]
+        rect metal1 [expr {$x + 0.07}] [expr {$y_lp + $wp - 0.1}] [expr {$x + 0.23}] [expr {$top + 0.8}]
+        set x [expr {$x + 1.63}]
+    }
+
+    # NOR of ON_F and ON_R: series pfets, parallel nfets, IDLE out
+    lassign [fingers [size nor_n]] wn ln
+    set fn [fets n $x $y_ln $wn $ln {IDLE VSS IDLE} {ON_F ON_R} top]
+    set fp [fets p $x $y_lp $wq $lq {VDD NORM IDLE} {ON_F ON_R} bottom]
+    inputs_and_outputs [expr {$x + 0.83}] $y_ln $wn $y_lp $tracks {ON_F ON_R} IDLE
+    via 1 [expr {$x + 0.02}] [expr {$y_ln + 0.1}] [expr {$x + 0.28}] [expr {$y_ln + 0.6}]
+    rect metal2 [expr {$x + 0.02}] [expr {$y_ln + 0.1}] [expr {$x + 1.94}] [expr {$y_ln + 0.6}]
+    rect metal1 [expr {$x + 0.9}] [expr {$y0 + 0.6}] [expr {$x + 1.06}] [expr {$y_ln + 0.1}]
+    rect metal1 [expr {$x + 0.07}] [expr {$y_lp + $wq - 0.1}] [expr {$x + 0.23}] [expr {$top + 0.8}]
+    set x_nw2 [expr {$x + 2.0}]
+    rect nwell [expr {$xL + 3.0 - 0.62}] [expr {$y_lp - 0.62}] [expr {$x_nw2 + 1.5}] [expr {$top + 0.62}]
+    tap n [expr {$x_nw2 + 0.48}] $y_lp [expr {$x_nw2 + 0.88}] $top
+    rect metal1 [expr {$x_nw2 + 0.53}] [expr {$top - 0.1}] [expr {$x_nw2 + 0.83}] [expr {$top + 0.8}]
+    set x [expr {$x + 2.8}]
+
+    # DAC switches: SUM - D0 - VSS - D1 - SUM - D2 - VSS - D3 - SUM, then the SUM pull-down
+    set strips {}; set gates {}
+    for {set b 0} {$b < $bits} {incr b} {
+        set s [expr {$b % 2 ? "VSS" : "SUM"}]
+        set e [expr {$b % 2 ? "SUM" : "VSS"}]
+        if {$b == 0} { lappend strips $s }
+        lappend strips D$b $e
+        lappend gates {*}[expr {$b % 2 ? [list CB$b CODE$b] : [list CODE$b CB$b]}]
+    }
+    lappend strips [expr {[lindex $strips end] eq "SUM" ? "VSS" : "SUM"}]
+    lappend gates IDLE
+    lassign [fingers [size dac_switch]] ws ls
+    set sw [fets n $x $y_ln $ws $ls $strips $gates top]
+    gates_to_rails $sw $tracks
+    set d_strips {}
+    foreach strip [dict get $sw strips] {
+        lassign $strip xs net
+        if {$net eq "VSS"} {
+            rect metal1 [expr {$xs - 0.08}] [expr {$y0 + 0.6}] [expr {$xs + 0.08}] [expr {$y_ln + 0.1}]
+        } elseif {$net eq "SUM"} {
+            via 1 [expr {$xs - 0.13}] [expr {$y_ln + 0.1}] [expr {$xs + 0.13}] [expr {$y_ln + 0.5}]
+            rect metal2 [expr {$xs - 0.13}] $y0 [expr {$xs + 0.13}] [expr {$y_ln + 0.5}]
+        } else {
+            stack 1 3 [expr {$xs - 0.13}] [expr {$y_ln + 1.7}] [expr {$xs + 0.13}] [expr {$y_ln + 2.3}]
+            lappend d_strips [list $xs $net]
+        }
+    }
+    set x_end [dict get $sw x2]
+
+    # rails and substrate ties
+    rect metal2 [expr {$::xL + 4.7}] $y0 [expr {-0.5}] [expr {$y0 + 0.4}]
+    rect metal1 [expr {$xL + 0.3}] [expr {$y0 + 0.6}] [expr {$xR - 0.6}] [expr {$y0 + 1.0}]
+    tap hp [expr {$xL + 3.0}] [expr {$y0 + 0.6}] [expr {$x_end}] [expr {$y0 + 1.0}]
+    rect metal1 [expr {$xL + 0.3}] [expr {$top + 0.4}] [expr {$x_nw2 + 0.88}] [expr {$top + 0.8}]
+    dict for {net t} $tracks {
+        lassign $t y1 y2
+        set x1 [expr {[string match CODE* $net] ? $xL : ($net eq "ON_F" ? $xL + 2.0 : $xL + 2.9)}]
+        set x2 [expr {$net eq "ON_R" ? $::x_on_r + 0.3 : $x_end + 0.3}]
+        rect metal3 $x1 $y1 $x2 $y2
+    }
+    return [dict create tracks $tracks d_strips $d_strips sum_y [list $y0 [expr {$y0 + 0.4}]] \
+        x_sw $x x_end $x_end vdd_y [list [expr {$top + 0.4}] [expr {$top + 0.8}]] \
+        vss_y [list [expr {$y0 + 0.6}] [expr {$y0 + 1.0}]] top [expr {$top + 0.8}]]
+}
+
+# Metal1 from each nfet gate bar up to the pfet gate bar over it, dropped onto the gate's track;
+# the drain strip at 0.98 taken up on Metal2 to the pfet drain and onto the output's track
+proc inputs_and_outputs {x y_ln wn y_lp tracks ins out} {
+    set i 0
+    foreach in $ins {
+        set xg [expr {$x + 0.36 + 0.83 * ($i - [llength $ins] + 1)}]
+        rect metal1 $xg [expr {$y_ln + $wn + 0.2}] [expr {$xg + 0.41}] [expr {$y_lp - 0.2}]
+        lassign [dict get $tracks $in] t1 t2
+        via 1 [expr {$xg + 0.02}] $t1 [expr {$xg + 0.38}] $t2
+        rect metal2 [expr {$xg + 0.02}] [expr {$t1 - 0.08}] [expr {$xg + 0.38}] [expr {$t2 + 0.08}]
+        via 2 [expr {$xg + 0.02}] $t1 [expr {$xg + 0.38}] $t2
+        incr i
+    }
+    set xo [expr {$x + 0.98}]
+    via 1 [expr {$xo - 0.13}] [expr {$y_ln + $wn - 0.45}] [expr {$xo + 0.13}] [expr {$y_ln + $wn - 0.05}]
+    via 1 [expr {$xo - 0.13}] [expr {$y_lp + 0.1}] [expr {$xo + 0.13}] [expr {$y_lp + 0.5}]
+    rect metal2 [expr {$xo - 0.03}] [expr {$y_ln + $wn - 0.45}] [expr {$xo + 0.23}] [expr {$y_lp + 0.5}]
+    lassign [dict get $tracks $out] t1 t2
+    via 2 [expr {$xo - 0.03}] $t1 [expr {$xo + 0.33}] $t2
+}
+
+# ---------------------------------------------------------------------------------------------
+# crossings of the stage rows on Metal4: BANK and SUM come down to both halves' level A rails,
+# each half drawing its own side and the link over the centre line
+set x_bank -1.6
+set x_sum -0.8
+set ::x_on_r -2.8
+
+proc crossing {x net stack_x link_y link_layer} {
+    lassign [dict get $::rails_a $net] y1 y2
+    rect metal4 [expr {$x - 0.2}] -3.6 [expr {$x + 0.2}] $y2
+    rect $link_layer [expr {$x - 0.2}] $link_y [expr {-$x + 0.2}] [expr {$link_y + 0.6}]
+    if {$link_layer eq "metal5"} {
+        foreach xe [list $x [expr {-$x}]] {
+            via 4 [expr {$xe - 0.2}] $link_y [expr {$xe + 0.2}] [expr {$link_y + 0.6}]
+        }
+    }
+    rect metal4 $stack_x $y1 [expr {$x + 0.2}] $y2
+    stack 2 4 $stack_x $y1 [expr {$stack_x + 0.6}] $y2
+}
+
+proc half_crossings {} {
+    crossing $::x_bank BANK [expr {$::xL + 17.0}] 2.0 metal5
+    crossing $::x_sum SUM [expr {$::xL + 17.8}] 3.0 metal4
+}
+
+# ---------------------------------------------------------------------------------------------
+# the core
+
+proc draw {} {
+    global xL xR hdr_vc x_bank x_sum
+    gds readonly true
+    gds read $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
+    load bda_core
+    box values 0 0 0 0
+
+    set ::turn -1
+    set hr [half]
+    half_crossings
+    set ::turn 1
+    set hf [half]
+    half_crossings
+    set band_top [dict get $hf rest band_top]
+
+    # shared bias over level A
+    set cc [mirror_array 41.1]
+    set lg [logic [expr {[dict get $cc top] + 0.7}]]
+    if {[dict get $lg top] > $hdr_vc - 0.4} { error "logic runs into the header rails" }
+    set rails [dict get $cc rails]
+
+    # DAC currents down to the mirror rails, SUM and BANK onto their crossings
+    foreach strip [dict get $lg d_strips] {
+        lassign $strip x net
+        lassign [dict get $rails [expr {$net eq "D0" ? "D0" : "${net}_a"}]] y1 y2
+        rect metal3 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] [expr {[lindex [dict get $lg sum_y] 0] + 3.8}]
+        via 2 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+    }
+    # the mirror's BANK and the switches' SUM down to the upper level A rails on Metal4 risers
+    foreach net {BANK SUM} xr [list [expr {$xL + 3.9}] [expr {$xL + 4.8}]] {
+        set top_rail [expr {$net eq "BANK" ? [dict get $rails BANK_b] : [dict get $lg sum_y]}]
+        lassign [dict get $::rails_a $net] y1 y2
+        lassign $top_rail t1 t2
+        rect metal4 $xr $y1 [expr {$xr + 0.4}] $t2
+        stack 2 4 $xr $y1 [expr {$xr + 0.4}] $y2
+        stack 2 4 $xr $t1 [expr {$xr + 0.4}] $t2
+    }
+
+    # ON_R from the lower half's gate rail up to the NOR, over the level A jogs on Metal5
+    set x $::x_on_r
+    lassign [dict get $lg tracks ON_R] t1 t2
+    lassign [dict get $::rails_a ON] o1 o2
+    via 3 [expr {$x - 0.3}] $t1 [expr {$x + 0.3}] $t2
+    rect metal4 [expr {$x - 0.2}] [expr {-$o2 - 0.9}] [expr {$x + 0.2}] 20.6
+    rect metal4 [expr {$x - 0.2}] 25.9 [expr {$x + 0.2}] $t2
+    rect metal5 [expr {$x - 0.3}] 20.5 [expr {$x + 0.3}] 26.0
+    via 4 [expr {$x - 0.3}] 20.5 [expr {$x + 0.3}] 21.1
+    via 4 [expr {$x - 0.3}] 25.4 [expr {$x + 0.3}] 26.0
+    via 3 [expr {$x - 0.3}] [expr {-$o2 - 0.9}] [expr {$x + 0.3}] [expr {-$o2 - 0.5}]
+    set xr [expr {-($::res_x + 1.0)}]
+    rect metal3 [expr {$x - 0.3}] [expr {-$o2 - 0.9}] $xr [expr {-$o2 - 0.5}]
+    rect metal3 [expr {$xr - 0.4}] [expr {-$o2 - 0.9}] $xr [expr {-$o1}]
+
+    # ON_F from the spine onto its track
+    lassign [dict get $lg tracks ON_F] t1 t2
+    via 3 [expr {$xL + 2.1}] $t1 [expr {$xL + 2.6}] $t2
+
+    # IPTAT: gate rail up to the filter MIM's bottom plate, and out to the left edge
+    lassign [size mirror_cap] w l
+    set my [expr {$hdr_vc + 3.6}]
+    mim [expr {$xL + 0.9}] $my $w $l
+    set xi [expr {$xL + 10.0}]
+    lassign [dict get $rails IPTAT_a] y1 y2
+    stack 2 4 $xi $y1 [expr {$xi + 0.6}] $y2
+    rect metal4 $xi $y1 [expr {$xi + 0.6}] [expr {$my + 0.6}]
+    via 4 $xi [expr {$my - 0.5}] [expr {$xi + 0.6}] [expr {$my + 0.6}]
+    lassign [dict get $rails D0] y1 y2
+    pin IPTAT metal3 $xL $y1 [expr {[dict get $cc xa] - 0.35}] $y2
+
+    # supplies: TopMetal2 straps over the centre, stepped down at both outer edges to the
+    # spines, which sit left (VDD) and right (VSS) in the upper half and the other way round in
+    # the lower one. At the lower edge VDD therefore crosses to the right on TopMetal1.
+    set bt $band_top
+    rect metal7 -6.5 [expr {-$bt}] -2.5 $bt
+    rect metal7 2.5 [expr {-$bt}] 6.5 $bt
+    stack 4 7 -6.0 [expr {$bt - 3.0}] -3.0 [expr {$bt - 0.4}]
+    rect metal4 [expr {$xL + 0.3}] [expr {$bt - 3.0}] -3.0 [expr {$bt - 0.4}]
+    stack 4 7 3.0 [expr {$bt - 3.0}] 6.0 [expr {$bt - 0.4}]
+    rect metal4 3.0 [expr {$bt - 3.0}] [expr {$xR - 0.6}] [expr {$bt - 0.4}]
+    via 6 -6.0 [expr {-$bt + 0.45}] -3.0 [expr {-$bt + 2.45}]
+    rect metal6 -6.45 [expr {-$bt}] [expr {$xR - 0.3}] [expr {-$bt + 2.5}]
+    stack 4 6 [expr {$xR - 1.8}] [expr {-$bt + 0.45}] [expr {$xR - 0.75}] [expr {-$bt + 2.05}]
+    stack 4 7 3.0 [expr {-$bt + 5.0}] 6.0 [expr {-$bt + 7.0}]
+    rect metal4 [expr {$xL + 0.6}] [expr {-$bt + 5.0}] 6.0 [expr {-$bt + 7.0}]
+    set ::turn 1
+    rect metal6 -6.45 [expr {$my + $l - 1.0}] -3.5 [expr {$band_top - 2.0}]
+    lassign [dict get $lg vdd_y] y1 y2
+    stack 1 4 [expr {$xL + 0.3}] $y1 [expr {$xL + 1.8}] $y2
+    lassign [dict get $lg vss_y] y1 y2
+    stack 1 4 [expr {$xR - 1.6}] $y1 [expr {$xR - 0.6}] $y2
+    pin VDD metal7 -6.5 [expr {$band_top - 1.0}] -2.5 $band_top
+    pin VSS metal7 2.5 [expr {$band_top - 1.0}] 6.5 $band_top
+
+    # ports of each half, the lower half's names from the same places turned over
+    set s [dict get $hf stage]
+    set a [dict get $s array]
+    set ye [expr {([lindex [dict get $a ys] 0] + [lindex [dict get $a ys] 1]) / 2.0}]
+    lassign [size header_cap] w l
+    set cy [expr {$hdr_vc + 1.2 - 0.6 - $l}]
+    foreach t {1 -1} side {F R} {
+        set ::turn $t
+        pin [expr {$t > 0 ? "PB" : "PA"}] metal6 [expr {$xR - 1.0}] -1.0 $xR 1.0
+        pin EM$side metal3 [expr {$xR - 0.5}] [expr {$ye - 0.3}] $xR [expr {$ye + 0.3}]
+        pin VC$side metal6 [expr {$xR - 1.0}] [expr {$cy + 20.0}] $xR [expr {$cy + 24.0}]
+        foreach net {ON ONB} {
+            lassign [dict get $::rails_a $net] y1 y2
+            pin ${net}_$side metal3 $xL $y1 [expr {$xL + 0.5}] $y2
+        }
+    }
+    set ::turn 1
+    foreach b [lsearch -all [size dac] *] {
+        lassign [dict get $lg tracks CODE$b] y1 y2
+        pin CODE$b metal3 $xL $y1 [expr {$xL + 0.5}] $y2
+    }
+
+    select top cell
+    set bbox [box values]
+    puts "bda_core: [format %.2f [expr {[lindex $bbox 2] - [lindex $bbox 0]}]] x [format %.2f [expr {[lindex $bbox 3] - [lindex $bbox 1]}]] um"
+    file mkdir [file dirname $::out]
+    gds write $::out
+}
+
+if {[catch draw message]} {
+    puts stderr "bda_core.tcl: $message"
+    exit 1
+}
+quit -noprompt
