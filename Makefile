@@ -44,8 +44,9 @@ build/layout/bda_core.gds: layout/bda_core.tcl layout/extblock.py
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/bda_core.tcl </dev/null
 	klayout -b -r layout/extblock.py -rd gds=$@
 
+# picture of the drawn core, doc/layout_core.png
 layout-plot: build/layout/bda_core.gds
-	klayout -zz -r layout/plot.py -rd gds=$< -rd png=doc/layout_core.png
+	klayout -zz -r layout/plot.py -rd gds=$<
 
 # one direction's S-parameters at the trimmed code, outside sign-off
 bench: netlist
@@ -58,7 +59,7 @@ trim: netlist
 	  --netlist build/xschem/cells.spice
 
 # datasheet plots from typical-corner runs, written to doc/
-plots: netlist
+plots: netlist layout-plot
 	$(PYTHON) -m bidiramp.bench benches/sparam.cir --trimmed --corner tt \
 	  --netlist build/xschem/cells.spice --run-dir build/bench/sparam_tt_forward
 	$(PYTHON) -m bidiramp.bench benches/toggle.cir --trimmed --corner tt \

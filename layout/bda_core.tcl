@@ -68,11 +68,6 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-proc clear {layer x1 y1 x2 y2} {
-    place_box $x1 $y1 $x2 $y2
-    erase $layer
-}
-
 proc pin {name layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
     label $name FreeSans 0.4um 0 0 0 c $layer
@@ -285,10 +280,17 @@ proc npn_array {x0 ytop rows active} {
     lappend collectors [list [expr {[lindex $ys end] - 2.9}] [expr {[lindex $ys end] - 1.0}]]
     foreach strip [concat $collectors $bases] {
         lassign $strip y1 y2
-        rect metal1 $xa $y1 $xb $y2
         rect metal2 $xa $y1 $xb $y2
+    }
+
+    # Vias straight onto each unit's collector and base bars: no Metal1 between the bars, so
+    # the buses do not run over the shared rings
+    for {set r 0} {$r < $rows} {incr r} {
+        set yc [lindex $ys $r]
+        set s [expr {$r % 2 ? -1 : 1}]
         foreach xc [lrange $xs 1 $active] {
-            via 1 [expr {$xc - 0.8}] [expr {$y1 + 0.1}] [expr {$xc + 0.8}] [expr {$y2 - 0.1}]
+            via 1 [expr {$xc - 0.85}] [expr {$yc + $s * 1.03}] [expr {$xc + 0.85}] [expr {$yc + $s * 1.25}]
+            via 1 [expr {$xc - 0.8}] [expr {$yc - $s * 1.02}] [expr {$xc + 0.8}] [expr {$yc - $s * 1.24}]
         }
     }
 
@@ -316,16 +318,6 @@ proc npn_array {x0 ytop rows active} {
     }
     return [dict create xs $xs ys $ys x1 $x0 x2 $xend y1 $ybot y2 $ytop xa $xa xb $xb \
         collectors $collectors bases $bases emitters $emitters]
-}
-
-# Metal3 emitter plate from x1 to x2 over the array, with vias onto every active emitter pad
-proc emitter_plate {array x1 x2 {holes {}}} {
-    rect metal3 $x1 [expr {[dict get $array y1] + 0.2}] $x2 [expr {[dict get $array y2] - 0.2}]
-    foreach hole $holes { clear metal3 {*}$hole }
-    foreach e [dict get $array emitters] {
-        lassign $e x y
-        via 2 [expr {$x - 0.82}] [expr {$y - 0.66}] [expr {$x + 0.82}] [expr {$y + 0.66}]
-    }
 }
 
 proc array_height {rows} {
@@ -420,6 +412,7 @@ proc stage_row {} {
     }
     set xt [expr {[dict get $pd x2] + 0.4}]
     tap hp $xt [expr {$y2 - $w}] [expr {$xt + 0.4}] $y2
+    rect metal1 $xt [expr {$y2 - $w + 0.4}] [expr {$array_x + 0.38}] [expr {$y2 - $w + 0.8}]
     lassign [dict get $pd bar] yb1 yb2
     set xg [expr {$res_x + 1.05}]
     via 1 [expr {$res_x + 0.44}] [expr {$yb1 + 0.02}] [expr {$res_x + 0.7}] [expr {$yb2 - 0.02}]
@@ -428,13 +421,21 @@ proc stage_row {} {
     lassign [dict get $::rails_a ONB] r1 r2
     rect metal3 $xg $yb1 [expr {$xg + 0.3}] $r2
 
-    # emitters: one plate over the array out to the right edge, open round the collector stacks
-    set holes {}
-    foreach strip [dict get $a collectors] {
-        lassign $strip y1 y2
-        lappend holes [list [expr {$coll_bar - 0.35}] [expr {$y1 - 0.25}] [expr {$xR + 1.0}] [expr {$y2 + 0.25}]]
+    # emitters: a Metal3 band over each row's emitter pads, the bands joined by a spine over the
+    # right dummies and taken out to the right edge between the collector stacks. The bands
+    # leave the collector and base strips uncovered to keep them off the emitter.
+    set x2 [dict get $a x2]
+    set ys [dict get $a ys]
+    foreach y $ys {
+        rect metal3 [expr {[dict get $a xa] - 0.2}] [expr {$y - 0.9}] [expr {$x2 - 0.2}] [expr {$y + 0.9}]
     }
-    emitter_plate $a [expr {[dict get $a x1] - 0.2}] $xR $holes
+    rect metal3 [expr {$x2 - 2.0}] [expr {[lindex $ys end] - 0.9}] [expr {$x2 - 0.2}] [expr {[lindex $ys 0] + 0.9}]
+    set ye [expr {([lindex $ys 0] + [lindex $ys 1]) / 2.0}]
+    rect metal3 [expr {$x2 - 2.0}] [expr {$ye - 1.0}] $xR [expr {$ye + 1.0}]
+    foreach e [dict get $a emitters] {
+        lassign $e x y
+        via 2 [expr {$x - 0.82}] [expr {$y - 0.66}] [expr {$x + 0.82}] [expr {$y + 0.66}]
+    }
 
     # collectors: strips to the bar, each stacked up to the port strap
     set ys {}
@@ -447,7 +448,7 @@ proc stage_row {} {
     set ys [lsort -real $ys]
     rect metal2 $coll_bar [lindex $ys 0] [expr {$coll_bar + 1.5}] [lindex $ys end]
     rect metal6 [expr {$coll_bar - 0.45}] [expr {-($yc + $cap_l / 2.0 - 0.2)}] $xR [lindex $ys end]
-    return [dict create array $a yc $yc holes $holes]
+    return [dict create array $a yc $yc ye $ye]
 }
 
 # reference array over the stage array, its base resistor, emitter resistor, steering pfet and
