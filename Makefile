@@ -41,6 +41,7 @@ layout: build/layout/bda_core.gds
 
 build/layout/bda_core.gds: layout/bda_core.tcl layout/extblock.py
 	@mkdir -p $(@D)
+	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/bda_core.tcl </dev/null
 	klayout -b -r layout/extblock.py -rd gds=$@
 

@@ -1,7 +1,4 @@
 # bda_core drawn from scratch: magic -dnull -noconsole -rcfile <kit magicrc> layout/bda_core.tcl
-# The core is point symmetric about its centre: the forward half (stage F, its reference array,
-# bias switches and header) is drawn above the centre line and the same code draws the reverse
-# half turned by 180 degrees below it. The shared mirror, DAC and logic sit in the upper half.
 
 # Device sizes as the leaf schematics give them: MOS {w l ng}, resistors and MIMs {w l},
 # npn13G2 arrays as a count of Nx=1 units.
@@ -34,7 +31,7 @@ set size {
     keeper          {0.5 19}
 }
 
-set out build/layout/bda_core.gds
+set gds_out build/layout/bda_core.gds
 
 proc size {key {index {}}} {
     set value [dict get $::size $key]
@@ -97,14 +94,6 @@ proc via {level x1 y1 x2 y2} {
 
 proc stack {from to x1 y1 x2 y2} {
     for {set level $from} {$level < $to} {incr level} { via $level $x1 $y1 $x2 $y2 }
-}
-
-# vertical or horizontal wire of a given width along a centre line
-proc vwire {layer x y1 y2 {width 0.3}} {
-    rect $layer [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
-}
-proc hwire {layer y x1 x2 {width 0.3}} {
-    rect $layer $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
 }
 
 # ---------------------------------------------------------------------------------------------
@@ -202,11 +191,6 @@ proc rppd_across {x y w l} {
 # rails: each MOS strip reaches the Metal2 rail of its net on a Metal1 extension with a via,
 # each gate bar reaches the Metal3 rail of its net on a Metal2 riser
 
-proc rail {layer net y1 y2 x1 x2} {
-    rect $layer $x1 $y1 $x2 $y2
-    return [list $net [list $y1 $y2]]
-}
-
 proc strips_to_rails {row rails {skip {}}} {
     set ydev [dict get $row y1]
     set ytop [dict get $row y2]
@@ -246,9 +230,8 @@ proc gates_to_rails {row rails {skip {}}} {
 # npn13G2 arrays
 
 # Kit units in rows that share their rings, a dummy at each end of every row. Rows alternate
-# collector up and collector down from the top, so each row pair shares a base bus or a
-# collector bus (Metal1 with a Metal2 strip of the same height over it). The outer ring gets
-# substrate contacts and the dummies are tied to it.
+# collector up and collector down from the top, so each row pair shares a base or a collector
+# strip on Metal2. The outer ring gets substrate contacts and the dummies are tied to it.
 proc npn_array {x0 ytop rows active} {
     if {$rows % 2} { error "npn_array: rows must pair up" }
     set cols [expr {$active + 2}]
@@ -330,40 +313,52 @@ proc array_height {rows} {
 # floorplan of a stage row, left to right: port strap, base cap, base resistor, base bar, the
 # array, the collector bar under the other port's strap
 
-set rows 4
-set active [expr {[size stage_units] / $rows}]
-if {$active * $rows != [size stage_units]} { error "stage units do not fill $rows rows" }
-set ref_rows 2
-set ref_active [expr {[size ref_units] / $ref_rows}]
-if {$ref_active * $ref_rows != [size ref_units] || $ref_active > $active} {
-    error "reference units do not fit two rows over the stage array"
+proc plan_stage_row {} {
+    uplevel #0 {
+        set rows 4
+        set active [expr {[size stage_units] / $rows}]
+        if {$active * $rows != [size stage_units]} { error "stage units do not fill $rows rows" }
+        set ref_rows 2
+        set ref_active [expr {[size ref_units] / $ref_rows}]
+        if {$ref_active * $ref_rows != [size ref_units] || $ref_active > $active} {
+            error "reference units do not fill two rows over the stage array"
+        }
+        if {[lindex [size stage_cap] 1] > 24.0} { error "stage cap taller than the stage row" }
+        lassign [size stage_cap] cap_w cap_l
+        lassign [size stage_res] res_w res_l
+        set array_w [expr {5.8 * ($active + 2) + 0.5}]
+        set W [expr {4.5 + $cap_w + 0.6 + 0.5 + $res_w + 0.8 + 2.0 + $array_w + 2.6}]
+        set xL [expr {-$W / 2.0}]
+        set xR [expr {$W / 2.0}]
+        set cap_x [expr {$xL + 4.5}]
+        set cap_edge [expr {$cap_x + $cap_w + 0.6}]
+        set res_x [expr {$cap_edge + 0.5}]
+        set base_bar [expr {$res_x + $res_w + 0.8}]
+        set array_x [expr {$base_bar + 2.0}]
+        set array_x2 [expr {$array_x + $array_w}]
+        set array_top [expr {0.8 + [array_height $rows]}]
+        set coll_bar [expr {$array_x2 + 0.6}]
+        if {$array_x + 1.7 > $::x_on_r - 0.45} {
+            error "stage row too wide on the cap side: the reference emitter route meets the crossings"
+        }
+        set ref_top [expr {$array_top - 0.5 + [array_height $ref_rows]}]
+    }
 }
-lassign [size stage_cap] cap_w cap_l
-lassign [size stage_res] res_w res_l
-set array_w [expr {5.8 * ($active + 2) + 0.5}]
-set W [expr {4.5 + $cap_w + 0.6 + 0.5 + $res_w + 0.8 + 2.0 + $array_w + 2.6}]
-set xL [expr {-$W / 2.0}]
-set xR [expr {$W / 2.0}]
-set cap_x [expr {$xL + 4.5}]
-set cap_edge [expr {$cap_x + $cap_w + 0.6}]
-set res_x [expr {$cap_edge + 0.5}]
-set base_bar [expr {$res_x + $res_w + 0.8}]
-set array_x [expr {$base_bar + 2.0}]
-set array_x2 [expr {$array_x + $array_w}]
-set array_top [expr {0.8 + [array_height $rows]}]
-set coll_bar [expr {$array_x2 + 0.6}]
-set ref_top [expr {$array_top - 0.5 + [array_height $ref_rows]}]
 
 # level A, beside and above the stage: Metal2 rails under the steering row, Metal3 gate rails
 # over it
-set rail_a {VDD 21.9 BANK 22.6 SUM 23.3 VREF 24.0 EF 24.7 VSS 25.4}
-set row_a [expr {[dict get $rail_a VSS] + 1.2}]
-set steer_w [lindex [fingers [size steer]] 0]
-set gate_a [expr {$row_a + $steer_w + 0.9}]
-set ::rails_a {}
-foreach {net y} $rail_a { dict set ::rails_a $net [list $y [expr {$y + 0.4}]] }
-dict set ::rails_a ONB [list $gate_a [expr {$gate_a + 0.4}]]
-dict set ::rails_a ON [list [expr {$gate_a + 0.8}] [expr {$gate_a + 1.2}]]
+proc plan_level_a {} {
+    uplevel #0 {
+        set rail_a {VDD 21.9 BANK 22.6 SUM 23.3 VREF 24.0 EF 24.7 VSS 25.4}
+        set row_a [expr {[dict get $rail_a VSS] + 1.2}]
+        set steer_w [lindex [fingers [size steer]] 0]
+        set gate_a [expr {$row_a + $steer_w + 0.9}]
+        set ::rails_a {}
+        foreach {net y} $rail_a { dict set ::rails_a $net [list $y [expr {$y + 0.4}]] }
+        dict set ::rails_a ONB [list $gate_a [expr {$gate_a + 0.4}]]
+        dict set ::rails_a ON [list [expr {$gate_a + 0.8}] [expr {$gate_a + 1.2}]]
+    }
+}
 
 # ---------------------------------------------------------------------------------------------
 # one half: stage row, reference array, steering and bias switch, header
@@ -478,24 +473,25 @@ proc level_a {} {
         lappend ys $y2
     }
     set vref_top [lindex [lsort -real $ys] end]
-    rect metal2 [expr {$x1 - 1.4}] [lindex [dict get $rails VREF] 0] [expr {$x1 - 0.4}] $vref_top
 
     # base: over the dummy column on Metal3 to the base resistor, which runs up to VREF
     lassign [lindex [dict get $a bases] 0] yb1 yb2
-    rect metal2 [expr {$x1 + 0.6}] $yb1 [dict get $a xa] $yb2
-    via 2 [expr {$x1 + 0.6}] [expr {$yb1 + 0.1}] [expr {$x1 + 2.0}] [expr {$yb2 - 0.1}]
-    rect metal3 [expr {$x1 - 2.3}] [expr {$yb1 + 0.1}] [expr {$x1 + 0.6}] [expr {$yb2 - 0.1}]
+    rect metal2 [expr {$x1 - 0.15}] $yb1 [dict get $a xa] $yb2
+    via 2 [expr {$x1 - 0.15}] [expr {$yb1 + 0.1}] [expr {$x1 + 0.8}] [expr {$yb2 - 0.1}]
+    rect metal3 [expr {$x1 - 2.3}] [expr {$yb1 + 0.1}] [expr {$x1 - 0.15}] [expr {$yb2 - 0.1}]
     lassign [size ref_base_res] w l
     lassign [rppd [expr {$x1 - 2.3}] [expr {$row_a + 0.2}] $w $l] y_base y_vref
     rect metal3 [expr {$x1 - 2.3}] [expr {$y_base - 0.2}] [expr {$x1 - 2.3 + $w}] [expr {$yb2 - 0.1}]
     stack 1 3 [expr {$x1 - 2.3}] [expr {$y_base - 0.2}] [expr {$x1 - 2.3 + $w}] [expr {$y_base + 0.2}]
     via 1 [expr {$x1 - 2.3}] [expr {$y_vref - 0.2}] [expr {$x1 - 2.3 + $w}] [expr {$y_vref + 0.2}]
     rect metal2 [expr {$x1 - 2.3}] [expr {$y_vref - 0.2}] [expr {$x1 - 0.4}] [expr {$y_vref + 0.2}]
+    set vref_top [expr {max($vref_top, $y_vref + 0.2)}]
+    rect metal2 [expr {$x1 - 1.4}] [lindex [dict get $rails VREF] 0] [expr {$x1 - 0.4}] $vref_top
 
     # emitters (EF): plate over the active columns, on Metal4 to the emitter resistor
     set ye1 [expr {[dict get $a y1] + 0.56}]
     set ye2 [expr {[dict get $a y2] - 0.2}]
-    rect metal3 [expr {$x1 + 2.5}] $ye1 [expr {$array_x2 - 0.3}] $ye2
+    rect metal3 [expr {$x1 + 1.05}] $ye1 [expr {$array_x2 - 0.3}] $ye2
     foreach e [dict get $a emitters] {
         lassign $e x y
         via 2 [expr {$x - 0.82}] [expr {$y - 0.66}] [expr {$x + 0.82}] [expr {$y + 0.66}]
@@ -536,8 +532,8 @@ proc level_a {} {
     set x_ef [expr {$x + 1.0}]
     rect metal4 [expr {$x_ef}] [lindex [dict get $rails EF] 0] [expr {$x_ef + 0.6}] [expr {$ye1 + 4.3}]
     stack 2 4 [expr {$x_ef}] [lindex [dict get $rails EF] 0] [expr {$x_ef + 0.6}] [lindex [dict get $rails EF] 1]
-    rect metal4 $x_ef [expr {$ye1 + 3.7}] [expr {$x1 + 3.5}] [expr {$ye1 + 4.3}]
-    via 3 [expr {$x1 + 2.6}] [expr {$ye1 + 3.7}] [expr {$x1 + 3.5}] [expr {$ye1 + 4.3}]
+    rect metal4 $x_ef [expr {$ye1 + 3.7}] [expr {$x1 + 1.7}] [expr {$ye1 + 4.3}]
+    via 3 [expr {$x1 + 1.1}] [expr {$ye1 + 3.7}] [expr {$x1 + 1.7}] [expr {$ye1 + 4.3}]
 
     # gate rails to the left edge, where ON and ONB are labelled
     foreach net {ONB ON} {
@@ -547,10 +543,23 @@ proc level_a {} {
     return [dict create array $a vref_top $vref_top]
 }
 
+# vertical plan of the upper half, which the lower half follows: level A, the mirror array, the
+# logic, the header rails and row, and the outer edge with the supply steps
+proc plan_vertical {} {
+    uplevel #0 {
+        set ref_res_top [expr {$row_a + 0.2 + [lindex [size ref_base_res] 1] + 0.43}]
+        set mirror_y [expr {max($row_a + $steer_w + 1.86, $ref_top + 1.2, $ref_res_top + 0.5)}]
+        set logic_y [expr {$mirror_y + [mirror_height] + 0.7}]
+        set hdr_vc [expr {max($logic_y + [logic_height] + 0.4, $array_top + 0.9 + [lindex [size header_cap] 1])}]
+        set hdr_row [expr {$hdr_vc + 4.0}]
+        set band_top [expr {max($hdr_vc + 34.0, $hdr_vc + 8.5 + [lindex [size mirror_cap] 1], \
+            $hdr_vc + 8.5 + [lindex [size ref_cap] 1])}]
+    }
+}
+
 # header: the big pfet on VC and VDD rails with its driver chain beside it, the decoupling MIM
-# over level A and the keeper under the rails
-set hdr_vc 81.6
-set hdr_row [expr {$hdr_vc + 4.0}]
+# over level A and the keeper under the rails. Fingers of at most 25 um keep the pfet and its
+# driver side by side within the core's width.
 set hdr_finger 25.0
 
 proc header {} {
@@ -653,8 +662,7 @@ proc header {} {
 
 # decoupling MIM, reference MIM, keeper, and the supply and control spines of one half
 proc half_rest {hdr la} {
-    global xL xR array_x ref_top hdr_vc
-    set band_top [expr {$hdr_vc + 34.0}]
+    global xL xR array_x ref_top hdr_vc band_top
 
     # header decoupling: Metal5 (VSS) over level A and the mirror, top plate (VC) to the left
     # gap, where the header's VC rail comes up, and out to the right edge
@@ -662,7 +670,8 @@ proc half_rest {hdr la} {
     set cx [expr {$xR - 0.9 - $w}]
     set cy [expr {$hdr_vc + 1.2 - 0.6 - $l}]
     mim $cx $cy $w $l
-    set xs [expr {$xL + 5.0}]
+    set xs [expr {$cx - 3.6}]
+    if {$xs < $xL + 2.9} { error "header cap leaves no room for the VC stack beside it" }
     lassign [dict get $hdr rails VC] y1 y2
     stack 2 6 $xs $y1 [expr {$xs + 2.5}] $y2
     rect metal6 $xs [expr {$y2 - 3.0}] [expr {$cx + 1.0}] [expr {$y2 + 0.45}]
@@ -687,7 +696,7 @@ proc half_rest {hdr la} {
     set ry [expr {$hdr_vc + 3.6}]
     mim $rx $ry $w $l
     set xv [expr {$array_x - 1.2}]
-    set yv [dict get $la vref_top]
+    set yv [expr {$ref_top - 3.46}]
     stack 2 4 [expr {$array_x - 1.4}] [expr {$yv - 0.9}] [expr {$array_x - 0.4}] $yv
     rect metal4 $xv [expr {$yv - 0.9}] [expr {$xv + 0.6}] [expr {$ry + 1.0}]
     set xs2 [expr {$rx - 4.0}]
@@ -759,9 +768,8 @@ proc half {} {
 # ---------------------------------------------------------------------------------------------
 # shared bias in the upper half: the common-centroid pfet array and the DAC and NOR logic
 
-# Units for the mirror input, the bank and the DAC bits, all one finger size, spread over two
-# rows so that the lower row is the upper one turned about the array centre. Each finger has
-# its own drain strip and shares its source with its island neighbour.
+# order of n units along the rows: each next unit goes to the device furthest behind its share,
+# so that every device is spread evenly
 proc unit_order {counts n} {
     set placed [lrepeat [llength $counts] 0]
     set order {}
@@ -778,38 +786,113 @@ proc unit_order {counts n} {
     return $order
 }
 
-proc mirror_array {yb} {
+proc mirror_units {} {
     lassign [fingers [size mirror_in]] w l n_in
     set nets [list IPTAT BANK]
     set counts [list $n_in [lindex [fingers [size bank]] 2]]
-    foreach entry [size dac] bit [lsearch -all [size dac] *] {
-        lassign [fingers $entry] wd ld nd
-        if {abs($wd - $w) > 1e-6 || abs($ld - $l) > 1e-6 || abs([lindex [fingers [size bank]] 0] - $w) > 1e-6} {
-            error "mirror, bank and DAC fingers must share one size"
+    foreach entry [concat [list [size bank]] [size dac]] {
+        lassign [fingers $entry] wd ld
+        if {abs($wd - $w) > 1e-6 || abs($ld - $l) > 1e-6} {
+            error "mirror, bank and DAC fingers must share one size ($w by $l um)"
         }
-        lappend nets D$bit
-        lappend counts $nd
     }
-    set half {}
+    foreach entry [size dac] bit [lsearch -all [size dac] *] {
+        lappend nets D$bit
+        lappend counts [lindex [fingers $entry] 2]
+    }
     foreach c $counts {
         if {$c % 2} { error "every mirror device needs an even finger count" }
-        lappend half [expr {$c / 2}]
     }
+    set n [expr {[tcl::mathop::+ {*}$counts] / 2}]
+    set blocks [expr {($n / 2) * (2 * ($l + 0.38) + 0.54) + 4.0 > $::W ? 2 : 1}]
+    if {$n % (2 * $blocks)} { error "mirror rows need an even finger count" }
+    return [list $w $l $nets $counts $blocks]
+}
+
+# height of the mirror array from its lowest tie to its highest
+proc mirror_height {} {
+    lassign [mirror_units] w l nets counts blocks
+    set rails [expr {2 * [llength $nets] + 1}]
+    return [expr {$blocks * (2 * $w + 0.7 * $rails + 4.0) - 0.3}]
+}
+
+# Units for the mirror input, the bank and the DAC bits, all one finger size, in rows that
+# are laid out so that the lower half is the upper half turned about the array centre. Each
+# finger has its own drain strip and shares its source with its island neighbour. Two rows
+# face a channel of rails; a second pair of rows is used when one pair is wider than the core.
+proc mirror_array {y0} {
+    lassign [mirror_units] w l nets counts blocks
+    set half [lmap c $counts {expr {$c / 2}}]
     set n [tcl::mathop::+ {*}$half]
-    if {$n % 2} { error "mirror rows need an even finger count" }
-    set top [lmap i [unit_order $half $n] {lindex $nets $i}]
-    set bottom [lreverse $top]
+    set upper [lmap i [unit_order $half $n] {lindex $nets $i}]
+    set per_row [expr {$n / $blocks}]
+    set rows {}
+    for {set r 0} {$r < $blocks} {incr r} {
+        lappend rows [lrange $upper [expr {$r * $per_row}] [expr {($r + 1) * $per_row - 1}]]
+    }
+    foreach row [lreverse $rows] { lappend rows [lreverse $row] }
 
     set iw [expr {0.3 + 2 * ($l + 0.38)}]
     set pitch [expr {$iw + 0.24}]
-    set islands [expr {$n / 2}]
+    set islands [expr {$per_row / 2}]
     set span [expr {$islands * $pitch - 0.24}]
     set xa [expr {-$span / 2.0}]
     set xe [expr {$xa + $span}]
-    if {$xa - 1.0 < $::xL || $xe + 2.7 > $::xR} { error "mirror array wider than the core" }
-
-    # channel rails: the upper row's set over the lower row's, D0 shared in the middle
     set bits [lrange $nets 2 end]
+    set jumps [expr {[llength $bits] + ($blocks > 1 ? 1 : 0)}]
+    set x_rails [expr {$xe + 0.6 + 0.51 * $jumps}]
+    if {$xa - 1.0 < $::xL || $x_rails > $::xR - 0.2} { error "mirror array wider than the core" }
+
+    # blocks from the bottom: each a lower row, its channel and an upper row
+    set y [expr {$y0 + 1.35}]
+    set all_rails {}
+    for {set k 0} {$k < $blocks} {incr k} {
+        set top_row [lindex $rows [expr {2 * $blocks - 2 - 2 * $k}]]
+        set bottom_row [lindex $rows [expr {2 * $blocks - 1 - 2 * $k}]]
+        set rails [mirror_block $y $w $l $xa $xe $x_rails $pitch $islands $top_row $bottom_row $bits]
+        lappend all_rails $rails
+        set y [expr {[dict get $rails top] + 1.65}]
+    }
+    set top [expr {$y - 1.65}]
+
+    # the gates of all rows to the IPTAT rails at the left end, clear of the risers beside it
+    set xg [expr {min($xa - 0.65, $::xL + 2.3)}]
+    set ys {}
+    foreach rails $all_rails { lappend ys {*}[dict get $rails bars] }
+    set ys [lsort -real $ys]
+    rect metal3 $xg [lindex $ys 0] [expr {$xg + 0.3}] [expr {[lindex $ys end] + 0.3}]
+    foreach y $ys {
+        via 1 $xg [expr {$y + 0.02}] [expr {$xg + 0.3}] [expr {$y + 0.28}]
+        via 2 [expr {$xg - 0.05}] [expr {$y - 0.05}] [expr {$xg + 0.35}] [expr {$y + 0.35}]
+    }
+    foreach rails $all_rails {
+        foreach name {IPTAT_a IPTAT_b} {
+            lassign [dict get $rails $name] y1 y2
+            via 2 $xg $y1 [expr {$xg + 0.3}] $y2
+        }
+    }
+
+    # every rail of one net joined at the right end
+    set xj [expr {$xe + 0.5}]
+    foreach net [concat BANK $bits] {
+        set ys {}
+        foreach rails $all_rails {
+            foreach name [list ${net}_a ${net}_b $net] {
+                if {[dict exists $rails $name]} { lappend ys [dict get $rails $name] }
+            }
+        }
+        if {[llength $ys] > 1} {
+            set ys [lsort -real -index 0 $ys]
+            rect metal3 $xj [lindex $ys 0 0] [expr {$xj + 0.3}] [lindex $ys end 1]
+            foreach r $ys { via 2 $xj [lindex $r 0] [expr {$xj + 0.3}] [lindex $r 1] }
+            set xj [expr {$xj + 0.51}]
+        }
+    }
+    return [dict create rails [lindex $all_rails end] xa $xa xe $xe xg $xg top $top bits $bits]
+}
+
+# one lower row, its channel of Metal2 rails and one upper row, with well ties above and below
+proc mirror_block {yb w l xa xe x_rails pitch islands top_row bottom_row bits} {
     set upper [concat VDD IPTAT BANK [lreverse $bits]]
     set names {}
     foreach net $upper { lappend names ${net}_a }
@@ -824,7 +907,7 @@ proc mirror_array {yb} {
     set yt [expr {$yc + 0.7 * [llength $names] + 0.5}]
     dict for {name r} $rails {
         lassign $r y1 y2
-        rect metal2 [expr {$xa - 1.7}] $y1 [expr {$xe + 2.6}] $y2
+        rect metal2 [expr {min($xa - 1.7, $::xL + 2.2)}] $y1 $x_rails $y2
     }
     set upper_map {}; set lower_map {}
     foreach net [concat VDD IPTAT BANK $bits] {
@@ -832,34 +915,21 @@ proc mirror_array {yb} {
         dict set lower_map $net [dict get $rails [expr {$net eq "D0" ? "D0" : "${net}_b"}]]
     }
 
-    # the two rows of islands, gates joined along each row
     for {set k 0} {$k < $islands} {incr k} {
         set x [expr {$xa + $k * $pitch}]
-        set f [fets p $x $yt $w $l [list [lindex $top [expr {2 * $k}]] VDD [lindex $top [expr {2 * $k + 1}]]] {IPTAT IPTAT} top]
+        set f [fets p $x $yt $w $l [list [lindex $top_row [expr {2 * $k}]] VDD [lindex $top_row [expr {2 * $k + 1}]]] {IPTAT IPTAT} top]
         strips_to_rails $f $upper_map
-        set f [fets p $x $yb $w $l [list [lindex $bottom [expr {2 * $k}]] VDD [lindex $bottom [expr {2 * $k + 1}]]] {IPTAT IPTAT} bottom]
+        set f [fets p $x $yb $w $l [list [lindex $bottom_row [expr {2 * $k}]] VDD [lindex $bottom_row [expr {2 * $k + 1}]]] {IPTAT IPTAT} bottom]
         strips_to_rails $f $lower_map
     }
     set bar_top [expr {$yt + $w + 0.18}]
     set bar_bottom [expr {$yb - 0.48}]
     foreach y [list $bar_top $bar_bottom] {
-        rect metal1 [expr {$xa - 0.65}] [expr {$y + 0.02}] [expr {$xe - 0.34}] [expr {$y + 0.28}]
+        rect metal1 [expr {min($xa - 0.65, $::xL + 2.3)}] [expr {$y + 0.02}] [expr {$xe - 0.34}] [expr {$y + 0.28}]
     }
 
-    # gates to the IPTAT rails at the left end, well ties at both ends onto the VDD rails
-    set xg [expr {$xa - 0.65}]
-    rect metal3 $xg $bar_bottom [expr {$xg + 0.3}] [expr {$bar_top + 0.3}]
-    foreach y [list $bar_top $bar_bottom] {
-        via 1 $xg [expr {$y + 0.02}] [expr {$xg + 0.3}] [expr {$y + 0.28}]
-        via 2 [expr {$xg - 0.05}] [expr {$y - 0.05}] [expr {$xg + 0.35}] [expr {$y + 0.35}]
-    }
-    foreach name {IPTAT_a IPTAT_b} {
-        lassign [dict get $rails $name] y1 y2
-        via 2 $xg $y1 [expr {$xg + 0.3}] $y2
-    }
-    # well ties along the top and the bottom of the array, on the VDD spine
-    set y_taps [list [expr {$yb - 1.35}] [expr {$yt + $w + 0.95}]]
-    foreach y $y_taps {
+    # well ties along the top and the bottom, on the VDD spine with the VDD rails
+    foreach y [list [expr {$yb - 1.35}] [expr {$yt + $w + 0.95}]] {
         tap n $xa $y $xe [expr {$y + 0.4}]
         rect metal1 [expr {$::xL + 0.3}] [expr {$y + 0.02}] [expr {$xa + 0.1}] [expr {$y + 0.38}]
         stack 1 4 [expr {$::xL + 0.3}] [expr {$y + 0.02}] [expr {$::xL + 0.9}] [expr {$y + 0.38}]
@@ -870,18 +940,15 @@ proc mirror_array {yb} {
         rect metal2 [expr {$::xL + 0.3}] $y1 [expr {$xa - 1.7}] $y2
         stack 2 4 [expr {$::xL + 0.3}] $y1 [expr {$::xL + 0.9}] $y2
     }
+    dict set rails top [expr {$yt + $w + 1.35}]
+    dict set rails bars [list $bar_top $bar_bottom]
+    return $rails
+}
 
-    # upper and lower rails of one net joined at the right end
-    set xj [expr {$xe + 0.5}]
-    foreach net [concat BANK [lrange $bits 1 end]] {
-        lassign [dict get $rails ${net}_a] a1 a2
-        lassign [dict get $rails ${net}_b] b1 b2
-        rect metal3 $xj $b1 [expr {$xj + 0.3}] $a2
-        via 2 $xj $a1 [expr {$xj + 0.3}] $a2
-        via 2 $xj $b1 [expr {$xj + 0.3}] $b2
-        set xj [expr {$xj + 0.55}]
-    }
-    return [dict create rails $rails xa $xa xe $xe top [expr {$yt + $w + 1.35}] bits $bits]
+proc logic_height {} {
+    set tracks [expr {2 * [llength [size dac]] + 3}]
+    set wp [expr {max([lindex [fingers [size code_inv_p]] 0], [lindex [fingers [size nor_p]] 0])}]
+    return [expr {1.6 + 4.9 + 0.5 * $tracks + 0.64 + $wp + 0.8}]
 }
 
 # Code inverters and the NOR as pfet-over-nfet cells, then one nfet island for the DAC
@@ -889,6 +956,9 @@ proc mirror_array {yb} {
 proc logic {y0} {
     global xL xR
     set bits [llength [size dac]]
+    foreach key {dac_off sum_off} {
+        if {[size $key] ne [size dac_switch]} { error "$key must match dac_switch: they share one island" }
+    }
     set y_ln [expr {$y0 + 1.6}]
     set tracks {}
     set k 0
@@ -960,7 +1030,7 @@ proc logic {y0} {
     set x_end [dict get $sw x2]
 
     # rails and substrate ties
-    rect metal2 [expr {$::xL + 4.7}] $y0 [expr {-0.5}] [expr {$y0 + 0.4}]
+    rect metal2 [expr {$::xL + 2.9}] $y0 [expr {-0.5}] [expr {$y0 + 0.4}]
     rect metal1 [expr {$xL + 0.3}] [expr {$y0 + 0.6}] [expr {$xR - 0.6}] [expr {$y0 + 1.0}]
     tap hp [expr {$xL + 3.0}] [expr {$y0 + 0.6}] [expr {$x_end}] [expr {$y0 + 1.0}]
     rect metal1 [expr {$xL + 0.3}] [expr {$top + 0.4}] [expr {$x_nw2 + 0.88}] [expr {$top + 0.8}]
@@ -999,9 +1069,9 @@ proc inputs_and_outputs {x y_ln wn y_lp tracks ins out} {
 # ---------------------------------------------------------------------------------------------
 # crossings of the stage rows on Metal4: BANK and SUM come down to both halves' level A rails,
 # each half drawing its own side and the link over the centre line
-set x_bank -1.6
-set x_sum -0.8
-set ::x_on_r -2.8
+set x_bank -1.1
+set x_sum -0.45
+set ::x_on_r -1.75
 
 proc crossing {x net stack_x link_y link_layer} {
     lassign [dict get $::rails_a $net] y1 y2
@@ -1022,9 +1092,16 @@ proc half_crossings {} {
 }
 
 # ---------------------------------------------------------------------------------------------
-# the core
+# The core is point symmetric about its centre, so that both directions see the same wiring:
+# the forward half (stage F, its reference array, bias switch, steering pfet and header) is
+# drawn above the centre line, and the same code draws the reverse half turned by 180 degrees
+# below it. A mirror about one centre line alone would make the two base feeds cross. The
+# shared mirror, DAC and logic sit in the upper half.
 
 proc draw {} {
+    plan_stage_row
+    plan_level_a
+    plan_vertical
     global xL xR hdr_vc x_bank x_sum
     gds readonly true
     gds read $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
@@ -1040,12 +1117,12 @@ proc draw {} {
     set band_top [dict get $hf rest band_top]
 
     # shared bias over level A
-    set cc [mirror_array 41.1]
-    set lg [logic [expr {[dict get $cc top] + 0.7}]]
+    set cc [mirror_array $::mirror_y]
+    set lg [logic $::logic_y]
     if {[dict get $lg top] > $hdr_vc - 0.4} { error "logic runs into the header rails" }
     set rails [dict get $cc rails]
 
-    # DAC currents down to the mirror rails, SUM and BANK onto their crossings
+    # DAC currents down to the mirror rails
     foreach strip [dict get $lg d_strips] {
         lassign $strip x net
         lassign [dict get $rails [expr {$net eq "D0" ? "D0" : "${net}_a"}]] y1 y2
@@ -1069,9 +1146,9 @@ proc draw {} {
     via 3 [expr {$x - 0.3}] $t1 [expr {$x + 0.3}] $t2
     rect metal4 [expr {$x - 0.2}] [expr {-$o2 - 0.9}] [expr {$x + 0.2}] 20.6
     rect metal4 [expr {$x - 0.2}] 25.9 [expr {$x + 0.2}] $t2
-    rect metal5 [expr {$x - 0.3}] 20.5 [expr {$x + 0.3}] 26.0
-    via 4 [expr {$x - 0.3}] 20.5 [expr {$x + 0.3}] 21.1
-    via 4 [expr {$x - 0.3}] 25.4 [expr {$x + 0.3}] 26.0
+    rect metal5 [expr {$x - 0.2}] 20.5 [expr {$x + 0.2}] 26.0
+    via 4 [expr {$x - 0.2}] 20.5 [expr {$x + 0.2}] 21.1
+    via 4 [expr {$x - 0.2}] 25.4 [expr {$x + 0.2}] 26.0
     via 3 [expr {$x - 0.3}] [expr {-$o2 - 0.9}] [expr {$x + 0.3}] [expr {-$o2 - 0.5}]
     set xr [expr {-($::res_x + 1.0)}]
     rect metal3 [expr {$x - 0.3}] [expr {-$o2 - 0.9}] $xr [expr {-$o2 - 0.5}]
@@ -1085,13 +1162,13 @@ proc draw {} {
     lassign [size mirror_cap] w l
     set my [expr {$hdr_vc + 3.6}]
     mim [expr {$xL + 0.9}] $my $w $l
-    set xi [expr {$xL + 10.0}]
+    set xi [expr {$xL + 3.0}]
     lassign [dict get $rails IPTAT_a] y1 y2
     stack 2 4 $xi $y1 [expr {$xi + 0.6}] $y2
     rect metal4 $xi $y1 [expr {$xi + 0.6}] [expr {$my + 0.6}]
     via 4 $xi [expr {$my - 0.5}] [expr {$xi + 0.6}] [expr {$my + 0.6}]
-    lassign [dict get $rails D0] y1 y2
-    pin IPTAT metal3 $xL $y1 [expr {[dict get $cc xa] - 0.35}] $y2
+    lassign [dict get $rails IPTAT_b] y1 y2
+    pin IPTAT metal3 $xL $y1 [expr {[dict get $cc xg] + 0.3}] $y2
 
     # supplies: TopMetal2 straps over the centre, stepped down at both outer edges to the
     # spines, which sit left (VDD) and right (VSS) in the upper half and the other way round in
@@ -1109,7 +1186,8 @@ proc draw {} {
     stack 4 7 3.0 [expr {-$bt + 5.0}] 6.0 [expr {-$bt + 7.0}]
     rect metal4 [expr {$xL + 0.6}] [expr {-$bt + 5.0}] 6.0 [expr {-$bt + 7.0}]
     set ::turn 1
-    rect metal6 -6.45 [expr {$my + $l - 1.0}] -3.5 [expr {$band_top - 2.0}]
+    set xc [expr {min($xL + 0.9 + $w - 0.2, -3.0)}]
+    rect metal6 [expr {min($xc - 2.0, -6.45)}] [expr {$my + $l - 2.2}] -2.55 [expr {$band_top - 2.0}]
     lassign [dict get $lg vdd_y] y1 y2
     stack 1 4 [expr {$xL + 0.3}] $y1 [expr {$xL + 1.8}] $y2
     lassign [dict get $lg vss_y] y1 y2
@@ -1142,8 +1220,8 @@ proc draw {} {
     select top cell
     set bbox [box values]
     puts "bda_core: [format %.2f [expr {[lindex $bbox 2] - [lindex $bbox 0]}]] x [format %.2f [expr {[lindex $bbox 3] - [lindex $bbox 1]}]] um"
-    file mkdir [file dirname $::out]
-    gds write $::out
+    file mkdir [file dirname $::gds_out]
+    gds write $::gds_out
 }
 
 if {[catch draw message]} {

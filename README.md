@@ -46,9 +46,11 @@ the corners. The design and its changes from the plan are in
 
 Typical corner (tt, 1.5 V, 27 C), schematic netlists with estimated wire loads, from the
 sign-off run `signoff run signoff/bidiramp.toml` that `bash .ci/run` made on a clean clone on
-2026-12-19. No layout is drawn yet, so no figure is extracted. Figures at the slow and fast corners and over
-mismatch are in that run's `build/signoff/bidiramp/spec/table.md`; every row that misses at
-any corner is listed in `signoff/pending`.
+2026-12-19. The core is drawn now (`doc/layout_core.png`) and passes its own sign-off, but
+these rows still run on the schematic core, so no figure here is extracted. Figures at the
+slow and fast corners and over mismatch are in that run's
+`build/signoff/bidiramp/spec/table.md`; every row that misses at any corner is listed in
+`signoff/pending`.
 
 | row | limit | tt | worst of tt, slow, fast | status |
 |---|---|---|---|---|
@@ -95,6 +97,11 @@ The tests and the whole sign-off, as CI runs them:
 `make netlist` builds the leaf netlists from xschem, `make trim CORNER=slow SEED=3` runs the
 trim picker and holds its code at the corner's own supply and temperature.
 
+`make layout` draws the core with `layout/bda_core.tcl` into `build/layout/bda_core.gds`.
+`signoff run signoff/core.toml` checks the drawn core alone: DRC, LVS against the netlist that
+`make core-netlist` writes, a capacitance-only extraction and the supply power on the extracted
+core. The device sizes sit in one table at the top of the script, in the schematics' terms.
+
 ## Pins
 
 | pin | kind | meaning |
@@ -108,8 +115,8 @@ trim picker and holds its code at the corner's own supply and temperature.
 
 ## Tools
 
-The flow needs ngspice 45 with the kit's OSDI models, xschem, the IHP SG13G2 kit under
-`PDK_ROOT`, Python 3 with numpy and pytest (matplotlib for `make plots`), and `signoff`, the
+The flow needs ngspice 45 with the kit's OSDI models, xschem, Magic, netgen and KLayout, the
+IHP SG13G2 kit under `PDK_ROOT`, Python 3 with numpy and pytest (matplotlib for `make plots`), and `signoff`, the
 project's sign-off command. Only a `signoff run` whose last line reads `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`, and the
 macro is not signed off yet.
