@@ -1,13 +1,16 @@
 * estimated wire loads on the bda_core ports, dropped once the core is extracted
 
 .subckt bda_wires PA PB VDD VSS DIR EN CODE3 CODE2 CODE1 CODE0 IPTAT ON_F ONB_F ON_R ONB_R VCF VCR EMF EMR
-* port nodes, each reaching one base cap and one collector array
-CPA PA VSS 15f
-CPB PB VSS 15f
+* port nodes, each reaching one base cap and one collector array, which runs beside the
+* other stage's emitter band
+CPA PA VSS 25f
+CPB PB VSS 25f
+CPAE PA EMR 10f
+CPBE PB EMF 10f
 
 * emitter and header straps of the two stages
-CEMF EMF VSS 6f
-CEMR EMR VSS 6f
+CEMF EMF VSS 10f
+CEMR EMR VSS 10f
 CVCF VCF VSS 15f
 CVCR VCR VSS 15f
 

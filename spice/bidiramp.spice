@@ -5,25 +5,32 @@ Xctrl DIR EN ON_F ONB_F ON_R ONB_R VDD VSS bda_ctrl
 Xcore PA PB VDD VSS CODE3 CODE2 CODE1 CODE0 IPTAT ON_F ONB_F ON_R ONB_R VCF VCR EMF EMR bda_core
 Xwires PA PB VDD VSS DIR EN CODE3 CODE2 CODE1 CODE0 IPTAT ON_F ONB_F ON_R ONB_R VCF VCR EMF EMR bda_wires
 
+* Bottom plates of the DC blocks on the port nodes: 1140 um2 of Metal5 at 7.1 aF/um2 and
+* 135 um of edge at 27.5 aF/um.
+CBOTA PA VSS 11.8f
+CBOTB PB VSS 11.8f
+
 * pads
 CPADA RFA VSS 15f
 CPADB RFB VSS 15f
 
 * port A: series peaking, DC block, reverse collector feed
-XLSA RFA SA inductor l=0.18n
-XCSA SA PA cap_cmim w=23.5u l=23.5u m=1
-XLPA VCR PA inductor l=0.7n
-XRPA VCR PA VSS rppd w=4u l=1.68u m=1 b=0
+XLSA RFA SA inductor l=0.3n
+XCSA SA PA cap_cmim w=33.8u l=33.8u m=1
+XLPA VCR PA inductor l=1.03n
+XRPA VCR PA VSS rppd w=4u l=1.79u m=1 b=0
 
 * port B: the same, forward collector feed
-XLSB RFB SB inductor l=0.18n
-XCSB SB PB cap_cmim w=23.5u l=23.5u m=1
-XLPB VCF PB inductor l=0.7n
-XRPB VCF PB VSS rppd w=4u l=1.68u m=1 b=0
+XLSB RFB SB inductor l=0.3n
+XCSB SB PB cap_cmim w=33.8u l=33.8u m=1
+XLPB VCF PB inductor l=1.03n
+XRPB VCF PB VSS rppd w=4u l=1.79u m=1 b=0
 
-* emitter returns
-XLEF EMF VSS inductor l=24p
-XLER EMR VSS inductor l=24p
+* Emitter returns: the drawn strap from the arrays to the core's EMF and EMR pins, estimated
+* from its length and width because extraction gives no inductance, plus the via stack into
+* the ground plane under the macro.
+XLEF EMF VSS inductor l=7p
+XLER EMR VSS inductor l=7p
 
 * routes from the core to the inductors
 CRTSA SA VSS 8f

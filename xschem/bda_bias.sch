@@ -17,7 +17,7 @@ C {ipin.sym} -200 -220 0 0 {name=p10 lab=ON_R}
 C {ipin.sym} -200 -200 0 0 {name=p11 lab=ONB_R}
 C {opin.sym} -200 -180 0 0 {name=p12 lab=VREFF}
 C {opin.sym} -200 -160 0 0 {name=p13 lab=VREFR}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 -200 0 0 {name=MIN w=30u l=1u ng=6 l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 -200 0 0 {name=MIN w=30u l=1u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -170 0 1 {name=l1 sig_type=std_logic lab=IPTAT}
 C {lab_pin.sym} 80 -200 0 0 {name=l2 sig_type=std_logic lab=IPTAT}
 C {lab_pin.sym} 120 -230 0 1 {name=l3 sig_type=std_logic lab=VDD}
@@ -27,67 +27,67 @@ C {sg13g2_pr/cap_cmim.sym} 520 -200 0 0 {name=CPG w=25.8u l=25.8u model=cap_cmim
 C {lab_pin.sym} 520 -230 0 1 {name=l5 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 520 -170 0 1 {name=l6 sig_type=std_logic lab=IPTAT}
 T {1 pF, quiet mirror gate line} 565 -245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 940 -200 0 0 {name=MB w=160u l=1u ng=32 l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 940 -200 0 0 {name=MB w=290u l=1u ng=58 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 960 -170 0 1 {name=l7 sig_type=std_logic lab=BANK}
 C {lab_pin.sym} 920 -200 0 0 {name=l8 sig_type=std_logic lab=IPTAT}
 C {lab_pin.sym} 960 -230 0 1 {name=l9 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 960 -200 0 1 {name=l10 sig_type=std_logic lab=VDD}
-T {5.3 x input, 0.27 mA reference, shared} 985 -245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1360 -200 0 0 {name=MTF w=100u ng=10 l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {9.7 x input, 0.48 mA reference, shared} 985 -245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1360 -200 0 0 {name=MTF w=100u ng=10 l=0.45u m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1380 -170 0 1 {name=l11 sig_type=std_logic lab=VREFF}
 C {lab_pin.sym} 1340 -200 0 0 {name=l12 sig_type=std_logic lab=ONB_F}
 C {lab_pin.sym} 1380 -230 0 1 {name=l13 sig_type=std_logic lab=BANK}
 C {lab_pin.sym} 1380 -200 0 1 {name=l14 sig_type=std_logic lab=VDD}
 T {steers reference, 0.2 V drop at slow corner} 1405 -245 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1780 -200 0 0 {name=QRF[7:0] Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0" model=npn13G2 spiceprefix=X}
+C {sg13g2_pr/npn13G2.sym} 1780 -200 0 0 {name=QRF[29:0] Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0" model=npn13G2 spiceprefix=X}
 C {lab_pin.sym} 1800 -230 0 1 {name=l15 sig_type=std_logic lab=VREFF}
 C {lab_pin.sym} 1760 -200 0 0 {name=l16 sig_type=std_logic lab=BRF}
 C {lab_pin.sym} 1800 -170 0 1 {name=l17 sig_type=std_logic lab=EF}
 C {lab_pin.sym} 1800 -200 0 1 {name=l18 sig_type=std_logic lab=VSS}
-T {8 separate units, own draws, self-heating off} 1825 -245 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2200 -200 0 0 {name=RBRF w=0.5u l=9.9u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+T {30 separate units, 17 uA each, own draws} 1825 -245 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2200 -200 0 0 {name=RBRF w=0.5u l=5.2u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {lab_pin.sym} 2200 -230 0 1 {name=l19 sig_type=std_logic lab=VREFF}
 C {lab_pin.sym} 2200 -170 0 1 {name=l20 sig_type=std_logic lab=BRF}
-T {5.3 kohm copies the stage base drop} 2245 -245 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 100 60 0 0 {name=REF w=4u l=2.5u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+T {2.8 kohm copies the stage base drop} 2245 -245 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 100 60 0 0 {name=REF w=4u l=1.77u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {lab_pin.sym} 100 30 0 1 {name=l21 sig_type=std_logic lab=EF}
 C {lab_pin.sym} 100 90 0 1 {name=l22 sig_type=std_logic lab=VSS}
-T {180 ohm, 3 mV per LSB} 145 15 0 0 0.2 0.2 {}
+T {130 ohm, 2.2 mV per LSB} 145 15 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 520 60 0 0 {name=CVF w=18.3u l=18.3u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 520 30 0 1 {name=l23 sig_type=std_logic lab=VREFF}
 C {lab_pin.sym} 520 90 0 1 {name=l24 sig_type=std_logic lab=VSS}
 T {0.5 pF, charges in 2 ns} 565 15 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 940 60 0 0 {name=MSF w=8u ng=2 l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 940 60 0 0 {name=MSF w=8u ng=2 l=0.45u m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 960 30 0 1 {name=l25 sig_type=std_logic lab=SUM}
 C {lab_pin.sym} 920 60 0 0 {name=l26 sig_type=std_logic lab=ON_F}
 C {lab_pin.sym} 960 90 0 1 {name=l27 sig_type=std_logic lab=EF}
 C {lab_pin.sym} 960 60 0 1 {name=l28 sig_type=std_logic lab=VSS}
 T {steers DAC to active emitter} 985 15 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1360 60 0 0 {name=MTR w=100u ng=10 l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1360 60 0 0 {name=MTR w=100u ng=10 l=0.45u m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1380 90 0 1 {name=l29 sig_type=std_logic lab=VREFR}
 C {lab_pin.sym} 1340 60 0 0 {name=l30 sig_type=std_logic lab=ONB_R}
 C {lab_pin.sym} 1380 30 0 1 {name=l31 sig_type=std_logic lab=BANK}
 C {lab_pin.sym} 1380 60 0 1 {name=l32 sig_type=std_logic lab=VDD}
 T {steers reference, 0.2 V drop at slow corner} 1405 15 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1780 60 0 0 {name=QRR[7:0] Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0" model=npn13G2 spiceprefix=X}
+C {sg13g2_pr/npn13G2.sym} 1780 60 0 0 {name=QRR[29:0] Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0" model=npn13G2 spiceprefix=X}
 C {lab_pin.sym} 1800 30 0 1 {name=l33 sig_type=std_logic lab=VREFR}
 C {lab_pin.sym} 1760 60 0 0 {name=l34 sig_type=std_logic lab=BRR}
 C {lab_pin.sym} 1800 90 0 1 {name=l35 sig_type=std_logic lab=ER}
 C {lab_pin.sym} 1800 60 0 1 {name=l36 sig_type=std_logic lab=VSS}
-T {8 separate units, own draws, self-heating off} 1825 15 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2200 60 0 0 {name=RBRR w=0.5u l=9.9u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+T {30 separate units, 17 uA each, own draws} 1825 15 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2200 60 0 0 {name=RBRR w=0.5u l=5.2u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {lab_pin.sym} 2200 30 0 1 {name=l37 sig_type=std_logic lab=VREFR}
 C {lab_pin.sym} 2200 90 0 1 {name=l38 sig_type=std_logic lab=BRR}
-T {5.3 kohm copies the stage base drop} 2245 15 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 100 320 0 0 {name=RER w=4u l=2.5u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+T {2.8 kohm copies the stage base drop} 2245 15 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 100 320 0 0 {name=RER w=4u l=1.77u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {lab_pin.sym} 100 290 0 1 {name=l39 sig_type=std_logic lab=ER}
 C {lab_pin.sym} 100 350 0 1 {name=l40 sig_type=std_logic lab=VSS}
-T {180 ohm, 3 mV per LSB} 145 275 0 0 0.2 0.2 {}
+T {130 ohm, 2.2 mV per LSB} 145 275 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 520 320 0 0 {name=CVR w=18.3u l=18.3u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 520 290 0 1 {name=l41 sig_type=std_logic lab=VREFR}
 C {lab_pin.sym} 520 350 0 1 {name=l42 sig_type=std_logic lab=VSS}
 T {0.5 pF, charges in 2 ns} 565 275 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 940 320 0 0 {name=MSR w=8u ng=2 l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 940 320 0 0 {name=MSR w=8u ng=2 l=0.45u m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 960 290 0 1 {name=l43 sig_type=std_logic lab=SUM}
 C {lab_pin.sym} 920 320 0 0 {name=l44 sig_type=std_logic lab=ON_R}
 C {lab_pin.sym} 960 350 0 1 {name=l45 sig_type=std_logic lab=ER}
@@ -123,7 +123,7 @@ C {lab_pin.sym} 500 580 0 0 {name=l64 sig_type=std_logic lab=ON_R}
 C {lab_pin.sym} 540 610 0 1 {name=l65 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 540 580 0 1 {name=l66 sig_type=std_logic lab=VSS}
 T {NOR} 565 535 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 940 580 0 0 {name=MD0 w=10u l=1u ng=2 l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 940 580 0 0 {name=MD0 w=10u l=1u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 960 610 0 1 {name=l67 sig_type=std_logic lab=D0}
 C {lab_pin.sym} 920 580 0 0 {name=l68 sig_type=std_logic lab=IPTAT}
 C {lab_pin.sym} 960 550 0 1 {name=l69 sig_type=std_logic lab=VDD}
@@ -153,7 +153,7 @@ C {lab_pin.sym} 80 840 0 0 {name=l84 sig_type=std_logic lab=CODE0}
 C {lab_pin.sym} 120 870 0 1 {name=l85 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 120 840 0 1 {name=l86 sig_type=std_logic lab=VSS}
 T {code inverter} 145 795 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 840 0 0 {name=MD1 w=20u l=1u ng=4 l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 840 0 0 {name=MD1 w=20u l=1u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 870 0 1 {name=l87 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 500 840 0 0 {name=l88 sig_type=std_logic lab=IPTAT}
 C {lab_pin.sym} 540 810 0 1 {name=l89 sig_type=std_logic lab=VDD}
@@ -183,7 +183,7 @@ C {lab_pin.sym} 2180 840 0 0 {name=l104 sig_type=std_logic lab=CODE1}
 C {lab_pin.sym} 2220 870 0 1 {name=l105 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2220 840 0 1 {name=l106 sig_type=std_logic lab=VSS}
 T {code inverter} 2245 795 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 1100 0 0 {name=MD2 w=40u l=1u ng=8 l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 1100 0 0 {name=MD2 w=40u l=1u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 1130 0 1 {name=l107 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 80 1100 0 0 {name=l108 sig_type=std_logic lab=IPTAT}
 C {lab_pin.sym} 120 1070 0 1 {name=l109 sig_type=std_logic lab=VDD}
@@ -213,7 +213,7 @@ C {lab_pin.sym} 1760 1100 0 0 {name=l124 sig_type=std_logic lab=CODE2}
 C {lab_pin.sym} 1800 1130 0 1 {name=l125 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1800 1100 0 1 {name=l126 sig_type=std_logic lab=VSS}
 T {code inverter} 1825 1055 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2200 1100 0 0 {name=MD3 w=80u l=1u ng=16 l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 1100 0 0 {name=MD3 w=80u l=1u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 1130 0 1 {name=l127 sig_type=std_logic lab=D3}
 C {lab_pin.sym} 2180 1100 0 0 {name=l128 sig_type=std_logic lab=IPTAT}
 C {lab_pin.sym} 2220 1070 0 1 {name=l129 sig_type=std_logic lab=VDD}
