@@ -33,12 +33,12 @@ C {lab_pin.sym} 920 -200 0 0 {name=l8 sig_type=std_logic lab=IPTAT}
 C {lab_pin.sym} 960 -230 0 1 {name=l9 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 960 -200 0 1 {name=l10 sig_type=std_logic lab=VDD}
 T {9.7 x input, 0.48 mA reference, shared} 985 -245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1360 -200 0 0 {name=MTF w=100u ng=10 l=0.45u m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1360 -200 0 0 {name=MTF w=160u ng=16 l=0.45u m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1380 -170 0 1 {name=l11 sig_type=std_logic lab=VREFF}
 C {lab_pin.sym} 1340 -200 0 0 {name=l12 sig_type=std_logic lab=ONB_F}
 C {lab_pin.sym} 1380 -230 0 1 {name=l13 sig_type=std_logic lab=BANK}
 C {lab_pin.sym} 1380 -200 0 1 {name=l14 sig_type=std_logic lab=VDD}
-T {steers reference, 0.2 V drop at slow corner} 1405 -245 0 0 0.2 0.2 {}
+T {steers reference, 0.16 V drop at slow corner} 1405 -245 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1780 -200 0 0 {name=QRF[29:0] Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0" model=npn13G2 spiceprefix=X}
 C {lab_pin.sym} 1800 -230 0 1 {name=l15 sig_type=std_logic lab=VREFF}
 C {lab_pin.sym} 1760 -200 0 0 {name=l16 sig_type=std_logic lab=BRF}
@@ -63,12 +63,12 @@ C {lab_pin.sym} 920 60 0 0 {name=l26 sig_type=std_logic lab=ON_F}
 C {lab_pin.sym} 960 90 0 1 {name=l27 sig_type=std_logic lab=EF}
 C {lab_pin.sym} 960 60 0 1 {name=l28 sig_type=std_logic lab=VSS}
 T {steers DAC to active emitter} 985 15 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1360 60 0 0 {name=MTR w=100u ng=10 l=0.45u m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1360 60 0 0 {name=MTR w=160u ng=16 l=0.45u m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1380 90 0 1 {name=l29 sig_type=std_logic lab=VREFR}
 C {lab_pin.sym} 1340 60 0 0 {name=l30 sig_type=std_logic lab=ONB_R}
 C {lab_pin.sym} 1380 30 0 1 {name=l31 sig_type=std_logic lab=BANK}
 C {lab_pin.sym} 1380 60 0 1 {name=l32 sig_type=std_logic lab=VDD}
-T {steers reference, 0.2 V drop at slow corner} 1405 15 0 0 0.2 0.2 {}
+T {steers reference, 0.16 V drop at slow corner} 1405 15 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1780 60 0 0 {name=QRR[29:0] Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0" model=npn13G2 spiceprefix=X}
 C {lab_pin.sym} 1800 30 0 1 {name=l33 sig_type=std_logic lab=VREFR}
 C {lab_pin.sym} 1760 60 0 0 {name=l34 sig_type=std_logic lab=BRR}
