@@ -23,3 +23,73 @@ CIPTAT IPTAT 0 0.5p
 * given as a first guess. The macro must be instance XDUT.
 .nodeset v(xdut.on_f)={en*dir*vdd} v(xdut.onb_f)={vdd-en*dir*vdd}
 .nodeset v(xdut.on_r)={en*vdd-en*dir*vdd} v(xdut.onb_r)={vdd-en*vdd+en*dir*vdd}
+
+* With npn13G2 self-heating on, the outputs alone leave the forward state at
+* the slow corner to source stepping, which then fails, so every node of the
+* interlock gets its guess as well.
+.nodeset v(xdut.xctrl.dirb)={vdd-dir*vdd}
+.nodeset v(xdut.xctrl.preb_f)={vdd-en*dir*vdd} v(xdut.xctrl.sel_f)={en*dir*vdd}
+.nodeset v(xdut.xctrl.preb_r)={vdd-en*vdd+en*dir*vdd} v(xdut.xctrl.sel_r)={en*vdd-en*dir*vdd}
+.nodeset v(xdut.xctrl.busy_f)={vdd-en*vdd+en*dir*vdd} v(xdut.xctrl.clear_f)={en*vdd-en*dir*vdd}
+.nodeset v(xdut.xctrl.busy_r)={vdd-en*dir*vdd} v(xdut.xctrl.clear_r)={en*dir*vdd}
+
+* Every npn13G2 starts cold: its thermal node is held at 0 K until the
+* electrical nodes have settled, and only then heats. Without this, some
+* mismatch samples at the slow and fast corners fail every kind of stepping.
+* The note that the model's temperature limiter received NaN comes from the
+* units that carry no current, and it is harmless once the operating point
+* converges. The list must name every unit of the cells, which
+* tests/test_bench.py checks against the schematics. One node a line, so that
+* a netlist without the units (the trim test stub) draws a warning only.
+
+* stage arrays
+.nodeset v(xdut.xcore.xstagef.xq0.t)=0
+.nodeset v(xdut.xcore.xstagef.xq1.t)=0
+.nodeset v(xdut.xcore.xstagef.xq2.t)=0
+.nodeset v(xdut.xcore.xstagef.xq3.t)=0
+.nodeset v(xdut.xcore.xstagef.xq4.t)=0
+.nodeset v(xdut.xcore.xstagef.xq5.t)=0
+.nodeset v(xdut.xcore.xstagef.xq6.t)=0
+.nodeset v(xdut.xcore.xstagef.xq7.t)=0
+.nodeset v(xdut.xcore.xstagef.xq8.t)=0
+.nodeset v(xdut.xcore.xstagef.xq9.t)=0
+.nodeset v(xdut.xcore.xstagef.xq10.t)=0
+.nodeset v(xdut.xcore.xstagef.xq11.t)=0
+.nodeset v(xdut.xcore.xstagef.xq12.t)=0
+.nodeset v(xdut.xcore.xstagef.xq13.t)=0
+.nodeset v(xdut.xcore.xstagef.xq14.t)=0
+.nodeset v(xdut.xcore.xstagef.xq15.t)=0
+.nodeset v(xdut.xcore.xstager.xq0.t)=0
+.nodeset v(xdut.xcore.xstager.xq1.t)=0
+.nodeset v(xdut.xcore.xstager.xq2.t)=0
+.nodeset v(xdut.xcore.xstager.xq3.t)=0
+.nodeset v(xdut.xcore.xstager.xq4.t)=0
+.nodeset v(xdut.xcore.xstager.xq5.t)=0
+.nodeset v(xdut.xcore.xstager.xq6.t)=0
+.nodeset v(xdut.xcore.xstager.xq7.t)=0
+.nodeset v(xdut.xcore.xstager.xq8.t)=0
+.nodeset v(xdut.xcore.xstager.xq9.t)=0
+.nodeset v(xdut.xcore.xstager.xq10.t)=0
+.nodeset v(xdut.xcore.xstager.xq11.t)=0
+.nodeset v(xdut.xcore.xstager.xq12.t)=0
+.nodeset v(xdut.xcore.xstager.xq13.t)=0
+.nodeset v(xdut.xcore.xstager.xq14.t)=0
+.nodeset v(xdut.xcore.xstager.xq15.t)=0
+
+* reference arrays
+.nodeset v(xdut.xcore.xbias.xqrf[7].t)=0
+.nodeset v(xdut.xcore.xbias.xqrf[6].t)=0
+.nodeset v(xdut.xcore.xbias.xqrf[5].t)=0
+.nodeset v(xdut.xcore.xbias.xqrf[4].t)=0
+.nodeset v(xdut.xcore.xbias.xqrf[3].t)=0
+.nodeset v(xdut.xcore.xbias.xqrf[2].t)=0
+.nodeset v(xdut.xcore.xbias.xqrf[1].t)=0
+.nodeset v(xdut.xcore.xbias.xqrf[0].t)=0
+.nodeset v(xdut.xcore.xbias.xqrr[7].t)=0
+.nodeset v(xdut.xcore.xbias.xqrr[6].t)=0
+.nodeset v(xdut.xcore.xbias.xqrr[5].t)=0
+.nodeset v(xdut.xcore.xbias.xqrr[4].t)=0
+.nodeset v(xdut.xcore.xbias.xqrr[3].t)=0
+.nodeset v(xdut.xcore.xbias.xqrr[2].t)=0
+.nodeset v(xdut.xcore.xbias.xqrr[1].t)=0
+.nodeset v(xdut.xcore.xbias.xqrr[0].t)=0

@@ -9,10 +9,13 @@ from pathlib import Path
 
 KIT = "ihp-sg13g2"
 
-# ngspice -b exits with status 0 after most errors, so the log is searched as well
+# ngspice -b exits with status 0 after most errors, so the log is searched as well.
+# An operating point that falls back to a transient one is refused too, because
+# it can leave the direction interlock between its states.
 ERROR_PATTERNS = (
     re.compile(r"\berror\b", re.IGNORECASE),
     re.compile(r"simulation\(s\) aborted"),
+    re.compile(r"Transient op started"),
 )
 
 

@@ -1,9 +1,11 @@
+import re
 from pathlib import Path
 
 import pytest
 
 from bidiramp import bench
 
+ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "bench"
 EXPECTED = ["nf_fwd_db", "nf_rev_db"]
 
@@ -84,3 +86,66 @@ def test_command_without_netlist_exits_non_zero(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     assert bench.main([str(CASES / "deck.cir")]) == 1
     assert "no cell netlist" in capsys.readouterr().err
+
+
+# thermal nodesets of the bench fixture
+
+def schematic_npn_units(cell):
+    """Instance names of the npn13G2 units in a leaf schematic, buses expanded."""
+    names = []
+    for line in (ROOT / "xschem" / f"{cell}.sch").read_text().splitlines():
+        if not line.startswith("C {sg13g2_pr/npn13G2.sym}"):
+            continue
+        name = re.search(r"\bname=(\S+)", line).group(1)
+        bus = re.fullmatch(r"(\w+)\[(\d+):(\d+)\]", name)
+        if bus:
+            stem, first, last = bus.group(1), int(bus.group(2)), int(bus.group(3))
+            step = 1 if last >= first else -1
+            names += [f"x{stem}[{index}]".lower() for index in range(first, last + step, step)]
+        else:
+            names.append(f"x{name}".lower())
+    return names
+
+
+def subcircuit_instances():
+    """Subcircuit instances of the macro files, as {parent: [(instance, cell)]}."""
+    instances = {}
+    for path in sorted((ROOT / "spice").glob("*.spice")):
+        parent = None
+        for line in path.read_text().splitlines():
+            words = line.split()
+            if not words:
+                continue
+            if words[0].lower() == ".subckt":
+                parent = words[1].lower()
+                instances.setdefault(parent, [])
+            elif words[0].lower() == ".ends":
+                parent = None
+            elif parent and words[0][0] in "xX":
+                cell = [word for word in words[1:] if "=" not in word][-1].lower()
+                instances[parent].append((words[0].lower(), cell))
+    return instances
+
+
+def thermal_nodes(path, cell, instances):
+    leaf = ROOT / "xschem" / f"{cell}.sch"
+    if leaf.is_file():
+        return {f"{path}.{unit}.t" for unit in schematic_npn_units(cell)}
+    nodes = set()
+    for instance, child in instances.get(cell, []):
+        nodes |= thermal_nodes(f"{path}.{instance}", child, instances)
+    return nodes
+
+
+def test_fixture_starts_every_npn13g2_cold():
+    expected = thermal_nodes("xdut", "bidiramp", subcircuit_instances())
+    assert expected, "no npn13G2 unit found below the macro"
+
+    text = (ROOT / "benches" / "fixture.spice").read_text().lower()
+    listed = re.findall(r"v\(([^)]+\.t)\)=0\b", text)
+    assert len(listed) == len(set(listed)), "a thermal node is listed twice"
+
+    missing = sorted(expected - set(listed))
+    extra = sorted(set(listed) - expected)
+    assert not missing, f"benches/fixture.spice lacks .nodeset v(NODE)=0 for {missing}"
+    assert not extra, f"benches/fixture.spice names thermal nodes that no unit has: {extra}"

@@ -167,6 +167,7 @@ def test_command_fails_on_stale_table(tmp_path):
         ({"FAKE_STATUS": "3"}, "exited with status 3"),
         ({"FAKE_LOG": "Error: no such vector S_2_1"}, "reported errors"),
         ({"FAKE_LOG": "sp simulation(s) aborted"}, "reported errors"),
+        ({"FAKE_LOG": "Note: Transient op started"}, "reported errors"),
     ],
 )
 def test_command_fails_on_ngspice_failure(tmp_path, extra_env, message):

@@ -39,12 +39,12 @@ C {lab_pin.sym} 1340 -200 0 0 {name=l12 sig_type=std_logic lab=ONB_F}
 C {lab_pin.sym} 1380 -230 0 1 {name=l13 sig_type=std_logic lab=BANK}
 C {lab_pin.sym} 1380 -200 0 1 {name=l14 sig_type=std_logic lab=VDD}
 T {steers reference, 0.2 V drop at slow corner} 1405 -245 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1780 -200 0 0 {name=QRF[7:0] Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0" model=npn13G2 spiceprefix=X}
+C {sg13g2_pr/npn13G2.sym} 1780 -200 0 0 {name=QRF[7:0] Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=1" model=npn13G2 spiceprefix=X}
 C {lab_pin.sym} 1800 -230 0 1 {name=l15 sig_type=std_logic lab=VREFF}
 C {lab_pin.sym} 1760 -200 0 0 {name=l16 sig_type=std_logic lab=BRF}
 C {lab_pin.sym} 1800 -170 0 1 {name=l17 sig_type=std_logic lab=EF}
 C {lab_pin.sym} 1800 -200 0 1 {name=l18 sig_type=std_logic lab=VSS}
-T {8 separate units, own draws, self-heating off} 1825 -245 0 0 0.2 0.2 {}
+T {8 separate units, own draws} 1825 -245 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2200 -200 0 0 {name=RBRF w=0.5u l=9.9u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {lab_pin.sym} 2200 -230 0 1 {name=l19 sig_type=std_logic lab=VREFF}
 C {lab_pin.sym} 2200 -170 0 1 {name=l20 sig_type=std_logic lab=BRF}
@@ -69,12 +69,12 @@ C {lab_pin.sym} 1340 60 0 0 {name=l30 sig_type=std_logic lab=ONB_R}
 C {lab_pin.sym} 1380 30 0 1 {name=l31 sig_type=std_logic lab=BANK}
 C {lab_pin.sym} 1380 60 0 1 {name=l32 sig_type=std_logic lab=VDD}
 T {steers reference, 0.2 V drop at slow corner} 1405 15 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1780 60 0 0 {name=QRR[7:0] Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0" model=npn13G2 spiceprefix=X}
+C {sg13g2_pr/npn13G2.sym} 1780 60 0 0 {name=QRR[7:0] Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=1" model=npn13G2 spiceprefix=X}
 C {lab_pin.sym} 1800 30 0 1 {name=l33 sig_type=std_logic lab=VREFR}
 C {lab_pin.sym} 1760 60 0 0 {name=l34 sig_type=std_logic lab=BRR}
 C {lab_pin.sym} 1800 90 0 1 {name=l35 sig_type=std_logic lab=ER}
 C {lab_pin.sym} 1800 60 0 1 {name=l36 sig_type=std_logic lab=VSS}
-T {8 separate units, own draws, self-heating off} 1825 15 0 0 0.2 0.2 {}
+T {8 separate units, own draws} 1825 15 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2200 60 0 0 {name=RBRR w=0.5u l=9.9u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {lab_pin.sym} 2200 30 0 1 {name=l37 sig_type=std_logic lab=VREFR}
 C {lab_pin.sym} 2200 90 0 1 {name=l38 sig_type=std_logic lab=BRR}

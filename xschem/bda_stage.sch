@@ -10,97 +10,97 @@ C {iopin.sym} -200 -360 0 0 {name=p3 lab=EMIT}
 C {iopin.sym} -200 -340 0 0 {name=p4 lab=VB}
 C {ipin.sym} -200 -320 0 0 {name=p5 lab=ONB}
 C {iopin.sym} -200 -300 0 0 {name=p6 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 100 -200 0 0 {name=Q0 Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0" model=npn13G2 spiceprefix=X}
+C {sg13g2_pr/npn13G2.sym} 100 -200 0 0 {name=Q0 Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=1" model=npn13G2 spiceprefix=X}
 C {lab_pin.sym} 120 -230 0 1 {name=l1 sig_type=std_logic lab=COL}
 C {lab_pin.sym} 80 -200 0 0 {name=l2 sig_type=std_logic lab=BASE}
 C {lab_pin.sym} 120 -170 0 1 {name=l3 sig_type=std_logic lab=EMIT}
 C {lab_pin.sym} 120 -200 0 1 {name=l4 sig_type=std_logic lab=VSS}
 T {one of 16 units at 0.35 mA, own mismatch draw} 145 -245 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 520 -200 0 0 {name=Q1 Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0" model=npn13G2 spiceprefix=X}
+C {sg13g2_pr/npn13G2.sym} 520 -200 0 0 {name=Q1 Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=1" model=npn13G2 spiceprefix=X}
 C {lab_pin.sym} 540 -230 0 1 {name=l5 sig_type=std_logic lab=COL}
 C {lab_pin.sym} 500 -200 0 0 {name=l6 sig_type=std_logic lab=BASE}
 C {lab_pin.sym} 540 -170 0 1 {name=l7 sig_type=std_logic lab=EMIT}
 C {lab_pin.sym} 540 -200 0 1 {name=l8 sig_type=std_logic lab=VSS}
 T {unit 2 of 16} 565 -245 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 940 -200 0 0 {name=Q2 Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0" model=npn13G2 spiceprefix=X}
+C {sg13g2_pr/npn13G2.sym} 940 -200 0 0 {name=Q2 Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=1" model=npn13G2 spiceprefix=X}
 C {lab_pin.sym} 960 -230 0 1 {name=l9 sig_type=std_logic lab=COL}
 C {lab_pin.sym} 920 -200 0 0 {name=l10 sig_type=std_logic lab=BASE}
 C {lab_pin.sym} 960 -170 0 1 {name=l11 sig_type=std_logic lab=EMIT}
 C {lab_pin.sym} 960 -200 0 1 {name=l12 sig_type=std_logic lab=VSS}
 T {unit 3 of 16} 985 -245 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1360 -200 0 0 {name=Q3 Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0" model=npn13G2 spiceprefix=X}
+C {sg13g2_pr/npn13G2.sym} 1360 -200 0 0 {name=Q3 Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=1" model=npn13G2 spiceprefix=X}
 C {lab_pin.sym} 1380 -230 0 1 {name=l13 sig_type=std_logic lab=COL}
 C {lab_pin.sym} 1340 -200 0 0 {name=l14 sig_type=std_logic lab=BASE}
 C {lab_pin.sym} 1380 -170 0 1 {name=l15 sig_type=std_logic lab=EMIT}
 C {lab_pin.sym} 1380 -200 0 1 {name=l16 sig_type=std_logic lab=VSS}
 T {unit 4 of 16} 1405 -245 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 100 60 0 0 {name=Q4 Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0" model=npn13G2 spiceprefix=X}
+C {sg13g2_pr/npn13G2.sym} 100 60 0 0 {name=Q4 Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=1" model=npn13G2 spiceprefix=X}
 C {lab_pin.sym} 120 30 0 1 {name=l17 sig_type=std_logic lab=COL}
 C {lab_pin.sym} 80 60 0 0 {name=l18 sig_type=std_logic lab=BASE}
 C {lab_pin.sym} 120 90 0 1 {name=l19 sig_type=std_logic lab=EMIT}
 C {lab_pin.sym} 120 60 0 1 {name=l20 sig_type=std_logic lab=VSS}
 T {unit 5 of 16} 145 15 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 520 60 0 0 {name=Q5 Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0" model=npn13G2 spiceprefix=X}
+C {sg13g2_pr/npn13G2.sym} 520 60 0 0 {name=Q5 Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=1" model=npn13G2 spiceprefix=X}
 C {lab_pin.sym} 540 30 0 1 {name=l21 sig_type=std_logic lab=COL}
 C {lab_pin.sym} 500 60 0 0 {name=l22 sig_type=std_logic lab=BASE}
 C {lab_pin.sym} 540 90 0 1 {name=l23 sig_type=std_logic lab=EMIT}
 C {lab_pin.sym} 540 60 0 1 {name=l24 sig_type=std_logic lab=VSS}
 T {unit 6 of 16} 565 15 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 940 60 0 0 {name=Q6 Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0" model=npn13G2 spiceprefix=X}
+C {sg13g2_pr/npn13G2.sym} 940 60 0 0 {name=Q6 Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=1" model=npn13G2 spiceprefix=X}
 C {lab_pin.sym} 960 30 0 1 {name=l25 sig_type=std_logic lab=COL}
 C {lab_pin.sym} 920 60 0 0 {name=l26 sig_type=std_logic lab=BASE}
 C {lab_pin.sym} 960 90 0 1 {name=l27 sig_type=std_logic lab=EMIT}
 C {lab_pin.sym} 960 60 0 1 {name=l28 sig_type=std_logic lab=VSS}
 T {unit 7 of 16} 985 15 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1360 60 0 0 {name=Q7 Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0" model=npn13G2 spiceprefix=X}
+C {sg13g2_pr/npn13G2.sym} 1360 60 0 0 {name=Q7 Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=1" model=npn13G2 spiceprefix=X}
 C {lab_pin.sym} 1380 30 0 1 {name=l29 sig_type=std_logic lab=COL}
 C {lab_pin.sym} 1340 60 0 0 {name=l30 sig_type=std_logic lab=BASE}
 C {lab_pin.sym} 1380 90 0 1 {name=l31 sig_type=std_logic lab=EMIT}
 C {lab_pin.sym} 1380 60 0 1 {name=l32 sig_type=std_logic lab=VSS}
 T {unit 8 of 16} 1405 15 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 100 320 0 0 {name=Q8 Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0" model=npn13G2 spiceprefix=X}
+C {sg13g2_pr/npn13G2.sym} 100 320 0 0 {name=Q8 Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=1" model=npn13G2 spiceprefix=X}
 C {lab_pin.sym} 120 290 0 1 {name=l33 sig_type=std_logic lab=COL}
 C {lab_pin.sym} 80 320 0 0 {name=l34 sig_type=std_logic lab=BASE}
 C {lab_pin.sym} 120 350 0 1 {name=l35 sig_type=std_logic lab=EMIT}
 C {lab_pin.sym} 120 320 0 1 {name=l36 sig_type=std_logic lab=VSS}
 T {unit 9 of 16} 145 275 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 520 320 0 0 {name=Q9 Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0" model=npn13G2 spiceprefix=X}
+C {sg13g2_pr/npn13G2.sym} 520 320 0 0 {name=Q9 Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=1" model=npn13G2 spiceprefix=X}
 C {lab_pin.sym} 540 290 0 1 {name=l37 sig_type=std_logic lab=COL}
 C {lab_pin.sym} 500 320 0 0 {name=l38 sig_type=std_logic lab=BASE}
 C {lab_pin.sym} 540 350 0 1 {name=l39 sig_type=std_logic lab=EMIT}
 C {lab_pin.sym} 540 320 0 1 {name=l40 sig_type=std_logic lab=VSS}
 T {unit 10 of 16} 565 275 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 940 320 0 0 {name=Q10 Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0" model=npn13G2 spiceprefix=X}
+C {sg13g2_pr/npn13G2.sym} 940 320 0 0 {name=Q10 Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=1" model=npn13G2 spiceprefix=X}
 C {lab_pin.sym} 960 290 0 1 {name=l41 sig_type=std_logic lab=COL}
 C {lab_pin.sym} 920 320 0 0 {name=l42 sig_type=std_logic lab=BASE}
 C {lab_pin.sym} 960 350 0 1 {name=l43 sig_type=std_logic lab=EMIT}
 C {lab_pin.sym} 960 320 0 1 {name=l44 sig_type=std_logic lab=VSS}
 T {unit 11 of 16} 985 275 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1360 320 0 0 {name=Q11 Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0" model=npn13G2 spiceprefix=X}
+C {sg13g2_pr/npn13G2.sym} 1360 320 0 0 {name=Q11 Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=1" model=npn13G2 spiceprefix=X}
 C {lab_pin.sym} 1380 290 0 1 {name=l45 sig_type=std_logic lab=COL}
 C {lab_pin.sym} 1340 320 0 0 {name=l46 sig_type=std_logic lab=BASE}
 C {lab_pin.sym} 1380 350 0 1 {name=l47 sig_type=std_logic lab=EMIT}
 C {lab_pin.sym} 1380 320 0 1 {name=l48 sig_type=std_logic lab=VSS}
 T {unit 12 of 16} 1405 275 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 100 580 0 0 {name=Q12 Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0" model=npn13G2 spiceprefix=X}
+C {sg13g2_pr/npn13G2.sym} 100 580 0 0 {name=Q12 Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=1" model=npn13G2 spiceprefix=X}
 C {lab_pin.sym} 120 550 0 1 {name=l49 sig_type=std_logic lab=COL}
 C {lab_pin.sym} 80 580 0 0 {name=l50 sig_type=std_logic lab=BASE}
 C {lab_pin.sym} 120 610 0 1 {name=l51 sig_type=std_logic lab=EMIT}
 C {lab_pin.sym} 120 580 0 1 {name=l52 sig_type=std_logic lab=VSS}
 T {unit 13 of 16} 145 535 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 520 580 0 0 {name=Q13 Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0" model=npn13G2 spiceprefix=X}
+C {sg13g2_pr/npn13G2.sym} 520 580 0 0 {name=Q13 Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=1" model=npn13G2 spiceprefix=X}
 C {lab_pin.sym} 540 550 0 1 {name=l53 sig_type=std_logic lab=COL}
 C {lab_pin.sym} 500 580 0 0 {name=l54 sig_type=std_logic lab=BASE}
 C {lab_pin.sym} 540 610 0 1 {name=l55 sig_type=std_logic lab=EMIT}
 C {lab_pin.sym} 540 580 0 1 {name=l56 sig_type=std_logic lab=VSS}
 T {unit 14 of 16} 565 535 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 940 580 0 0 {name=Q14 Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0" model=npn13G2 spiceprefix=X}
+C {sg13g2_pr/npn13G2.sym} 940 580 0 0 {name=Q14 Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=1" model=npn13G2 spiceprefix=X}
 C {lab_pin.sym} 960 550 0 1 {name=l57 sig_type=std_logic lab=COL}
 C {lab_pin.sym} 920 580 0 0 {name=l58 sig_type=std_logic lab=BASE}
 C {lab_pin.sym} 960 610 0 1 {name=l59 sig_type=std_logic lab=EMIT}
 C {lab_pin.sym} 960 580 0 1 {name=l60 sig_type=std_logic lab=VSS}
 T {unit 15 of 16} 985 535 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1360 580 0 0 {name=Q15 Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0" model=npn13G2 spiceprefix=X}
+C {sg13g2_pr/npn13G2.sym} 1360 580 0 0 {name=Q15 Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=1" model=npn13G2 spiceprefix=X}
 C {lab_pin.sym} 1380 550 0 1 {name=l61 sig_type=std_logic lab=COL}
 C {lab_pin.sym} 1340 580 0 0 {name=l62 sig_type=std_logic lab=BASE}
 C {lab_pin.sym} 1380 610 0 1 {name=l63 sig_type=std_logic lab=EMIT}

@@ -15,13 +15,22 @@ RDRIFT drift VSS 1Meg
 BFWD RFB VSS I=V(RFA)*V(EN)/V(VDD)*V(DIR)/V(VDD)*exp((5.2+slope*V(step)+V(drift))*log(10)/20)/25
 BREV RFA VSS I=V(RFB)*V(EN)/V(VDD)*(1-V(DIR)/V(VDD))*exp((5.0+slope*V(step)+V(drift))*log(10)/20)/25
 
-* decoded direction nets, named as in the real core for the fixture's nodeset
-Xcore VSS stub_core
-.ends
-
-.subckt stub_core VSS
+* nets that the fixture's nodesets name, at the same paths as in the macro
 RONF ON_F VSS 1Meg
 RONBF ONB_F VSS 1Meg
 RONR ON_R VSS 1Meg
 RONBR ONB_R VSS 1Meg
+Xctrl VSS stub_ctrl
+.ends
+
+.subckt stub_ctrl VSS
+RDIRB DIRB VSS 1Meg
+RPREBF PREB_F VSS 1Meg
+RSELF SEL_F VSS 1Meg
+RPREBR PREB_R VSS 1Meg
+RSELR SEL_R VSS 1Meg
+RBUSYF BUSY_F VSS 1Meg
+RCLEARF CLEAR_F VSS 1Meg
+RBUSYR BUSY_R VSS 1Meg
+RCLEARR CLEAR_R VSS 1Meg
 .ends
