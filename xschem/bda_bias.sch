@@ -39,7 +39,7 @@ C {lab_pin.sym} 1340 -200 0 0 {name=l12 sig_type=std_logic lab=ONB_F}
 C {lab_pin.sym} 1380 -230 0 1 {name=l13 sig_type=std_logic lab=BANK}
 C {lab_pin.sym} 1380 -200 0 1 {name=l14 sig_type=std_logic lab=VDD}
 T {steers reference, 0.16 V drop at slow corner} 1405 -245 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1780 -200 0 0 {name=QRF[29:0] Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0" model=npn13G2 spiceprefix=X}
+C {sg13g2_pr/npn13G2.sym} 1780 -200 0 0 {name=QRF[29:0] Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=1" model=npn13G2 spiceprefix=X}
 C {lab_pin.sym} 1800 -230 0 1 {name=l15 sig_type=std_logic lab=VREFF}
 C {lab_pin.sym} 1760 -200 0 0 {name=l16 sig_type=std_logic lab=BRF}
 C {lab_pin.sym} 1800 -170 0 1 {name=l17 sig_type=std_logic lab=EF}
@@ -69,7 +69,7 @@ C {lab_pin.sym} 1340 60 0 0 {name=l30 sig_type=std_logic lab=ONB_R}
 C {lab_pin.sym} 1380 30 0 1 {name=l31 sig_type=std_logic lab=BANK}
 C {lab_pin.sym} 1380 60 0 1 {name=l32 sig_type=std_logic lab=VDD}
 T {steers reference, 0.16 V drop at slow corner} 1405 15 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1780 60 0 0 {name=QRR[29:0] Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0" model=npn13G2 spiceprefix=X}
+C {sg13g2_pr/npn13G2.sym} 1780 60 0 0 {name=QRR[29:0] Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=1" model=npn13G2 spiceprefix=X}
 C {lab_pin.sym} 1800 30 0 1 {name=l33 sig_type=std_logic lab=VREFR}
 C {lab_pin.sym} 1760 60 0 0 {name=l34 sig_type=std_logic lab=BRR}
 C {lab_pin.sym} 1800 90 0 1 {name=l35 sig_type=std_logic lab=ER}
