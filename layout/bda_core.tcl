@@ -3,18 +3,18 @@
 # Device sizes as the leaf schematics give them: MOS {w l ng}, resistors and MIMs {w l},
 # npn13G2 arrays as a count of Nx=1 units.
 set size {
-    stage_units     16
-    stage_cap       {13.5 13.5}
-    stage_res       {2 1.65}
+    stage_units     10
+    stage_cap       {19.5 24}
+    stage_res       {2 2.8}
     stage_pulldown  {4 0.45 1}
-    ref_units       8
-    ref_base_res    {0.5 9.9}
-    ref_emit_res    {4 2.5}
+    ref_units       30
+    ref_base_res    {0.5 5.2}
+    ref_emit_res    {4 1.77}
     ref_cap         {18.3 18.3}
     ref_switch      {8 0.45 2}
-    steer           {100 0.45 10}
+    steer           {160 0.45 16}
     mirror_in       {30 1 6}
-    bank            {160 1 32}
+    bank            {290 1 58}
     dac             {{10 1 2} {20 1 4} {40 1 8} {80 1 16}}
     dac_switch      {4 0.45 1}
     dac_off         {4 0.45 1}
@@ -311,19 +311,20 @@ proc array_height {rows} {
 
 # ---------------------------------------------------------------------------------------------
 # floorplan of a stage row, left to right: port strap, base cap, base resistor, base bar, the
-# array, the collector bar under the other port's strap
+# array, the collector bar under the other port's strap. The reference array sits over the
+# stage array in rows of the same width.
+set stage_rows 2
 
 proc plan_stage_row {} {
     uplevel #0 {
-        set rows 4
+        set rows $stage_rows
         set active [expr {[size stage_units] / $rows}]
         if {$active * $rows != [size stage_units]} { error "stage units do not fill $rows rows" }
-        set ref_rows 2
-        set ref_active [expr {[size ref_units] / $ref_rows}]
-        if {$ref_active * $ref_rows != [size ref_units] || $ref_active > $active} {
-            error "reference units do not fill two rows over the stage array"
+        set ref_active $active
+        set ref_rows [expr {[size ref_units] / $ref_active}]
+        if {$ref_active * $ref_rows != [size ref_units] || $ref_rows % 2} {
+            error "reference units do not fill an even number of rows of $ref_active"
         }
-        if {[lindex [size stage_cap] 1] > 24.0} { error "stage cap taller than the stage row" }
         lassign [size stage_cap] cap_w cap_l
         lassign [size stage_res] res_w res_l
         set array_w [expr {5.8 * ($active + 2) + 0.5}]
@@ -338,7 +339,12 @@ proc plan_stage_row {} {
         set array_x2 [expr {$array_x + $array_w}]
         set array_top [expr {0.8 + [array_height $rows]}]
         set coll_bar [expr {$array_x2 + 0.6}]
-        if {$array_x + 1.7 > $::x_on_r - 0.45} {
+
+        # The cap is centred on the array where it fits. A taller one stands on the array's
+        # bottom edge, because below it lies the other half's array.
+        set cap_y1 [expr {max(0.8, (0.8 + $array_top - $cap_l) / 2.0)}]
+        set cap_y2 [expr {$cap_y1 + $cap_l}]
+        if {$array_x + 2.2 > $::x_on_r - 0.45} {
             error "stage row too wide on the cap side: the reference emitter route meets the crossings"
         }
         set ref_top [expr {$array_top - 0.5 + [array_height $ref_rows]}]
@@ -349,7 +355,13 @@ proc plan_stage_row {} {
 # over it
 proc plan_level_a {} {
     uplevel #0 {
-        set rail_a {VDD 21.9 BANK 22.6 SUM 23.3 VREF 24.0 EF 24.7 VSS 25.4}
+        set rail_base [expr {max(21.9, $cap_y2 + 1.1)}]
+        set rail_a {}
+        set k 0
+        foreach net {VDD BANK SUM VREF EF VSS} {
+            lappend rail_a $net [expr {$rail_base + 0.7 * $k}]
+            incr k
+        }
         set row_a [expr {[dict get $rail_a VSS] + 1.2}]
         set steer_w [lindex [fingers [size steer]] 0]
         set gate_a [expr {$row_a + $steer_w + 0.9}]
@@ -364,7 +376,7 @@ proc plan_level_a {} {
 # one half: stage row, reference array, steering and bias switch, header
 
 proc stage_row {} {
-    global xL xR cap_x cap_w cap_l cap_edge res_x res_w res_l base_bar array_x array_top coll_bar rows active
+    global xL xR cap_x cap_w cap_y1 cap_y2 cap_edge res_x res_w res_l base_bar array_x array_top coll_bar rows active
     set a [npn_array $array_x $array_top $rows $active]
     set yc [expr {([dict get $a y1] + [dict get $a y2]) / 2.0}]
 
@@ -375,17 +387,18 @@ proc stage_row {} {
         rect metal2 $base_bar $y1 [dict get $a xa] $y2
         lappend ys $y1 $y2
     }
+    lassign [rppd $res_x [expr {$yc + 2.0}] $res_w $res_l] y_vb y_base
+    lappend ys [expr {$y_base + 0.3}]
     set ys [lsort -real $ys]
     rect metal2 $base_bar [lindex $ys 0] [expr {$base_bar + 1.2}] [lindex $ys end]
     stack 2 5 $base_bar [expr {$yc - 1.2}] [expr {$base_bar + 1.2}] [expr {$yc + 1.2}]
-    mim $cap_x [expr {$yc - $cap_l / 2.0}] $cap_w $cap_l
+    mim $cap_x $cap_y1 $cap_w [expr {$cap_y2 - $cap_y1}]
     rect metal5 [expr {$cap_edge - 1.0}] [expr {$yc - 1.5}] [expr {$base_bar + 1.2}] [expr {$yc + 1.5}]
 
     # input: top plate out to the port strap at the left edge
-    rect metal6 $xL [expr {$yc - $cap_l / 2.0 + 0.2}] [expr {$cap_x + 0.2}] [expr {$yc + $cap_l / 2.0 - 0.2}]
+    rect metal6 $xL [expr {$cap_y1 + 0.2}] [expr {$cap_x + 0.2}] [expr {$cap_y2 - 0.2}]
 
     # base feed resistor: near end to the bar, far end (VREF) on Metal3 up to its rail
-    lassign [rppd $res_x [expr {$yc + 2.0}] $res_w $res_l] y_vb y_base
     via 1 [expr {$res_x + $res_w - 0.4}] [expr {$y_base - 0.13}] [expr {$res_x + $res_w - 0.02}] [expr {$y_base + 0.13}]
     rect metal2 [expr {$res_x + $res_w - 0.4}] [expr {$y_base - 0.13}] [expr {$base_bar + 0.5}] [expr {$y_base + 0.3}]
     stack 1 3 [expr {$res_x + 0.02}] [expr {$y_vb - 0.2}] [expr {$res_x + 0.42}] [expr {$y_vb + 0.2}]
@@ -442,7 +455,7 @@ proc stage_row {} {
     }
     set ys [lsort -real $ys]
     rect metal2 $coll_bar [lindex $ys 0] [expr {$coll_bar + 1.5}] [lindex $ys end]
-    rect metal6 [expr {$coll_bar - 0.45}] [expr {-($yc + $cap_l / 2.0 - 0.2)}] $xR [lindex $ys end]
+    rect metal6 [expr {$coll_bar - 0.45}] [expr {-($cap_y2 - 0.2)}] $xR [lindex $ys end]
     return [dict create array $a yc $yc ye $ye]
 }
 
@@ -470,28 +483,48 @@ proc level_a {} {
     foreach strip [dict get $a collectors] {
         lassign $strip y1 y2
         rect metal2 [expr {$x1 - 1.4}] $y1 [dict get $a xa] $y2
-        lappend ys $y2
+        lappend ys $y1 $y2
     }
-    set vref_top [lindex [lsort -real $ys] end]
+    set ys [lsort -real $ys]
+    set vref_bottom [expr {min([lindex $ys 0], [lindex [dict get $rails VREF] 0])}]
+    set vref_top [lindex $ys end]
 
-    # base: over the dummy column on Metal3 to the base resistor, which runs up to VREF
-    lassign [lindex [dict get $a bases] 0] yb1 yb2
-    rect metal2 [expr {$x1 - 0.15}] $yb1 [dict get $a xa] $yb2
-    via 2 [expr {$x1 - 0.15}] [expr {$yb1 + 0.1}] [expr {$x1 + 0.8}] [expr {$yb2 - 0.1}]
-    rect metal3 [expr {$x1 - 2.3}] [expr {$yb1 + 0.1}] [expr {$x1 - 0.15}] [expr {$yb2 - 0.1}]
+    # base: strips joined on Metal3 over the dummy column, taken from the strip nearest the
+    # base resistor to its head; the resistor runs up to VREF
     lassign [size ref_base_res] w l
     lassign [rppd [expr {$x1 - 2.3}] [expr {$row_a + 0.2}] $w $l] y_base y_vref
-    rect metal3 [expr {$x1 - 2.3}] [expr {$y_base - 0.2}] [expr {$x1 - 2.3 + $w}] [expr {$yb2 - 0.1}]
+    set ys {}
+    set near {}
+    foreach strip [dict get $a bases] {
+        lassign $strip yb1 yb2
+        rect metal2 [expr {$x1 - 0.15}] $yb1 [dict get $a xa] $yb2
+        via 2 [expr {$x1 - 0.15}] [expr {$yb1 + 0.1}] [expr {$x1 + 0.8}] [expr {$yb2 - 0.1}]
+        lappend ys $yb1 $yb2
+        set d [expr {abs(($yb1 + $yb2) / 2.0 - $y_base)}]
+        if {$near eq {} || $d < [lindex $near 0]} { set near [list $d $yb1 $yb2] }
+    }
+    set ys [lsort -real $ys]
+    rect metal3 [expr {$x1 - 0.15}] [expr {[lindex $ys 0] + 0.1}] [expr {$x1 + 0.8}] [expr {[lindex $ys end] - 0.1}]
+    lassign $near d yb1 yb2
+    rect metal3 [expr {$x1 - 2.3}] [expr {$yb1 + 0.1}] [expr {$x1 - 0.15}] [expr {$yb2 - 0.1}]
+    set yb [expr {$y_base > $yb2 ? $yb1 + 0.1 : $yb2 - 0.1}]
+    rect metal3 [expr {$x1 - 2.3}] [expr {$y_base - 0.2}] [expr {$x1 - 2.3 + $w}] $yb
     stack 1 3 [expr {$x1 - 2.3}] [expr {$y_base - 0.2}] [expr {$x1 - 2.3 + $w}] [expr {$y_base + 0.2}]
     via 1 [expr {$x1 - 2.3}] [expr {$y_vref - 0.2}] [expr {$x1 - 2.3 + $w}] [expr {$y_vref + 0.2}]
     rect metal2 [expr {$x1 - 2.3}] [expr {$y_vref - 0.2}] [expr {$x1 - 0.4}] [expr {$y_vref + 0.2}]
     set vref_top [expr {max($vref_top, $y_vref + 0.2)}]
-    rect metal2 [expr {$x1 - 1.4}] [lindex [dict get $rails VREF] 0] [expr {$x1 - 0.4}] $vref_top
+    rect metal2 [expr {$x1 - 1.4}] $vref_bottom [expr {$x1 - 0.4}] $vref_top
 
-    # emitters (EF): plate over the active columns, on Metal4 to the emitter resistor
-    set ye1 [expr {[dict get $a y1] + 0.56}]
-    set ye2 [expr {[dict get $a y2] - 0.2}]
-    rect metal3 [expr {$x1 + 1.05}] $ye1 [expr {$array_x2 - 0.3}] $ye2
+    # emitters (EF): a plate over each row pair, the plates joined by a spine over the left
+    # dummies. One plate over the whole array would need Metal3 slits.
+    set ys [dict get $a ys]
+    for {set r 0} {$r < $ref_rows} {incr r 2} {
+        rect metal3 [expr {$x1 + 1.5}] [expr {[lindex $ys [expr {$r + 1}]] - 1.5}] \
+            [expr {$array_x2 - 0.3}] [expr {[lindex $ys $r] + 1.5}]
+    }
+    set ye1 [expr {[lindex $ys end] - 1.5}]
+    set ye2 [expr {[lindex $ys 0] + 1.5}]
+    rect metal3 [expr {$x1 + 1.5}] $ye1 [expr {$x1 + 3.2}] $ye2
     foreach e [dict get $a emitters] {
         lassign $e x y
         via 2 [expr {$x - 0.82}] [expr {$y - 0.66}] [expr {$x + 0.82}] [expr {$y + 0.66}]
@@ -530,10 +563,11 @@ proc level_a {} {
     lassign [dict get $rails VSS] y1 y2
     rect metal2 [expr {$x + $w - 0.5}] $y1 [expr {$x + $w - 0.1}] [expr {$y_vss + 0.13}]
     set x_ef [expr {$x + 1.0}]
-    rect metal4 [expr {$x_ef}] [lindex [dict get $rails EF] 0] [expr {$x_ef + 0.6}] [expr {$ye1 + 4.3}]
-    stack 2 4 [expr {$x_ef}] [lindex [dict get $rails EF] 0] [expr {$x_ef + 0.6}] [lindex [dict get $rails EF] 1]
-    rect metal4 $x_ef [expr {$ye1 + 3.7}] [expr {$x1 + 1.7}] [expr {$ye1 + 4.3}]
-    via 3 [expr {$x1 + 1.1}] [expr {$ye1 + 3.7}] [expr {$x1 + 1.7}] [expr {$ye1 + 4.3}]
+    lassign [dict get $rails EF] y1 y2
+    if {$ye1 > $y1 || $ye2 < $y2} { error "emitter rail misses the reference array's spine" }
+    stack 2 4 $x_ef $y1 [expr {$x_ef + 0.6}] $y2
+    rect metal4 $x_ef $y1 [expr {$x1 + 2.2}] $y2
+    via 3 [expr {$x1 + 1.6}] $y1 [expr {$x1 + 2.2}] $y2
 
     # gate rails to the left edge, where ON and ONB are labelled
     foreach net {ONB ON} {
@@ -550,7 +584,8 @@ proc plan_vertical {} {
         set ref_res_top [expr {$row_a + 0.2 + [lindex [size ref_base_res] 1] + 0.43}]
         set mirror_y [expr {max($row_a + $steer_w + 1.86, $ref_top + 1.2, $ref_res_top + 0.5)}]
         set logic_y [expr {$mirror_y + [mirror_height] + 0.7}]
-        set hdr_vc [expr {max($logic_y + [logic_height] + 0.4, $array_top + 0.9 + [lindex [size header_cap] 1])}]
+        set hdr_vc [expr {max($logic_y + [logic_height] + 0.4, \
+            max($array_top, $cap_y2 + 0.6) + 0.9 + [lindex [size header_cap] 1])}]
         set hdr_row [expr {$hdr_vc + 4.0}]
         set band_top [expr {max($hdr_vc + 34.0, $hdr_vc + 8.5 + [lindex [size mirror_cap] 1], \
             $hdr_vc + 8.5 + [lindex [size ref_cap] 1])}]
@@ -805,13 +840,14 @@ proc mirror_units {} {
     }
     set n [expr {[tcl::mathop::+ {*}$counts] / 2}]
     set blocks [expr {($n / 2) * (2 * ($l + 0.38) + 0.54) + 4.0 > $::W ? 2 : 1}]
-    if {$n % (2 * $blocks)} { error "mirror rows need an even finger count" }
-    return [list $w $l $nets $counts $blocks]
+    set spare [expr {(2 * $blocks - $n % (2 * $blocks)) % (2 * $blocks)}]
+    if {$spare > 1} { error "mirror rows are $spare fingers short, more than one dummy can fill" }
+    return [list $w $l $nets $counts $blocks $spare]
 }
 
 # height of the mirror array from its lowest tie to its highest
 proc mirror_height {} {
-    lassign [mirror_units] w l nets counts blocks
+    lassign [mirror_units] w l nets counts blocks spare
     set rails [expr {2 * [llength $nets] + 1}]
     return [expr {$blocks * (2 * $w + 0.7 * $rails + 4.0) - 0.3}]
 }
@@ -820,11 +856,13 @@ proc mirror_height {} {
 # are laid out so that the lower half is the upper half turned about the array centre. Each
 # finger has its own drain strip and shares its source with its island neighbour. Two rows
 # face a channel of rails; a second pair of rows is used when one pair is wider than the core.
+# Where the units do not fill the rows, the rows end in dummy fingers.
 proc mirror_array {y0} {
-    lassign [mirror_units] w l nets counts blocks
+    lassign [mirror_units] w l nets counts blocks spare
     set half [lmap c $counts {expr {$c / 2}}]
     set n [tcl::mathop::+ {*}$half]
-    set upper [lmap i [unit_order $half $n] {lindex $nets $i}]
+    set upper [concat [lmap i [unit_order $half $n] {lindex $nets $i}] [lrepeat $spare DUMMY]]
+    incr n $spare
     set per_row [expr {$n / $blocks}]
     set rows {}
     for {set r 0} {$r < $blocks} {incr r} {
@@ -891,6 +929,36 @@ proc mirror_array {y0} {
     return [dict create rails [lindex $all_rails end] xa $xa xe $xe xg $xg top $top bits $bits]
 }
 
+# Two fingers on a shared VDD source, their gate bar on the given side. A dummy finger gets
+# its own bar on the channel side under a Metal1 patch that ties it to both of its strips and
+# the VDD rail, so that LVS sees every terminal on VDD and drops it.
+proc mirror_island {x y w l units side map} {
+    lassign $units first second
+    if {"DUMMY" ni $units} {
+        set f [fets p $x $y $w $l [list $first VDD $second] {IPTAT IPTAT} $side]
+        strips_to_rails $f $map
+        return
+    }
+    set other [expr {$side eq "top" ? "bottom" : "top"}]
+    set dx [expr {$l + 0.38}]
+    if {$first eq "DUMMY"} {
+        set d [fets p $x $y $w $l {VDD VDD} VDD $other]
+        set f [fets p [expr {$x + $dx}] $y $w $l [list VDD $second] IPTAT $side]
+    } else {
+        set f [fets p $x $y $w $l [list $first VDD] IPTAT $side]
+        set d [fets p [expr {$x + $dx}] $y $w $l {VDD VDD} VDD $other]
+    }
+    strips_to_rails $f $map
+    strips_to_rails $d $map
+    lassign [dict get $map VDD] r1 r2
+    if {$other eq "top"} {
+        set b1 [expr {$y + $w - 0.1}]; set b2 $r2
+    } else {
+        set b1 $r1; set b2 [expr {$y + 0.1}]
+    }
+    rect metal1 [expr {[dict get $d x1] + 0.02}] $b1 [expr {[dict get $d x2] - 0.02}] $b2
+}
+
 # one lower row, its channel of Metal2 rails and one upper row, with well ties above and below
 proc mirror_block {yb w l xa xe x_rails pitch islands top_row bottom_row bits} {
     set upper [concat VDD IPTAT BANK [lreverse $bits]]
@@ -917,10 +985,8 @@ proc mirror_block {yb w l xa xe x_rails pitch islands top_row bottom_row bits} {
 
     for {set k 0} {$k < $islands} {incr k} {
         set x [expr {$xa + $k * $pitch}]
-        set f [fets p $x $yt $w $l [list [lindex $top_row [expr {2 * $k}]] VDD [lindex $top_row [expr {2 * $k + 1}]]] {IPTAT IPTAT} top]
-        strips_to_rails $f $upper_map
-        set f [fets p $x $yb $w $l [list [lindex $bottom_row [expr {2 * $k}]] VDD [lindex $bottom_row [expr {2 * $k + 1}]]] {IPTAT IPTAT} bottom]
-        strips_to_rails $f $lower_map
+        mirror_island $x $yt $w $l [lrange $top_row [expr {2 * $k}] [expr {2 * $k + 1}]] top $upper_map
+        mirror_island $x $yb $w $l [lrange $bottom_row [expr {2 * $k}] [expr {2 * $k + 1}]] bottom $lower_map
     }
     set bar_top [expr {$yt + $w + 0.18}]
     set bar_bottom [expr {$yb - 0.48}]
@@ -1139,19 +1205,23 @@ proc draw {} {
         stack 2 4 $xr $t1 [expr {$xr + 0.4}] $t2
     }
 
-    # ON_R from the lower half's gate rail up to the NOR, over the level A jogs on Metal5
+    # ON_R from the lower half's gate rail up to the NOR, over the level A jogs on Metal5. The
+    # jog from the rail runs on Metal4 because the reference array's emitter plates and base
+    # join lie under it on Metal3.
     set x $::x_on_r
     lassign [dict get $lg tracks ON_R] t1 t2
     lassign [dict get $::rails_a ON] o1 o2
     via 3 [expr {$x - 0.3}] $t1 [expr {$x + 0.3}] $t2
-    rect metal4 [expr {$x - 0.2}] [expr {-$o2 - 0.9}] [expr {$x + 0.2}] 20.6
-    rect metal4 [expr {$x - 0.2}] 25.9 [expr {$x + 0.2}] $t2
-    rect metal5 [expr {$x - 0.2}] 20.5 [expr {$x + 0.2}] 26.0
-    via 4 [expr {$x - 0.2}] 20.5 [expr {$x + 0.2}] 21.1
-    via 4 [expr {$x - 0.2}] 25.4 [expr {$x + 0.2}] 26.0
-    via 3 [expr {$x - 0.3}] [expr {-$o2 - 0.9}] [expr {$x + 0.3}] [expr {-$o2 - 0.5}]
+    set j1 [expr {$::rail_base - 1.4}]
+    set j2 [expr {$::rail_base + 4.1}]
+    rect metal4 [expr {$x - 0.2}] [expr {-$o2 - 0.9}] [expr {$x + 0.2}] [expr {$j1 + 0.1}]
+    rect metal4 [expr {$x - 0.2}] [expr {$j2 - 0.1}] [expr {$x + 0.2}] $t2
+    rect metal5 [expr {$x - 0.2}] $j1 [expr {$x + 0.2}] $j2
+    via 4 [expr {$x - 0.2}] $j1 [expr {$x + 0.2}] [expr {$j1 + 0.6}]
+    via 4 [expr {$x - 0.2}] [expr {$j2 - 0.6}] [expr {$x + 0.2}] $j2
     set xr [expr {-($::res_x + 1.0)}]
-    rect metal3 [expr {$x - 0.3}] [expr {-$o2 - 0.9}] $xr [expr {-$o2 - 0.5}]
+    rect metal4 [expr {$x - 0.2}] [expr {-$o2 - 0.9}] $xr [expr {-$o2 - 0.5}]
+    via 3 [expr {$xr - 0.4}] [expr {-$o2 - 0.9}] $xr [expr {-$o2 - 0.5}]
     rect metal3 [expr {$xr - 0.4}] [expr {-$o2 - 0.9}] $xr [expr {-$o1}]
 
     # ON_F from the spine onto its track
