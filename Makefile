@@ -25,7 +25,7 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist $@ has no .subckt $*"; exit 1; }
 	@grep -q '^\.ends' $@ || { echo "netlist $@ is cut short"; exit 1; }
 
-build/xschem/cells.spice: $(NETLISTS)
+build/xschem/cells.spice: $(NETLISTS) spice/bda_core.spice
 	cat $^ > $@
 
 # what LVS compares the drawn core against: its three drawn leaves and the core itself

@@ -7,16 +7,6 @@
 .include $ROOT/spice/bidiramp.spice
 .include $ROOT/benches/fixture.spice
 
-* The extracted core carries its own wiring, so only the routes to the pins keep estimated loads.
-.subckt bda_wires PA PB VDD VSS DIR EN CODE3 CODE2 CODE1 CODE0 IPTAT ON_F ONB_F ON_R ONB_R VCF VCR EMF EMR
-CDIR DIR VSS 5f
-CEN EN VSS 5f
-CCODE3 CODE3 VSS 5f
-CCODE2 CODE2 VSS 5f
-CCODE1 CODE1 VSS 5f
-CCODE0 CODE0 VSS 5f
-CIPTAT IPTAT VSS 10f
-.ends bda_wires
 
 XDUT RFA RFB VDD 0 DIR EN CODE3 CODE2 CODE1 CODE0 IPTAT bidiramp
 

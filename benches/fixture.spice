@@ -33,95 +33,11 @@ CIPTAT IPTAT 0 0.5p
 .nodeset v(xdut.xctrl.busy_f)={vdd-en*vdd+en*dir*vdd} v(xdut.xctrl.clear_f)={en*vdd-en*dir*vdd}
 .nodeset v(xdut.xctrl.busy_r)={vdd-en*dir*vdd} v(xdut.xctrl.clear_r)={en*dir*vdd}
 
-* Every npn13G2 starts cold: its thermal node is held at 0 K until the
-* electrical nodes have settled, and only then heats. Without this, some
+* Every npn13G2 must also start cold: its thermal node is held at 0 K until
+* the electrical nodes have settled, and only then heats. Without this, some
 * mismatch samples at the slow and fast corners fail every kind of stepping.
-* The note that the model's temperature limiter received NaN comes from the
-* units that carry no current, and it is harmless once the operating point
-* converges. The list must name every unit of the cells, which
-* tests/test_bench.py checks against the schematics. One node a line, so that
-* a netlist without the units (the trim test stub) draws a warning only.
-
-* stage arrays
-.nodeset v(xdut.xcore.xstagef.xq0.t)=0
-.nodeset v(xdut.xcore.xstagef.xq1.t)=0
-.nodeset v(xdut.xcore.xstagef.xq2.t)=0
-.nodeset v(xdut.xcore.xstagef.xq3.t)=0
-.nodeset v(xdut.xcore.xstagef.xq4.t)=0
-.nodeset v(xdut.xcore.xstagef.xq5.t)=0
-.nodeset v(xdut.xcore.xstagef.xq6.t)=0
-.nodeset v(xdut.xcore.xstagef.xq7.t)=0
-.nodeset v(xdut.xcore.xstagef.xq8.t)=0
-.nodeset v(xdut.xcore.xstagef.xq9.t)=0
-.nodeset v(xdut.xcore.xstager.xq0.t)=0
-.nodeset v(xdut.xcore.xstager.xq1.t)=0
-.nodeset v(xdut.xcore.xstager.xq2.t)=0
-.nodeset v(xdut.xcore.xstager.xq3.t)=0
-.nodeset v(xdut.xcore.xstager.xq4.t)=0
-.nodeset v(xdut.xcore.xstager.xq5.t)=0
-.nodeset v(xdut.xcore.xstager.xq6.t)=0
-.nodeset v(xdut.xcore.xstager.xq7.t)=0
-.nodeset v(xdut.xcore.xstager.xq8.t)=0
-.nodeset v(xdut.xcore.xstager.xq9.t)=0
-
-* reference arrays
-.nodeset v(xdut.xcore.xbias.xqrf[29].t)=0
-.nodeset v(xdut.xcore.xbias.xqrf[28].t)=0
-.nodeset v(xdut.xcore.xbias.xqrf[27].t)=0
-.nodeset v(xdut.xcore.xbias.xqrf[26].t)=0
-.nodeset v(xdut.xcore.xbias.xqrf[25].t)=0
-.nodeset v(xdut.xcore.xbias.xqrf[24].t)=0
-.nodeset v(xdut.xcore.xbias.xqrf[23].t)=0
-.nodeset v(xdut.xcore.xbias.xqrf[22].t)=0
-.nodeset v(xdut.xcore.xbias.xqrf[21].t)=0
-.nodeset v(xdut.xcore.xbias.xqrf[20].t)=0
-.nodeset v(xdut.xcore.xbias.xqrf[19].t)=0
-.nodeset v(xdut.xcore.xbias.xqrf[18].t)=0
-.nodeset v(xdut.xcore.xbias.xqrf[17].t)=0
-.nodeset v(xdut.xcore.xbias.xqrf[16].t)=0
-.nodeset v(xdut.xcore.xbias.xqrf[15].t)=0
-.nodeset v(xdut.xcore.xbias.xqrf[14].t)=0
-.nodeset v(xdut.xcore.xbias.xqrf[13].t)=0
-.nodeset v(xdut.xcore.xbias.xqrf[12].t)=0
-.nodeset v(xdut.xcore.xbias.xqrf[11].t)=0
-.nodeset v(xdut.xcore.xbias.xqrf[10].t)=0
-.nodeset v(xdut.xcore.xbias.xqrf[9].t)=0
-.nodeset v(xdut.xcore.xbias.xqrf[8].t)=0
-.nodeset v(xdut.xcore.xbias.xqrf[7].t)=0
-.nodeset v(xdut.xcore.xbias.xqrf[6].t)=0
-.nodeset v(xdut.xcore.xbias.xqrf[5].t)=0
-.nodeset v(xdut.xcore.xbias.xqrf[4].t)=0
-.nodeset v(xdut.xcore.xbias.xqrf[3].t)=0
-.nodeset v(xdut.xcore.xbias.xqrf[2].t)=0
-.nodeset v(xdut.xcore.xbias.xqrf[1].t)=0
-.nodeset v(xdut.xcore.xbias.xqrf[0].t)=0
-.nodeset v(xdut.xcore.xbias.xqrr[29].t)=0
-.nodeset v(xdut.xcore.xbias.xqrr[28].t)=0
-.nodeset v(xdut.xcore.xbias.xqrr[27].t)=0
-.nodeset v(xdut.xcore.xbias.xqrr[26].t)=0
-.nodeset v(xdut.xcore.xbias.xqrr[25].t)=0
-.nodeset v(xdut.xcore.xbias.xqrr[24].t)=0
-.nodeset v(xdut.xcore.xbias.xqrr[23].t)=0
-.nodeset v(xdut.xcore.xbias.xqrr[22].t)=0
-.nodeset v(xdut.xcore.xbias.xqrr[21].t)=0
-.nodeset v(xdut.xcore.xbias.xqrr[20].t)=0
-.nodeset v(xdut.xcore.xbias.xqrr[19].t)=0
-.nodeset v(xdut.xcore.xbias.xqrr[18].t)=0
-.nodeset v(xdut.xcore.xbias.xqrr[17].t)=0
-.nodeset v(xdut.xcore.xbias.xqrr[16].t)=0
-.nodeset v(xdut.xcore.xbias.xqrr[15].t)=0
-.nodeset v(xdut.xcore.xbias.xqrr[14].t)=0
-.nodeset v(xdut.xcore.xbias.xqrr[13].t)=0
-.nodeset v(xdut.xcore.xbias.xqrr[12].t)=0
-.nodeset v(xdut.xcore.xbias.xqrr[11].t)=0
-.nodeset v(xdut.xcore.xbias.xqrr[10].t)=0
-.nodeset v(xdut.xcore.xbias.xqrr[9].t)=0
-.nodeset v(xdut.xcore.xbias.xqrr[8].t)=0
-.nodeset v(xdut.xcore.xbias.xqrr[7].t)=0
-.nodeset v(xdut.xcore.xbias.xqrr[6].t)=0
-.nodeset v(xdut.xcore.xbias.xqrr[5].t)=0
-.nodeset v(xdut.xcore.xbias.xqrr[4].t)=0
-.nodeset v(xdut.xcore.xbias.xqrr[3].t)=0
-.nodeset v(xdut.xcore.xbias.xqrr[2].t)=0
-.nodeset v(xdut.xcore.xbias.xqrr[1].t)=0
-.nodeset v(xdut.xcore.xbias.xqrr[0].t)=0
+* The units are named differently in the schematic and in the extracted core,
+* so the trim picker and the bench runner add one .nodeset v(UNIT.t)=0 for
+* each unit they find in the run's netlist (bidiramp/hierarchy.py). The note
+* that the model's temperature limiter received NaN comes from units that
+* carry no current and is harmless once the operating point converges.

@@ -32,12 +32,12 @@ RSB srcb RFB 50
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save v(rfa) v(rfb) v(srca) v(srcb) @q.xdut.xcore.xstagef.xq0.qnpn13g2[ic] @q.xdut.xcore.xstager.xq0.qnpn13g2[ic] v(xdut.xcore.xstagef.base) v(xdut.xcore.xstager.base)
+save v(rfa) v(rfb) v(srca) v(srcb) l.xdut.xlef.l1#branch l.xdut.xler.l1#branch v(xdut.xcore.xstagef.base) v(xdut.xcore.xstager.base)
 tran 2p 92n 0 2p
 
-* collector current of each stage, from one of its 16 units
-let i_f = 16*@q.xdut.xcore.xstagef.xq0.qnpn13g2[ic]
-let i_r = 16*@q.xdut.xcore.xstager.xq0.qnpn13g2[ic]
+* current of each stage, from its emitter return
+let i_f = l.xdut.xlef.l1#branch
+let i_r = l.xdut.xler.l1#branch
 let vbf = v(xdut.xcore.xstagef.base)
 let vbr = v(xdut.xcore.xstager.base)
 set wr_singlescale

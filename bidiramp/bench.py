@@ -7,7 +7,7 @@ import re
 import sys
 from pathlib import Path
 
-from bidiramp import corners, ngspice, toggle, trim
+from bidiramp import corners, hierarchy, ngspice, toggle, trim
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 WINDOW_LINE = re.compile(r"^\*\s*window\s+(\S+)\s+(\S+)\s+(fwd|rev)\s+(driven|quiet)\s*$")
@@ -43,13 +43,21 @@ def windows(text):
     return found
 
 
-def compose(deck_text, header, netlist, root, code):
-    """The deck as ngspice runs it: header first, project paths resolved, code last."""
+def compose(deck_text, header, netlist, root, code, nodesets=(), flat_core=False):
+    """The deck as ngspice runs it: header first, project paths resolved, code last.
+
+    nodesets are added after the deck's own lines. With flat_core, probes of the core's
+    inner nets take the names of an extracted core.
+    """
     lines = deck_text.splitlines()
     body = [line.replace("$ROOT", str(root)) for line in lines[1:]]
+    if flat_core:
+        body = [hierarchy.flatten_probes(line) for line in body]
     while body and body[-1].strip().lower() in ("", ".end"):
         body.pop()
     composed = [lines[0], f".include {header}", f".include {netlist}"] + body
+    if nodesets:
+        composed += ["* every npn13G2 unit starts cold"] + list(nodesets)
     if code is not None:
         composed += ["* trimmed code, after the deck's own", f".param code={code}"]
     composed += [".end", ""]
@@ -100,8 +108,10 @@ def run_bench(deck, run_dir, header, netlist, root, trimmed, code=None):
 
     # nested includes name the project as $ROOT, which ngspice reads from the environment
     os.environ["ROOT"] = str(root)
+    cells = [netlist] + [Path(root) / path for path in trim.MACRO_FILES]
     composed = run_dir / deck.name
-    composed.write_text(compose(text, header, netlist, root, code))
+    composed.write_text(compose(text, header, netlist, root, code,
+                                hierarchy.thermal_nodesets(cells), hierarchy.core_is_flat(cells)))
     if waveform:
         # a waveform left by an earlier run must not pass for this one's
         (run_dir / waveform[0]).unlink(missing_ok=True)
@@ -143,6 +153,7 @@ def main(argv=None):
         lines = run_bench(arguments.deck, run_dir, header.resolve(), netlist.resolve(), root,
                           arguments.trimmed, arguments.code)
     except (BenchError, trim.TrimError, toggle.ToggleDataError, ngspice.SimulationError,
+            hierarchy.HierarchyError,
             OSError, RuntimeError, ValueError) as problem:
         print(f"bench: {problem}", file=sys.stderr)
         return 1

@@ -7,7 +7,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from bidiramp import corners, ngspice
+from bidiramp import corners, hierarchy, ngspice
 
 TARGET_DB = 9.0
 FREQUENCY = 16e9
@@ -22,8 +22,6 @@ DIRECTIONS = {FORWARD: (1, "S_2_1"), REVERSE: (0, "S_1_2")}
 
 MACRO_FILES = (
     "spice/inductor.spice",
-    "spice/bda_wires.spice",
-    "spice/bda_core.spice",
     "spice/bidiramp.spice",
 )
 FIXTURE = "benches/fixture.spice"
@@ -291,6 +289,9 @@ def deck_text(header, netlist, macro_files, fixture, table_name, hold_at=None):
         "",
         "XDUT RFA RFB VDD 0 DIR EN CODE3 CODE2 CODE1 CODE0 IPTAT bidiramp",
         "",
+        "* every npn13G2 unit starts cold",
+        *hierarchy.thermal_nodesets([netlist, *macro_files]),
+        "",
         "* direction and enable",
         "VDIR dir_drive 0 {dir*vdd}",
         "RDIR dir_drive DIR 1k",
@@ -443,7 +444,7 @@ def main(argv=None):
     arguments = parse_arguments(argv)
     try:
         lines = run_command(arguments)
-    except (TrimError, ngspice.SimulationError, OSError) as problem:
+    except (TrimError, hierarchy.HierarchyError, ngspice.SimulationError, OSError) as problem:
         print(f"trim: {problem}", file=sys.stderr)
         return 1
     print("\n".join(lines))

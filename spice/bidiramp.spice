@@ -3,7 +3,6 @@
 .subckt bidiramp RFA RFB VDD VSS DIR EN CODE3 CODE2 CODE1 CODE0 IPTAT
 Xctrl DIR EN ON_F ONB_F ON_R ONB_R VDD VSS bda_ctrl
 Xcore PA PB VDD VSS CODE3 CODE2 CODE1 CODE0 IPTAT ON_F ONB_F ON_R ONB_R VCF VCR EMF EMR bda_core
-Xwires PA PB VDD VSS DIR EN CODE3 CODE2 CODE1 CODE0 IPTAT ON_F ONB_F ON_R ONB_R VCF VCR EMF EMR bda_wires
 
 * Bottom plates of the DC blocks on the port nodes: 1140 um2 of Metal5 at 7.1 aF/um2 and
 * 135 um of edge at 27.5 aF/um.
@@ -37,6 +36,15 @@ CRTSA SA VSS 8f
 CRTSB SB VSS 8f
 CRTPA VCR VSS 8f
 CRTPB VCF VSS 8f
+
+* routes from the macro pins to the control block and the core
+CRTDIR DIR VSS 5f
+CRTEN EN VSS 5f
+CRTCODE3 CODE3 VSS 5f
+CRTCODE2 CODE2 VSS 5f
+CRTCODE1 CODE1 VSS 5f
+CRTCODE0 CODE0 VSS 5f
+CRTIPTAT IPTAT VSS 10f
 
 * routes from the control block to the core
 CRTONF ON_F VSS 10f

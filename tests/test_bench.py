@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from bidiramp import bench
+from bidiramp import bench, hierarchy
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "bench"
@@ -88,64 +88,65 @@ def test_command_without_netlist_exits_non_zero(monkeypatch, capsys):
     assert "no cell netlist" in capsys.readouterr().err
 
 
-# thermal nodesets of the bench fixture
+# units and inner nets of the macro, as the bench runner and trim picker see them
 
-def schematic_npn_units(cell):
-    """Instance names of the npn13G2 units in a leaf schematic, buses expanded."""
-    names = []
-    for line in (ROOT / "xschem" / f"{cell}.sch").read_text().splitlines():
-        if not line.startswith("C {sg13g2_pr/npn13G2.sym}"):
-            continue
-        name = re.search(r"\bname=(\S+)", line).group(1)
-        bus = re.fullmatch(r"(\w+)\[(\d+):(\d+)\]", name)
-        if bus:
-            stem, first, last = bus.group(1), int(bus.group(2)), int(bus.group(3))
-            step = 1 if last >= first else -1
-            names += [f"x{stem}[{index}]".lower() for index in range(first, last + step, step)]
-        else:
-            names.append(f"x{name}".lower())
-    return names
+HIERARCHY = Path(__file__).parent / "cases" / "hierarchy"
+TOP = ("xdut", "bidiramp")
 
 
-def subcircuit_instances():
-    """Subcircuit instances of the macro files, as {parent: [(instance, cell)]}."""
-    instances = {}
-    for path in sorted((ROOT / "spice").glob("*.spice")):
-        parent = None
-        for line in path.read_text().splitlines():
-            words = line.split()
-            if not words:
-                continue
-            if words[0].lower() == ".subckt":
-                parent = words[1].lower()
-                instances.setdefault(parent, [])
-            elif words[0].lower() == ".ends":
-                parent = None
-            elif parent and words[0][0] in "xX":
-                cell = [word for word in words[1:] if "=" not in word][-1].lower()
-                instances[parent].append((words[0].lower(), cell))
-    return instances
+def cells(*names):
+    return [HIERARCHY / name for name in names]
 
 
-def thermal_nodes(path, cell, instances):
-    leaf = ROOT / "xschem" / f"{cell}.sch"
-    if leaf.is_file():
-        return {f"{path}.{unit}.t" for unit in schematic_npn_units(cell)}
-    nodes = set()
-    for instance, child in instances.get(cell, []):
-        nodes |= thermal_nodes(f"{path}.{instance}", child, instances)
-    return nodes
+def test_every_unit_of_a_schematic_core_starts_cold():
+    lines = hierarchy.thermal_nodesets(cells("schematic.spice", "macro.spice"), TOP)
+    assert lines == [
+        ".nodeset v(xdut.xcore.xbias.xqr[1].t)=0",
+        ".nodeset v(xdut.xcore.xbias.xqr[0].t)=0",
+        ".nodeset v(xdut.xcore.xstagef.xq0.t)=0",
+        ".nodeset v(xdut.xcore.xstagef.xq1.t)=0",
+        ".nodeset v(xdut.xcore.xstager.xq0.t)=0",
+        ".nodeset v(xdut.xcore.xstager.xq1.t)=0",
+    ]
 
 
-def test_fixture_starts_every_npn13g2_cold():
-    expected = thermal_nodes("xdut", "bidiramp", subcircuit_instances())
-    assert expected, "no npn13G2 unit found below the macro"
+def test_every_unit_of_an_extracted_core_starts_cold():
+    lines = hierarchy.thermal_nodesets(cells("extracted.spice", "macro.spice"), TOP)
+    assert lines == [".nodeset v(xdut.xcore.x0.t)=0", ".nodeset v(xdut.xcore.x1.t)=0"]
 
-    text = (ROOT / "benches" / "fixture.spice").read_text().lower()
-    listed = re.findall(r"v\(([^)]+\.t)\)=0\b", text)
-    assert len(listed) == len(set(listed)), "a thermal node is listed twice"
 
-    missing = sorted(expected - set(listed))
-    extra = sorted(set(listed) - expected)
-    assert not missing, f"benches/fixture.spice lacks .nodeset v(NODE)=0 for {missing}"
-    assert not extra, f"benches/fixture.spice names thermal nodes that no unit has: {extra}"
+def test_core_flat_only_when_extracted():
+    assert hierarchy.core_is_flat(cells("extracted.spice", "macro.spice"), "core_cell")
+    assert not hierarchy.core_is_flat(cells("schematic.spice", "macro.spice"), "core_cell")
+
+
+def test_inner_probes_renamed_for_an_extracted_core():
+    line = "let vbf = v(xdut.xcore.xstagef.base) - v(xdut.emf) + i(l.xdut.xlef.l1)"
+    assert hierarchy.flatten_probes(line) == (
+        "let vbf = v(xdut.xcore.xstagef_base) - v(xdut.emf) + i(l.xdut.xlef.l1)")
+    assert hierarchy.flatten_probes("v(xdut.xcore.vreff)") == "v(xdut.xcore.vreff)"
+
+
+def test_macro_missing_from_the_cells_fails():
+    with pytest.raises(hierarchy.HierarchyError, match="no subcircuit bidiramp"):
+        hierarchy.npn_units(cells("schematic.spice"), TOP)
+
+
+def test_subcircuit_defined_twice_fails():
+    with pytest.raises(hierarchy.HierarchyError, match="defined twice"):
+        hierarchy.subcircuits(cells("schematic.spice", "schematic.spice"))
+
+
+def test_real_macro_has_every_unit_of_the_schematics():
+    units = hierarchy.npn_units([ROOT / "spice" / "bidiramp.spice", ROOT / "spice" / "bda_core.spice"]
+                                + [ROOT / "build" / "xschem" / f"{cell}.spice"
+                                   for cell in ("bda_ctrl", "bda_bias", "bda_header", "bda_stage")])
+    schematic = 0
+    for cell in ("bda_stage", "bda_bias"):
+        for line in (ROOT / "xschem" / f"{cell}.sch").read_text().splitlines():
+            if line.startswith("C {sg13g2_pr/npn13G2.sym}"):
+                name = re.search(r"\bname=(\S+)", line).group(1)
+                bus = re.fullmatch(r"\w+\[(\d+):(\d+)\]", name)
+                count = abs(int(bus.group(1)) - int(bus.group(2))) + 1 if bus else 1
+                schematic += count * (2 if cell == "bda_stage" else 1)
+    assert len(units) == schematic

@@ -1,0 +1,86 @@
+"""What the bench decks need to know of the macro's hierarchy: its npn13G2 units and inner nets."""
+
+import re
+from pathlib import Path
+
+TOP = ("xdut", "bidiramp")
+CORE = "xcore"
+NPN = "npn13g2"
+
+
+class HierarchyError(ValueError):
+    pass
+
+
+def subcircuits(paths):
+    """Instances of every .subckt in the files, as {cell: [(instance, cell or device)]}."""
+    cells = {}
+    for path in paths:
+        lines = []
+        for raw in Path(path).read_text(errors="replace").splitlines():
+            line = raw.split(";")[0].rstrip()
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            elif line.strip() and not line.lstrip().startswith("*"):
+                lines.append(line)
+
+        parent = None
+        for line in lines:
+            words = line.lower().split()
+            if words[0] == ".subckt":
+                if len(words) < 2:
+                    raise HierarchyError(f"{path}: .subckt without a name")
+                parent = words[1]
+                if parent in cells:
+                    raise HierarchyError(f"{path}: subcircuit {parent} defined twice")
+                cells[parent] = []
+            elif words[0].startswith(".ends"):
+                parent = None
+            elif parent and words[0].startswith("x"):
+                names = [word for word in words[1:] if "=" not in word]
+                if not names:
+                    raise HierarchyError(f"{path}: instance {words[0]} names no subcircuit")
+                cells[parent].append((words[0], names[-1]))
+    return cells
+
+
+def npn_units(paths, top=TOP):
+    """Hierarchical names of the npn13G2 units below the bench's instance of the macro."""
+    cells = subcircuits(paths)
+    instance, cell = top
+    if cell not in cells:
+        raise HierarchyError(f"no subcircuit {cell} in {', '.join(str(path) for path in paths)}")
+
+    units = []
+
+    def walk(path, cell):
+        for child, kind in cells[cell]:
+            if kind == NPN:
+                units.append(f"{path}.{child}")
+            elif kind in cells:
+                walk(f"{path}.{child}", kind)
+
+    walk(instance, cell)
+    return units
+
+
+def thermal_nodesets(paths, top=TOP):
+    """Every npn13G2 unit starts cold: one .nodeset a line on its thermal node."""
+    units = npn_units(paths, top)
+    return [f".nodeset v({unit}.t)=0" for unit in units]
+
+
+def core_is_flat(paths, core_cell="bda_core"):
+    """True for an extracted core, whose inner nets are named x1_n instead of x1.n."""
+    cells = subcircuits(paths)
+    if core_cell not in cells:
+        raise HierarchyError(f"no subcircuit {core_cell} among the cells")
+    return not any(kind in cells for _, kind in cells[core_cell])
+
+
+INNER_NET = re.compile(rf"\b(xdut\.{CORE})\.((?:\w+\.)+\w+)\b", re.IGNORECASE)
+
+
+def flatten_probes(text):
+    """v(xdut.xcore.xstagef.base) as an extracted core names it, v(xdut.xcore.xstagef_base)."""
+    return INNER_NET.sub(lambda match: f"{match.group(1)}.{match.group(2).replace('.', '_')}", text)
