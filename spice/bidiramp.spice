@@ -4,32 +4,33 @@
 Xctrl DIR EN ON_F ONB_F ON_R ONB_R VDD VSS bda_ctrl
 Xcore PA PB VDD VSS CODE3 CODE2 CODE1 CODE0 IPTAT ON_F ONB_F ON_R ONB_R VCF VCR EMF EMR bda_core
 
-* Bottom plates of the DC blocks on the port nodes: 1140 um2 of Metal5 at 7.1 aF/um2 and
-* 135 um of edge at 27.5 aF/um.
-CBOTA PA VSS 11.8f
-CBOTB PB VSS 11.8f
+* Bottom plates of the DC blocks on the port nodes: 1056 um2 of Metal5 at 7.1 aF/um2 and
+* 130 um of edge at 27.5 aF/um.
+CBOTA PA VSS 11.1f
+CBOTB PB VSS 11.1f
 
 * pads
 CPADA RFA VSS 15f
 CPADB RFB VSS 15f
 
 * port A: series peaking, DC block, reverse collector feed
-XLSA RFA SA inductor l=0.3n
-XCSA SA PA cap_cmim w=33.8u l=33.8u m=1
-XLPA VCR PA inductor l=1.03n
-XRPA VCR PA VSS rppd w=4u l=1.79u m=1 b=0
+XLSA RFA SA inductor l=0.28n
+XCSA SA PA cap_cmim w=32.5u l=32.5u m=1
+XLPA VCR PA inductor l=0.97n
+XRPA VCR PA VSS rppd w=4u l=1.95u m=1 b=0
 
 * port B: the same, forward collector feed
-XLSB RFB SB inductor l=0.3n
-XCSB SB PB cap_cmim w=33.8u l=33.8u m=1
-XLPB VCF PB inductor l=1.03n
-XRPB VCF PB VSS rppd w=4u l=1.79u m=1 b=0
+XLSB RFB SB inductor l=0.28n
+XCSB SB PB cap_cmim w=32.5u l=32.5u m=1
+XLPB VCF PB inductor l=0.97n
+XRPB VCF PB VSS rppd w=4u l=1.95u m=1 b=0
 
-* Emitter returns: the drawn strap from the arrays to the core's EMF and EMR pins, estimated
-* from its length and width because extraction gives no inductance, plus the via stack into
-* the ground plane under the macro.
-XLEF EMF VSS inductor l=7p
-XLER EMR VSS inductor l=7p
+* Emitter returns. Extraction gives no inductance, so the drawn Metal3 strap from the units
+* to the core's EMF and EMR pins is estimated by hand: 5.2 pH of partial self inductance,
+* each segment weighted by the square of its share of the current, and 10.4 pH with the
+* mutual terms between the two bands, plus about 2 pH for the via stack into the ground plane.
+XLEF EMF VSS inductor l=12p
+XLER EMR VSS inductor l=12p
 
 * routes from the core to the inductors
 CRTSA SA VSS 8f
