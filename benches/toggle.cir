@@ -32,12 +32,12 @@ RSB srcb RFB 50
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save v(rfa) v(rfb) v(srca) v(srcb) l.xdut.xlef.l1#branch l.xdut.xler.l1#branch v(xdut.xcore.xstagef.base) v(xdut.xcore.xstager.base)
+save v(rfa) v(rfb) v(srca) v(srcb) {units emf ic} {units emr ic} v(xdut.xcore.xstagef.base) v(xdut.xcore.xstager.base)
 tran 2p 92n 0 2p
 
-* current of each stage, from its emitter return
-let i_f = l.xdut.xlef.l1#branch
-let i_r = l.xdut.xler.l1#branch
+* collector current of each stage, the sum over its units (the runner fills in the units)
+let i_f = {sum emf ic}
+let i_r = {sum emr ic}
 let vbf = v(xdut.xcore.xstagef.base)
 let vbr = v(xdut.xcore.xstager.base)
 set wr_singlescale

@@ -110,8 +110,10 @@ def run_bench(deck, run_dir, header, netlist, root, trimmed, code=None):
     os.environ["ROOT"] = str(root)
     cells = [netlist] + [Path(root) / path for path in trim.MACRO_FILES]
     composed = run_dir / deck.name
-    composed.write_text(compose(text, header, netlist, root, code,
-                                hierarchy.thermal_nodesets(cells), hierarchy.core_is_flat(cells)))
+    # unit names are filled in after the inner nets were renamed, so they keep their dots
+    composed.write_text(hierarchy.expand_stage_tokens(
+        compose(text, header, netlist, root, code,
+                hierarchy.thermal_nodesets(cells), hierarchy.core_is_flat(cells)), cells))
     if waveform:
         # a waveform left by an earlier run must not pass for this one's
         (run_dir / waveform[0]).unlink(missing_ok=True)

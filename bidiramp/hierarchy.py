@@ -14,6 +14,12 @@ class HierarchyError(ValueError):
 
 def subcircuits(paths):
     """Instances of every .subckt in the files, as {cell: [(instance, cell or device)]}."""
+    return {cell: [(name, kind) for name, _, kind in body["instances"]]
+            for cell, body in netlists(paths).items()}
+
+
+def netlists(paths):
+    """Every .subckt in the files, as {cell: {"ports": [...], "instances": [(name, nodes, kind)]}}."""
     cells = {}
     for path in paths:
         lines = []
@@ -33,14 +39,15 @@ def subcircuits(paths):
                 parent = words[1]
                 if parent in cells:
                     raise HierarchyError(f"{path}: subcircuit {parent} defined twice")
-                cells[parent] = []
+                cells[parent] = {"ports": [word for word in words[2:] if "=" not in word],
+                                 "instances": []}
             elif words[0].startswith(".ends"):
                 parent = None
             elif parent and words[0].startswith("x"):
                 names = [word for word in words[1:] if "=" not in word]
                 if not names:
                     raise HierarchyError(f"{path}: instance {words[0]} names no subcircuit")
-                cells[parent].append((words[0], names[-1]))
+                cells[parent]["instances"].append((words[0], names[:-1], names[-1]))
     return cells
 
 
@@ -64,6 +71,49 @@ def npn_units(paths, top=TOP):
     return units
 
 
+def units_with_emitter(paths, net, top=TOP):
+    """The npn13G2 units whose emitter is the macro's net, for example emf, at any depth."""
+    cells = netlists(paths)
+    instance, cell = top
+    if cell not in cells:
+        raise HierarchyError(f"no subcircuit {cell} in {', '.join(str(path) for path in paths)}")
+
+    units = []
+
+    def walk(path, cell, outer):
+        # nets of this level that are the macro's net
+        for child, nodes, kind in cells[cell]["instances"]:
+            if kind == NPN:
+                if len(nodes) < 3:
+                    raise HierarchyError(f"{path}.{child}: npn13G2 with {len(nodes)} nodes")
+                if nodes[2] in outer:
+                    units.append(f"{path}.{child}")
+            elif kind in cells:
+                ports = cells[kind]["ports"]
+                if len(ports) != len(nodes):
+                    raise HierarchyError(
+                        f"{path}.{child}: {len(nodes)} nodes for the {len(ports)} ports of {kind}")
+                inner = {port for port, node in zip(ports, nodes) if node in outer}
+                walk(f"{path}.{child}", kind, inner)
+
+    walk(instance, cell, {net.lower()})
+    if not units:
+        raise HierarchyError(f"no npn13G2 unit has its emitter on {net}")
+    return units
+
+
+STAGE_TOKEN = re.compile(r"\{(units|sum) (\w+) (\w+)\}")
+
+
+def expand_stage_tokens(text, paths, top=TOP):
+    """{units emf ic} lists @q...[ic] of every unit on that emitter net, {sum emf ic} adds them."""
+    def replace(match):
+        form, net, quantity = match.groups()
+        vectors = [f"@q.{unit}.qnpn13g2[{quantity}]" for unit in units_with_emitter(paths, net, top)]
+        return " ".join(vectors) if form == "units" else "(" + " + ".join(vectors) + ")"
+    return STAGE_TOKEN.sub(replace, text)
+
+
 def thermal_nodesets(paths, top=TOP):
     """Every npn13G2 unit starts cold: one .nodeset a line on its thermal node."""
     units = npn_units(paths, top)
@@ -78,7 +128,7 @@ def core_is_flat(paths, core_cell="bda_core"):
     return not any(kind in cells for _, kind in cells[core_cell])
 
 
-INNER_NET = re.compile(rf"\b(xdut\.{CORE})\.((?:\w+\.)+\w+)\b", re.IGNORECASE)
+INNER_NET = re.compile(rf"(?<![@\w.])(xdut\.{CORE})\.((?:\w+\.)+\w+)\b", re.IGNORECASE)
 
 
 def flatten_probes(text):

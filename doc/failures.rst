@@ -49,11 +49,60 @@ With the kit's self-heating on (selft=1), ngspice reported "The temperature limi
 function received NaN" on the idle arrays, which carry no current. The trim search took
 3 minutes instead of 15 s, 5 of its 32 points fell back to a transient operating point that
 failed, and the two directions, which are symmetric, settled at 8.2 mA and 9.4 mA where the
-same circuit without self-heating gives 8.46 mA in both.
+same circuit without self-heating gives 8.46 mA in both. The first cut therefore ran every
+unit at selft=0.
 
-Fix for now: every npn13G2 instance is netlisted with selft=0. Self-heating at 0.65 mA per
-unit is about 7 K, so its effect on the toggle settling is not simulated. This stays open
-in signoff/pending.
+Three attempts on the trim search, each over tt, slow and fast and the 8 mismatch samples
+of each corner (27 runs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - result
+   * - selft=1 alone
+     - tt and fast converge; at slow every forward code fails dynamic gmin, true gmin,
+       source stepping and the transient operating point, 454 s a run
+   * - nodesets on the thermal node of every unit, at 0 K rise
+     - nominal corners converge, slow only through source stepping, 71 s a run
+   * - guesses on every node of the direction interlock, no thermal nodesets
+     - nominal corners converge; slow samples 1, 5 and 7 and fast sample 7 fail every
+       kind of stepping
+
+Fix: both sets of nodesets. The interlock guesses set the direction, and each thermal node
+is held at 0 K until the electrical nodes have settled, so Newton cannot drive a unit below
+absolute zero, which is where the NaN came from. With both, all 27 trim runs, the hold points
+and every other bench converge at every corner, about 25 s a trim run. ngspice options
+(gminsteps, srcsteps, itl1, noopiter, gminfactor) did not help on their own. A log line
+"Transient op started" now fails the run, because that fallback can leave the interlock
+between its states.
+
+Thermal nodesets lost on the extracted core
+-------------------------------------------
+
+The thermal nodesets first named the schematic's units (xdut.xcore.xstagef.xq0.t). The
+extracted core is flat and names its units X300 and so on, so every nodeset drew a warning
+and no unit started cold. The trim picker and the bench runner now read the run's netlist,
+find every npn13G2 below the macro and write one nodeset for each. The same reading turns
+probes of inner nets into the extracted names (xstagef.base becomes xstagef_base) and
+lists the units of each stage by their emitter net for the overlap current.
+
+Overlap current read from the emitter return
+--------------------------------------------
+
+With the extracted core the units lose their schematic names, so the toggle bench first read
+each stage's current from its emitter inductor. That current also carries the displacement
+current of the control edges through the idle stage's base-emitter and strap capacitance,
+and both_on_ua read 17.4 uA at tt against the 10 uA of the project's row, with no conduction
+in the idle stage. The bench now sums the collector current of every unit of each stage,
+found by its emitter net, which is the quantity the row bounds.
+
+Supply power read before the stage settled
+------------------------------------------
+
+After EN rises the stage current overshoots and decays with a time constant near 10 ns, even
+without self-heating, so the power read 15 to 20 ns after EN was 6 % high at selft=0
+(13.5 mW against 12.7 mW settled). The power bench now reads 45 to 50 ns after EN.
 
 Idle header output floats
 -------------------------

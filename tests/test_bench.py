@@ -112,7 +112,8 @@ def test_every_unit_of_a_schematic_core_starts_cold():
 
 def test_every_unit_of_an_extracted_core_starts_cold():
     lines = hierarchy.thermal_nodesets(cells("extracted.spice", "macro.spice"), TOP)
-    assert lines == [".nodeset v(xdut.xcore.x0.t)=0", ".nodeset v(xdut.xcore.x1.t)=0"]
+    assert lines == [".nodeset v(xdut.xcore.x0.t)=0", ".nodeset v(xdut.xcore.x1.t)=0",
+                     ".nodeset v(xdut.xcore.x3.t)=0"]
 
 
 def test_core_flat_only_when_extracted():
@@ -125,6 +126,31 @@ def test_inner_probes_renamed_for_an_extracted_core():
     assert hierarchy.flatten_probes(line) == (
         "let vbf = v(xdut.xcore.xstagef_base) - v(xdut.emf) + i(l.xdut.xlef.l1)")
     assert hierarchy.flatten_probes("v(xdut.xcore.vreff)") == "v(xdut.xcore.vreff)"
+    device = "@q.xdut.xcore.xstagef.xq0.qnpn13g2[ic]"
+    assert hierarchy.flatten_probes(device) == device
+
+
+def test_stage_units_found_by_their_emitter_net():
+    schematic = cells("schematic.spice", "macro.spice")
+    assert hierarchy.units_with_emitter(schematic, "emf", TOP) == [
+        "xdut.xcore.xstagef.xq0", "xdut.xcore.xstagef.xq1"]
+    assert hierarchy.units_with_emitter(schematic, "EMR", TOP) == [
+        "xdut.xcore.xstager.xq0", "xdut.xcore.xstager.xq1"]
+    assert hierarchy.units_with_emitter(cells("extracted.spice", "macro.spice"), "emr", TOP) == [
+        "xdut.xcore.x1"]
+
+
+def test_stage_tokens_expand_to_vectors_and_sums():
+    text = "save {units emf ic}\nlet i_f = {sum emf ic}"
+    expanded = hierarchy.expand_stage_tokens(text, cells("schematic.spice", "macro.spice"), TOP)
+    assert expanded == (
+        "save @q.xdut.xcore.xstagef.xq0.qnpn13g2[ic] @q.xdut.xcore.xstagef.xq1.qnpn13g2[ic]\n"
+        "let i_f = (@q.xdut.xcore.xstagef.xq0.qnpn13g2[ic] + @q.xdut.xcore.xstagef.xq1.qnpn13g2[ic])")
+
+
+def test_emitter_net_without_units_fails():
+    with pytest.raises(hierarchy.HierarchyError, match="no npn13G2 unit has its emitter on rfb"):
+        hierarchy.units_with_emitter(cells("extracted.spice", "macro.spice"), "rfb", TOP)
 
 
 def test_macro_missing_from_the_cells_fails():
