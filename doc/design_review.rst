@@ -113,9 +113,9 @@ Found while building
        limiter of the idle arrays and lands on different solutions for the two symmetric
        directions (8.2 and 9.4 mA).
      - medium
-     - Self-heating is off (selft=0) until a dependable operating point is found, which leaves
-       the thermal creep of finding 5 unsimulated.
-     - Pending row in signoff/pending.
+     - Fixed under finding 10 below: guesses on every interlock node and nodesets that start
+       every unit cold.
+     - Every row; the design failure notes list the attempts.
    * - E
      - The idle header output floats, so its first toggle steps the port node by 0.44 V.
      - low
@@ -125,8 +125,8 @@ Found while building
      - The gain of one common-emitter stage with resistive port match flattens near 9 dB, so
        a fixed step per LSB cannot give steps of at most 0.5 dB and a span of 4 dB together.
      - high
-     - Open. Three DAC settings are recorded in the design failure notes.
-     - Rows trim_step, trim_span and trim_gain_* in signoff/pending.
+     - Redesigned under finding 8 below.
+     - Rows trim_step, trim_span and their mismatch rows.
 
 Second reading of the plan
 --------------------------

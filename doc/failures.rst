@@ -148,7 +148,43 @@ from `python3 -m bidiramp.trim trim` at 27 C and 1.5 V and then the whole sign-o
 
 A scan of R_E from 180 to 260 ohm and bank currents of 0.25 to 0.28 mA at typical gave
 spans of 2.4 to 4.4 dB with steps of 0.32 to 0.46 dB, never both rows at the slow corner.
-The third setting is kept because it centres the trimmed gain at every corner and sample.
-The span rows stay in signoff/pending. The likely way out is a gain curve that stays steep
-up to 9 dB, for example a lower emitter return inductance with the input real part taken
-from the port resistor, or a second, smaller DAC range.
+The third setting was kept in the first cut because it centred the trimmed gain at every
+corner and sample.
+
+The redesign that followed went after the causes instead of the DAC, in four steps. Each
+figure below is from `python3 -m bidiramp.trim trim` at 27 C and 1.5 V at each process
+corner, and the mismatch figures from `signoff sim signoff/bidiramp.toml trim --corner
+CORNER`.
+
+1. Port network retuned for a higher gain ceiling, 16 units. A random search over the port
+   network (emitter return, port inductor and resistor, series inductor and DC block, base
+   cap and feed, a base inductor) on a stage with an ideal bias showed that the gain slope
+   against the log of the current falls from 4.1 to 2.5 dB per neper between 6.8 and 11.2 dB
+   whatever the network, and the flattest candidates matched no better than -5.5 dB. With an
+   exact exponential DAC law the predicted span at 0.45 dB steps stayed at 3.4 to 3.6 dB.
+2. Fewer, denser units. Twelve units instead of sixteen cut the capacitance that the port
+   network must tune out, so 9 dB falls lower on the gain curve. The span rose to 5.6 dB at
+   tt, 4.8 at slow and 6.5 at fast, with steps of 0.55, 0.49 and 0.59 dB, so the spread
+   between the corners became the limit: at 27 C the slope at 9 dB is 3.8 dB per neper at
+   slow (wcs HBT) and 4.9 at fast (bcs), and the stage's own degeneration (internal emitter
+   resistance, base feed over beta) adds 16 mV per neper at slow against 9 at fast. With the
+   LSB scaled to hold 0.47 dB at fast, the slow span fell to 4.0 dB.
+3. Ten units, larger reference arrays. Ten units with the network retuned on estimated
+   layout loads gave the best ratio of fast step to slow span (0.111), and the bank current
+   sets the rest: each 3 % of bank current moves the code range by two codes and the slow
+   span by 0.3 dB. The steeper slope also raised the direction balance to 0.43 dB sigma with
+   8-unit reference arrays, so the reference arrays grew to 30 units each on a 0.48 mA bank,
+   which brought it to 0.23 dB over 9 samples. On the schematic with estimated loads: tt code
+   11, 0.44 dB step, 5.16 dB span; slow code 11, 0.39 and 4.29 dB; fast code 13, 0.48 and
+   5.98 dB. Over 8 samples the slow span was 4.08 to 4.39 dB and the fast step 0.472 to
+   0.498 dB.
+4. Extracted core. The drawn core adds 31 fF on each port node, 24 fF on each emitter and
+   28 fF on each base, and the emitter return grew from 7 to 12 pH with the drawn strap's
+   estimate. With the port network retuned on the extraction: tt code 12, 0.43 and 4.92 dB;
+   slow code 12, 0.38 and 4.08 dB; fast code 14, 0.47 and 5.73 dB.
+
+What remains is the spread between corners. The reference offset (0.48 mA in a 125 ohm rppd,
+60 mV) follows the resistor corner, which moves the code range by about three codes between
+slow and fast, and the slope at 9 dB differs by 28 % between the HBT corners. A step of at
+most 0.5 dB at fast then leaves the slow span near 4.1 dB, with no room for both margins
+(4.3 dB and 0.45 dB) at once.

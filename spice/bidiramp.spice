@@ -14,13 +14,13 @@ CPADA RFA VSS 15f
 CPADB RFB VSS 15f
 
 * port A: series peaking, DC block, reverse collector feed
-XLSA RFA SA inductor l=0.28n
+XLSA RFA SA inductor l=0.22n
 XCSA SA PA cap_cmim w=32.5u l=32.5u m=1
 XLPA VCR PA inductor l=0.97n
 XRPA VCR PA VSS rppd w=4u l=1.95u m=1 b=0
 
 * port B: the same, forward collector feed
-XLSB RFB SB inductor l=0.28n
+XLSB RFB SB inductor l=0.22n
 XCSB SB PB cap_cmim w=32.5u l=32.5u m=1
 XLPB VCF PB inductor l=0.97n
 XRPB VCF PB VSS rppd w=4u l=1.95u m=1 b=0
