@@ -14,7 +14,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: netlist core-netlist bench trim check test signoff plots layout layout-plot model sweeps clean
+.PHONY: netlist core-netlist bench trim crossed check test signoff plots layout layout-plot model sweeps clean
 
 netlist: $(NETLISTS) build/xschem/cells.spice
 
@@ -58,6 +58,26 @@ bench: netlist
 trim: netlist
 	$(PYTHON) -m bidiramp.trim hold --corner $(CORNER) $(if $(SEED),--seed $(SEED)) \
 	  --netlist build/xschem/cells.spice
+
+# Block benches at the crossed corners, outside sign-off and CI. CROSSED_CORE=schematic
+# runs them on the schematic core when no layout can be drawn.
+CROSSED_CORE ?= extracted
+CROSSED_JOBS ?= 3
+
+crossed: build/crossed/cells_$(CROSSED_CORE).spice
+	$(PYTHON) -m bidiramp.crossed --netlist $< --netlist-kind '$(CROSSED_CORE) core' \
+	  --out build/crossed --jobs $(CROSSED_JOBS)
+
+build/extracted/bda_core.spice: build/layout/bda_core.gds build/core/bda_core.spice
+	signoff extract signoff/core.toml bda_core
+
+build/crossed/cells_extracted.spice: build/xschem/bda_ctrl.spice build/extracted/bda_core.spice
+	@mkdir -p $(@D)
+	cat $^ > $@
+
+build/crossed/cells_schematic.spice: build/xschem/cells.spice
+	@mkdir -p $(@D)
+	cp $< $@
 
 # datasheet plots from typical-corner runs, written to doc/
 plots: netlist layout-plot

@@ -137,7 +137,7 @@ def parse_arguments(argv):
     parser.add_argument("--trimmed", action="store_true",
                         help="run the trim search first and set its code")
     parser.add_argument("--code", type=int, help="fixed code instead of the search")
-    parser.add_argument("--corner", choices=sorted(corners.CORNERS), default="tt",
+    parser.add_argument("--corner", choices=sorted(corners.ALL_CORNERS), default="tt",
                         help="corner when SIGNOFF_HEADER is unset")
     parser.add_argument("--seed", type=int, help="mismatch seed when SIGNOFF_HEADER is unset")
     parser.add_argument("--netlist", help="leaf cell netlist (default: SIGNOFF_NETLIST)")

@@ -22,6 +22,25 @@ CORNERS = {
     "fast": Corner(mos="ff", res="bcs", cap="bcs", hbt="bcs", dio="ff", vdd=1.575, temp=85),
 }
 
+# Crossings that the specification's supply and temperature range allows but the locked
+# corners do not pair. They are run once by `make crossed`, never by sign-off or CI.
+CROSSED_CORNERS = {
+    "slow_cold_high_supply": Corner(
+        mos="ss", res="wcs", cap="wcs", hbt="wcs", dio="ss", vdd=1.575, temp=-40),
+    "fast_hot_low_supply": Corner(
+        mos="ff", res="bcs", cap="bcs", hbt="bcs", dio="ff", vdd=1.425, temp=85),
+    "slow_transistors_fast_passives": Corner(
+        mos="ss", res="bcs", cap="bcs", hbt="wcs", dio="ss", vdd=1.5, temp=27),
+    "slow_transistors_fast_passives_cold_low_supply": Corner(
+        mos="ss", res="bcs", cap="bcs", hbt="wcs", dio="ss", vdd=1.425, temp=-40),
+    "fast_transistors_slow_passives": Corner(
+        mos="ff", res="wcs", cap="wcs", hbt="bcs", dio="ff", vdd=1.5, temp=27),
+    "fast_transistors_slow_passives_hot_high_supply": Corner(
+        mos="ff", res="wcs", cap="wcs", hbt="bcs", dio="ff", vdd=1.575, temp=85),
+}
+
+ALL_CORNERS = {**CORNERS, **CROSSED_CORNERS}
+
 
 def models_folder(pdk_root=None):
     pdk_root = pdk_root or os.environ.get("PDK_ROOT")
@@ -34,9 +53,9 @@ def models_folder(pdk_root=None):
 
 
 def header_text(name, seed=None, pdk_root=None):
-    if name not in CORNERS:
-        raise ValueError(f"unknown corner {name!r}, expected one of {', '.join(CORNERS)}")
-    corner = CORNERS[name]
+    if name not in ALL_CORNERS:
+        raise ValueError(f"unknown corner {name!r}, expected one of {', '.join(ALL_CORNERS)}")
+    corner = ALL_CORNERS[name]
     models = models_folder(pdk_root)
 
     # the diode library has no mismatch sections

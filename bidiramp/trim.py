@@ -393,7 +393,7 @@ def parse_arguments(argv):
         description="Choose the bidiramp gain trim code at 16 GHz.",
     )
     parser.add_argument("mode", choices=("trim", "hold"))
-    parser.add_argument("--corner", choices=sorted(corners.CORNERS), default="tt",
+    parser.add_argument("--corner", choices=sorted(corners.ALL_CORNERS), default="tt",
                         help="process corner when SIGNOFF_HEADER is unset")
     parser.add_argument("--seed", type=int, help="mismatch seed when SIGNOFF_HEADER is unset")
     parser.add_argument("--root", default=".", help="project root (default: current folder)")
@@ -420,7 +420,7 @@ def run_command(arguments):
         if arguments.mode == "hold":
             hold_at = (number_from_environment("SIGNOFF_VDD"), number_from_environment("SIGNOFF_TEMP"))
     else:
-        corner = corners.CORNERS[arguments.corner]
+        corner = corners.ALL_CORNERS[arguments.corner]
         hold_at = (corner.vdd, corner.temp)
 
     common = dict(

@@ -97,6 +97,12 @@ The tests and the whole sign-off, as CI runs them:
 `make netlist` builds the leaf netlists from xschem, `make trim CORNER=slow SEED=3` runs the
 trim picker and holds its code at the corner's own supply and temperature.
 
+`make crossed` runs the control, trim, S-parameter, power and swing benches once at each of
+the crossed corners in `bidiramp/corners.py` (slow at high supply, fast at low supply, and
+transistors of one corner with passives of the other) on the extracted core, three runs at a
+time for about 15 minutes. These corners are outside sign-off and CI. The table goes to
+`build/crossed/crossed_corners.md`, and the last one is kept in `doc/crossed_corners.md`.
+
 `make layout` draws the core with `layout/bda_core.tcl` into `build/layout/bda_core.gds`.
 `signoff run signoff/core.toml` checks the drawn core alone: DRC, LVS against the netlist that
 `make core-netlist` writes, a capacitance-only extraction and the supply power on the extracted
