@@ -5,7 +5,9 @@ The table below was made by `make crossed`, which ran
 The netlist is the extracted core. It holds the schematic netlist of bda_ctrl followed by the
 bda_core netlist that `signoff extract signoff/core.toml bda_core` writes from the drawn core
 (`make layout`), so it is what sign-off simulates. The run took 845 s of wall time and about
-42 core-minutes, three runs at a time.
+42 core-minutes, three runs at a time. It ran on the port network just before the series
+inductors went from 0.28 to 0.22 nH, which moved S11 at 24 GHz at the slow corner from -6.12
+to -6.41 dB at code 13 and left the trim figures within 0.02 dB; the table was not rerun.
 
 The locked corners pair slow transistors with slow passives at -40 C and 1.425 V, and fast
 with fast at 85 C and 1.575 V. The specification's range of 1.425 to 1.575 V and -40 to 85 C
