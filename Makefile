@@ -49,42 +49,45 @@ build/layout/bda_core.gds: layout/bda_core.tcl layout/extblock.py
 layout-plot: build/layout/bda_core.gds
 	klayout -zz -r layout/plot.py -rd gds=$<
 
+# Runs outside sign-off take the extracted core, as sign-off does; CORE=schematic takes the
+# schematic core without wire loads.
+CORE ?= extracted
+CELLS_NETLIST := build/cells_$(CORE).spice
+
+build/extracted/bda_core.spice: build/layout/bda_core.gds build/core/bda_core.spice
+	signoff extract signoff/core.toml bda_core
+
+build/cells_extracted.spice: build/xschem/bda_ctrl.spice build/extracted/bda_core.spice
+	cat $^ > $@
+
+build/cells_schematic.spice: build/xschem/cells.spice
+	cp $< $@
+
 # one direction's S-parameters at the trimmed code, outside sign-off
-bench: netlist
+bench: $(CELLS_NETLIST)
 	$(PYTHON) -m bidiramp.bench benches/sparam.cir --trimmed --corner $(CORNER) \
-	  --netlist build/xschem/cells.spice --run-dir build/bench/sparam_$(CORNER)_$(DIR) \
+	  --netlist $(CELLS_NETLIST) --run-dir build/bench/sparam_$(CORNER)_$(DIR) \
 	  | grep -E '^(code|trimmed|.*_$(if $(filter reverse,$(DIR)),rev,fwd)_)'
 
-trim: netlist
+trim: $(CELLS_NETLIST)
 	$(PYTHON) -m bidiramp.trim hold --corner $(CORNER) $(if $(SEED),--seed $(SEED)) \
-	  --netlist build/xschem/cells.spice
+	  --netlist $(CELLS_NETLIST)
 
 # Block benches at the crossed corners, outside sign-off and CI. CROSSED_CORE=schematic
 # runs them on the schematic core when no layout can be drawn.
 CROSSED_CORE ?= extracted
 CROSSED_JOBS ?= 3
 
-crossed: build/crossed/cells_$(CROSSED_CORE).spice
+crossed: build/cells_$(CROSSED_CORE).spice
 	$(PYTHON) -m bidiramp.crossed --netlist $< --netlist-kind '$(CROSSED_CORE) core' \
 	  --out build/crossed --jobs $(CROSSED_JOBS)
 
-build/extracted/bda_core.spice: build/layout/bda_core.gds build/core/bda_core.spice
-	signoff extract signoff/core.toml bda_core
-
-build/crossed/cells_extracted.spice: build/xschem/bda_ctrl.spice build/extracted/bda_core.spice
-	@mkdir -p $(@D)
-	cat $^ > $@
-
-build/crossed/cells_schematic.spice: build/xschem/cells.spice
-	@mkdir -p $(@D)
-	cp $< $@
-
 # datasheet plots from typical-corner runs, written to doc/
-plots: netlist layout-plot
+plots: $(CELLS_NETLIST) layout-plot
 	$(PYTHON) -m bidiramp.bench benches/sparam.cir --trimmed --corner tt \
-	  --netlist build/xschem/cells.spice --run-dir build/bench/sparam_tt_forward
+	  --netlist $(CELLS_NETLIST) --run-dir build/bench/sparam_tt_forward
 	$(PYTHON) -m bidiramp.bench benches/toggle.cir --trimmed --corner tt \
-	  --netlist build/xschem/cells.spice --run-dir build/bench/toggle_tt
+	  --netlist $(CELLS_NETLIST) --run-dir build/bench/toggle_tt
 	$(PYTHON) -m bidiramp.plots
 
 test:
