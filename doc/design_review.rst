@@ -157,3 +157,96 @@ Second reading of the plan
        the source noise at 290 K, 4 k 290 K 50 ohm, whatever the circuit temperature. The load
        port adds nothing.
      - Rows noise_fwd and noise_rev.
+
+Review of the first cut
+-----------------------
+
+The first cut was read against the specification and the kit's model files by a reviewer who
+had no part in it, and two of the three findings were measured on the landed design. The
+fixes below were then built; the figures are from the runs named in the design failure notes
+and the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 8
+     - Trim range off centre: the trimmed code was 12 to 15 of 15, because 9 dB sat on the
+       flat top of the gain curve (9.35 dB at code 15) and the mirror did not copy the
+       stage's degeneration, so the span was 3.23 dB at slow and 2.95 dB in the worst of
+       30 slow samples.
+     - high
+     - Ten denser RF units instead of sixteen and a port network retuned on the extracted core
+       put 9 dB low on the gain curve (code 15 reaches 9.6 to 10.2 dB), and 30-unit reference
+       arrays on a 0.48 mA bank hold the direction balance that the steeper curve would
+       otherwise spread. The span is met at every corner and in most samples; the slow
+       samples stay short (signoff/pending), because the reference offset follows the rppd
+       corner and the slope at 9 dB differs by 28 % between the HBT corners.
+     - Rows trim_step, trim_span and their mismatch rows; the trim bench prints code,
+       balance_db and the gain table at each corner and sample.
+   * - 9
+     - Port passives modelled at one frequency: Q of 10 at 8 GHz and 30 at 24 GHz, and no
+       bottom plate of the DC block on the port node, while |S11| at slow had 0.01 of margin
+       in |Gamma|.
+     - medium
+     - The inductor model holds Q at 19.1 to 20.0 from 8 to 24 GHz (spice/inductor.spice), the
+       DC blocks' bottom plates (11.1 fF) sit on the port nodes, and the port network was
+       retuned on the extracted core, the series inductors last for margin at 24 GHz.
+     - Rows band_s11_*, band_s22_*, band_gain_*, noise_*; S11 at 24 GHz at slow in the README.
+   * - 10
+     - Self-heating off: each RF unit rises about 8 K, the new stage starts cold after a toggle
+       and creeps up over the settling window, and the operating point failed at slow.
+     - medium
+     - Every npn13G2 runs with self-heating on. Nodesets hold every thermal node at 0 K rise
+       and set every interlock node, so the operating point converges at every corner and
+       sample. The toggle bench starts the new stage cold and reads its gain 15 to 20 ns after
+       the edge, within 0.1 dB of hot.
+     - Every row; rows toggle_settle_* carry the thermal tail; the sparam bench prints
+       stage_fwd_ma and stage_rev_ma.
+
+Found while closing the corners
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G
+     - With the steeper gain curve, forward minus reverse gain spread to 0.43 dB sigma over 9
+       samples, mostly from the 8-unit reference arrays, whose units run at low density where
+       no degeneration damps their mismatch.
+     - high
+     - 30 reference units per direction (0.23 dB sigma over 9 samples).
+     - Rows trim_gain_fwd_mismatch and trim_gain_rev_mismatch.
+   * - H
+     - The extracted core adds 31 fF on each port node, 24 fF on each emitter and 28 fF on
+       each base, and |S11| fell to -5.9 dB at tt on the network tuned for the estimates.
+     - high
+     - Port network retuned on the extraction; every row of the macro runs on it.
+     - Rows band_s11_*, band_s22_*.
+   * - I
+     - The extracted core is flat, so the thermal nodesets and the probes of inner nets that
+       named schematic instances found nothing, and the overlap current read from the emitter
+       return counted displacement current (17.4 uA with no conduction).
+     - medium
+     - The bench runner and trim picker read the run's netlist for the units and the inner
+       net names, and sum the collector current of each stage's units.
+     - Rows toggle_no_overlap and every row at slow; tests/test_bench.py.
+   * - J
+     - With slow transistors and fast passives, a crossing outside the locked corners, the
+       reference offset (set by IPTAT in an rppd) falls with the rppd sheet while the stage
+       needs more current, and code 15 reaches only 6.97 dB.
+     - high
+     - Open: a bias current that follows 1/R, or an offset set by the array ratio, would
+       change the bias architecture. Listed in signoff/pending.
+     - `make crossed` and doc/crossed_corners.md, outside sign-off.

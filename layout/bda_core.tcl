@@ -9,7 +9,7 @@ set size {
     stage_pulldown  {4 0.45 1}
     ref_units       30
     ref_base_res    {0.5 5.2}
-    ref_emit_res    {4 1.67}
+    ref_emit_res    {4 1.69}
     ref_cap         {18.3 18.3}
     ref_switch      {8 0.45 2}
     steer           {160 0.45 16}

@@ -49,10 +49,10 @@ C {sg13g2_pr/rppd.sym} 2200 -200 0 0 {name=RBRF w=0.5u l=5.2u model=rppd spicepr
 C {lab_pin.sym} 2200 -230 0 1 {name=l19 sig_type=std_logic lab=VREFF}
 C {lab_pin.sym} 2200 -170 0 1 {name=l20 sig_type=std_logic lab=BRF}
 T {2.8 kohm copies the stage base drop} 2245 -245 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 100 60 0 0 {name=REF w=4u l=1.67u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {sg13g2_pr/rppd.sym} 100 60 0 0 {name=REF w=4u l=1.69u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {lab_pin.sym} 100 30 0 1 {name=l21 sig_type=std_logic lab=EF}
 C {lab_pin.sym} 100 90 0 1 {name=l22 sig_type=std_logic lab=VSS}
-T {125 ohm, 2.1 mV per LSB} 145 15 0 0 0.2 0.2 {}
+T {127 ohm, 2.1 mV per LSB} 145 15 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 520 60 0 0 {name=CVF w=18.3u l=18.3u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 520 30 0 1 {name=l23 sig_type=std_logic lab=VREFF}
 C {lab_pin.sym} 520 90 0 1 {name=l24 sig_type=std_logic lab=VSS}
@@ -79,10 +79,10 @@ C {sg13g2_pr/rppd.sym} 2200 60 0 0 {name=RBRR w=0.5u l=5.2u model=rppd spicepref
 C {lab_pin.sym} 2200 30 0 1 {name=l37 sig_type=std_logic lab=VREFR}
 C {lab_pin.sym} 2200 90 0 1 {name=l38 sig_type=std_logic lab=BRR}
 T {2.8 kohm copies the stage base drop} 2245 15 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 100 320 0 0 {name=RER w=4u l=1.67u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {sg13g2_pr/rppd.sym} 100 320 0 0 {name=RER w=4u l=1.69u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {lab_pin.sym} 100 290 0 1 {name=l39 sig_type=std_logic lab=ER}
 C {lab_pin.sym} 100 350 0 1 {name=l40 sig_type=std_logic lab=VSS}
-T {125 ohm, 2.1 mV per LSB} 145 275 0 0 0.2 0.2 {}
+T {127 ohm, 2.1 mV per LSB} 145 275 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 520 320 0 0 {name=CVR w=18.3u l=18.3u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 520 290 0 1 {name=l41 sig_type=std_logic lab=VREFR}
 C {lab_pin.sym} 520 350 0 1 {name=l42 sig_type=std_logic lab=VSS}

@@ -29,18 +29,29 @@ picker in `bidiramp/trim.py`.
    DIR, EN          --> [bda_ctrl: break-before-make] --> ON_F, ONB_F, ON_R, ONB_R
 ```
 
-Each stage is 16 separate npn13G2 units with its own emitter return (L_e, 24 pH). The
-collector of each stage sits on the port node of its output, and that node is fed from the
-stage's header through the port inductor L_p, so one inductor and one de-Q resistor per port
-serve as collector load for one stage and input shunt for the other. The bias mirror copies
-the 50 uA PTAT reference into one 0.27 mA bank, which a pfet pair steers into the reference
-array of the active stage. The DAC current is steered by nfets into that array's 180 ohm
-emitter resistor, so each LSB raises the reference by 3 mV at 27 C and multiplies the stage
-current by a fixed ratio. The control block decodes DIR and EN into ON_F and ON_R with
-an interlock: a side may turn on only when the other side's predriver and ONB output both
-read off, DIR is at its level and EN is high, which gives a dead time of 0.9 to 1.3 ns over
-the corners. The design and its changes from the plan are in
-`doc/design_review.rst`, and the failures met on the way in `doc/failures.rst`.
+Each stage is 10 separate npn13G2 units, few enough that 9 dB sits low on the stage's gain
+curve, where the trim has slope to work with. The collector of each stage sits on the port
+node of its output, and that node is fed from the stage's header through the port inductor
+L_p, so one inductor and one de-Q resistor per port serve as collector load for one stage and
+input shunt for the other. The emitters return to ground through the drawn strap and a via
+stack (12 pH, estimated by hand). The bias mirror copies the 50 uA PTAT reference into one
+0.48 mA bank, which a pfet pair steers into the 30-unit reference array of the active stage.
+The DAC current is steered by nfets into that array's 125 ohm emitter resistor, so each LSB
+raises the reference by 2.1 mV at 27 C and multiplies the stage current by a nearly fixed
+ratio. The control block decodes DIR and EN into ON_F and ON_R with an interlock: a side may
+turn on only when the other side's predriver and ONB output both read off, DIR is at its
+level and EN is high, which gives a dead time of 0.9 to 1.3 ns over the corners.
+
+The core (both stages, both headers and the bias with its DAC) is drawn by one Magic script,
+`layout/bda_core.tcl`, as 73.6 by 301.9 um with the two stages a half-turn of each other
+about the core's centre. It is signed off on its own by `signoff/core.toml` (DRC, LVS, a
+capacitance-only extraction and its supply power), and every row of the macro in
+`signoff/bidiramp.toml` runs on that extraction. The control block stays a schematic leaf
+outside the core. Every npn13G2 runs with the kit's self-heating on. The design and its
+changes from the plan are in `doc/design_review.rst`, and the failures met on the way in
+`doc/failures.rst`.
+
+![drawn core](doc/layout_core.png)
 
 ## Results
 
@@ -95,7 +106,8 @@ The tests and the whole sign-off, as CI runs them:
     make check
 
 `make netlist` builds the leaf netlists from xschem, `make trim CORNER=slow SEED=3` runs the
-trim picker and holds its code at the corner's own supply and temperature.
+trim picker and holds its code at the corner's own supply and temperature. Both run on the
+extracted core, as sign-off does, unless `CORE=schematic` is given.
 
 `make crossed` runs the control, trim, S-parameter, power and swing benches once at each of
 the crossed corners in `bidiramp/corners.py` (slow at high supply, fast at low supply, and
