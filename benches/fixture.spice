@@ -1,5 +1,10 @@
 * bench supply, trim code pins and PTAT reference for the bidiramp macro
 
+* With every unit self-heating the direct Newton solve from the initial junction
+* guesses never converges, and its 100 iterations cost a third of each operating
+* point, so the operating point goes straight to gmin stepping.
+.option noopiter
+
 * supply
 VVDD VDD 0 {vdd}
 
