@@ -55,45 +55,68 @@ changes from the plan are in `doc/design_review.rst`, and the failures met on th
 
 ## Results
 
-Typical corner (tt, 1.5 V, 27 C), schematic netlists with estimated wire loads, from the
-sign-off run `signoff run signoff/bidiramp.toml` that `bash .ci/run` made on a clean clone on
-2026-12-19. The core is drawn now (`doc/layout_core.png`) and passes its own sign-off, but
-these rows still run on the schematic core, so no figure here is extracted. Figures at the
-slow and fast corners and over mismatch are in that run's
-`build/signoff/bidiramp/spec/table.md`; every row that misses at any corner is listed in
-`signoff/pending`.
+Every row of the macro runs on the extracted core (capacitance only, the control block as a
+schematic leaf), with self-heating on, at tt (1.5 V, 27 C), slow (ss and wcs, 1.425 V,
+-40 C) and fast (ff and bcs, 1.575 V, 85 C), and the trim rows also over 8 mismatch samples
+a corner. The figures are from the sign-off run `signoff run signoff/bidiramp.toml` that
+`bash .ci/run` made on a clean clone on 2026-12-20 (CI RUN); that run's
+`build/signoff/bidiramp/spec/table.md` holds every row. It ends in SIGNOFF OPEN with 43 of 45
+items met; the two open items stand in `signoff/pending`.
 
-| row | limit | tt | worst of tt, slow, fast | status |
+| row | limit | tt | worst of tt, slow, fast and samples | status |
 |---|---|---|---|---|
-| trimmed gain at 16 GHz, forward and reverse | 8.5 to 9.5 dB | 9.07 dB (code 13) | 8.96 dB, slow | met |
-| the same, 8 mismatch samples per corner | 8.5 to 9.5 dB | | 8.85 dB, fast sample 1 | met |
-| forward minus reverse gain at the trimmed code | (finding 1) | 0.00 dB | -0.18 to +0.17 dB over the samples | printed |
-| largest step between adjacent codes | at most 0.5 dB | 0.41 dB | 0.49 dB, fast sample 2 | met |
-| gain span, code 0 to code 15 | at least 4 dB | 3.80 dB | 3.05 dB, slow sample 3 | pending |
-| trimmed code held over supply and temperature | 7.5 to 10.5 dB | 8.51 to 9.41 dB | 8.09 dB, slow at 85 C and 1.425 V | met |
-| lowest gain, 8 to 24 GHz | at least 4 dB | 6.56 dB | 6.21 dB, fast | met |
-| gain, S11 and S22 at 8 GHz | (finding 4) | 6.90, -8.1, -10.6 dB | | printed |
-| highest S11 and S22, 8 to 24 GHz | at most -6 dB | -6.58 dB | -6.18 dB, slow | met |
-| inactive-direction transmission, 8 to 24 GHz | at most -15 dB | -17.9 dB | -17.4 dB, slow | met |
-| noise figure at 16 GHz | at most 6 dB | 4.59 dB | 5.24 dB, fast | met |
-| Rollett K, 1 to 60 GHz, codes 0 and 15 and idle | at least 1 | 1.39 | 1.27, slow | met |
-| magnitude of delta, 1 to 60 GHz | at most 1 | 0.98 | 0.98, fast | met |
-| toggle settling to 1 dB, forward and reverse | at most 10 ns | 5.7, 5.4 ns | 7.6, 7.4 ns, slow | met |
-| port ringing after a toggle, undriven | at most 1 mV | 0.004 mV | 0.004 mV, fast | met |
-| current both stages carry at once in a handover | at most 10 uA (own row) | 3.3 uA | 3.8 uA, slow | met |
-| toggled tone gain, whole macro (function rows) | 7.5 to 10.5 dB | 9.00 dB | 8.82 dB, fast | met |
-| control dead time, both orders | at least 0.4 ns (own row) | 1.09 ns | 0.93 ns, fast | met |
+| trimmed gain at 16 GHz, forward and reverse | 8.5 to 9.5 dB | 9.08 dB (code 13) | 8.66 dB, fast sample 6; 9.48 dB, fast sample 7 | met |
+| largest step between adjacent codes | at most 0.5 dB | 0.42 dB | 0.47 dB, fast sample 2 | met |
+| gain span, code 0 to code 15 | at least 4 dB | 4.84 dB | 4.02 dB slow; 3.90 dB, slow sample 7 | met; samples pending |
+| trimmed code held over supply and temperature | 7.5 to 10.5 dB | 8.25 to 9.50 dB | 7.86 dB, slow at 85 C and 1.425 V | met |
+| lowest gain, 8 to 24 GHz | at least 4 dB | 6.41 dB | 6.21 dB, slow | met |
+| highest S11 and S22, 8 to 24 GHz | at most -6 dB | -6.62 dB | -6.37 dB, slow (24 GHz) | met |
+| inactive-direction transmission, 8 to 24 GHz | at most -15 dB | -17.5 dB | -16.9 dB, slow | met |
+| noise figure at 16 GHz | at most 6 dB | 4.50 dB | 4.98 dB, fast | met |
+| Rollett K, 1 to 60 GHz, codes 0 and 15 and idle | at least 1 | 1.16 | 1.04, slow | met |
+| magnitude of delta, 1 to 60 GHz | at most 1 | 0.97 | 0.97, fast | met |
+| toggle settling to 1 dB, forward and reverse | at most 10 ns | 6.2, 6.0 ns | 8.1, 7.8 ns, slow | met |
+| port ringing after a toggle, undriven | at most 1 mV | 0.009 mV | 0.047 mV, slow | met |
+| current both stages carry at once in a handover | at most 10 uA (own row) | 2.7 uA | 3.0 uA, slow | met |
+| toggled tone gain, whole macro (function rows) | 7.5 to 10.5 dB | 8.85, 8.92 dB | 8.61 dB, fast | met |
+| control dead time, both orders | at least 0.4 ns (own row) | 1.08 ns | 0.93 ns, fast | met |
 | DIR to new ON at 90 % | at most 3 ns (own row) | 2.25 ns | 2.68 ns, slow | met |
-| idle stage current at -11 dBm, code 15 | at most 1 uA | 0.26 uA | 0.26 uA, tt | met |
-| peak Vce of the active stage | at most 3.8 V | 1.62 V | 1.70 V, fast | met |
-| peak reverse Veb of the idle stage | at most 1 V | 0.21 V | 0.21 V, tt | met |
-| idle junction forward peak, output port node peak | (finding 6) | 0.20 V, 0.27 V | | printed |
-| supply power, code 15 | at most 27 mW | 13.5 mW | (typical only) | met |
-| group delay, half peak-to-peak (stretch) | at most 10 ps | 21.5 ps | 21.9 ps, slow | stretch, missed |
+| idle stage current at -11 dBm, code 15 | at most 1 uA | 0.12 uA | 0.15 uA, slow | met |
+| peak Vce of the active stage | at most 3.8 V | 1.68 V | 1.76 V, fast | met |
+| peak reverse Veb of the idle stage | at most 1 V | 0.28 V | 0.28 V, fast | met |
+| supply power, code 15 | at most 27 mW | 6.93 mW | (typical only) | met |
+| group delay, half peak-to-peak (stretch) | at most 10 ps | 14.8 ps | 16.1 ps, slow | stretch, missed |
 | model agreement, output P1dB (stretch) | 0.5 dB, -2 dBm | | | pending, no model yet |
 
-The whole CI run (`bash .ci/run` on a clean clone, finding 7) took 294 s of wall time and
-25 core-minutes on 8 cores, so about 13 minutes on 2 cores.
+The drawn core passes its own sign-off, `signoff run signoff/core.toml`, in the same run:
+zero DRC errors, an LVS match of 142 devices, and 8.1 mW of supply power on the extracted
+core at code 15.
+
+Trim over the corners, from the trim bench of the same run (27 C and 1.5 V, extracted):
+
+| corner | trimmed code, nominal and over 8 samples | gain at code 0 | gain at code 15 | step max | span |
+|---|---|---|---|---|---|
+| tt | 13, 12 to 13 | 4.70 dB | 9.55 dB | 0.42 dB | 4.84 dB |
+| slow | 13, 12 to 13 | 5.39 dB | 9.42 dB | 0.37 dB | 4.02 dB |
+| fast | 14, 13 to 14 | 3.64 dB | 9.28 dB | 0.46 dB | 5.64 dB |
+
+Each stage draws 3.43 mA in both directions at tt at the trimmed code, hot (`stage_fwd_ma` and
+`stage_rev_ma` of the S-parameter bench). The toggle settles within 1 dB in 8.1 ns at the slow
+corner, which counts the thermal tail: the new stage starts cold and its gain 15 to 20 ns
+after the edge, within 0.1 dB of hot, is the final value. At the slow corner |S11| at 24 GHz
+is -6.37 dB on the extracted core (0.37 dB of margin, the highest point of the band) and
+-8.18 dB on the schematic core without wire loads, whose highest point is -6.22 dB at 8 GHz
+(`make bench CORE=schematic CORNER=slow`, trimmed code 9).
+
+The design margins asked of the redesign are not all reached. Over every corner and sample
+the trimmed code lies at 12 to 14 (asked: 5 to 10 at tt, 2 to 13 everywhere), the step stays
+at or under 0.47 dB (asked: 0.45 dB), the span goes down to 3.90 dB (asked: 4.3 dB), |S11|
+and |S22| reach -6.37 dB (asked: -6.5 dB) and K goes down to 1.04 (asked: 1.1). The design
+failure notes give the cause, the spread between corners of the reference offset and of the
+gain slope, and `doc/crossed_corners.md` a crossing of slow transistors with fast passives
+that the bias cannot trim (listed in `signoff/pending`).
+
+The whole CI run (`bash .ci/run` on a clean clone) took CI TIME.
 
 ## Use
 
