@@ -155,7 +155,6 @@ def main(argv=None):
         lines = run_bench(arguments.deck, run_dir, header.resolve(), netlist.resolve(), root,
                           arguments.trimmed, arguments.code)
     except (BenchError, trim.TrimError, toggle.ToggleDataError, ngspice.SimulationError,
-            hierarchy.HierarchyError,
             OSError, RuntimeError, ValueError) as problem:
         print(f"bench: {problem}", file=sys.stderr)
         return 1

@@ -51,55 +51,48 @@ def netlists(paths):
     return cells
 
 
-def npn_units(paths, top=TOP):
-    """Hierarchical names of the npn13G2 units below the bench's instance of the macro."""
-    cells = subcircuits(paths)
-    instance, cell = top
-    if cell not in cells:
-        raise HierarchyError(f"no subcircuit {cell} in {', '.join(str(path) for path in paths)}")
+def units(paths, top=TOP):
+    """Every npn13G2 unit below the bench's instance of the macro, as (path, emitter net).
 
-    units = []
-
-    def walk(path, cell):
-        for child, kind in cells[cell]:
-            if kind == NPN:
-                units.append(f"{path}.{child}")
-            elif kind in cells:
-                walk(f"{path}.{child}", kind)
-
-    walk(instance, cell)
-    return units
-
-
-def units_with_emitter(paths, net, top=TOP):
-    """The npn13G2 units whose emitter is the macro's net, for example emf, at any depth."""
+    The emitter net is the macro's own net that the emitter reaches, or None for a net
+    inside a lower cell.
+    """
     cells = netlists(paths)
     instance, cell = top
     if cell not in cells:
         raise HierarchyError(f"no subcircuit {cell} in {', '.join(str(path) for path in paths)}")
 
-    units = []
+    found = []
 
     def walk(path, cell, outer):
-        # nets of this level that are the macro's net
         for child, nodes, kind in cells[cell]["instances"]:
             if kind == NPN:
                 if len(nodes) < 3:
                     raise HierarchyError(f"{path}.{child}: npn13G2 with {len(nodes)} nodes")
-                if nodes[2] in outer:
-                    units.append(f"{path}.{child}")
+                found.append((f"{path}.{child}", outer(nodes[2])))
             elif kind in cells:
                 ports = cells[kind]["ports"]
                 if len(ports) != len(nodes):
                     raise HierarchyError(
                         f"{path}.{child}: {len(nodes)} nodes for the {len(ports)} ports of {kind}")
-                inner = {port for port, node in zip(ports, nodes) if node in outer}
-                walk(f"{path}.{child}", kind, inner)
+                mapping = {port: outer(node) for port, node in zip(ports, nodes)}
+                walk(f"{path}.{child}", kind, mapping.get)
 
-    walk(instance, cell, {net.lower()})
-    if not units:
+    walk(instance, cell, lambda node: node)
+    return found
+
+
+def npn_units(paths, top=TOP):
+    """Hierarchical names of the npn13G2 units below the bench's instance of the macro."""
+    return [unit for unit, _ in units(paths, top)]
+
+
+def units_with_emitter(paths, net, top=TOP):
+    """The npn13G2 units whose emitter is the macro's net, for example emf, at any depth."""
+    found = [unit for unit, emitter in units(paths, top) if emitter == net.lower()]
+    if not found:
         raise HierarchyError(f"no npn13G2 unit has its emitter on {net}")
-    return units
+    return found
 
 
 STAGE_TOKEN = re.compile(r"\{(units|sum) (\w+) (\w+)\}")

@@ -188,3 +188,16 @@ What remains is the spread between corners. The reference offset (0.48 mA in a 1
 slow and fast, and the slope at 9 dB differs by 28 % between the HBT corners. A step of at
 most 0.5 dB at fast then leaves the slow span near 4.1 dB, with no room for both margins
 (4.3 dB and 0.45 dB) at once.
+
+Sign-off run too long on the extracted core
+-------------------------------------------
+
+The first clean-clone CI run on the extracted core took 29.6 minutes of wall time and 196
+core-minutes on 8 cores, against 25 minutes. The extracted core has every MOS finger and
+npn13G2 unit as its own device, and an operating point took 358 Newton iterations and 3.7 s,
+almost all of it device evaluation, so one trim search of 32 points took 145 s and the 48
+searches of the run (trim, hold, sparam, noise and toggle) most of the time. The direct
+Newton solve from the initial junction guesses never converged there, and its 100 iterations
+came before every gmin stepping. Fix: `.option noopiter` in the bench fixture, which took a
+trim search from 168 to 111 s with the same table to the last digit. The toggle bench went
+from 130 ns to 72 ns of simulated time, with 20 ns driven and 15 ns quiet windows.
