@@ -59,7 +59,8 @@ Every row of the macro runs on the extracted core (capacitance only, the control
 schematic leaf), with self-heating on, at tt (1.5 V, 27 C), slow (ss and wcs, 1.425 V,
 -40 C) and fast (ff and bcs, 1.575 V, 85 C), and the trim rows also over 8 mismatch samples
 a corner. The figures are from the sign-off run `signoff run signoff/bidiramp.toml` that
-`bash .ci/run` made on a clean clone on 2026-12-20 (CI RUN); that run's
+`bash .ci/run` made on a clean clone on 2026-12-20 (at commit 546e2b6; the commits after it up to d897698 changed only ngspice's
+operating-point options and documents); that run's
 `build/signoff/bidiramp/spec/table.md` holds every row. It ends in SIGNOFF OPEN with 43 of 45
 items met; the two open items stand in `signoff/pending`.
 
@@ -116,7 +117,11 @@ failure notes give the cause, the spread between corners of the reference offset
 gain slope, and `doc/crossed_corners.md` a crossing of slow transistors with fast passives
 that the bias cannot trim (listed in `signoff/pending`).
 
-The whole CI run (`bash .ci/run` on a clean clone) took CI TIME.
+The whole CI run (`bash .ci/run` on a clean clone) at commit 546e2b6 took 1777 s of wall
+time and 196 core-minutes on 8 cores. The landing run of commit d897698, which starts each
+operating point straight at gmin stepping, passed in 1037 s of wall time (its core time was not
+recorded). On 2 cores the same work would take about 100 minutes at 546e2b6's core time; this
+is an estimate from the core-minutes, not a run.
 
 ## Use
 
