@@ -93,7 +93,7 @@ plots: $(CELLS_NETLIST) layout-plot
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist core-netlist layout
+signoff: netlist core-netlist layout model
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; signoff run $$config; \
@@ -101,7 +101,14 @@ signoff: netlist core-netlist layout
 
 check: test signoff
 
-model sweeps:
+# Verilog-A model, compiled for ngspice
+model: build/model/bidiramp.osdi
+
+build/model/bidiramp.osdi: model/bidiramp.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
+sweeps:
 	@echo "make $@: not built yet, listed in signoff/pending"; exit 1
 
 clean:

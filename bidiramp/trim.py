@@ -142,12 +142,11 @@ def summarize(table):
 
 # table reader
 
-def read_table(path, hold=False):
-    """Read the gain table that the deck echoes, one analysis a line.
+def read_points(path, modes):
+    """Read the gain lines that a deck echoes, one analysis a line.
 
     A line reads `mode direction code gain plot`, for example
-    `trim fwd 3 8.91234 sp7`. Returns the search table and the held points,
-    both as dicts keyed (direction, code).
+    `trim fwd 3 8.91234 sp7`. Returns a dict for each mode, keyed (direction, code).
     """
     path = Path(path)
     if not path.is_file():
@@ -156,7 +155,7 @@ def read_table(path, hold=False):
     if not text.strip():
         raise TrimError(f"gain table {path} is empty")
 
-    tables = {"trim": {}, "hold": {}}
+    tables = {mode: {} for mode in modes}
     plots = {}
     for number, line in enumerate(text.splitlines(), start=1):
         where = f"{path}:{number}"
@@ -192,7 +191,12 @@ def read_table(path, hold=False):
         if key in tables[mode]:
             raise TrimError(f"{where}: second {mode} result for {direction} code {code}")
         tables[mode][key] = gain
+    return tables
 
+
+def read_table(path, hold=False):
+    """The search table and the held points of a trim or hold run."""
+    tables = read_points(path, ("trim", "hold"))
     table, held = tables["trim"], tables["hold"]
     check_complete(table)
     if hold:
@@ -269,8 +273,10 @@ def control_block(table_name, hold_at=None):
     return lines
 
 
-def deck_text(header, netlist, macro_files, fixture, table_name, hold_at=None):
-    title = "* bidiramp gain trim at 16 GHz" + (", then held" if hold_at else "")
+def deck_text(header, netlist, macro_files, fixture, table_name, hold_at=None, control=None,
+              title=None):
+    """The trim deck, or with control and title another run of the macro in the same fixture."""
+    title = title or "* bidiramp gain trim at 16 GHz" + (", then held" if hold_at else "")
     lines = [
         title,
         f".include {header}",
@@ -303,7 +309,7 @@ def deck_text(header, netlist, macro_files, fixture, table_name, hold_at=None):
         "VPB RFB 0 dc 0 ac 1 portnum 2 z0 50",
         "",
     ]
-    lines += control_block(table_name, hold_at)
+    lines += control or control_block(table_name, hold_at)
     lines += [".end", ""]
     return "\n".join(lines)
 

@@ -201,3 +201,36 @@ Newton solve from the initial junction guesses never converged there, and its 10
 came before every gmin stepping. Fix: `.option noopiter` in the bench fixture, which took a
 trim search from 168 to 111 s with the same table to the last digit. The toggle bench went
 from 130 ns to 72 ns of simulated time, with 20 ns driven and 15 ns quiet windows.
+
+Model gain per code off by up to 0.95 dB
+----------------------------------------
+
+The first fit scaled the model's transfer admittance by the ratio of each code's S21 to the
+fitted code's. At the typical corner the model then missed the transistors by up to 0.95 dB
+at code 0 (`python3 -m bidiramp.model --corner tt`, figure error_codes_db). The reverse
+transfer of the active direction (|S12| near -17 dB against 9 dB of gain) closes a loop
+through the port networks, so S21 does not scale with the transfer admittance. Fix: the scale
+of each code is solved on the transistors' two-port at 16 GHz so that S21 equals the code's
+gain. The same run then gave 0.003 dB at every code.
+
+Model compression point 0.8 dB high
+-----------------------------------
+
+The first transfer current limit came in closed form from the output P1dB and the output
+port's admittance in parallel with the load. The model's own transient then put the output
+P1dB at 7.63 dBm against 6.82 dBm on the transistors (typical corner), because the same
+reverse loop changes the drive. Fix: the two-port at 16 GHz is solved with the limiter's
+describing function, and the limit is set so that its P1dB equals the transistors'. The
+model now reads 6.63 dBm. The 0.2 dB that remains comes from reading the tone in a
+transient, which gives 0.04 dB less output than the frequency-domain solution at every step,
+and from the 2 dB steps of the transistor run.
+
+Compression steps started above the 1 dB point
+----------------------------------------------
+
+With available power stepped from -7.5 dBm, the slow corner was already 1.15 dB compressed
+at the first step. There the gain falls by 1.0 dB between -20 and -10 dBm available and
+then holds within 0.2 dB up to -4 dBm before the hard limit, while the typical corner loses
+only 0.6 dB before its hard limit near -1 dBm. Fix: the steps start at -20 dBm, 2 dB apart,
+after a small-signal step at -35 dBm. The model's single tanh matches the first 1 dB
+crossing, so at the slow corner it compresses harder than the transistors above its P1dB.

@@ -1,0 +1,41 @@
+from pathlib import Path
+
+import pytest
+
+from bidiramp import datasheet
+
+CASES = Path(__file__).parent / "cases" / "datasheet"
+
+
+def table_rows():
+    rows = datasheet.read_rows([CASES / "limits.toml"])
+    values = datasheet.read_values(CASES / "values_good.csv")
+    lines, missing = datasheet.results_table(rows, values)
+    return {line.split("  ")[0]: line for line in lines[3:-1]}, missing
+
+
+def test_spread_is_least_and_greatest_with_their_corners():
+    rows, _ = table_rows()
+    assert "8.66 (fast)" in rows["trimmed S21 at 16 GHz"]
+    assert "9.48 (slow)" in rows["trimmed S21 at 16 GHz"]
+    assert "4.20 (slow)" in rows["noise figure at 16 GHz"]
+    assert "4.98 (fast)" in rows["noise figure at 16 GHz"]
+
+
+def test_limits_and_sources_are_written():
+    rows, _ = table_rows()
+    assert "8.5 to 9.5 dB" in rows["trimmed S21 at 16 GHz"]
+    assert "at most 6 dB" in rows["noise figure at 16 GHz"]
+    assert rows["noise figure at 16 GHz"].rstrip().endswith("extracted")
+
+
+def test_a_row_without_figures_is_listed():
+    _, missing = table_rows()
+    assert missing == ["output_p1db"]
+
+
+@pytest.mark.parametrize("name", ["values_garbled.csv", "values_not_finite.csv",
+                                  "values_wrong_columns.csv", "values_empty.csv", "values_missing.csv"])
+def test_bad_figures_fail(name):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_values(CASES / name)
