@@ -101,8 +101,16 @@ signoff: netlist core-netlist layout
 
 check: test signoff
 
-model sweeps:
+model:
 	@echo "make $@: not built yet, listed in signoff/pending"; exit 1
+
+# Gain of every code over supply and temperature, and S-parameters to 60 GHz, at tt, slow and
+# fast, outside sign-off and CI. The results go to doc/sweeps/ and their summary to doc/sweeps.rst.
+SWEEPS_JOBS ?= 3
+
+sweeps: $(CELLS_NETLIST)
+	$(PYTHON) -m bidiramp.sweeps run --netlist $< --netlist-kind '$(CORE) core' \
+	  --jobs $(SWEEPS_JOBS) --work build/sweeps --out doc/sweeps --summary doc/sweeps.rst
 
 clean:
 	rm -rf build

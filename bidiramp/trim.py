@@ -31,6 +31,9 @@ TRIM_TABLE = "trim_table.txt"
 HOLD_DECK = "hold.cir"
 HOLD_TABLE = "hold_table.txt"
 
+# every deck's solver set-up, as sign-off runs it
+SETUP_LINES = ("set num_threads=1", "option method=gear reltol=1e-4")
+
 # ngspice may settle a near-tie differently in the last bit, so a held code
 # this close to our own choice is accepted
 TIE_TOLERANCE_DB = 1e-9
@@ -227,7 +230,7 @@ def point_lines(mode, direction, code, temp, table_name, indent=""):
 
 
 def control_block(table_name, hold_at=None):
-    lines = [".control", "set num_threads=1", "option method=gear reltol=1e-4"]
+    lines = [".control", *SETUP_LINES]
 
     # search
     if hold_at:
@@ -269,10 +272,13 @@ def control_block(table_name, hold_at=None):
     return lines
 
 
-def deck_text(header, netlist, macro_files, fixture, table_name, hold_at=None):
-    title = "* bidiramp gain trim at 16 GHz" + (", then held" if hold_at else "")
+def deck_text(header, netlist, macro_files, fixture, table_name, hold_at=None, control=None,
+              title=None):
+    """The trim deck, or with control and title the same circuit under other .control lines."""
+    if title is None:
+        title = "bidiramp gain trim at 16 GHz" + (", then held" if hold_at else "")
     lines = [
-        title,
+        f"* {title}",
         f".include {header}",
         "",
         "* search supply, after the header's own",
@@ -303,7 +309,7 @@ def deck_text(header, netlist, macro_files, fixture, table_name, hold_at=None):
         "VPB RFB 0 dc 0 ac 1 portnum 2 z0 50",
         "",
     ]
-    lines += control_block(table_name, hold_at)
+    lines += control_block(table_name, hold_at) if control is None else list(control)
     lines += [".end", ""]
     return "\n".join(lines)
 
