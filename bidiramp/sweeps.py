@@ -8,6 +8,7 @@ import math
 import shlex
 import subprocess
 import sys
+import textwrap
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -651,28 +652,34 @@ class StepFigures:
     step_max_db: float
     step_direction: str
     step_code: int
+    rise_min_db: float
+    rise_direction: str
+    rise_code: int
     span_min_db: float
     span_direction: str
-    monotonic: bool
+
+    @property
+    def monotonic(self):
+        return self.rise_min_db > 0
 
 
 def step_figures(gains):
-    """Largest step and smallest span of one supply and temperature, from {(direction, code): gain}.
+    """Largest step, smallest rise and smallest span of one supply and temperature.
 
-    The step at code c is the change from c to c + 1, so the largest step has its lower code.
+    gains is {(direction, code): gain}. The step at code c is the change from c to c + 1, so
+    each step is named by its lower code, and a negative rise is a code that lowers the gain.
     Returns None when a point is missing, because a step that is not known can't be judged.
     """
     if any(gains.get((direction, code)) is None for direction in DIRECTIONS for code in trim.CODES):
         return None
-    steps = [(abs(gains[(direction, code + 1)] - gains[(direction, code)]), direction, code)
+    rises = [(gains[(direction, code + 1)] - gains[(direction, code)], direction, code)
              for direction in DIRECTIONS for code in trim.CODES[:-1]]
-    step, step_direction, step_code = max(steps, key=lambda item: item[0])
+    step = max(rises, key=lambda item: abs(item[0]))
+    rise = min(rises, key=lambda item: item[0])
     spans = [(gains[(direction, trim.CODES[-1])] - gains[(direction, trim.CODES[0])], direction)
              for direction in DIRECTIONS]
-    span, span_direction = min(spans, key=lambda item: item[0])
-    monotonic = all(gains[(direction, code + 1)] > gains[(direction, code)]
-                    for direction in DIRECTIONS for code in trim.CODES[:-1])
-    return StepFigures(step, step_direction, step_code, span, span_direction, monotonic)
+    span = min(spans, key=lambda item: item[0])
+    return StepFigures(abs(step[0]), *step[1:], *rise, *span)
 
 
 def held_range(gain_table, corner, code):
@@ -743,7 +750,24 @@ def rst_table(header, rows):
     def line(row):
         return "  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip()
 
-    return [rule, line(cells[0]), rule, *(line(row) for row in cells[1:]), rule]
+    return [rule, line(cells[0]), rule, *(line(row) for row in cells[1:]), rule, ""]
+
+
+def heading(title):
+    return [title, "-" * len(title), ""]
+
+
+def prose(text):
+    return textwrap.wrap(text, 96, break_long_words=False, break_on_hyphens=False) + [""]
+
+
+def word_list(words):
+    words = list(words)
+    return words[0] if len(words) == 1 else f"{', '.join(words[:-1])} and {words[-1]}"
+
+
+def failed_text(count):
+    return "1 point failed" if count == 1 else f"{count} points failed"
 
 
 def db(value):
@@ -764,15 +788,12 @@ def direction_word(direction):
 
 def trim_section(names, trim_table, gain_table, limits):
     row = limits["trim"]
-    lines = [
-        "Trimmed code", "------------", "",
-        "The trim picker of ``bidiramp/trim.py`` steps every code in both directions at 27 C "
-        "and 1.5 V and keeps the code whose worse direction lies nearest 9 dB, as in production. "
-        f"The trimmed gain must lie within {row.limit_text()} in both directions, and a value "
-        "outside its limit is marked with an asterisk. The last column is "
-        "the code that the same rule picks from the sweep's own 27 C, 1.5 V points, which run "
-        "the picker's circuit in another ngspice process.", "",
-    ]
+    lines = heading("Trimmed code") + prose(
+        "The trim picker of ``bidiramp/trim.py`` steps every code in both directions at 27 C and "
+        "1.5 V and keeps the code whose worse direction lies nearest 9 dB, as in production. The "
+        f"trimmed gain must lie within {row.limit_text()} in both directions. The last column is "
+        "the code that the same rule picks from the sweep's own points at 27 C and 1.5 V, which "
+        "run the picker's circuit in another ngspice process, so the two must agree.")
     table = []
     for corner in names:
         point = trim_table[corner]
@@ -785,70 +806,64 @@ def trim_section(names, trim_table, gain_table, limits):
         if point.status != OK:
             table.append([corner, "failed", "", "", "", "", grid_code])
             continue
-        table.append([corner, point.code, judged(point.gain_fwd_db, row), judged(point.gain_rev_db, row),
-                      judged(point.step_max_db, limits["step"]), judged(point.span_min_db, limits["span"]),
-                      grid_code])
-    lines += rst_table(["corner", "code", "S21 (dB)", "S12 (dB)", "largest step (dB)",
-                        "span (dB)", "code from the sweep"], table)
-    return lines + [""]
+        table.append([corner, point.code, judged(point.gain_fwd_db, row),
+                      judged(point.gain_rev_db, row), judged(point.step_max_db, limits["step"]),
+                      judged(point.span_min_db, limits["span"]), grid_code])
+    return lines + rst_table(["corner", "code", "S21 (dB)", "S12 (dB)", "largest step (dB)",
+                              "span (dB)", "code from the sweep"], table)
 
 
 def held_section(names, trim_table, gain_table, limits):
     row = limits["hold"]
-    lines = [
-        "Trimmed gain over supply and temperature", "----------------------------------------", "",
+    lines = heading("Trimmed gain over supply and temperature") + prose(
         "The code trimmed at 27 C and 1.5 V stays in place while supply and temperature move, so "
-        f"its gain must stay within {row.limit_text()} (9 +/- 1.5 dB) at every point of the grid, "
-        "in both directions.", "",
-    ]
-    summary, detail = [], {}
+        f"its gain must stay within {row.limit_text()} (9 +/- 1.5 dB) at every point of the grid "
+        "in both directions.")
+    summary, shown = [], []
     for corner in names:
         code = trim_table[corner].code
         if code is None:
             summary.append([corner, "none", "", "", "no trimmed code"])
             continue
+        shown.append(corner)
         low, high, failed = held_range(gain_table, corner, code)
         if low is None:
-            summary.append([corner, code, "", "", f"{failed} points failed"])
+            summary.append([corner, code, "", "", failed_text(failed)])
             continue
         if failed:
-            status = f"{failed} points failed"
+            status = failed_text(failed)
         else:
             status = "met" if row.met(low[0]) and row.met(high[0]) else "missed"
         summary.append([corner, code,
                         f"{low[0]:.2f} ({direction_word(low[3])}, {condition(low[1], low[2])})",
                         f"{high[0]:.2f} ({direction_word(high[3])}, {condition(high[1], high[2])})",
                         status])
-        for temp in TEMPS:
-            for vdd in SUPPLIES:
-                for direction in DIRECTIONS:
-                    detail[(corner, temp, vdd, direction)] = gain_table[(corner, temp, vdd, code, direction)].value
     lines += rst_table(["corner", "code", "lowest (dB)", "highest (dB)", "status"], summary)
+    if not shown:
+        return lines
 
-    shown = [corner for corner in names if trim_table[corner].code is not None]
-    if shown:
-        lines += ["", "Gain at the trimmed code in dB, forward and reverse:", ""]
-        table = []
-        for temp in TEMPS:
-            for vdd in SUPPLIES:
-                table.append([f"{temp:g}", f"{vdd:g}"] + [
-                    f"{db(detail[(corner, temp, vdd, trim.FORWARD)])}, "
-                    f"{db(detail[(corner, temp, vdd, trim.REVERSE)])}" for corner in shown])
-        lines += rst_table(["temp (C)", "supply (V)"] + [f"{corner} (code {trim_table[corner].code})"
-                                                          for corner in shown], table)
-    return lines + [""]
+    lines += prose("The gain at the trimmed code, forward and reverse, in dB:")
+    table = []
+    for temp in TEMPS:
+        for vdd in SUPPLIES:
+            cells = [f"{temp:g}", f"{vdd:g}"]
+            for corner in shown:
+                code = trim_table[corner].code
+                cells.append(", ".join(db(gain_table[(corner, temp, vdd, code, direction)].value)
+                                       for direction in DIRECTIONS))
+            table.append(cells)
+    return lines + rst_table(["temp (C)", "supply (V)"] + [
+        f"{corner} (code {trim_table[corner].code})" for corner in shown], table)
 
 
 def step_section(names, gain_table, limits):
     step, span = limits["step"], limits["span"]
-    lines = [
-        "Step and span", "-------------", "",
-        f"The step is the largest change between adjacent codes (limit {step.limit_text()}) and the "
-        f"span the gain at code 15 less the gain at code 0 in the weaker direction (limit "
+    lines = heading("Step and span") + prose(
+        f"The step is the largest change between adjacent codes (limit {step.limit_text()}) and "
+        "the span the gain at code 15 less the gain at code 0 in the weaker direction (limit "
         f"{span.limit_text()}), both over every code in both directions. The limits hold at 27 C "
         "and 1.5 V, and the other points are for information. A value outside its limit is "
-        "marked with an asterisk.", "",
-    ]
+        "marked with an asterisk.")
     table, notes = [], []
     for temp in TEMPS:
         for vdd in SUPPLIES:
@@ -860,39 +875,37 @@ def step_section(names, gain_table, limits):
                 if figures is None:
                     cells += ["failed", "failed"]
                     continue
-                cells.append(f"{figures.step_max_db:.2f}" + ("" if step.met(figures.step_max_db) else " *")
-                             + f" ({figures.step_code} to {figures.step_code + 1})")
-                cells.append(f"{figures.span_min_db:.2f}" + ("" if span.met(figures.span_min_db) else " *"))
+                cells += [f"{judged(figures.step_max_db, step)} ({figures.step_code} to "
+                          f"{figures.step_code + 1})", judged(figures.span_min_db, span)]
                 if not figures.monotonic:
-                    notes.append(f"{corner} at {condition(temp, vdd)}")
+                    notes.append(f"from code {figures.rise_code} to {figures.rise_code + 1} by "
+                                 f"{-figures.rise_min_db:.2f} dB "
+                                 f"({direction_word(figures.rise_direction)}) at {corner}, "
+                                 f"{condition(temp, vdd)}")
             table.append(cells)
     header = ["temp (C)", "supply (V)"]
     for corner in names:
         header += [f"{corner} step (dB)", f"{corner} span (dB)"]
     lines += rst_table(header, table)
     if notes:
-        lines += ["", "The gain falls from one code to the next somewhere at " + ", ".join(notes) + "."]
-    else:
-        lines += ["", "The gain rises with the code at every point where the grid ran."]
-    return lines + [""]
+        return lines + prose("The gain falls " + ", and ".join(notes) + ".")
+    return lines + prose("The gain rises with the code at every point where the grid ran.")
 
 
 def band_section(names, trim_table, sparam_table, limits):
     gain, match, isolation = limits["band_gain"], limits["match"], limits["isolation"]
     settings = ", ".join(f"{corner} at {corners.CORNERS[corner].vdd:g} V and "
                          f"{corners.CORNERS[corner].temp:g} C" for corner in names)
-    lines = [
-        "Band", "----", "",
-        f"The S-parameters run from 1 to 60 GHz in 1 GHz steps at codes 0, the trimmed code and 15, "
-        f"each corner at its own supply and temperature ({settings}). The gain is S21 forward and "
-        "S12 reverse, and the leakage the other transmission. Over the band of 8 to 24 GHz the "
-        f"lowest gain must be {gain.limit_text()}, S11 and S22 {match.limit_text()} and the leakage "
-        f"{isolation.limit_text()} at the trimmed code, and codes 0 and 15 are for information. "
-        "The band holds 17 points of this grid, against 161 in the "
-        "sign-off bench, so a sharp peak can read a little better here. The peak column is the "
-        "highest gain over the whole sweep and where it lies. A value outside its limit is marked "
-        "with an asterisk.", "",
-    ]
+    lines = heading("Band") + prose(
+        "The S-parameters run from 1 to 60 GHz in 1 GHz steps at codes 0, the trimmed code and "
+        f"15, each corner at its own supply and temperature ({settings}). The gain is S21 forward "
+        "and S12 reverse, and the leakage is the other transmission. Over the band of 8 to 24 GHz "
+        f"the lowest gain must be {gain.limit_text()}, S11 and S22 {match.limit_text()} and the "
+        f"leakage {isolation.limit_text()} at the trimmed code, and codes 0 and 15 are for "
+        "information. A value outside its limit is marked with an asterisk. The band holds 17 "
+        "points of this grid against 161 in the sign-off bench, so a narrow peak can read a "
+        "little better here. The peak column is the highest gain of the whole sweep. Every value "
+        "is in dB.")
     table = []
     for corner in names:
         trimmed = trim_table[corner].code
@@ -901,8 +914,8 @@ def band_section(names, trim_table, sparam_table, limits):
             for direction in DIRECTIONS:
                 sweep = sparam_table[(corner, code, direction)]
                 if sweep.status != OK:
-                    table.append([corner, label, direction_word(direction), sweep.status, "", "", "",
-                                  "", ""])
+                    table.append([corner, label, direction_word(direction), sweep.status]
+                                 + [""] * 5)
                     continue
                 figures = band_figures(sweep.frequency, sweep.columns, direction)
                 table.append([corner, label, direction_word(direction), f"{figures.gain_16g_db:.2f}",
@@ -910,10 +923,8 @@ def band_section(names, trim_table, sparam_table, limits):
                               f"{figures.peak_db:.2f} at {figures.peak_ghz:g} GHz",
                               judged(figures.s11_max_db, match), judged(figures.s22_max_db, match),
                               judged(figures.isolation_max_db, isolation)])
-    lines += rst_table(["corner", "code", "direction", "gain 16 GHz", "lowest gain", "peak gain",
-                        "S11 max", "S22 max", "leakage max"], table)
-    lines += ["", "Every value is in dB."]
-    return lines + [""]
+    return lines + rst_table(["corner", "code", "direction", "gain 16 GHz", "lowest gain",
+                              "peak gain", "S11 max", "S22 max", "leakage max"], table)
 
 
 def failure_rows(names, trim_table, gain_table, sparam_table):
@@ -928,56 +939,52 @@ def failure_rows(names, trim_table, gain_table, sparam_table):
                              outcome.status, outcome.reason])
         for (name, code, direction), sweep in sparam_table.items():
             if name == corner and sweep.status != OK:
-                rows.append([SPARAM_CSV, corner, f"code {code} {direction}", sweep.status, sweep.reason])
+                rows.append([SPARAM_CSV, corner, f"code {code} {direction}", sweep.status,
+                             sweep.reason])
     return rows
 
 
 def failure_section(names, trim_table, gain_table, sparam_table):
-    lines = ["Failed points", "-------------", ""]
+    lines = heading("Failed points")
     rows = failure_rows(names, trim_table, gain_table, sparam_table)
     total = len(trim_table) + len(gain_table) + len(sparam_table)
     if not rows:
-        lines.append(f"Every one of the {total} points and sweeps simulated and gave a result.")
-        return lines + [""]
-    lines += [f"{len(rows)} of {total} points and sweeps gave no result. They stay in the CSV "
-              "files with their status and reason, and every table above leaves them out.", ""]
-    lines += rst_table(["file", "corner", "point", "status", "reason"], rows)
-    return lines + [""]
+        return lines + prose(f"Every one of the {total} points and sweeps simulated and gave a result.")
+    if len(rows) == 1:
+        lines += prose(f"One of the {total} points and sweeps gave no result. It stays in its file "
+                       "with its status and reason, and the tables above leave it out.")
+    else:
+        lines += prose(f"{len(rows)} of {total} points and sweeps gave no result. They stay in "
+                       "their files with status and reason, and the tables above leave them out.")
+    return lines + rst_table(["file", "corner", "point", "status", "reason"], rows)
 
 
 def summary_text(run, names, trim_table, gain_table, sparam_table, limits):
-    lines = [
-        "Supply, temperature and code sweeps",
-        "===================================",
-        "",
-        ".. Generated by python3 -m bidiramp.sweeps from the files in doc/sweeps/, which "
-        "come from the run named below.",
-        "",
-        "Sign-off judges the trim at 27 C and 1.5 V and holds the trimmed code at the ends of the "
-        "supply and temperature range. These sweeps record the whole grid around it at the "
-        f"corners {', '.join(names)}: the gain at 16 GHz of every code in both directions at -40, "
-        "27 and 85 C and 1.425, 1.5 and 1.575 V, and the S-parameters from 1 to 60 GHz at codes "
-        "0, the trimmed code and 15. Everything runs on the extracted core with the control block "
-        "as a schematic leaf and npn13G2 self-heating on. The sweeps take too long for CI, so "
-        "they run under ``make sweeps`` and their results are kept here.",
-        "",
-        f"Every number on this page comes from one run: ``{run['generated by']}`` at commit "
+    lines = ["Supply, temperature and code sweeps", "===================================", ""]
+    lines += [".. Generated by python3 -m bidiramp.sweeps from the files in doc/sweeps/.", ""]
+    lines += prose(
+        "The gain trim of bidiramp is chosen at 27 C and 1.5 V, and sign-off holds the trimmed "
+        "code at the ends of the supply and temperature range. These sweeps record the whole "
+        f"grid around it at the corners {word_list(names)}: the gain at 16 GHz of every code in "
+        "both directions at -40, 27 and 85 C and 1.425, 1.5 and 1.575 V, and the S-parameters "
+        "from 1 to 60 GHz at codes 0, the trimmed code and 15. Everything runs on the extracted "
+        "core with the control block as a schematic leaf and npn13G2 self-heating on. The sweeps "
+        "take too long for CI, so they run under ``make sweeps`` and their results are kept here.")
+    lines += prose(
+        f"Every number on this page comes from one run, ``{run['generated by']}`` at commit "
         f"{run['commit']} on {run['date']}, on the {run['core netlist']}, with {run['runs']}. "
-        f"The points themselves are in ``doc/sweeps/{TRIM_CSV}``, ``doc/sweeps/{GAIN_CSV}`` and "
-        f"``doc/sweeps/{SPARAM_CSV}``, failed points included.",
-        "",
-    ]
+        f"The points are in ``doc/sweeps/{TRIM_CSV}``, ``doc/sweeps/{GAIN_CSV}`` "
+        f"and ``doc/sweeps/{SPARAM_CSV}``, failed points included. ``make sweeps`` writes this page "
+        "after the run, and ``python3 -m bidiramp.sweeps summary`` writes it again from the files.")
     lines += trim_section(names, trim_table, gain_table, limits)
     lines += held_section(names, trim_table, gain_table, limits)
     lines += step_section(names, gain_table, limits)
     lines += band_section(names, trim_table, sparam_table, limits)
     lines += failure_section(names, trim_table, gain_table, sparam_table)
-    lines += [
-        "Output P1dB per code", "--------------------", "",
+    lines += heading("Output P1dB per code") + prose(
         "Output P1dB per code will come from the Verilog-A model, which is not built yet "
-        "(``model`` in ``signoff/pending``).", "",
-    ]
-    return "\n".join(lines)
+        "(``model`` in ``signoff/pending``).")
+    return "\n".join(lines).rstrip() + "\n"
 
 
 def write_summary(results, out, root):

@@ -187,6 +187,7 @@ def test_step_figures_known_answer():
     assert (figures.step_direction, figures.step_code) == ("rev", 14)
     assert figures.span_min_db == pytest.approx(4.5)
     assert figures.span_direction == "fwd"
+    assert figures.rise_min_db == pytest.approx(0.3)
     assert figures.monotonic
 
 
@@ -203,6 +204,8 @@ def test_step_figures_take_the_worse_direction(direction, other):
     assert (figures.step_direction, figures.step_code) == (direction, 7)
     assert figures.span_min_db == pytest.approx(3.6)
     assert figures.span_direction == direction
+    assert figures.rise_min_db == pytest.approx(-0.6)
+    assert (figures.rise_direction, figures.rise_code) == (direction, 7)
     assert not figures.monotonic
 
 
@@ -313,8 +316,9 @@ def test_summary_page(tmp_path):
     line = next(line for line in step_table.splitlines() if line.startswith("85        1.5 "))
     assert line.split()[2:4] == ["failed", "failed"]
     assert [row[2] for row in failed] == ["85 C, 1.5 V, code 3 rev", "code 15 rev"]
-    assert "2 of 295 points and sweeps gave no result" in text
-    assert "``model`` in ``signoff/pending``" in text
+    flat = " ".join(text.split())
+    assert "2 of 295 points and sweeps gave no result" in flat
+    assert "``model`` in ``signoff/pending``" in flat
 
 
 CSV_CASES = [

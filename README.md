@@ -143,6 +143,14 @@ transistors of one corner with passives of the other) on the extracted core, thr
 time for about 15 minutes. These corners are outside sign-off and CI. The table goes to
 `build/crossed/crossed_corners.md`, and the last one is kept in `doc/crossed_corners.md`.
 
+`make sweeps` runs the longer grids at tt, slow and fast on the extracted core: the gain at
+16 GHz of every code in both directions at -40, 27 and 85 C and 1.425, 1.5 and 1.575 V, the
+trim picker at 27 C and 1.5 V, and the S-parameters from 1 to 60 GHz at codes 0, 15 and the
+trimmed code at each corner's own supply and temperature. Three ngspice runs go at a time
+(`SWEEPS_JOBS`), for about 21 minutes, outside sign-off and CI. The results are kept in
+`doc/sweeps/` and summarised in `doc/sweeps.rst`. A point whose simulation fails stays there
+with its reason, and the command then exits with status 1.
+
 `make layout` draws the core with `layout/bda_core.tcl` into `build/layout/bda_core.gds`.
 `signoff run signoff/core.toml` checks the drawn core alone: DRC, LVS against the netlist that
 `make core-netlist` writes, a capacitance-only extraction and the supply power on the extracted
