@@ -505,7 +505,7 @@ def blocks_control(table_name, hold_at):
     """Every code both ways at 27 C and 1.5 V, again at the run's own supply and temperature
     where they differ, and the currents the model needs."""
     vdd, temp = hold_at
-    lines = [".control", "set num_threads=1", "option method=gear reltol=1e-4"]
+    lines = [".control", *trim.SETUP_LINES]
     lines.append("foreach code " + " ".join(str(code) for code in CODES))
     for direction in DIRECTIONS:
         lines += trim.point_lines("trim", direction, "$code", trim.TRIM_TEMP, table_name, "  ")
@@ -613,7 +613,7 @@ def simulate_blocks(run_dir, header, netlist, root, hold_at):
     deck = run_dir / "model_blocks.cir"
     deck.write_text(trim.deck_text(header, netlist, macro_files, Path(root) / trim.FIXTURE, BLOCKS_TABLE,
                                    control=blocks_control(BLOCKS_TABLE, hold_at),
-                                   title="* bidiramp model blocks: every code both ways"))
+                                   title="bidiramp model blocks: every code both ways"))
     ngspice.run(deck, run_dir)
     code = read_tables(run_dir)[0].code
 
