@@ -14,7 +14,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: netlist core-netlist bench trim crossed check test signoff plots layout layout-plot model sweeps clean
+.PHONY: netlist core-netlist bench trim crossed check test signoff plots datasheet layout layout-plot model sweeps clean
 
 netlist: $(NETLISTS) build/xschem/cells.spice
 
@@ -90,6 +90,12 @@ plots: $(CELLS_NETLIST) layout-plot
 	  --netlist $(CELLS_NETLIST) --run-dir build/bench/toggle_tt
 	$(PYTHON) -m bidiramp.plots
 
+# results, trim and model tables of doc/datasheet.rst from a sign-off run, named by LABEL
+SIGNOFF_RUN ?= build/signoff/bidiramp
+
+datasheet:
+	$(PYTHON) -m bidiramp.datasheet --run $(SIGNOFF_RUN) --label '$(LABEL)'
+
 test:
 	$(PYTHON) -m pytest -q tests
 
@@ -110,11 +116,23 @@ build/model/bidiramp.osdi: model/bidiramp.va
 
 # Gain of every code over supply and temperature, and S-parameters to 60 GHz, at tt, slow and
 # fast, outside sign-off and CI. The results go to doc/sweeps/ and their summary to doc/sweeps.rst.
+# The model is fitted at each corner as in sign-off, its card kept in model/cards/, and the output
+# P1dB of every code taken from it, with the transistors at codes 0 and 15 as a check. A failed
+# point is recorded and makes the target fail after everything has run.
 SWEEPS_JOBS ?= 3
+SWEEP_CORNERS := tt slow fast
 
-sweeps: $(CELLS_NETLIST)
+sweeps: $(CELLS_NETLIST) model
+	@mkdir -p build/sweeps; status=0; pids=""; \
+	for corner in $(SWEEP_CORNERS); do \
+	  $(PYTHON) -m bidiramp.model --corner $$corner --netlist $< --run-dir build/sweeps/model_$$corner \
+	    --card model/cards/bidiramp_$$corner.spice --p1db-sweep doc/sweeps/p1db_$$corner.csv \
+	    > build/sweeps/model_$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
 	$(PYTHON) -m bidiramp.sweeps run --netlist $< --netlist-kind '$(CORE) core' \
-	  --jobs $(SWEEPS_JOBS) --work build/sweeps --out doc/sweeps --summary doc/sweeps.rst
+	  --jobs $(SWEEPS_JOBS) --work build/sweeps --out doc/sweeps --summary doc/sweeps.rst || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -2,8 +2,12 @@
 
 import argparse
 import math
+import csv
+import hashlib
 import os
+import shlex
 import subprocess
+import time
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -408,6 +412,25 @@ class Blocks:
     p1db: dict          # direction -> output P1dB, dBm
 
 
+def fitted_two_port(parameters, direction, code=None, frequency=FREQUENCY):
+    """The model's Y matrix at one frequency from its parameters, the transfer scaled for code."""
+    suffix = SUFFIX[direction]
+    s = 1j * 2 * math.pi * frequency / parameters["w0"]
+    denominators = [(parameters[f"a0_{index}"], parameters[f"a1_{index}"])
+                    for index in range(1, SECTIONS + 1)]
+    admittance = np.zeros((2, 2), complex)
+    for term, (row, column) in TERMS.items():
+        name = f"{term}_{suffix}"
+        numerators = [(parameters[f"{name}_b0_{index}"], parameters[f"{name}_b1_{index}"])
+                      for index in range(1, SECTIONS + 1)]
+        admittance[row, column] = sections_response(s, denominators, numerators,
+                                                    parameters[f"{name}_d"], parameters[f"{name}_e"])
+    if code is not None:
+        source, load = ports(direction)
+        admittance[load, source] *= parameters[f"scale_{suffix}_{code}"]
+    return admittance
+
+
 def fit_parameters(blocks):
     """Every parameter of the Verilog-A model from the block simulations."""
     frequency = blocks.frequency
@@ -452,28 +475,28 @@ def fit_parameters(blocks):
             parameters[f"scale_{SUFFIX[direction]}_{code}"] = code_scale(
                 admittance, direction, blocks.gain[(direction, code)])
 
-    # currents, straight lines through codes 0 and 15
+    # supply current, a straight line through codes 0 and 15
     last = CODES[-1]
     for direction in DIRECTIONS:
         suffix = SUFFIX[direction]
-        for quantity in ("istage", "idd"):
-            low = blocks.currents[f"{quantity}_{direction}_code0"]
-            high = blocks.currents[f"{quantity}_{direction}_code{last}"]
-            parameters[f"{quantity}_{suffix}_0"] = low
-            parameters[f"{quantity}_{suffix}_1"] = (high - low) / last
+        low = blocks.currents[f"idd_{direction}_code0"]
+        high = blocks.currents[f"idd_{direction}_code{last}"]
+        parameters[f"idd_{suffix}_0"] = low
+        parameters[f"idd_{suffix}_1"] = (high - low) / last
     parameters["idd_idle"] = blocks.currents["idd_idle"]
     vdd, pin_voltage, pin_current = (blocks.currents[name] for name in ("vdd", "v_iptat", "i_iptat"))
     if not pin_current > 0 or not vdd > pin_voltage:
         raise ModelError(f"reference pin at {pin_voltage:g} V with {pin_current:g} A cannot be a resistor to VDD")
     parameters["r_iptat"] = (vdd - pin_voltage) / pin_current
 
-    # Transfer current limit from the output P1dB, on the fitted two-port at 16 GHz
+    # Transfer current limit from the output P1dB of the fitted code, on the fitted two-port
+    # at 16 GHz. Only that code is run in compression here, so the limit is the same for
+    # every code until a sweep fits its slope.
     for direction in DIRECTIONS:
-        admittance = np.zeros((2, 2), complex)
-        for term, (row, column) in TERMS.items():
-            admittance[row, column] = at_frequency(frequency, fitted[(direction, term)])
-        parameters[f"isat_{SUFFIX[direction]}"] = limit_for_p1db(admittance, direction,
-                                                                 blocks.p1db[direction])
+        suffix = SUFFIX[direction]
+        parameters[f"isat_{suffix}"] = limit_for_p1db(fitted_two_port(parameters, direction),
+                                                      direction, blocks.p1db[direction])
+        parameters[f"isat_step_{suffix}"] = 0.0
 
     # fit quality on the transistors' own sweep
     quality = {}
@@ -517,16 +540,13 @@ def blocks_control(table_name, hold_at):
             lines += trim.point_lines("corner", direction, "$code", temp, table_name, "  ")
         lines.append("end")
 
-    # stage and supply current at the end codes, then idle
+    # supply current at the end codes, then idle
     for direction in DIRECTIONS:
         level, _ = trim.DIRECTIONS[direction]
-        inductor = "xlef" if direction == trim.FORWARD else "xler"
         for code in (CODES[0], CODES[-1]):
             lines += [f"alterparam code = {code}", f"alterparam dir = {level}", "reset",
                       f"option temp = {temp:g}", "op",
-                      f"let istage = i(l.xdut.{inductor}.l1)",
                       "let idd = -i(vvdd)",
-                      f'echo "istage_{direction}_code{code} = $&istage"',
                       f'echo "idd_{direction}_code{code} = $&idd"']
     lines += ["alterparam en = 0", "reset", f"option temp = {temp:g}", "op",
               "let idd = -i(vvdd)", "let v_iptat = v(iptat)", "let i_iptat = i(viptat)",
@@ -536,8 +556,7 @@ def blocks_control(table_name, hold_at):
 
 
 CURRENT_FIGURES = tuple(
-    f"{quantity}_{direction}_code{code}"
-    for direction in DIRECTIONS for code in (CODES[0], CODES[-1]) for quantity in ("istage", "idd")
+    f"idd_{direction}_code{code}" for direction in DIRECTIONS for code in (CODES[0], CODES[-1])
 ) + ("idd_idle", "v_iptat", "i_iptat", "vdd")
 
 
@@ -730,14 +749,48 @@ def run_bench(run_dir, header, netlist, root, hold_at, osdi, label):
         steps = ", ".join(f"{level:g}:{output:.2f}" for level, output in blocks.curves[direction])
         lines.append(f"compression {direction}, available dBm:output dBm  {steps}")
     lines += [trim.format_figure(name, value) for name, value in figures.items()]
-    return lines, blocks, card
+    return lines, blocks, parameters, card
 
 
 # compression of every code, for make sweeps
 
-def p1db_sweep(run_dir, blocks, card, osdi, header, netlist, root, hold_at, label):
-    """Output P1dB of every code from the model, and from the transistors at codes 0 and 15
-    besides the fitted code. Returns CSV rows."""
+SWEEP_FIT_CODES = (CODES[0], CODES[-1])
+SWEEP_CHECK_CODES = (7, 8)
+
+
+def p1db_sweep(run_dir, blocks, parameters, card, osdi, header, netlist, root, hold_at, label):
+    """Fit the slope of the transfer limit and take the output P1dB of every code.
+
+    The transistors are run in compression at codes 0 and 15 besides the fitted code, and the
+    limit becomes the least-squares line through the three. One more code, which the line
+    never saw, checks it. The card is written again with the slope. Returns CSV rows.
+    """
+    check = next(code for code in SWEEP_CHECK_CODES if code != blocks.code)
+    fit_codes = sorted({*SWEEP_FIT_CODES, blocks.code})
+    jobs = [(direction, code) for direction in DIRECTIONS for code in sorted({*fit_codes, check})
+            if code != blocks.code]
+    os.environ["ROOT"] = str(root)
+    run_parallel([lambda direction=direction, code=code: port_run(
+        run_dir, direction, code, header, netlist, root, port_folder(run_dir, direction, code))
+        for direction, code in jobs])
+    transistors = {(direction, blocks.code): blocks.p1db[direction] for direction in DIRECTIONS}
+    for direction, code in jobs:
+        curve = read_output(port_folder(run_dir, direction, code) / "compress.txt", direction)
+        transistors[(direction, code)] = output_p1db(curve)
+
+    for direction in DIRECTIONS:
+        suffix = SUFFIX[direction]
+        limits = [limit_for_p1db(fitted_two_port(parameters, direction, code), direction,
+                                 transistors[(direction, code)]) for code in fit_codes]
+        offsets = np.array(fit_codes, float) - blocks.code
+        step, at_reference = np.polyfit(offsets, limits, 1)
+        parameters[f"isat_{suffix}"] = float(at_reference)
+        parameters[f"isat_step_{suffix}"] = float(step)
+    card.write_text(card_text(parameters, f"bidiramp model, corner {label} at {hold_at[0]:g} V and "
+                                          f"{hold_at[1]:g} C, fitted at code {blocks.code} and its "
+                                          f"limit at codes {', '.join(map(str, fit_codes))} "
+                                          "by bidiramp.model --p1db-sweep"))
+
     folder = Path(run_dir) / "model_codes"
     folder.mkdir(parents=True, exist_ok=True)
     for old in folder.glob("*.txt"):
@@ -747,42 +800,39 @@ def p1db_sweep(run_dir, blocks, card, osdi, header, netlist, root, hold_at, labe
     ngspice.run(deck, folder)
     gains = trim.read_points(folder / "codes.txt", ("model",))["model"]
 
-    checked = [code for code in (CODES[0], CODES[-1]) if code != blocks.code]
-    os.environ["ROOT"] = str(root)
-    jobs = [(direction, code) for direction in DIRECTIONS for code in checked]
-    run_parallel([lambda direction=direction, code=code: port_run(
-        run_dir, direction, code, header, netlist, root, port_folder(run_dir, direction, code))
-        for direction, code in jobs])
-    transistors = {(direction, blocks.code): blocks.p1db[direction] for direction in DIRECTIONS}
-    for direction, code in jobs:
-        folder_code = port_folder(run_dir, direction, code)
-        transistors[(direction, code)] = output_p1db(read_output(folder_code / "compress.txt", direction))
-
     rows = []
     for direction in DIRECTIONS:
         for code in CODES:
             curve = read_output(folder / f"compress_{direction}_{code}.txt", direction, MODEL_LEVELS_DBM)
             modelled = output_p1db(curve)
             measured = transistors.get((direction, code))
+            role = "fit" if code in fit_codes else "check" if code == check else ""
             rows.append({
                 "corner": label, "direction": direction, "code": code,
                 "gain_db": f"{gains[(direction, code)]:.3f}",
                 "op1db_model_dbm": f"{modelled:.2f}",
                 "op1db_transistors_dbm": "" if measured is None else f"{measured:.2f}",
                 "difference_db": "" if measured is None else f"{modelled - measured:.2f}",
+                "role": role,
             })
     return rows
 
 
-def write_csv(path, rows, title):
+def write_csv(path, rows, command, netlist, seconds):
+    """Rows in the layout of the sweep result files, with the run in the leading comments."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
-    lines = [f"# {title}",
-             f"# generated by python3 -m bidiramp.model --p1db-sweep (make sweeps) at commit {commit or 'unknown'}",
-             ",".join(rows[0])]
-    lines += [",".join(str(value) for value in row.values()) for row in rows]
-    path.write_text("\n".join(lines) + "\n")
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
+                            text=True).stdout.strip() or "unknown"
+    digest = hashlib.sha256(Path(netlist).read_bytes()).hexdigest()[:12]
+    run = {"generated by": command, "commit": commit, "date": time.strftime("%Y-%m-%d"),
+           "core netlist": f"{netlist} (sha256 {digest})",
+           "runs": f"model bench and compression runs, {seconds:.0f} s of wall time"}
+    with open(path, "w", newline="") as stream:
+        stream.write("".join(f"# {key}: {value}\n" for key, value in run.items()))
+        writer = csv.writer(stream, lineterminator="\n")
+        writer.writerow(rows[0])
+        writer.writerows(row.values() for row in rows)
 
 
 # command line
@@ -802,7 +852,9 @@ def parse_arguments(argv):
 
 
 def main(argv=None):
-    arguments = parse_arguments(argv)
+    argv_used = sys.argv[1:] if argv is None else list(argv)
+    arguments = parse_arguments(argv_used)
+    started = time.monotonic()
     root = Path.cwd().resolve()
     try:
         netlist, header, run_dir = corners.run_inputs(
@@ -815,15 +867,17 @@ def main(argv=None):
             hold_at = (corner.vdd, corner.temp)
         label = os.environ.get("SIGNOFF_CORNER") or arguments.corner
         osdi = (root / arguments.osdi).resolve()
-        lines, blocks, card = run_bench(run_dir, header.resolve(), netlist.resolve(), root, hold_at,
+        lines, blocks, parameters, card = run_bench(run_dir, header.resolve(), netlist.resolve(), root, hold_at,
                                         osdi, label)
+        if arguments.p1db_sweep:
+            rows = p1db_sweep(run_dir, blocks, parameters, card, osdi, header.resolve(),
+                              netlist.resolve(), root, hold_at, label)
+            command = "python3 -m bidiramp.model " + " ".join(shlex.quote(word) for word in argv_used)
+            write_csv(arguments.p1db_sweep, rows, command, arguments.netlist or netlist,
+                      time.monotonic() - started)
         if arguments.card:
             Path(arguments.card).parent.mkdir(parents=True, exist_ok=True)
             Path(arguments.card).write_text(card.read_text())
-        if arguments.p1db_sweep:
-            rows = p1db_sweep(run_dir, blocks, card, osdi, header.resolve(), netlist.resolve(), root,
-                              hold_at, label)
-            write_csv(arguments.p1db_sweep, rows, f"output P1dB at 16 GHz of every code, corner {label}")
     except (ModelError, trim.TrimError, bench.BenchError, toggle.ToggleDataError,
             ngspice.SimulationError, hierarchy.HierarchyError, OSError, RuntimeError,
             ValueError, np.linalg.LinAlgError) as problem:

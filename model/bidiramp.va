@@ -58,9 +58,9 @@ module bidiramp_va(RFA, RFB, VDD, VSS, DIR, EN, CODE3, CODE2, CODE1, CODE0, IPTA
   parameter real scale_r_6 = 1, scale_r_7 = 1, scale_r_8 = 1, scale_r_9 = 1, scale_r_10 = 1, scale_r_11 = 1;
   parameter real scale_r_12 = 1, scale_r_13 = 1, scale_r_14 = 1, scale_r_15 = 1;
 
-  // transfer current limit at code_ref, scaled with the stage current i0 + i1 code
+  // transfer current limit at code_ref, and its change per code
   parameter real isat_f = 0.01 from (0:inf), isat_r = 0.01 from (0:inf);
-  parameter real istage_f_0 = 1e-3, istage_f_1 = 0, istage_r_0 = 1e-3, istage_r_1 = 0;
+  parameter real isat_step_f = 0, isat_step_r = 0;
 
   // supply current i0 + i1 code when enabled, and when idle; the reference pin as a resistor to VDD
   parameter real idd_f_0 = 0, idd_f_1 = 0, idd_r_0 = 0, idd_r_1 = 0, idd_idle = 0;
@@ -176,9 +176,9 @@ module bidiramp_va(RFA, RFB, VDD, VSS, DIR, EN, CODE3, CODE2, CODE1, CODE0, IPTA
                       scale_r_5, scale_r_6, scale_r_7, scale_r_8, scale_r_9, scale_r_10, scale_r_11,
                       scale_r_12, scale_r_13, scale_r_14, scale_r_15);
 
-    // The stage limits its signal current, which scales with its bias current.
-    limit_f = isat_f*(istage_f_0 + istage_f_1*code)/(istage_f_0 + istage_f_1*code_ref);
-    limit_r = isat_r*(istage_r_0 + istage_r_1*code)/(istage_r_0 + istage_r_1*code_ref);
+    // saturating transfer, the limit a straight line in code
+    limit_f = max(isat_f + isat_step_f*(code - code_ref), 1e-6);
+    limit_r = max(isat_r + isat_step_r*(code - code_ref), 1e-6);
     transfer_f = on*limit_f*tanh(scale_f*yba_f/limit_f);
     transfer_r = on*limit_r*tanh(scale_r*yab_r/limit_r);
 

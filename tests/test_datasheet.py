@@ -39,3 +39,10 @@ def test_a_row_without_figures_is_listed():
 def test_bad_figures_fail(name):
     with pytest.raises(datasheet.DatasheetError):
         datasheet.read_values(CASES / name)
+
+
+def test_generated_part_needs_its_markers(tmp_path):
+    page = tmp_path / "datasheet.rst"
+    page.write_text("Datasheet\n=========\n\nno markers here\n")
+    with pytest.raises(datasheet.DatasheetError, match="marker|needs"):
+        datasheet.write(tmp_path, [CASES / "limits.toml"], page, "a run")
