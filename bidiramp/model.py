@@ -859,6 +859,7 @@ def main(argv=None):
     try:
         netlist, header, run_dir = corners.run_inputs(
             arguments.netlist, arguments.run_dir, arguments.corner, None, root / "build" / "model")
+        run_dir = run_dir.resolve()
         if os.environ.get("SIGNOFF_HEADER"):
             hold_at = (trim.number_from_environment("SIGNOFF_VDD"),
                        trim.number_from_environment("SIGNOFF_TEMP"))
