@@ -143,13 +143,27 @@ transistors of one corner with passives of the other) on the extracted core, thr
 time for about 15 minutes. These corners are outside sign-off and CI. The table goes to
 `build/crossed/crossed_corners.md`, and the last one is kept in `doc/crossed_corners.md`.
 
+`make model` compiles the Verilog-A model, `model/bidiramp.va`, with OpenVAF into
+`build/model/bidiramp.osdi`. The model has the macro's pins, a two-port for each direction
+fitted to the transistors from 0.5 to 60 GHz, the gain of every code at 16 GHz and a saturating
+transfer with the transistors' output P1dB. Its fitted cards for tt, slow and fast are in
+`model/cards/`, and `doc/datasheet.rst` shows how to use it. Sign-off fits it again at every
+corner (bench `model`, `python3 -m bidiramp.model`) and compares it with the extracted core.
+
 `make sweeps` runs the longer grids at tt, slow and fast on the extracted core: the gain at
 16 GHz of every code in both directions at -40, 27 and 85 C and 1.425, 1.5 and 1.575 V, the
 trim picker at 27 C and 1.5 V, and the S-parameters from 1 to 60 GHz at codes 0, 15 and the
-trimmed code at each corner's own supply and temperature. Three ngspice runs go at a time
-(`SWEEPS_JOBS`), for about 21 minutes, outside sign-off and CI. The results are kept in
-`doc/sweeps/` and summarised in `doc/sweeps.rst`. A point whose simulation fails stays there
-with its reason, and the command then exits with status 1.
+trimmed code at each corner's own supply and temperature. It also fits the model at each
+corner, writes its card to `model/cards/`, fits the slope of its compression limit to the
+transistors at codes 0 and 15, checks it at one more code, and takes the output P1dB of every
+code from it. Three ngspice runs go at a time (`SWEEPS_JOBS`) for the grids, for about 21
+minutes, and the model runs take about 12 minutes before them, outside sign-off and CI. The
+results are kept in `doc/sweeps/` and summarised in `doc/sweeps.rst`. A point whose simulation
+fails stays there with its reason, and the command then exits with status 1.
+
+`make datasheet LABEL='commit abc1234, 2026-12-20'` writes the results, trim and model tables
+of `doc/datasheet.rst` from the figures of a sign-off run (`build/signoff/bidiramp` unless
+`SIGNOFF_RUN` is given).
 
 `make layout` draws the core with `layout/bda_core.tcl` into `build/layout/bda_core.gds`.
 `signoff run signoff/core.toml` checks the drawn core alone: DRC, LVS against the netlist that
@@ -169,7 +183,7 @@ core. The device sizes sit in one table at the top of the script, in the schemat
 
 ## Tools
 
-The flow needs ngspice 45 with the kit's OSDI models, xschem, Magic, netgen and KLayout, the
+The flow needs ngspice 45 with the kit's OSDI models, OpenVAF, xschem, Magic, netgen and KLayout, the
 IHP SG13G2 kit under `PDK_ROOT`, Python 3 with numpy and pytest (matplotlib for `make plots`), and `signoff`, the
 project's sign-off command. Only a `signoff run` whose last line reads `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`, and the
