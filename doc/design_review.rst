@@ -250,3 +250,39 @@ Found while closing the corners
      - Open: a bias current that follows 1/R, or an offset set by the array ratio, would
        change the bias architecture. Listed in signoff/pending.
      - `make crossed` and doc/crossed_corners.md, outside sign-off.
+
+Found while building the model
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K
+     - The active direction's reverse transfer (|S12| near -17 dB against 9 dB of gain) closes
+       a loop through the port networks, so scaling the model's transfer admittance by the
+       gain ratio missed the transistors by up to 0.95 dB at code 0.
+     - medium
+     - The scale of each code is solved on the transistors' two-port at 16 GHz, and the
+       compression limit on the fitted two-port with the limiter's describing function.
+     - Row model_agreement; the model bench prints error_codes_db.
+   * - L
+     - Reading a tone in a transient with 2 ps steps gives 0.1 dB less gain than the AC
+       analysis at the slow corner, and there the gain hovers near 1 dB of compression from
+       -10 to -4 dBm available, so the output P1dB moved by 2 dB with the reference taken.
+     - medium
+     - Every compression run starts with a small-signal step at -35 dBm, and the compression
+       is read against it, so the reading cancels.
+     - Row output_p1db (stretch); doc/sweeps.rst.
+   * - M
+     - The first compression law scaled the limit with the stage current, but the transistors'
+       output P1dB falls as the code rises (8.66 dBm at code 0 and 6.49 dBm at code 15 at tt).
+     - low
+     - The limit is a straight line in code. Sign-off fits it at the trimmed code alone, and
+       ``make sweeps`` fits its slope to codes 0 and 15 and checks one more code.
+     - doc/sweeps.rst.

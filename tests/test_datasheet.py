@@ -46,3 +46,38 @@ def test_generated_part_needs_its_markers(tmp_path):
     page.write_text("Datasheet\n=========\n\nno markers here\n")
     with pytest.raises(datasheet.DatasheetError, match="marker|needs"):
         datasheet.write(tmp_path, [CASES / "limits.toml"], page, "a run")
+
+
+MODEL_LOG = """code 13  fwd 9.078 dB  rev 9.077 dB  chosen
+code = 13
+gain_fwd_db = 9.0802
+gain_rev_db = 9.0777
+error_db = 0.0027
+error_band_db = 0.0034
+error_codes_db = 0.0030
+op1db_dbm = 6.7903
+op1db_transistors_dbm = 6.8246
+iptat_v = 0.5314
+"""
+
+
+def model_run(tmp_path, log=MODEL_LOG):
+    for corner in datasheet.CORNERS:
+        folder = tmp_path / "spec" / "model" / corner
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(log)
+    return tmp_path
+
+
+def test_model_table_reads_each_corner(tmp_path):
+    lines = datasheet.model_lines(model_run(tmp_path), "a run")
+    rows = [line for line in lines if line.startswith(datasheet.CORNERS)]
+    assert [row.split()[0] for row in rows] == list(datasheet.CORNERS)
+    assert "0.003 dB" in rows[0] and "6.79 dBm" in rows[0] and "6.82 dBm" in rows[0]
+    assert "0.531 V" in rows[0]
+
+
+def test_model_table_needs_every_figure(tmp_path):
+    run = model_run(tmp_path, MODEL_LOG.replace("iptat_v = 0.5314\n", ""))
+    with pytest.raises(datasheet.DatasheetError, match="iptat_v"):
+        datasheet.model_lines(run, "a run")
