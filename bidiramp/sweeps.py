@@ -1036,6 +1036,15 @@ def p1db_section(folder, names):
     lines += prose("The model against the transistors, output P1dB in dBm:")
     lines += rst_table(["corner", "direction", "code", "use", "model", "transistors",
                         "difference (dB)"], checks)
+    held_out = [check for check in checks if check[3] == "check"]
+    if held_out:
+        worst = max(held_out, key=lambda check: abs(float(check[6])))
+        lines += prose(
+            f"At the codes that the line never saw, the model misses by up to {worst[6]} dB "
+            f"({worst[0]}, {worst[1]}, code {worst[2]}). Where the transistors first lose 1 dB "
+            "softly and then hold their gain, as at the slow corner, the output P1dB is far "
+            "from a straight line in code, and the model's figures between the fitted codes "
+            "are estimates.")
     return lines
 
 

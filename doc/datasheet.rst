@@ -97,7 +97,9 @@ The model has no noise, no thermal or bias transient after a direction change (i
 the time of its control edges), and only one compression law: at the slow corner the transistors
 lose about 1 dB softly and then hold their gain until a hard limit, which the single tanh does
 not follow beyond its P1dB. Sign-off fits the limit at the trimmed code alone. ``make sweeps``
-fits its slope over codes 0, the trimmed code and 15, and checks one more code
+fits its slope over codes 0, the trimmed code and 15, and checks code 7, which the fit never
+saw: the model's output P1dB there is 0.27 dB low at tt and 0.23 dB low at fast, and 2.16 dB
+low at slow, where the transistors' P1dB is far from a straight line in code
 (``doc/sweeps.rst``).
 
 Sweeps
