@@ -221,9 +221,11 @@ port's admittance in parallel with the load. The model's own transient then put 
 P1dB at 7.63 dBm against 6.82 dBm on the transistors (typical corner), because the same
 reverse loop changes the drive. Fix: the two-port at 16 GHz is solved with the limiter's
 describing function, and the limit is set so that its P1dB equals the transistors'. The
-model now reads 6.63 dBm. The 0.2 dB that remains comes from reading the tone in a
-transient, which gives 0.04 dB less output than the frequency-domain solution at every step,
-and from the 2 dB steps of the transistor run.
+model then read 6.63 dBm, still 0.2 dB low, because a tone read in a transient with 2 ps steps
+comes out low against the frequency domain: by 0.04 dB on the model, and on the transistors at
+the slow corner 9.14 dB against 9.25 dB from the AC analysis (9.23 dB with 0.5 ps steps). Fix: every compression run starts with a small-signal step at -35 dBm, and
+the compression is read against that step, so the reading cancels. The model bench then gave
+6.79 dBm against 6.82 dBm on the transistors at tt (`make sweeps`, doc/sweeps/p1db_tt.csv).
 
 Compression steps started above the 1 dB point
 ----------------------------------------------
