@@ -65,11 +65,21 @@ def limit_text(row):
     return f"at most {row['max']:g}{unit}"
 
 
-def source_text(row, figures):
-    if "(model)" in row.get("about", ""):
+def core_source(run):
+    """What the run simulated for the core: its extraction where the run holds one."""
+    netlists = Path(run) / "netlists"
+    if (netlists / "bda_core.spice").is_file() and not (netlists / "bda_core.schematic.spice").is_file():
+        return "extracted"
+    return None
+
+
+def source_text(row, figures, core=None):
+    about = row.get("about", "")
+    if "(model)" in about:
         return "model"
-    netlists = sorted({netlist for _, _, _, netlist in figures})
-    return ", ".join(netlists)
+    if row.get("figure", "").startswith("model."):
+        return f"model, {core}" if core else "model"
+    return core or ", ".join(sorted({netlist for _, _, _, netlist in figures}))
 
 
 def summary(figures):
@@ -83,7 +93,7 @@ def number(value):
     return f"{value:.3g}" if abs(value) < 1 else f"{value:.2f}"
 
 
-def results_table(rows, values):
+def results_table(rows, values, core=None):
     lines = []
     header = ("figure", "limit", "least (where)", "greatest (where)", "source")
     body = []
@@ -98,7 +108,7 @@ def results_table(rows, values):
         if row.get("stretch"):
             about += " (stretch)"
         body.append((about, limit_text(row), f"{number(least[1])} ({least[0]})",
-                     f"{number(greatest[1])} ({greatest[0]})", source_text(row, figures)))
+                     f"{number(greatest[1])} ({greatest[0]})", source_text(row, figures, core)))
     widths = [max(len(text) for text in column) for column in zip(header, *body)]
     rule = "  ".join("=" * width for width in widths)
     lines += [rule, "  ".join(text.ljust(width) for text, width in zip(header, widths)).rstrip(), rule]
@@ -110,9 +120,16 @@ def results_table(rows, values):
 def trim_tables(run):
     """Gain of every code at each corner from the trim bench of the run."""
     tables = {}
+    folder = Path(run) / "spec" / "trim"
+    if not folder.is_dir():
+        raise DatasheetError(f"no trim runs in {folder}")
     for corner in CORNERS:
-        path = Path(run) / "spec" / "trim" / corner / trim.TRIM_TABLE
-        table, _ = trim.read_table(path)
+        # the nominal run of a corner, named by the corner and its conditions, not a sample
+        runs = [path for path in folder.iterdir()
+                if path.name == corner or (path.name.startswith(corner + "_") and "sample" not in path.name)]
+        if len(runs) != 1:
+            raise DatasheetError(f"expected one nominal trim run for {corner} in {folder}, found {len(runs)}")
+        table, _ = trim.read_table(runs[0] / trim.TRIM_TABLE)
         tables[corner] = trim.summarize(table)
     return tables
 
@@ -159,6 +176,8 @@ def model_lines(run, label):
     body = []
     for corner in CORNERS:
         log = Path(run) / "spec" / "model" / corner / "command.log"
+        if not log.is_file():
+            raise DatasheetError(f"no model bench printout at {log}")
         try:
             figures = bench.read_figures(log, MODEL_FIGURES)
         except (bench.BenchError, OSError) as problem:
@@ -188,7 +207,8 @@ def model_lines(run, label):
 def generated_lines(run, limit_files, label):
     rows = read_rows(limit_files)
     values = read_values(Path(run) / "spec" / "values.csv")
-    table, missing = results_table(rows, values)
+    core = core_source(run)
+    table, missing = results_table(rows, values, core)
     tables = trim_tables(run)
     lines = [f".. Written by python3 -m bidiramp.datasheet (make datasheet) from {label}.",
              "",
@@ -197,7 +217,9 @@ def generated_lines(run, limit_files, label):
              "",
              f"Every figure of the sign-off run ({label}), each over the corners and, where the row",
              "asks for it, the 8 mismatch samples of each corner. The sign-off report of that run",
-             "judges each row against its limit, and this table gives the spread.",
+             "judges each row against its limit, and this table gives the spread. Where the source",
+             "reads extracted, the run simulated the extracted core with the control block as a",
+             "schematic leaf, which is why the report itself labels those rows as schematic.",
              "",
              *table,
              ""]

@@ -47,23 +47,140 @@ IPTAT      reference current     50 uA at 27 C, proportional to absolute tempera
                                  drawn out of the pin by an external sink
 =========  ====================  ======================================================
 
-The IPTAT pin sits at the voltage of the mirror input, @@IPTAT@@ The external
-reference must keep its current with that much across it, so a sink that needs more
-compliance should run from a negative rail or through a cascode.
+The IPTAT pin sits at the voltage of the mirror input: 0.40 V at the slow corner (-40 C,
+1.425 V), 0.53 V at tt and 0.66 V at fast, with 50 uA at 27 C (model bench of the clean-clone CI run of commit 2936778).
+The external reference must hold its current with only 0.40 V across it at the slow corner,
+so a sink that needs more compliance should run from a negative rail.
 
 Operating conditions
 --------------------
 
+Power, settling and P1dB are from the clean-clone CI run of commit 2936778 on 2026-12-20, whose full results follow.
+
 ======================  ==========================================================
-supply                  1.425 to 1.575 V, @@POWER@@ at code 15 (typical)
+supply                  1.425 to 1.575 V, 6.93 mW at code 15 (typical)
 temperature             -40 to 85 C
 reference               50 uA PTAT at 27 C on IPTAT
 control inputs          DIR, EN, CODE[3:0], driven between VSS and VDD
-direction change        within 1 dB of the final gain in @@SETTLE@@
-ports                   50 ohm source and load, up to @@P1DB@@ output P1dB
+direction change        within 1 dB of the final gain in 8.1 ns (slow), 6.2 ns (tt)
+ports                   50 ohm source and load, output P1dB at 16 GHz 0.30 dBm (slow)
 ======================  ==========================================================
 
 .. begin generated results
+
+.. Written by python3 -m bidiramp.datasheet (make datasheet) from the clean-clone CI run of commit 2936778 on 2026-12-20.
+
+Results
+-------
+
+Every figure of the sign-off run (the clean-clone CI run of commit 2936778 on 2026-12-20), each over the corners and, where the row
+asks for it, the 8 mismatch samples of each corner. The sign-off report of that run
+judges each row against its limit, and this table gives the spread. Where the source
+reads extracted, the run simulated the extracted core with the control block as a
+schematic leaf, which is why the report itself labels those rows as schematic.
+
+=====================================================================================================================================  ===============  =====================================  =====================================  ================
+figure                                                                                                                                 limit            least (where)                          greatest (where)                       source
+=====================================================================================================================================  ===============  =====================================  =====================================  ================
+trimmed S21 at 16 GHz, A to B, at each process corner, 27 C, 1.5 V (extracted)                                                         8.5 to 9.5 dB    9.00 (fast temp=27 vdd=1.5)            9.08 (tt temp=27 vdd=1.5)              extracted
+trimmed S12 at 16 GHz, B to A, at each process corner, 27 C, 1.5 V (extracted)                                                         8.5 to 9.5 dB    9.00 (fast temp=27 vdd=1.5)            9.08 (tt temp=27 vdd=1.5)              extracted
+trimmed S21 at 16 GHz, A to B, every mismatch sample at every process corner, 27 C, 1.5 V (extracted)                                  8.5 to 9.5 dB    8.75 (tt temp=27 vdd=1.5 sample 5)     9.48 (fast temp=27 vdd=1.5 sample 7)   extracted
+trimmed S12 at 16 GHz, B to A, every mismatch sample at every process corner, 27 C, 1.5 V (extracted)                                  8.5 to 9.5 dB    8.66 (fast temp=27 vdd=1.5 sample 6)   9.23 (fast temp=27 vdd=1.5 sample 5)   extracted
+largest gain change between adjacent codes, either direction, 16 GHz, 27 C, 1.5 V                                                      at most 0.5 dB   0.372 (slow temp=27 vdd=1.5)           0.461 (fast temp=27 vdd=1.5)           extracted
+largest gain change between adjacent codes, every mismatch sample, 16 GHz, 27 C, 1.5 V                                                 at most 0.5 dB   0.365 (slow temp=27 vdd=1.5 sample 8)  0.467 (fast temp=27 vdd=1.5 sample 2)  extracted
+gain at code 15 less gain at code 0, the smaller direction, 16 GHz, 27 C, 1.5 V                                                        at least 4 dB    4.02 (slow temp=27 vdd=1.5)            5.64 (fast temp=27 vdd=1.5)            extracted
+gain at code 15 less gain at code 0, every mismatch sample, 16 GHz, 27 C, 1.5 V                                                        at least 4 dB    3.90 (slow temp=27 vdd=1.5 sample 7)   5.63 (fast temp=27 vdd=1.5 sample 3)   extracted
+S21 at 16 GHz with the code trimmed at 27 C and 1.5 V, over supply and temperature (extracted)                                         7.5 to 10.5 dB   7.86 (slow temp=85 vdd=1.425)          9.51 (fast temp=-40 vdd=1.575)         extracted
+S12 at 16 GHz with the code trimmed at 27 C and 1.5 V, over supply and temperature (extracted)                                         7.5 to 10.5 dB   7.86 (slow temp=85 vdd=1.425)          9.51 (fast temp=-40 vdd=1.575)         extracted
+lowest S21 from 8 to 24 GHz, forward (extracted)                                                                                       at least 4 dB    6.21 (slow)                            6.61 (fast)                            extracted
+lowest S12 from 8 to 24 GHz, reverse (extracted)                                                                                       at least 4 dB    6.20 (slow)                            6.61 (fast)                            extracted
+highest |S11| from 8 to 24 GHz, forward (extracted)                                                                                    at most -6 dB    -7.05 (fast)                           -6.37 (slow)                           extracted
+highest |S22| from 8 to 24 GHz, forward (extracted)                                                                                    at most -6 dB    -8.75 (fast)                           -7.52 (slow)                           extracted
+highest |S11| from 8 to 24 GHz, reverse (extracted)                                                                                    at most -6 dB    -8.74 (fast)                           -7.52 (slow)                           extracted
+highest |S22| from 8 to 24 GHz, reverse (extracted)                                                                                    at most -6 dB    -7.06 (fast)                           -6.37 (slow)                           extracted
+highest reverse transmission |S12| from 8 to 24 GHz while forward is active (extracted)                                                at most -15 dB   -18.07 (fast)                          -16.87 (slow)                          extracted
+highest reverse transmission |S21| from 8 to 24 GHz while reverse is active (extracted)                                                at most -15 dB   -18.07 (fast)                          -16.87 (slow)                          extracted
+half the peak-to-peak group delay from 8 to 24 GHz, forward (stretch)                                                                  at most 10 ps    14.83 (fast)                           16.12 (slow)                           extracted
+half the peak-to-peak group delay from 8 to 24 GHz, reverse (stretch)                                                                  at most 10 ps    14.83 (fast)                           16.12 (slow)                           extracted
+noise figure at 16 GHz, A to B, 50 ohm source (extracted)                                                                              at most 6 dB     3.97 (slow)                            4.98 (fast)                            extracted
+noise figure at 16 GHz, B to A, 50 ohm source (extracted)                                                                              at most 6 dB     3.97 (slow)                            4.98 (fast)                            extracted
+lowest Rollett K from 1 to 60 GHz, forward, codes 0 and 15                                                                             at least 1       1.04 (slow)                            1.32 (fast)                            extracted
+lowest Rollett K from 1 to 60 GHz, reverse, codes 0 and 15                                                                             at least 1       1.04 (slow)                            1.32 (fast)                            extracted
+lowest Rollett K from 1 to 60 GHz, idle (EN low)                                                                                       at least 1       5.13 (slow)                            6.41 (fast)                            extracted
+highest |S11 S22 - S12 S21| from 1 to 60 GHz, forward, codes 0 and 15                                                                  at most 1        0.876 (slow)                           0.914 (fast)                           extracted
+highest |S11 S22 - S12 S21| from 1 to 60 GHz, reverse, codes 0 and 15                                                                  at most 1        0.876 (slow)                           0.914 (fast)                           extracted
+highest |S11 S22 - S12 S21| from 1 to 60 GHz, idle (EN low)                                                                            at most 1        0.964 (slow)                           0.972 (fast)                           extracted
+from the DIR edge to the forward gain at 16 GHz staying within 1 dB of final (transistors)                                             at most 10 ns    5.06 (fast)                            8.12 (slow)                            extracted
+from the DIR edge to the reverse gain at 16 GHz staying within 1 dB of final (transistors)                                             at most 10 ns    4.84 (fast)                            7.83 (slow)                            extracted
+largest peak-to-peak voltage at either port over the last 5 ns of an undriven window after each toggle (transistors)                   at most 1 mV     0.00879 (tt)                           0.0468 (slow)                          extracted
+settled 16 GHz tone gain A to B after a toggle, whole circuit at the trimmed code (transistors)                                        7.5 to 10.5 dB   8.85 (tt)                              8.85 (tt)                              extracted
+settled 16 GHz tone gain B to A after a toggle, whole circuit at the trimmed code (transistors)                                        7.5 to 10.5 dB   8.92 (tt)                              8.92 (tt)                              extracted
+settled 16 GHz tone gain A to B after a toggle, whole circuit at the trimmed code (transistors)                                        7.5 to 10.5 dB   8.61 (fast)                            9.01 (slow)                            extracted
+settled 16 GHz tone gain B to A after a toggle, whole circuit at the trimmed code (transistors)                                        7.5 to 10.5 dB   8.68 (fast)                            9.08 (slow)                            extracted
+mean emitter current of the idle npn13G2 with -11 dBm available at 16 GHz on the active input, code 15                                 at most 1 uA     0.00516 (fast)                         0.154 (slow)                           extracted
+peak collector-emitter voltage of the active npn13G2 under the same drive, below the kit's minimum BVcbo (base held at low impedance)  at most 3.8 V    1.59 (slow)                            1.76 (fast)                            extracted
+peak reverse emitter-base voltage of the idle npn13G2 under the same drive, below the kit's minimum BVebo                              at most 1 V      0.271 (slow)                           0.282 (fast)                           extracted
+supply power, forward, code 15, from a transient (schematic)                                                                           at most 27 mW    6.93 (tt)                              6.93 (tt)                              extracted
+supply power, reverse, code 15, from a transient (schematic)                                                                           at most 27 mW    6.93 (tt)                              6.93 (tt)                              extracted
+model S21 and S12 at 16 GHz against the transistors, at the trimmed code, larger direction                                             at most 0.5 dB   0.0014 (fast)                          0.0054 (slow)                          model, extracted
+output 1 dB compression at 16 GHz at the trimmed code, lower direction (model) (stretch)                                               at least -2 dBm  0.302 (slow)                           8.43 (fast)                            model
+largest current that both stages carry at the same time during either handover, averaged over one tone period (transistors)            at most 10 uA    2.27 (fast)                            3.03 (slow)                            extracted
+old ON_F below 10 % to new ON_R above 10 %, 100 fF loads (transistors)                                                                 at least 0.4 ns  0.955 (fast)                           1.34 (slow)                            extracted
+old ON_R below 10 % to new ON_F above 10 %, 100 fF loads (transistors)                                                                 at least 0.4 ns  0.934 (fast)                           1.33 (slow)                            extracted
+DIR at 50 % to ON_F at 90 %, 100 fF loads (transistors)                                                                                at most 3 ns     1.99 (fast)                            2.68 (slow)                            extracted
+DIR at 50 % to ON_R at 90 %, 100 fF loads (transistors)                                                                                at most 3 ns     1.76 (fast)                            2.44 (slow)                            extracted
+largest of min(ON_F, ON_R) over both toggles and an EN low window (transistors)                                                        at most 0.15 V   0.00214 (slow)                         0.00229 (fast)                         extracted
+=====================================================================================================================================  ===============  =====================================  =====================================  ================
+
+Trim steps
+----------
+
+Gain at 16 GHz in dB for every code at each corner, 27 C and 1.5 V, from the trim bench
+of the same run (the clean-clone CI run of commit 2936778 on 2026-12-20).
+
+====  ======  ======  ========  ========  ========  ========
+code  tt fwd  tt rev  slow fwd  slow rev  fast fwd  fast rev
+====  ======  ======  ========  ========  ========  ========
+0     4.70    4.70    5.39      5.39      3.64      3.64
+1     5.12    5.12    5.77      5.77      4.10      4.10
+2     5.53    5.53    6.12      6.12      4.55      4.55
+3     5.93    5.93    6.46      6.46      4.99      4.99
+4     6.31    6.31    6.79      6.78      5.41      5.41
+5     6.67    6.67    7.09      7.09      5.83      5.83
+6     7.02    7.02    7.39      7.39      6.23      6.23
+7     7.36    7.36    7.67      7.67      6.62      6.62
+8     7.68    7.68    7.93      7.93      7.00      7.00
+9     7.99    7.99    8.18      8.18      7.37      7.36
+10    8.28    8.28    8.41      8.41      7.72      7.72
+11    8.56    8.56    8.64      8.64      8.06      8.06
+12    8.82    8.82    8.85      8.85      8.38      8.38
+13    9.08 *  9.08 *  9.05 *    9.05 *    8.70      8.70
+14    9.32    9.32    9.24      9.24      9.00 *    9.00 *
+15    9.55    9.54    9.42      9.42      9.28      9.28
+====  ======  ======  ========  ========  ========  ========
+
+The trimmed code of each corner is marked *. Step and span at each corner:
+
+- tt: code 13, largest step 0.42 dB, span 4.84 dB
+- slow: code 13, largest step 0.37 dB, span 4.02 dB
+- fast: code 14, largest step 0.46 dB, span 5.64 dB
+
+Model against transistors
+-------------------------
+
+From the model bench of the same run (the clean-clone CI run of commit 2936778 on 2026-12-20), at each corner's own supply and
+temperature. The gain is the model's, forward then reverse, at the trimmed code. The
+errors are the larger direction's, and the P1dB the lower direction's. The IPTAT pin
+voltage is the transistors' with the bench's reference sink.
+
+======  ====  ==========  ===============  ==============  ================  =================  =======================  =========
+corner  code  gain (dB)   error at 16 GHz  error 8-24 GHz  error over codes  output P1dB model  output P1dB transistors  IPTAT pin
+======  ====  ==========  ===============  ==============  ================  =================  =======================  =========
+tt      13    9.08, 9.08  0.003 dB         0.003 dB        0.003 dB          6.79 dBm           6.82 dBm                 0.531 V
+slow    13    9.25, 9.25  0.005 dB         0.011 dB        0.006 dB          0.30 dBm           0.33 dBm                 0.404 V
+fast    14    8.85, 8.85  0.001 dB         0.002 dB        0.002 dB          8.43 dBm           8.46 dBm                 0.664 V
+======  ====  ==========  ===============  ==============  ================  =================  =======================  =========
+
 .. end generated results
 
 Verilog-A model
@@ -125,7 +242,7 @@ Gain at 16 GHz for every code at the typical corner, from the trim search of ``m
 
 Base bias nodes and collector currents of both stages while DIR toggles at 2, 22, 42 and 57 ns
 with a 16 GHz tone until 42 ns, from ``make plots``. The old stage is off about 2 ns after the
-edge, and the new one starts cold and settles within 1 dB in @@SETTLE_TT@@.
+edge, and the new one starts cold and settles within 1 dB in 6.2 ns.
 
 .. image:: layout_core.png
 

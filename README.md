@@ -59,10 +59,11 @@ Every row of the macro runs on the extracted core (capacitance only, the control
 schematic leaf), with self-heating on, at tt (1.5 V, 27 C), slow (ss and wcs, 1.425 V,
 -40 C) and fast (ff and bcs, 1.575 V, 85 C), and the trim rows also over 8 mismatch samples
 a corner. The figures are from the sign-off run `signoff run signoff/bidiramp.toml` that
-`bash .ci/run` made on a clean clone on 2026-12-20 (at commit 546e2b6; the commits after it up to d897698 changed only ngspice's
-operating-point options and documents); that run's
-`build/signoff/bidiramp/spec/table.md` holds every row. It ends in SIGNOFF OPEN with 43 of 45
-items met; the two open items stand in `signoff/pending`.
+`bash .ci/run` made on a clean clone of commit 2936778 on 2026-12-20; that run's
+`build/signoff/bidiramp/spec/table.md` holds every row, and `doc/datasheet.rst` gives each
+row's spread with its corner and source, the trim steps per corner and the model against the
+transistors, all from the same run. It ends in SIGNOFF OPEN with 44 of 45 items met; the open
+item stands in `signoff/pending`.
 
 | row | limit | tt | worst of tt, slow, fast and samples | status |
 |---|---|---|---|---|
@@ -86,11 +87,12 @@ items met; the two open items stand in `signoff/pending`.
 | peak Vce of the active stage | at most 3.8 V | 1.68 V | 1.76 V, fast | met |
 | peak reverse Veb of the idle stage | at most 1 V | 0.28 V | 0.28 V, fast | met |
 | supply power, code 15 | at most 27 mW | 6.93 mW | (typical only) | met |
-| group delay, half peak-to-peak (stretch) | at most 10 ps | 14.8 ps | 16.1 ps, slow | stretch, missed |
-| model agreement, output P1dB (stretch) | 0.5 dB, -2 dBm | | | pending, no model yet |
+| group delay, half peak-to-peak (stretch) | at most 10 ps | 15.4 ps | 16.1 ps, slow | stretch, missed |
+| model S21 against the transistors at 16 GHz, trimmed code (model and extracted) | at most 0.5 dB | 0.003 dB | 0.005 dB, slow | met |
+| output P1dB at 16 GHz, trimmed code (model, stretch) | at least -2 dBm | 6.79 dBm | 0.30 dBm, slow | met |
 
 The drawn core passes its own sign-off, `signoff run signoff/core.toml`, in the same run:
-zero DRC errors, an LVS match of 142 devices, and 8.1 mW of supply power on the extracted
+zero DRC errors, an LVS match of 142 devices, and 7.49 mW of supply power on the extracted
 core at code 15.
 
 Trim over the corners, from the trim bench of the same run (27 C and 1.5 V, extracted):
@@ -117,11 +119,10 @@ failure notes give the cause, the spread between corners of the reference offset
 gain slope, and `doc/crossed_corners.md` a crossing of slow transistors with fast passives
 that the bias cannot trim (listed in `signoff/pending`).
 
-The whole CI run (`bash .ci/run` on a clean clone) at commit 546e2b6 took 1777 s of wall
-time and 196 core-minutes on 8 cores. The landing run of commit d897698, which starts each
-operating point straight at gmin stepping, passed in 1037 s of wall time (its core time was not
-recorded). On 2 cores the same work would take about 100 minutes at 546e2b6's core time; this
-is an estimate from the core-minutes, not a run.
+The whole CI run (`bash .ci/run` on a clean clone of commit 2936778, with the model bench and
+the two circuit faults) took 1216 s of wall time and 130 core-minutes (7759 s of user time) on
+8 cores. On 2 cores the same work would take about 65 minutes; this is an estimate from the
+core-minutes, not a run.
 
 ## Use
 
@@ -157,7 +158,7 @@ trimmed code at each corner's own supply and temperature. It also fits the model
 corner, writes its card to `model/cards/`, fits the slope of its compression limit to the
 transistors at codes 0 and 15, checks it at one more code, and takes the output P1dB of every
 code from it. Three ngspice runs go at a time (`SWEEPS_JOBS`) for the grids, for about 21
-minutes, and the model runs take about 12 minutes before them, outside sign-off and CI. The
+minutes, and the model runs take about 15 minutes before them, outside sign-off and CI. The
 results are kept in `doc/sweeps/` and summarised in `doc/sweeps.rst`. A point whose simulation
 fails stays there with its reason, and the command then exits with status 1.
 
