@@ -55,8 +55,7 @@ VA_CODES_DECK = "benches/model_va_codes.cir"
 # Y parameter of each model term: current into port i for the voltage at port j
 TERMS = {"yaa": (0, 0), "yba": (1, 0), "yab": (0, 1), "ybb": (1, 1)}
 SUFFIX = {trim.FORWARD: "f", trim.REVERSE: "r"}
-OUTPUT_PORT = {trim.FORWARD: "rfb", trim.REVERSE: "rfa"}
-TRANSMISSION = {trim.FORWARD: (1, 0), trim.REVERSE: (0, 1)}
+PORT_NODES = ("rfa", "rfb")
 
 
 class ModelError(RuntimeError):
@@ -224,19 +223,6 @@ def tanh_fundamental(x, points=4096):
     """Fundamental amplitude of tanh(x sin t)."""
     theta = (np.arange(points) + 0.5) * math.pi / points
     return 2 / points * float(np.sum(np.tanh(x * np.sin(theta)) * np.sin(theta)))
-
-
-def tanh_compression_point(compression_db=COMPRESSION_DB):
-    """Drive x at which the fundamental of tanh(x sin t) falls compression_db below x."""
-    ratio = 10 ** (-compression_db / 20)
-    low, high = 1e-3, 10.0
-    for _ in range(80):
-        middle = 0.5 * (low + high)
-        if tanh_fundamental(middle) / middle > ratio:
-            low = middle
-        else:
-            high = middle
-    return 0.5 * (low + high)
 
 
 def tanh_ratio(drive):
@@ -509,9 +495,9 @@ def fit_parameters(blocks):
         fitted_s = y_to_s(admittance)
         measured = blocks.sparameters[direction]
         inside = (frequency >= BAND[0]) & (frequency <= BAND[1])
-        row, column = TRANSMISSION[direction]
+        source, load = ports(direction)
         quality[f"fit_gain_band_{direction}_db"] = float(np.max(np.abs(
-            db(fitted_s[inside, row, column]) - db(measured[inside, row, column]))))
+            db(fitted_s[inside, load, source]) - db(measured[inside, load, source]))))
         quality[f"fit_s_max_{direction}"] = float(np.max(np.abs(fitted_s - measured)))
     return parameters, quality
 
@@ -599,7 +585,8 @@ def read_output(path, direction, levels=LEVELS_DBM):
         waves = toggle.read_waveforms(path, ["v(rfa)", "v(rfb)"])
     except toggle.ToggleDataError as problem:
         raise ModelError(str(problem)) from None
-    return compression_curve(waves["time"], waves[f"v({OUTPUT_PORT[direction]})"], levels)
+    _, load = ports(direction)
+    return compression_curve(waves["time"], waves[f"v({PORT_NODES[load]})"], levels)
 
 
 # runs
@@ -699,18 +686,18 @@ def compare(blocks, model_results):
     for direction, (frequency, matrices, codes, curve) in zip(DIRECTIONS, model_results):
         if not np.array_equal(frequency, blocks.frequency):
             raise ModelError("the model was swept at other frequencies than the transistors")
-        row, column = TRANSMISSION[direction]
+        source, load = ports(direction)
         transistors = blocks.sparameters[direction]
-        gain_model = float(db(at_frequency(frequency, matrices[:, row, column])))
-        gain_transistors = float(db(at_frequency(frequency, transistors[:, row, column])))
+        gain_model = float(db(at_frequency(frequency, matrices[:, load, source])))
+        gain_transistors = float(db(at_frequency(frequency, transistors[:, load, source])))
         error = abs(gain_model - gain_transistors)
         errors.append(error)
         figures[f"gain_{direction}_db"] = gain_model
         figures[f"error_{direction}_db"] = error
 
         inside = (frequency >= BAND[0]) & (frequency <= BAND[1])
-        band_errors.append(float(np.max(np.abs(db(matrices[inside, row, column])
-                                                - db(transistors[inside, row, column])))))
+        band_errors.append(float(np.max(np.abs(db(matrices[inside, load, source])
+                                                - db(transistors[inside, load, source])))))
         match_errors.append(float(np.max(np.abs(matrices[inside] - transistors[inside]))))
         for code in CODES:
             if (direction, code) not in codes:

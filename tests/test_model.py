@@ -70,12 +70,12 @@ def test_odd_real_poles_are_refused():
 
 # compression
 
-def test_tanh_compression_point_by_direct_transform():
-    x = model.tanh_compression_point(1.0)
+@pytest.mark.parametrize("drive", [0.05, 0.6, 3.0])
+def test_tanh_fundamental_by_direct_transform(drive):
     time = np.arange(4096) / 4096
-    wave = np.tanh(x * np.sin(2 * np.pi * time))
+    wave = np.tanh(drive * np.sin(2 * np.pi * time))
     fundamental = 2 * abs(np.fft.rfft(wave)[1]) / time.size
-    assert 20 * math.log10(fundamental / x) == pytest.approx(-1.0, abs=1e-4)
+    assert model.tanh_fundamental(drive) == pytest.approx(fundamental, rel=1e-6)
 
 
 def test_level_amplitude_is_the_emf_for_available_power():
@@ -131,15 +131,27 @@ def test_output_p1db_needs_a_reference_and_two_steps():
         model.output_p1db([(-30.0, -21.0), (-10.0, -1.0)])
 
 
-def test_transfer_limit_gives_the_fitted_p1db():
-    # the output admittance in parallel with the load, and a drive at the limit's 1 dB point
-    load = complex(0.012, -0.004) + 1 / model.Z0
-    p1db = 6.5
-    amplitude = math.sqrt(2 * model.Z0 * 1e-3 * 10 ** (p1db / 10))
-    x1 = model.tanh_compression_point()
-    limit = amplitude * abs(load) / model.tanh_fundamental(x1)
-    output = limit * model.tanh_fundamental(x1) / abs(load)
-    assert 10 * math.log10(output ** 2 / (2 * model.Z0) / 1e-3) == pytest.approx(p1db)
+def test_limit_for_p1db_without_feedback():
+    # With no reverse transfer the output fundamental is the limiter's over the output port's
+    # admittance and the load, so the 1 dB point follows from tanh alone.
+    admittance = np.array([[0.02, 0.0], [-0.08 + 0.03j, 0.012 - 0.004j]])
+    limit = model.limit_for_p1db(admittance, trim.FORWARD, 6.5)
+    low, high = 1e-3, 10.0
+    for _ in range(80):
+        middle = 0.5 * (low + high)
+        if model.tanh_fundamental(middle) / middle > 10 ** (-1 / 20):
+            low = middle
+        else:
+            high = middle
+    amplitude = limit * model.tanh_fundamental(low) / abs(admittance[1, 1] + 1 / model.Z0)
+    assert 10 * math.log10(amplitude ** 2 / (2 * model.Z0) / 1e-3) == pytest.approx(6.5, abs=0.02)
+
+
+def test_limit_for_p1db_reverse_uses_the_other_port():
+    admittance = np.array([[0.012 - 0.004j, -0.08 + 0.03j], [0.0, 0.02]])
+    forward = np.array([[0.02, 0.0], [-0.08 + 0.03j, 0.012 - 0.004j]])
+    assert model.limit_for_p1db(admittance, trim.REVERSE, 6.5) == pytest.approx(
+        model.limit_for_p1db(forward, trim.FORWARD, 6.5), rel=1e-9)
 
 
 # simulator results
