@@ -116,9 +116,10 @@ build/model/bidiramp.osdi: model/bidiramp.va
 
 # Gain of every code over supply and temperature, and S-parameters to 60 GHz, at tt, slow and
 # fast, outside sign-off and CI. The results go to doc/sweeps/ and their summary to doc/sweeps.rst.
-# The model is fitted at each corner as in sign-off, its card kept in model/cards/, and the output
-# P1dB of every code taken from it, with the transistors at codes 0 and 15 as a check. A failed
-# point is recorded and makes the target fail after everything has run.
+# The model is fitted at each corner as in sign-off, its compression limit fitted to the
+# transistors at codes 0 and 15 and checked at code 7, its card kept in model/cards/, and the
+# output P1dB of every code taken from it. A failed point is recorded and makes the target fail
+# after everything has run.
 SWEEPS_JOBS ?= 3
 SWEEP_CORNERS := tt slow fast
 
