@@ -401,21 +401,22 @@ class Blocks:
 
 
 def fitted_two_port(parameters, direction, code=None, frequency=FREQUENCY):
-    """The model's Y matrix at one frequency from its parameters, the transfer scaled for code."""
+    """The model's Y matrices from its parameters, at one frequency or an array of them, the
+    transfer scaled for code."""
     suffix = SUFFIX[direction]
-    s = 1j * 2 * math.pi * frequency / parameters["w0"]
+    s = 1j * 2 * math.pi * np.asarray(frequency, float) / parameters["w0"]
     denominators = [(parameters[f"a0_{index}"], parameters[f"a1_{index}"])
                     for index in range(1, SECTIONS + 1)]
-    admittance = np.zeros((2, 2), complex)
+    admittance = np.zeros(s.shape + (2, 2), complex)
     for term, (row, column) in TERMS.items():
         name = f"{term}_{suffix}"
         numerators = [(parameters[f"{name}_b0_{index}"], parameters[f"{name}_b1_{index}"])
                       for index in range(1, SECTIONS + 1)]
-        admittance[row, column] = sections_response(s, denominators, numerators,
-                                                    parameters[f"{name}_d"], parameters[f"{name}_e"])
+        admittance[..., row, column] = sections_response(s, denominators, numerators,
+                                                         parameters[f"{name}_d"], parameters[f"{name}_e"])
     if code is not None:
         source, load = ports(direction)
-        admittance[load, source] *= parameters[f"scale_{suffix}_{code}"]
+        admittance[..., load, source] *= parameters[f"scale_{suffix}_{code}"]
     return admittance
 
 
@@ -445,7 +446,6 @@ def fit_parameters(blocks):
         parameters[f"a0_{index}"] = a0
         parameters[f"a1_{index}"] = a1
     order = coefficients.shape[1] - 2
-    fitted = {}
     for (direction, term), c, numerator in zip(keys, coefficients, numerators):
         name = f"{term}_{SUFFIX[direction]}"
         parameters[f"{name}_d"] = c[order]
@@ -453,7 +453,6 @@ def fit_parameters(blocks):
         for index, (b0, b1) in enumerate(numerator, start=1):
             parameters[f"{name}_b0_{index}"] = b0
             parameters[f"{name}_b1_{index}"] = b1
-        fitted[(direction, term)] = sections_response(s, denominators, numerator, c[order], c[order + 1])
 
     # Transfer scale of every code for its gain at 16 GHz, on the transistors' own two-port
     # of the fitted code, so that the fit's error at 16 GHz stays in the comparison
@@ -489,10 +488,7 @@ def fit_parameters(blocks):
     # fit quality on the transistors' own sweep
     quality = {}
     for direction in DIRECTIONS:
-        admittance = np.zeros((frequency.size, 2, 2), complex)
-        for term, (row, column) in TERMS.items():
-            admittance[:, row, column] = fitted[(direction, term)]
-        fitted_s = y_to_s(admittance)
+        fitted_s = y_to_s(fitted_two_port(parameters, direction, frequency=frequency))
         measured = blocks.sparameters[direction]
         inside = (frequency >= BAND[0]) & (frequency <= BAND[1])
         source, load = ports(direction)
