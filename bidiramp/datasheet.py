@@ -8,6 +8,7 @@ import tomllib
 from pathlib import Path
 
 from bidiramp import bench, trim
+from bidiramp.sweeps import rst_table
 
 CORNERS = ("tt", "slow", "fast")
 LIMITS = ("signoff/bidiramp.limits.toml", "signoff/bidiramp.toml")
@@ -94,7 +95,6 @@ def number(value):
 
 
 def results_table(rows, values, core=None):
-    lines = []
     header = ("figure", "limit", "least (where)", "greatest (where)", "source")
     body = []
     missing = []
@@ -109,12 +109,7 @@ def results_table(rows, values, core=None):
             about += " (stretch)"
         body.append((about, limit_text(row), f"{number(least[1])} ({least[0]})",
                      f"{number(greatest[1])} ({greatest[0]})", source_text(row, figures, core)))
-    widths = [max(len(text) for text in column) for column in zip(header, *body)]
-    rule = "  ".join("=" * width for width in widths)
-    lines += [rule, "  ".join(text.ljust(width) for text, width in zip(header, widths)).rstrip(), rule]
-    lines += ["  ".join(text.ljust(width) for text, width in zip(line, widths)).rstrip() for line in body]
-    lines.append(rule)
-    return lines, missing
+    return rst_table(header, body)[:-1], missing
 
 
 def trim_tables(run):
@@ -146,12 +141,7 @@ def trim_lines(tables):
                     text += " *"
                 cells.append(text)
         body.append(cells)
-    widths = [max(len(text) for text in column) for column in zip(header, *body)]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(text.ljust(width) for text, width in zip(header, widths)).rstrip(), rule]
-    lines += ["  ".join(text.ljust(width) for text, width in zip(cells, widths)).rstrip() for cells in body]
-    lines.append(rule)
-    lines.append("")
+    lines = rst_table(header, body)
     lines.append("The trimmed code of each corner is marked *. Step and span at each corner:")
     lines.append("")
     for corner in CORNERS:
@@ -187,11 +177,7 @@ def model_lines(run, label):
                      f"{figures['error_db']:.3f} dB", f"{figures['error_band_db']:.3f} dB",
                      f"{figures['error_codes_db']:.3f} dB", f"{figures['op1db_dbm']:.2f} dBm",
                      f"{figures['op1db_transistors_dbm']:.2f} dBm", f"{figures['iptat_v']:.3f} V"))
-    widths = [max(len(text) for text in column) for column in zip(header, *body)]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(text.ljust(width) for text, width in zip(header, widths)).rstrip(), rule]
-    lines += ["  ".join(text.ljust(width) for text, width in zip(line, widths)).rstrip() for line in body]
-    lines.append(rule)
+    lines = rst_table(header, body)[:-1]
     return ["Model against transistors",
             "-------------------------",
             "",
