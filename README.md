@@ -122,9 +122,10 @@ that the bias cannot trim (listed in `signoff/pending`).
 The whole CI run (`bash .ci/run` on a clean clone of commit 2936778, with the model bench and
 the two circuit faults) took 1216 s of wall time and 130 core-minutes (7759 s of user time) on
 8 cores. On 2 cores the same work would take about 65 minutes; this is an estimate from the
-core-minutes, not a run. A later run with the model bench listed first in the configuration
-(commit 0833b8b) took 1443 s and 157 core-minutes with the same verdict, so the bench order of
-2936778 was kept.
+core-minutes, not a run. Two later clean-clone runs gave the same verdict and figures: 1443 s
+and 157 core-minutes with the model bench listed first (commit 0833b8b), and 1390 s and 150
+core-minutes with the bench order of 2936778 (commit 07dde91), so the run time varies by about
+15 % between runs of the same work on this machine.
 
 ## Use
 
