@@ -20,9 +20,14 @@ CTRL_DECK = "benches/ctrl.cir"
 SPARAM_DECK = "benches/sparam.cir"
 POWER_DECK = "benches/power.cir"
 SWING_DECK = "benches/swing.cir"
+STAB_DECK = "benches/stab.cir"
 ECHOED_FIGURE = re.compile(r'^\s*echo\s+"(\w+) = \$&')
 TABLE_NAME = "crossed_corners.md"
 CSV_NAME = "crossed_corners.csv"
+
+# The monotonic row holds at slow, 85 C and 1.425 V only, while each crossing sweeps at its own
+# supply and temperature, so the figure is printed without its row.
+UNJUDGED = ("dac.step_min_db",)
 
 
 @dataclass
@@ -208,7 +213,7 @@ def run_trim_and_sparam(name, netlist, folder, root, python):
     run_dir = folder / "hold"
     hold_run = Run(name, "hold", "", ["code", "gain_fwd_db", "gain_rev_db"])
     trim_run = Run(name, "trim", "", ["code", "gain_fwd_db", "gain_rev_db", "step_max_db",
-                                      "span_min_db", "balance_db"])
+                                      "step_min_db", "span_min_db", "balance_db"])
     output = run_command(hold_run, [python, "-m", "bidiramp.trim", "hold", "--corner", name,
                                     "--netlist", str(netlist), "--run-dir", str(run_dir)],
                          run_dir, root)
@@ -238,6 +243,18 @@ def run_trim_and_sparam(name, netlist, folder, root, python):
     return [trim_run, hold_run, sparam_run]
 
 
+def run_dac(name, netlist, folder, root, python):
+    """Gain of every code at the corner's own supply and temperature, no search."""
+    run_dir = folder / "dac"
+    run = Run(name, "dac", "", ["step_min_db"])
+    output = run_command(run, [python, "-m", "bidiramp.trim", "sweep", "--corner", name,
+                               "--netlist", str(netlist), "--run-dir", str(run_dir)], run_dir, root)
+    if not run.error:
+        run.figures = printed_figures(output, run.expected)
+        run.error = missing_text(run)
+    return [run]
+
+
 def run_deck(name, netlist, folder, root, python, deck):
     stem = Path(deck).stem
     run_dir = folder / stem
@@ -258,7 +275,9 @@ def run_all(names, netlist, out, root, jobs, python):
     for name in names:
         folder = out / name
         tasks.append((run_trim_and_sparam, (name, netlist, folder, root, python)))
-    for deck in (SWING_DECK, POWER_DECK):
+    for name in names:
+        tasks.append((run_dac, (name, netlist, out / name, root, python)))
+    for deck in (SWING_DECK, POWER_DECK, STAB_DECK):
         for name in names:
             tasks.append((run_deck, (name, netlist, out / name, root, python, deck)))
     for name in names:
@@ -276,7 +295,7 @@ def run_all(names, netlist, out, root, jobs, python):
 
 def figure_order(runs):
     order = []
-    for bench_name in ("ctrl", "trim", "hold", "sparam", "power", "swing"):
+    for bench_name in ("ctrl", "trim", "dac", "hold", "sparam", "stab", "power", "swing"):
         for run in runs:
             if run.bench != bench_name:
                 continue
@@ -293,7 +312,8 @@ def result_lines(runs, rows, names):
     lines = []
     for figure in figure_order(runs):
         bench_name, name = figure.split(".", 1)
-        figure_rows = [row for row in rows if row.figure == figure and not row.samples]
+        figure_rows = [row for row in rows if row.figure == figure and not row.samples
+                       and figure not in UNJUDGED]
         for row in figure_rows or [None]:
             cells = {}
             for corner in names:

@@ -1,4 +1,4 @@
-"""Gain trim picker for bidiramp at 16 GHz."""
+"""Gain trim picker for bidiramp at 16 GHz, and the gain of every code at one condition."""
 
 import argparse
 import math
@@ -30,6 +30,8 @@ TRIM_DECK = "trim.cir"
 TRIM_TABLE = "trim_table.txt"
 HOLD_DECK = "hold.cir"
 HOLD_TABLE = "hold_table.txt"
+SWEEP_DECK = "sweep.cir"
+SWEEP_TABLE = "sweep_table.txt"
 
 # every deck's solver set-up, as sign-off runs it
 SETUP_LINES = ("set num_threads=1", "option method=gear reltol=1e-4")
@@ -50,6 +52,7 @@ class SearchResult:
     gain_fwd_db: float
     gain_rev_db: float
     step_max_db: float
+    step_min_db: float
     span_min_db: float
     balance_db: float
 
@@ -59,6 +62,7 @@ class SearchResult:
             "gain_fwd_db": self.gain_fwd_db,
             "gain_rev_db": self.gain_rev_db,
             "step_max_db": self.step_max_db,
+            "step_min_db": self.step_min_db,
             "span_min_db": self.span_min_db,
             "balance_db": self.balance_db,
         }
@@ -93,6 +97,40 @@ class HoldResult:
         }
 
 
+@dataclass(frozen=True)
+class SweepResult:
+    table: dict
+    vdd: float
+    temp: float
+    step_min_db: float
+    step_min_fwd_db: float
+    step_min_rev_db: float
+    step_max_db: float
+    lowest: tuple
+
+    def figures(self):
+        return {
+            "step_min_db": self.step_min_db,
+            "step_min_fwd_db": self.step_min_fwd_db,
+            "step_min_rev_db": self.step_min_rev_db,
+            "step_max_db": self.step_max_db,
+        }
+
+    def table_lines(self):
+        steps = signed_steps(self.table)
+        lines = []
+        for code in CODES:
+            line = f"code {code:2d}"
+            for direction in DIRECTIONS:
+                line += f"  {direction} {self.table[(direction, code)]:8.3f} dB"
+                line += f" {steps[direction][code - 1]:+7.3f}" if code else " " * 8
+            lines.append(line.rstrip())
+        direction, code = self.lowest
+        lines.append(f"swept at {self.vdd:g} V and {self.temp:g} C, "
+                     f"smallest step {direction} code {code} to {code + 1}")
+        return lines
+
+
 # choice rule
 
 def check_complete(table):
@@ -124,22 +162,51 @@ def choose_code(table):
     return best_code
 
 
+def signed_steps(table):
+    """g(c+1) - g(c) of each direction, listed by the lower code c."""
+    return {
+        direction: [table[(direction, code + 1)] - table[(direction, code)] for code in CODES[:-1]]
+        for direction in DIRECTIONS
+    }
+
+
 def summarize(table):
     code = choose_code(table)
-    steps = [
-        abs(table[(direction, code + 1)] - table[(direction, code)])
-        for direction in DIRECTIONS
-        for code in CODES[:-1]
-    ]
+    steps = [step for direction_steps in signed_steps(table).values() for step in direction_steps]
     spans = [table[(direction, CODES[-1])] - table[(direction, CODES[0])] for direction in DIRECTIONS]
     return SearchResult(
         code=code,
         table=dict(table),
         gain_fwd_db=table[(FORWARD, code)],
         gain_rev_db=table[(REVERSE, code)],
-        step_max_db=max(steps),
+        step_max_db=max(abs(step) for step in steps),
+        step_min_db=min(steps),
         span_min_db=min(spans),
         balance_db=table[(FORWARD, code)] - table[(REVERSE, code)],
+    )
+
+
+def summarize_sweep(table, vdd, temp):
+    """Step figures of every code at one supply and temperature.
+
+    A negative step_min_db means a code that lowers the gain. step_max_db is the
+    largest step in size, as the trim search reports it.
+    """
+    check_complete(table)
+    steps = signed_steps(table)
+    lowest = min(
+        ((steps[direction][code], direction, code) for direction in DIRECTIONS for code in CODES[:-1]),
+        key=lambda item: item[0],
+    )
+    return SweepResult(
+        table=dict(table),
+        vdd=float(vdd),
+        temp=float(temp),
+        step_min_db=lowest[0],
+        step_min_fwd_db=min(steps[FORWARD]),
+        step_min_rev_db=min(steps[REVERSE]),
+        step_max_db=max(abs(step) for direction in DIRECTIONS for step in steps[direction]),
+        lowest=lowest[1:],
     )
 
 
@@ -212,6 +279,13 @@ def read_table(path, hold=False):
     return table, held
 
 
+def read_sweep(path):
+    """The gain of every code in both directions, from a sweep run."""
+    table = read_points(path, ("sweep",))["sweep"]
+    check_complete(table)
+    return table
+
+
 # deck
 
 def resolve(path, root):
@@ -276,6 +350,16 @@ def control_block(table_name, hold_at=None):
     return lines
 
 
+def sweep_block(table_name, vdd, temp):
+    lines = [".control", *SETUP_LINES]
+    lines.append("foreach code " + " ".join(str(code) for code in CODES))
+    for direction in DIRECTIONS:
+        lines.append(f"  alterparam vdd = {vdd:g}")
+        lines += point_lines("sweep", direction, "$code", temp, table_name, "  ")
+    lines += ["end", "quit", ".endc"]
+    return lines
+
+
 def deck_text(header, netlist, macro_files, fixture, table_name, hold_at=None, control=None,
               title=None):
     """The trim deck, or with control and title the same circuit under other .control lines."""
@@ -318,7 +402,7 @@ def deck_text(header, netlist, macro_files, fixture, table_name, hold_at=None, c
     return "\n".join(lines)
 
 
-def simulate(run_dir, header, netlist, macro_files, root, fixture, command, hold_at):
+def simulate(run_dir, header, netlist, macro_files, root, fixture, command, hold_at, sweep_at=None):
     root = Path(root or Path.cwd()).resolve()
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -335,13 +419,22 @@ def simulate(run_dir, header, netlist, macro_files, root, fixture, command, hold
         if any(character.isspace() for character in str(path)):
             raise TrimError(f"{label} path {path} contains white space, which .include cannot take")
 
-    deck_name, table_name = (HOLD_DECK, HOLD_TABLE) if hold_at else (TRIM_DECK, TRIM_TABLE)
+    control = title = None
+    if sweep_at:
+        deck_name, table_name = SWEEP_DECK, SWEEP_TABLE
+        control = sweep_block(table_name, *sweep_at)
+        title = f"bidiramp gain of every code at 16 GHz, {sweep_at[0]:g} V and {sweep_at[1]:g} C"
+    elif hold_at:
+        deck_name, table_name = HOLD_DECK, HOLD_TABLE
+    else:
+        deck_name, table_name = TRIM_DECK, TRIM_TABLE
     deck = run_dir / deck_name
     table = run_dir / table_name
 
     # the deck appends to the table, so a stale one must go first
     table.unlink(missing_ok=True)
-    deck.write_text(deck_text(header, netlist, macro_files, fixture, table_name, hold_at))
+    deck.write_text(deck_text(header, netlist, macro_files, fixture, table_name, hold_at,
+                              control=control, title=title))
     ngspice.run(deck, run_dir, command)
     return table
 
@@ -378,6 +471,15 @@ def hold(run_dir, header, netlist, vdd, temp, macro_files=None, root=None, fixtu
     )
 
 
+def sweep(run_dir, header, netlist, vdd, temp, macro_files=None, root=None, fixture=None,
+          command="ngspice"):
+    """Every code in both directions at vdd and temp, with no search."""
+    sweep_at = (float(vdd), float(temp))
+    table_path = simulate(run_dir, header, netlist, macro_files, root, fixture, command, None,
+                          sweep_at)
+    return summarize_sweep(read_sweep(table_path), *sweep_at)
+
+
 # command line
 
 def number_from_environment(name):
@@ -400,9 +502,9 @@ def format_figure(name, value):
 def parse_arguments(argv):
     parser = argparse.ArgumentParser(
         prog="python3 -m bidiramp.trim",
-        description="Choose the bidiramp gain trim code at 16 GHz.",
+        description="Choose the bidiramp gain trim code at 16 GHz, hold it, or sweep every code.",
     )
-    parser.add_argument("mode", choices=("trim", "hold"))
+    parser.add_argument("mode", choices=("trim", "hold", "sweep"))
     parser.add_argument("--corner", choices=sorted(corners.ALL_CORNERS), default="tt",
                         help="process corner when SIGNOFF_HEADER is unset")
     parser.add_argument("--seed", type=int, help="mismatch seed when SIGNOFF_HEADER is unset")
@@ -425,13 +527,15 @@ def run_command(arguments):
             root / "build" / "trim")
     except (RuntimeError, ValueError) as problem:
         raise TrimError(str(problem)) from None
+
+    # hold and sweep run at the run's own supply and temperature
     if os.environ.get("SIGNOFF_HEADER"):
-        hold_at = None
-        if arguments.mode == "hold":
-            hold_at = (number_from_environment("SIGNOFF_VDD"), number_from_environment("SIGNOFF_TEMP"))
+        condition = None
+        if arguments.mode != "trim":
+            condition = (number_from_environment("SIGNOFF_VDD"), number_from_environment("SIGNOFF_TEMP"))
     else:
         corner = corners.ALL_CORNERS[arguments.corner]
-        hold_at = (corner.vdd, corner.temp)
+        condition = (corner.vdd, corner.temp)
 
     common = dict(
         macro_files=arguments.macro,
@@ -442,8 +546,11 @@ def run_command(arguments):
     if arguments.mode == "trim":
         result = search(run_dir, header, netlist, **common)
         lines = result.table_lines()
+    elif arguments.mode == "sweep":
+        result = sweep(run_dir, header, netlist, *condition, **common)
+        lines = result.table_lines()
     else:
-        result = hold(run_dir, header, netlist, *hold_at, **common)
+        result = hold(run_dir, header, netlist, *condition, **common)
         lines = result.search.table_lines()
         lines.append(f"held at {result.vdd:g} V and {result.temp:g} C")
     lines += [format_figure(name, value) for name, value in result.figures().items()]

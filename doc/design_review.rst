@@ -286,3 +286,70 @@ Found while building the model
      - The limit is a straight line in code. Sign-off fits it at the trimmed code alone, and
        ``make sweeps`` fits its slope to codes 0 and 15 and checks one more code.
      - doc/sweeps.rst.
+
+Review of the built macro
+-------------------------
+
+The macro as landed (drawn core, model, faults, sweeps, datasheet) was read by a reviewer who
+had no part in it, with the specification, the kit's model files and the logs of a
+clean-clone CI run. Six findings could be shown. The bias cell was then redesigned, and the
+fixes below are that design. Its figures come from the runs named in the design failure notes
+and the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - The DAC was not monotonic hot at low supply: every steering switch was 4 um whatever
+       its bit's weight, so at slow, 85 C and 1.425 V the MSB source sat in triode and the
+       gain fell by 0.09 dB from code 7 to code 8.
+     - high
+     - The DAC is 15 identical unit cells, each a 16.7 uA source with its own pair of 8 um
+       switches, and the full-scale DAC steering pfets are 240 um. At ss, 85 C, 1.425 V and
+       code 15 every unit source keeps 0.32 V and the fixed bank 0.31 V.
+     - Project row dac_monotonic_hot (bench dac, every code at slow, 85 C and 1.425 V).
+   * - 12
+     - The hold rows never saw a mismatch sample, and slow sample 7 held at 85 C and 1.425 V
+       kept 0.04 dB of margin.
+     - medium
+     - Finding 11, and the code trimmed at 27 C held at that point over every slow sample.
+     - Project rows hold_gain_fwd_mismatch_hot and hold_gain_rev_mismatch_hot.
+   * - 13
+     - Each direction's own reference array and 60 mV emitter offset set the direction
+       balance (0.31 dB sigma at fast, 0.66 dB in fast sample 7).
+     - medium
+     - No absolute offset any more (finding 16), and 14 reference units a direction drawn as
+       one common-centroid block with their resistors side by side. The balance is a design
+       target of +/-0.35 dB over every sample, reported and not locked.
+     - Rows trim_gain_fwd_mismatch and trim_gain_rev_mismatch; balance_db of the trim bench.
+   * - 14
+     - The model row cannot fail: each code's transfer scale is solved so that its 16 GHz gain
+       equals the transistors', and only the transfer term scales with code, so away from
+       16 GHz at code 0 the model misses by several dB.
+     - medium
+     - Open. The bias redesign leaves the model as it was; per-code bandwidth stands in
+       signoff/pending.
+     - None yet.
+   * - 15
+     - K at the crossing of fast transistors with slow passives fell to 0.928 at code 15, and
+       a centred code raises the gain at code 15 at every corner.
+     - high
+     - A 5 ohm rsil base stop between each base cap and its array, and the stability bench at
+       codes 0 and 15 at every crossing of ``make crossed``.
+     - Rows stability_k_* at the locked corners; ``make crossed`` (doc/crossed_corners.md).
+   * - 16
+     - The stage ran at exp(I R/VT) times the reference density with I a copy of IPTAT and R an
+       absolute rppd, so the code range followed the resistor corner, and slow transistors
+       with fast passives trimmed to 6.97 dB at code 15.
+     - high
+     - The reference arrays run at the stage units' density and carry a fixed current (the
+       bank plus every DAC unit that is off), so code 0 is set by the ratio of 10 stage units
+       to 14 reference units. Only the DAC units that are on flow through the 150 ohm rppd
+       between the reference and the stage's bias node, so only the step follows the sheet.
+     - Rows trim_*; ``make crossed``.

@@ -1,23 +1,24 @@
 # bda_core drawn from scratch: magic -dnull -noconsole -rcfile <kit magicrc> layout/bda_core.tcl
 
 # Device sizes as the leaf schematics give them: MOS {w l ng}, resistors and MIMs {w l},
-# npn13G2 arrays as a count of Nx=1 units.
+# npn13G2 arrays as a count of Nx=1 units. The DAC has 2^b unit cells for bit b.
 set size {
     stage_units     10
     stage_cap       {19.5 24}
     stage_res       {2 2.8}
     stage_pulldown  {4 0.45 1}
-    ref_units       30
-    ref_base_res    {0.5 5.2}
-    ref_emit_res    {4 1.69}
+    ref_units       7
+    ref_base_res    {1 2.8}
+    ref_dac_res     {8 4.35}
     ref_cap         {18.3 18.3}
-    ref_switch      {8 0.45 2}
-    steer           {160 0.45 16}
+    steer           {320 0.45 32}
+    dac_steer       {240 0.45 24}
     mirror_in       {30 1 6}
-    bank            {290 1 58}
-    dac             {{10 1 2} {20 1 4} {40 1 8} {80 1 16}}
-    dac_switch      {4 0.45 1}
-    dac_off         {4 0.45 1}
+    bank            {550 1 110}
+    dac_bits        4
+    dac_unit        {10 1 2}
+    dac_to_sum      {8 0.45 2}
+    dac_to_bank     {8 0.45 2}
     code_inv_p      {2 0.45 1}
     code_inv_n      {1 0.45 1}
     sum_off         {4 0.45 1}
@@ -232,7 +233,8 @@ proc gates_to_rails {row rails {skip {}}} {
 # Kit units in rows that share their rings, a dummy at each end of every row. Rows alternate
 # collector up and collector down from the top, so each row pair shares a base or a collector
 # strip on Metal2. The outer ring gets substrate contacts and the dummies are tied to it.
-proc npn_array {x0 ytop rows active} {
+# Without buses the caller wires every unit's collector and base itself.
+proc npn_array {x0 ytop rows active {buses 1}} {
     if {$rows % 2} { error "npn_array: rows must pair up" }
     set cols [expr {$active + 2}]
     set xs {}
@@ -251,7 +253,6 @@ proc npn_array {x0 ytop rows active} {
         foreach x [lrange $xs 1 $active] { lappend emitters [list $x [lindex $ys $r]] }
     }
 
-    # buses
     set xa [expr {[lindex $xs 1] - 0.975}]
     set xb [expr {[lindex $xs $active] + 0.975}]
     set collectors [list [list [expr {[lindex $ys 0] + 1.0}] [expr {[lindex $ys 0] + 2.9}]]]
@@ -261,19 +262,21 @@ proc npn_array {x0 ytop rows active} {
         if {$r % 2 == 0} { lappend bases $strip } else { lappend collectors $strip }
     }
     lappend collectors [list [expr {[lindex $ys end] - 2.9}] [expr {[lindex $ys end] - 1.0}]]
-    foreach strip [concat $collectors $bases] {
-        lassign $strip y1 y2
-        rect metal2 $xa $y1 $xb $y2
-    }
 
-    # Vias straight onto each unit's collector and base bars: no Metal1 between the bars, so
-    # the buses do not run over the shared rings
-    for {set r 0} {$r < $rows} {incr r} {
-        set yc [lindex $ys $r]
-        set s [expr {$r % 2 ? -1 : 1}]
-        foreach xc [lrange $xs 1 $active] {
-            via 1 [expr {$xc - 0.85}] [expr {$yc + $s * 1.03}] [expr {$xc + 0.85}] [expr {$yc + $s * 1.25}]
-            via 1 [expr {$xc - 0.8}] [expr {$yc - $s * 1.02}] [expr {$xc + 0.8}] [expr {$yc - $s * 1.24}]
+    # Buses with vias straight onto each unit's collector and base bars: no Metal1 between the
+    # bars, so the buses do not run over the shared rings
+    if {$buses} {
+        foreach strip [concat $collectors $bases] {
+            lassign $strip y1 y2
+            rect metal2 $xa $y1 $xb $y2
+        }
+        for {set r 0} {$r < $rows} {incr r} {
+            set yc [lindex $ys $r]
+            set s [expr {$r % 2 ? -1 : 1}]
+            foreach xc [lrange $xs 1 $active] {
+                via 1 [expr {$xc - 0.85}] [expr {$yc + $s * 1.03}] [expr {$xc + 0.85}] [expr {$yc + $s * 1.25}]
+                via 1 [expr {$xc - 0.8}] [expr {$yc - $s * 1.02}] [expr {$xc + 0.8}] [expr {$yc - $s * 1.24}]
+            }
         }
     }
 
@@ -311,8 +314,7 @@ proc array_height {rows} {
 
 # ---------------------------------------------------------------------------------------------
 # floorplan of a stage row, left to right: port strap, base cap, base resistor, base bar, the
-# array, the collector bar under the other port's strap. The reference array sits over the
-# stage array in rows of the same width.
+# array, the collector bar under the other port's strap
 set stage_rows 2
 
 proc plan_stage_row {} {
@@ -320,11 +322,6 @@ proc plan_stage_row {} {
         set rows $stage_rows
         set active [expr {[size stage_units] / $rows}]
         if {$active * $rows != [size stage_units]} { error "stage units do not fill $rows rows" }
-        set ref_active $active
-        set ref_rows [expr {[size ref_units] / $ref_active}]
-        if {$ref_active * $ref_rows != [size ref_units] || $ref_rows % 2} {
-            error "reference units do not fill an even number of rows of $ref_active"
-        }
         lassign [size stage_cap] cap_w cap_l
         lassign [size stage_res] res_w res_l
         set array_w [expr {5.8 * ($active + 2) + 0.5}]
@@ -344,26 +341,21 @@ proc plan_stage_row {} {
         # bottom edge, because below it lies the other half's array.
         set cap_y1 [expr {max(0.8, (0.8 + $array_top - $cap_l) / 2.0)}]
         set cap_y2 [expr {$cap_y1 + $cap_l}]
-        if {$array_x + 2.2 > $::x_on_r - 0.45} {
-            error "stage row too wide on the cap side: the reference emitter route meets the crossings"
-        }
-        set ref_top [expr {$array_top - 0.5 + [array_height $ref_rows]}]
     }
 }
 
-# level A, beside and above the stage: Metal2 rails under the steering row, Metal3 gate rails
-# over it
+# level A, above the stage: Metal2 rails under the steering row, Metal3 gate rails over it
 proc plan_level_a {} {
     uplevel #0 {
         set rail_base [expr {max(21.9, $cap_y2 + 1.1)}]
         set rail_a {}
         set k 0
-        foreach net {VDD BANK SUM VREF EF VSS} {
+        foreach net {VDD BANK SUM C VREF} {
             lappend rail_a $net [expr {$rail_base + 0.7 * $k}]
             incr k
         }
-        set row_a [expr {[dict get $rail_a VSS] + 1.2}]
-        set steer_w [lindex [fingers [size steer]] 0]
+        set row_a [expr {[dict get $rail_a VREF] + 1.2}]
+        set steer_w [expr {max([lindex [fingers [size steer]] 0], [lindex [fingers [size dac_steer]] 0])}]
         set gate_a [expr {$row_a + $steer_w + 0.9}]
         set ::rails_a {}
         foreach {net y} $rail_a { dict set ::rails_a $net [list $y [expr {$y + 0.4}]] }
@@ -459,132 +451,54 @@ proc stage_row {} {
     return [dict create array $a yc $yc ye $ye]
 }
 
-# reference array over the stage array, its base resistor, emitter resistor, steering pfet and
-# bias switch, on the level A rails
+# Steering pfets of one half on the level A rails, both gated by ONB: the bank into the
+# reference collectors (BANK to C) and the DAC sum into the reference (SUM to VREF). Well ties
+# at both ends and between the two.
 proc level_a {} {
-    global xL xR array_x array_x2 array_top ref_top ref_rows ref_active res_x row_a
+    global xL row_a
     set rails $::rails_a
-    set x1 $array_x
-    set a [npn_array $x1 $ref_top $ref_rows $ref_active]
-
-    # Metal2 rails from the left edge; VREF runs on to its bar beside the array
-    foreach net {VDD BANK SUM EF VSS} {
-        lassign [dict get $rails $net] y1 y2
-        rect metal2 [expr {$xL + 1.0}] $y1 [expr {$x1 - 2.8}] $y2
-    }
-    lassign [dict get $rails VREF] y1 y2
-    rect metal2 [expr {$xL + 1.0}] $y1 [expr {$x1 - 0.4}] $y2
-    lassign [dict get $rails VSS] y1 y2
-    via 1 [expr {$x1 - 3.3}] $y1 [expr {$x1 - 2.8}] $y2
-    rect metal1 [expr {$x1 - 3.3}] $y1 [expr {$x1 + 0.38}] $y2
-
-    # collectors (VREF) to the bar at the left
-    set ys {}
-    foreach strip [dict get $a collectors] {
-        lassign $strip y1 y2
-        rect metal2 [expr {$x1 - 1.4}] $y1 [dict get $a xa] $y2
-        lappend ys $y1 $y2
-    }
-    set ys [lsort -real $ys]
-    set vref_bottom [expr {min([lindex $ys 0], [lindex [dict get $rails VREF] 0])}]
-    set vref_top [lindex $ys end]
-
-    # base: strips joined on Metal3 over the dummy column, taken from the strip nearest the
-    # base resistor to its head; the resistor runs up to VREF
-    lassign [size ref_base_res] w l
-    lassign [rppd [expr {$x1 - 2.3}] [expr {$row_a + 0.2}] $w $l] y_base y_vref
-    set ys {}
-    set near {}
-    foreach strip [dict get $a bases] {
-        lassign $strip yb1 yb2
-        rect metal2 [expr {$x1 - 0.15}] $yb1 [dict get $a xa] $yb2
-        via 2 [expr {$x1 - 0.15}] [expr {$yb1 + 0.1}] [expr {$x1 + 0.8}] [expr {$yb2 - 0.1}]
-        lappend ys $yb1 $yb2
-        set d [expr {abs(($yb1 + $yb2) / 2.0 - $y_base)}]
-        if {$near eq {} || $d < [lindex $near 0]} { set near [list $d $yb1 $yb2] }
-    }
-    set ys [lsort -real $ys]
-    rect metal3 [expr {$x1 - 0.15}] [expr {[lindex $ys 0] + 0.1}] [expr {$x1 + 0.8}] [expr {[lindex $ys end] - 0.1}]
-    lassign $near d yb1 yb2
-    rect metal3 [expr {$x1 - 2.3}] [expr {$yb1 + 0.1}] [expr {$x1 - 0.15}] [expr {$yb2 - 0.1}]
-    set yb [expr {$y_base > $yb2 ? $yb1 + 0.1 : $yb2 - 0.1}]
-    rect metal3 [expr {$x1 - 2.3}] [expr {$y_base - 0.2}] [expr {$x1 - 2.3 + $w}] $yb
-    stack 1 3 [expr {$x1 - 2.3}] [expr {$y_base - 0.2}] [expr {$x1 - 2.3 + $w}] [expr {$y_base + 0.2}]
-    via 1 [expr {$x1 - 2.3}] [expr {$y_vref - 0.2}] [expr {$x1 - 2.3 + $w}] [expr {$y_vref + 0.2}]
-    rect metal2 [expr {$x1 - 2.3}] [expr {$y_vref - 0.2}] [expr {$x1 - 0.4}] [expr {$y_vref + 0.2}]
-    set vref_top [expr {max($vref_top, $y_vref + 0.2)}]
-    rect metal2 [expr {$x1 - 1.4}] $vref_bottom [expr {$x1 - 0.4}] $vref_top
-
-    # emitters (EF): a plate over each row pair, the plates joined by a spine over the left
-    # dummies. One plate over the whole array would need Metal3 slits.
-    set ys [dict get $a ys]
-    for {set r 0} {$r < $ref_rows} {incr r 2} {
-        rect metal3 [expr {$x1 + 1.5}] [expr {[lindex $ys [expr {$r + 1}]] - 1.5}] \
-            [expr {$array_x2 - 0.3}] [expr {[lindex $ys $r] + 1.5}]
-    }
-    set ye1 [expr {[lindex $ys end] - 1.5}]
-    set ye2 [expr {[lindex $ys 0] + 1.5}]
-    rect metal3 [expr {$x1 + 1.5}] $ye1 [expr {$x1 + 3.2}] $ye2
-    foreach e [dict get $a emitters] {
-        lassign $e x y
-        via 2 [expr {$x - 0.82}] [expr {$y - 0.66}] [expr {$x + 0.82}] [expr {$y + 0.66}]
-    }
-
-    # steering pfet (BANK to VREF, gate ONB) with its well tie, then the bias switch
-    # (SUM to EF, gate ON) and the emitter resistor
+    lassign [dict get $rails VDD] v1 v2
     set x [expr {$xL + 1.0}]
-    lassign [fingers [size steer]] w l nf
-    tap n $x $row_a [expr {$x + 0.4}] [expr {$row_a + $w}]
-    lassign [dict get $rails VDD] y1 y2
-    rect metal1 [expr {$x + 0.05}] $y1 [expr {$x + 0.35}] [expr {$row_a + 0.1}]
-    via 1 [expr {$x + 0.05}] $y1 [expr {$x + 0.35}] $y2
-    set strips {}
-    for {set i 0} {$i <= $nf} {incr i} { lappend strips [expr {$i % 2 ? "VREF" : "BANK"}] }
-    set steer [fets p [expr {$x + 1.1}] $row_a $w $l $strips [lrepeat $nf ONB]]
-    rect nwell [expr {$x - 0.62}] [expr {$row_a - 0.62}] [expr {[dict get $steer x2] + 0.62}] [expr {$row_a + $w + 0.62}]
-    strips_to_rails $steer $rails
-    gates_to_rails $steer $rails
+    set ties [list $x]
+    foreach key {steer dac_steer} nets {{BANK C} {SUM VREF}} {
+        lassign [fingers [size $key]] w l nf
+        set strips {}
+        for {set i 0} {$i <= $nf} {incr i} { lappend strips [lindex $nets [expr {$i % 2}]] }
+        set f [fets p [expr {$x + 1.1}] $row_a $w $l $strips [lrepeat $nf ONB]]
+        strips_to_rails $f $rails
+        gates_to_rails $f $rails
+        set x [expr {[dict get $f x2] + 0.7}]
+        lappend ties $x
+    }
+    set x2 [expr {$x + 0.4}]
+    foreach xt $ties {
+        tap n $xt $row_a [expr {$xt + 0.4}] [expr {$row_a + $::steer_w}]
+        rect metal1 [expr {$xt + 0.05}] $v1 [expr {$xt + 0.35}] [expr {$row_a + 0.1}]
+        via 1 [expr {$xt + 0.05}] $v1 [expr {$xt + 0.35}] $v2
+    }
+    rect nwell [expr {$xL + 0.38}] [expr {$row_a - 0.62}] [expr {$x2 + 0.62}] [expr {$row_a + $::steer_w + 0.62}]
 
-    set x [expr {[dict get $steer x2] + 1.3}]
-    lassign [fingers [size ref_switch]] w l nf
-    set strips {}
-    for {set i 0} {$i <= $nf} {incr i} { lappend strips [expr {$i % 2 ? "SUM" : "EF"}] }
-    set switch [fets n $x $row_a $w $l $strips [lrepeat $nf ON]]
-    strips_to_rails $switch $rails
-    gates_to_rails $switch $rails
+    foreach net {VDD BANK SUM C VREF} {
+        lassign [dict get $rails $net] y1 y2
+        rect metal2 [expr {$xL + 1.0}] $y1 $x2 $y2
+    }
 
-    set x [expr {[dict get $switch x2] + 0.9}]
-    lassign [size ref_emit_res] w l
-    lassign [rppd $x [expr {$row_a + 0.43}] $w $l] y_ef y_vss
-    lassign [dict get $rails EF] y1 y2
-    rect metal1 [expr {$x + 0.1}] $y1 [expr {$x + 0.4}] $y_ef
-    via 1 [expr {$x + 0.1}] $y1 [expr {$x + 0.4}] $y2
-    via 1 [expr {$x + $w - 0.5}] [expr {$y_vss - 0.13}] [expr {$x + $w - 0.1}] [expr {$y_vss + 0.13}]
-    lassign [dict get $rails VSS] y1 y2
-    rect metal2 [expr {$x + $w - 0.5}] $y1 [expr {$x + $w - 0.1}] [expr {$y_vss + 0.13}]
-    set x_ef [expr {$x + 1.0}]
-    lassign [dict get $rails EF] y1 y2
-    if {$ye1 > $y1 || $ye2 < $y2} { error "emitter rail misses the reference array's spine" }
-    stack 2 4 $x_ef $y1 [expr {$x_ef + 0.6}] $y2
-    rect metal4 $x_ef $y1 [expr {$x1 + 2.2}] $y2
-    via 3 [expr {$x1 + 1.6}] $y1 [expr {$x1 + 2.2}] $y2
-
-    # gate rails to the left edge, where ON and ONB are labelled
+    # gate rails from the left edge, where ON and ONB are labelled
     foreach net {ONB ON} {
         lassign [dict get $rails $net] y1 y2
-        rect metal3 $xL $y1 [expr {$res_x + 1.4}] $y2
+        rect metal3 $xL $y1 $x2 $y2
     }
-    return [dict create array $a vref_top $vref_top]
+    return [dict create x2 $x2]
 }
 
-# vertical plan of the upper half, which the lower half follows: level A, the mirror array, the
-# logic, the header rails and row, and the outer edge with the supply steps
+# Vertical plan of the upper half, which the lower half follows: level A, the mirror array, the
+# logic with the DAC, the header rails and row, and the outer edge with the supply steps. The
+# header's keeper lies under its rails, so the DAC row keeps 2 um clear of them.
 proc plan_vertical {} {
     uplevel #0 {
-        set ref_res_top [expr {$row_a + 0.2 + [lindex [size ref_base_res] 1] + 0.43}]
-        set mirror_y [expr {max($row_a + $steer_w + 1.86, $ref_top + 1.2, $ref_res_top + 0.5)}]
+        set mirror_y [expr {$row_a + $steer_w + 2.5}]
         set logic_y [expr {$mirror_y + [mirror_height] + 0.7}]
-        set hdr_vc [expr {max($logic_y + [logic_height] + 0.4, \
+        set hdr_vc [expr {max($logic_y + [logic_height] + 2.0, \
             max($array_top, $cap_y2 + 0.6) + 0.9 + [lindex [size header_cap] 1])}]
         set hdr_row [expr {$hdr_vc + 4.0}]
         set band_top [expr {max($hdr_vc + 34.0, $hdr_vc + 8.5 + [lindex [size mirror_cap] 1], \
@@ -696,8 +610,8 @@ proc header {} {
 }
 
 # decoupling MIM, reference MIM, keeper, and the supply and control spines of one half
-proc half_rest {hdr la} {
-    global xL xR array_x ref_top hdr_vc band_top
+proc half_rest {hdr stage} {
+    global xL xR array_x hdr_vc band_top
 
     # header decoupling: Metal5 (VSS) over level A and the mirror, top plate (VC) to the left
     # gap, where the header's VC rail comes up, and out to the right edge
@@ -725,23 +639,25 @@ proc half_rest {hdr la} {
     rect metal1 [expr {$x_vdd - 0.13}] [expr {$yk + 0.02}] [expr {$x_vdd + 0.13}] $r2
     via 1 [expr {$x_vdd - 0.13}] $r1 [expr {$x_vdd + 0.13}] $r2
 
-    # reference MIM over the driver, top plate (VREF) fed on Metal4 from the bar of level A
+    # reference MIM over the driver, top plate (VREF) fed on Metal4 from the level A rail
     lassign [size ref_cap] w l
     set rx [expr {$xR - 0.9 - $w}]
     set ry [expr {$hdr_vc + 3.6}]
     mim $rx $ry $w $l
     set xv [expr {$array_x - 1.2}]
-    set yv [expr {$ref_top - 3.46}]
-    stack 2 4 [expr {$array_x - 1.4}] [expr {$yv - 0.9}] [expr {$array_x - 0.4}] $yv
-    rect metal4 $xv [expr {$yv - 0.9}] [expr {$xv + 0.6}] [expr {$ry + 1.0}]
+    lassign [dict get $::rails_a VREF] v1 v2
+    stack 2 4 $xv $v1 [expr {$xv + 0.6}] $v2
+    rect metal4 $xv $v1 [expr {$xv + 0.6}] [expr {$ry + 1.0}]
     set xs2 [expr {$rx - 4.0}]
     rect metal4 $xv [expr {$ry + 0.4}] [expr {$xs2 + 1.5}] [expr {$ry + 1.0}]
     stack 4 6 $xs2 [expr {$ry + 0.4}] [expr {$xs2 + 1.5}] [expr {$ry + 2.0}]
     rect metal6 [expr {$xs2 - 0.45}] [expr {$ry + 0.4}] [expr {$rx + 1.0}] [expr {$ry + 2.45}]
 
-    # VSS spine at the right edge: bottom plates, driver and level A
+    # VSS spine at the right edge: bottom plates, driver and the stage array's ring
+    set a [dict get $stage array]
+    set yr [expr {[dict get $a y2] - 0.38}]
     set xv1 [expr {$xR - 1.6}]
-    rect metal4 $xv1 [expr {$ref_top - 3.0}] [expr {$xR - 0.6}] $band_top
+    rect metal4 $xv1 $yr [expr {$xR - 0.6}] $band_top
     for {set y [expr {$cy + 1.0}]} {$y < $cy + $l - 2.0} {set y [expr {$y + 4.0}]} {
         via 4 $xv1 $y [expr {$xR - 0.6}] [expr {$y + 1.0}]
     }
@@ -749,10 +665,8 @@ proc half_rest {hdr la} {
     lassign [dict get $hdr drails VSS] y1 y2
     rect metal2 [dict get $hdr xd2] $y1 [expr {$xR - 0.6}] $y2
     stack 2 4 $xv1 $y1 [expr {$xR - 0.6}] $y2
-    set a [dict get $la array]
-    set yr [expr {$ref_top - 2.4}]
-    rect metal1 [expr {[dict get $a x2] - 0.38}] $yr [expr {$xR - 0.6}] [expr {$yr + 0.6}]
-    stack 1 4 $xv1 $yr [expr {$xR - 0.6}] [expr {$yr + 0.6}]
+    rect metal1 [expr {[dict get $a x2] - 0.38}] $yr [expr {$xR - 0.6}] [expr {$yr + 0.8}]
+    stack 1 4 $xv1 $yr [expr {$xR - 0.6}] [expr {$yr + 0.8}]
 
     # VDD spine at the left edge: level A, header and driver
     set xv2 [expr {$xL + 0.3}]
@@ -796,7 +710,7 @@ proc half {} {
     set s [stage_row]
     set la [level_a]
     set hdr [header]
-    set rest [half_rest $hdr $la]
+    set rest [half_rest $hdr $s]
     return [dict create stage $s level_a $la header $hdr rest $rest]
 }
 
@@ -823,50 +737,46 @@ proc unit_order {counts n} {
 
 proc mirror_units {} {
     lassign [fingers [size mirror_in]] w l n_in
-    set nets [list IPTAT BANK]
-    set counts [list $n_in [lindex [fingers [size bank]] 2]]
-    foreach entry [concat [list [size bank]] [size dac]] {
-        lassign [fingers $entry] wd ld
-        if {abs($wd - $w) > 1e-6 || abs($ld - $l) > 1e-6} {
-            error "mirror, bank and DAC fingers must share one size ($w by $l um)"
-        }
+    lassign [fingers [size bank]] wb lb n_bank
+    if {abs($wb - $w) > 1e-6 || abs($lb - $l) > 1e-6} {
+        error "mirror and bank fingers must share one size ($w by $l um)"
     }
-    foreach entry [size dac] bit [lsearch -all [size dac] *] {
-        lappend nets D$bit
-        lappend counts [lindex [fingers $entry] 2]
-    }
+    set nets {IPTAT BANK}
+    set counts [list $n_in $n_bank]
     foreach c $counts {
         if {$c % 2} { error "every mirror device needs an even finger count" }
     }
     set n [expr {[tcl::mathop::+ {*}$counts] / 2}]
     set blocks [expr {($n / 2) * (2 * ($l + 0.38) + 0.54) + 4.0 > $::W ? 2 : 1}]
-    set spare [expr {(2 * $blocks - $n % (2 * $blocks)) % (2 * $blocks)}]
-    if {$spare > 1} { error "mirror rows are $spare fingers short, more than one dummy can fill" }
-    return [list $w $l $nets $counts $blocks $spare]
+    return [list $w $l $nets $counts $blocks]
 }
+
+# the channel rails of a mirror block from the bottom: the upper row's on _a, the lower row's
+# on _b, BANK shared in the middle
+set mirror_rails {VDD_b IPTAT_b BANK IPTAT_a VDD_a}
 
 # height of the mirror array from its lowest tie to its highest
 proc mirror_height {} {
-    lassign [mirror_units] w l nets counts blocks spare
-    set rails [expr {2 * [llength $nets] + 1}]
-    return [expr {$blocks * (2 * $w + 0.7 * $rails + 4.0) - 0.3}]
+    lassign [mirror_units] w l nets counts blocks
+    return [expr {$blocks * (2 * $w + 0.7 * [llength $::mirror_rails] + 4.0) - 0.3}]
 }
 
-# Units for the mirror input, the bank and the DAC bits, all one finger size, in rows that
-# are laid out so that the lower half is the upper half turned about the array centre. Each
-# finger has its own drain strip and shares its source with its island neighbour. Two rows
-# face a channel of rails; a second pair of rows is used when one pair is wider than the core.
-# Where the units do not fill the rows, the rows end in dummy fingers.
+# Units for the mirror input and the bank, both one finger size, in rows that are laid out so
+# that the lower half is the upper half turned about the array centre. Each finger has its own
+# drain strip and shares its source with its island neighbour. Two rows face a channel of
+# rails; a second pair of rows is used when one pair is wider than the core. Where the units do
+# not fill the rows, the rows end in dummy fingers.
 proc mirror_array {y0} {
-    lassign [mirror_units] w l nets counts blocks spare
+    lassign [mirror_units] w l nets counts blocks
     set half [lmap c $counts {expr {$c / 2}}]
     set n [tcl::mathop::+ {*}$half]
-    set upper [concat [lmap i [unit_order $half $n] {lindex $nets $i}] [lrepeat $spare DUMMY]]
-    incr n $spare
-    set per_row [expr {$n / $blocks}]
+    set upper [lmap i [unit_order $half $n] {lindex $nets $i}]
+    set units [expr {($n + $blocks - 1) / $blocks}]
+    set per_row [expr {$units + $units % 2}]
     set rows {}
     for {set r 0} {$r < $blocks} {incr r} {
-        lappend rows [lrange $upper [expr {$r * $per_row}] [expr {($r + 1) * $per_row - 1}]]
+        set row [lrange $upper [expr {$r * $units}] [expr {($r + 1) * $units - 1}]]
+        lappend rows [concat $row [lrepeat [expr {$per_row - [llength $row]}] DUMMY]]
     }
     foreach row [lreverse $rows] { lappend rows [lreverse $row] }
 
@@ -876,9 +786,7 @@ proc mirror_array {y0} {
     set span [expr {$islands * $pitch - 0.24}]
     set xa [expr {-$span / 2.0}]
     set xe [expr {$xa + $span}]
-    set bits [lrange $nets 2 end]
-    set jumps [expr {[llength $bits] + ($blocks > 1 ? 1 : 0)}]
-    set x_rails [expr {$xe + 0.6 + 0.51 * $jumps}]
+    set x_rails [expr {$xe + 0.6 + ($blocks > 1 ? 0.51 : 0)}]
     if {$xa - 1.0 < $::xL || $x_rails > $::xR - 0.2} { error "mirror array wider than the core" }
 
     # blocks from the bottom: each a lower row, its channel and an upper row
@@ -887,7 +795,7 @@ proc mirror_array {y0} {
     for {set k 0} {$k < $blocks} {incr k} {
         set top_row [lindex $rows [expr {2 * $blocks - 2 - 2 * $k}]]
         set bottom_row [lindex $rows [expr {2 * $blocks - 1 - 2 * $k}]]
-        set rails [mirror_block $y $w $l $xa $xe $x_rails $pitch $islands $top_row $bottom_row $bits]
+        set rails [mirror_block $y $w $l $xa $xe $x_rails $pitch $islands $top_row $bottom_row]
         lappend all_rails $rails
         set y [expr {[dict get $rails top] + 1.65}]
     }
@@ -910,23 +818,14 @@ proc mirror_array {y0} {
         }
     }
 
-    # every rail of one net joined at the right end
-    set xj [expr {$xe + 0.5}]
-    foreach net [concat BANK $bits] {
-        set ys {}
-        foreach rails $all_rails {
-            foreach name [list ${net}_a ${net}_b $net] {
-                if {[dict exists $rails $name]} { lappend ys [dict get $rails $name] }
-            }
-        }
-        if {[llength $ys] > 1} {
-            set ys [lsort -real -index 0 $ys]
-            rect metal3 $xj [lindex $ys 0 0] [expr {$xj + 0.3}] [lindex $ys end 1]
-            foreach r $ys { via 2 $xj [lindex $r 0] [expr {$xj + 0.3}] [lindex $r 1] }
-            set xj [expr {$xj + 0.51}]
-        }
+    # the BANK rails of all blocks joined at the right end
+    if {$blocks > 1} {
+        set xj [expr {$xe + 0.5}]
+        set ys [lsort -real -index 0 [lmap rails $all_rails {dict get $rails BANK}]]
+        rect metal3 $xj [lindex $ys 0 0] [expr {$xj + 0.3}] [lindex $ys end 1]
+        foreach r $ys { via 2 $xj [lindex $r 0] [expr {$xj + 0.3}] [lindex $r 1] }
     }
-    return [dict create rails [lindex $all_rails end] xa $xa xe $xe xg $xg top $top bits $bits]
+    return [dict create rails [lindex $all_rails end] xa $xa xe $xe xg $xg top $top]
 }
 
 # Two fingers on a shared VDD source, their gate bar on the given side. A dummy finger gets
@@ -960,16 +859,11 @@ proc mirror_island {x y w l units side map} {
 }
 
 # one lower row, its channel of Metal2 rails and one upper row, with well ties above and below
-proc mirror_block {yb w l xa xe x_rails pitch islands top_row bottom_row bits} {
-    set upper [concat VDD IPTAT BANK [lreverse $bits]]
-    set names {}
-    foreach net $upper { lappend names ${net}_a }
-    set names [lreplace $names end end D0]
-    foreach net [lrange $bits 1 end] { lappend names ${net}_b }
-    lappend names BANK_b IPTAT_b VDD_b
+proc mirror_block {yb w l xa xe x_rails pitch islands top_row bottom_row} {
+    set names $::mirror_rails
     set yc [expr {$yb + $w + 0.5}]
     set rails {}
-    foreach name [lreverse $names] i [lsearch -all $names *] {
+    foreach name $names i [lsearch -all $names *] {
         dict set rails $name [list [expr {$yc + 0.7 * $i}] [expr {$yc + 0.7 * $i + 0.4}]]
     }
     set yt [expr {$yc + 0.7 * [llength $names] + 0.5}]
@@ -978,10 +872,12 @@ proc mirror_block {yb w l xa xe x_rails pitch islands top_row bottom_row bits} {
         rect metal2 [expr {min($xa - 1.7, $::xL + 2.2)}] $y1 $x_rails $y2
     }
     set upper_map {}; set lower_map {}
-    foreach net [concat VDD IPTAT BANK $bits] {
-        dict set upper_map $net [dict get $rails [expr {$net eq "D0" ? "D0" : "${net}_a"}]]
-        dict set lower_map $net [dict get $rails [expr {$net eq "D0" ? "D0" : "${net}_b"}]]
+    foreach net {VDD IPTAT} {
+        dict set upper_map $net [dict get $rails ${net}_a]
+        dict set lower_map $net [dict get $rails ${net}_b]
     }
+    dict set upper_map BANK [dict get $rails BANK]
+    dict set lower_map BANK [dict get $rails BANK]
 
     for {set k 0} {$k < $islands} {incr k} {
         set x [expr {$xa + $k * $pitch}]
@@ -1011,25 +907,28 @@ proc mirror_block {yb w l xa xe x_rails pitch islands top_row bottom_row bits} {
     return $rails
 }
 
-proc logic_height {} {
-    set tracks [expr {2 * [llength [size dac]] + 3}]
-    set wp [expr {max([lindex [fingers [size code_inv_p]] 0], [lindex [fingers [size nor_p]] 0])}]
-    return [expr {1.6 + 4.9 + 0.5 * $tracks + 0.64 + $wp + 0.8}]
+# height of the DAC row over the logic's pfet row, to the top of its well
+proc dac_height {} {
+    return [expr {[lindex [fingers [size dac_to_sum]] 0] + 0.8 + 2.5 + [lindex [fingers [size dac_unit]] 0] + 2.52}]
 }
 
-# Code inverters and the NOR as pfet-over-nfet cells, then one nfet island for the DAC
-# switches and the SUM pull-down. Gates and outputs meet on Metal3 tracks between the rows.
+proc logic_height {} {
+    set tracks [expr {2 * [size dac_bits] + 3}]
+    set wp [expr {max([lindex [fingers [size code_inv_p]] 0], [lindex [fingers [size nor_p]] 0])}]
+    return [expr {1.6 + 4.9 + 0.5 * $tracks + 0.64 + max($wp + 0.8, [dac_height])}]
+}
+
+# Code inverters and the NOR as pfet-over-nfet cells and the SUM pull-down, with the DAC row
+# beside the pfets. Gates and outputs meet on Metal3 tracks between the rows.
 proc logic {y0} {
     global xL xR
-    set bits [llength [size dac]]
-    foreach key {dac_off sum_off} {
-        if {[size $key] ne [size dac_switch]} { error "$key must match dac_switch: they share one island" }
-    }
+    set bits [size dac_bits]
     set y_ln [expr {$y0 + 1.6}]
     set tracks {}
     set k 0
-    foreach net [concat [lmap b [lsearch -all [size dac] *] {set _ CODE$b}] \
-            [lmap b [lsearch -all [size dac] *] {set _ CB$b}] IDLE ON_F ON_R] {
+    set codes {}
+    for {set b 0} {$b < $bits} {incr b} { lappend codes CODE$b }
+    foreach net [concat $codes [lmap c $codes {string map {CODE CB} $c}] IDLE ON_F ON_R] {
         set y [expr {$y_ln + 4.9 + 0.5 * $k}]
         dict set tracks $net [list $y [expr {$y + 0.26}]]
         incr k
@@ -1066,49 +965,124 @@ proc logic {y0} {
     rect metal1 [expr {$x_nw2 + 0.53}] [expr {$top - 0.1}] [expr {$x_nw2 + 0.83}] [expr {$top + 0.8}]
     set x [expr {$x + 2.8}]
 
-    # DAC switches: SUM - D0 - VSS - D1 - SUM - D2 - VSS - D3 - SUM, then the SUM pull-down
-    set strips {}; set gates {}
-    for {set b 0} {$b < $bits} {incr b} {
-        set s [expr {$b % 2 ? "VSS" : "SUM"}]
-        set e [expr {$b % 2 ? "SUM" : "VSS"}]
-        if {$b == 0} { lappend strips $s }
-        lappend strips D$b $e
-        lappend gates {*}[expr {$b % 2 ? [list CB$b CODE$b] : [list CODE$b CB$b]}]
-    }
-    lappend strips [expr {[lindex $strips end] eq "SUM" ? "VSS" : "SUM"}]
-    lappend gates IDLE
-    lassign [fingers [size dac_switch]] ws ls
-    set sw [fets n $x $y_ln $ws $ls $strips $gates top]
+    # SUM pull-down, gate IDLE
+    lassign [fingers [size sum_off]] ws ls
+    set sw [fets n $x $y_ln $ws $ls {SUM VSS} IDLE top]
     gates_to_rails $sw $tracks
-    set d_strips {}
-    foreach strip [dict get $sw strips] {
-        lassign $strip xs net
-        if {$net eq "VSS"} {
-            rect metal1 [expr {$xs - 0.08}] [expr {$y0 + 0.6}] [expr {$xs + 0.08}] [expr {$y_ln + 0.1}]
-        } elseif {$net eq "SUM"} {
-            via 1 [expr {$xs - 0.13}] [expr {$y_ln + 0.1}] [expr {$xs + 0.13}] [expr {$y_ln + 0.5}]
-            rect metal2 [expr {$xs - 0.13}] $y0 [expr {$xs + 0.13}] [expr {$y_ln + 0.5}]
-        } else {
-            stack 1 3 [expr {$xs - 0.13}] [expr {$y_ln + 1.7}] [expr {$xs + 0.13}] [expr {$y_ln + 2.3}]
-            lappend d_strips [list $xs $net]
-        }
-    }
+    lassign [lindex [dict get $sw strips] 0] xs
+    via 1 [expr {$xs - 0.13}] [expr {$y_ln + 0.1}] [expr {$xs + 0.13}] [expr {$y_ln + 0.5}]
+    rect metal2 [expr {$xs - 0.13}] $y0 [expr {$xs + 0.13}] [expr {$y_ln + 0.5}]
+    lassign [lindex [dict get $sw strips] 1] xs
+    rect metal1 [expr {$xs - 0.08}] [expr {$y0 + 0.6}] [expr {$xs + 0.08}] [expr {$y_ln + 0.1}]
     set x_end [dict get $sw x2]
 
+    set dac [dac_row [expr {$x_nw2 + 3.0}] $y_lp $tracks]
+    set x_dac [dict get $dac x2]
+
     # rails and substrate ties
-    rect metal2 [expr {$::xL + 2.9}] $y0 [expr {-0.5}] [expr {$y0 + 0.4}]
+    rect metal2 [expr {$::xL + 2.9}] $y0 [expr {$x_end + 0.3}] [expr {$y0 + 0.4}]
     rect metal1 [expr {$xL + 0.3}] [expr {$y0 + 0.6}] [expr {$xR - 0.6}] [expr {$y0 + 1.0}]
     tap hp [expr {$xL + 3.0}] [expr {$y0 + 0.6}] [expr {$x_end}] [expr {$y0 + 1.0}]
     rect metal1 [expr {$xL + 0.3}] [expr {$top + 0.4}] [expr {$x_nw2 + 0.88}] [expr {$top + 0.8}]
     dict for {net t} $tracks {
         lassign $t y1 y2
         set x1 [expr {[string match CODE* $net] ? $xL : ($net eq "ON_F" ? $xL + 2.0 : $xL + 2.9)}]
-        set x2 [expr {$net eq "ON_R" ? $::x_on_r + 0.3 : $x_end + 0.3}]
+        set x2 [expr {$net eq "ON_R" ? $::x_on_r + 0.3 : ([string match C* $net] ? $x_dac : $x_end + 0.3)}]
         rect metal3 $x1 $y1 $x2 $y2
     }
-    return [dict create tracks $tracks d_strips $d_strips sum_y [list $y0 [expr {$y0 + 0.4}]] \
-        x_sw $x x_end $x_end vdd_y [list [expr {$top + 0.4}] [expr {$top + 0.8}]] \
-        vss_y [list [expr {$y0 + 0.6}] [expr {$y0 + 1.0}]] top [expr {$top + 0.8}]]
+    return [dict create tracks $tracks sum_y [list $y0 [expr {$y0 + 0.4}]] dac $dac \
+        vdd_y [list [expr {$top + 0.4}] [expr {$top + 0.8}]] \
+        vss_y [list [expr {$y0 + 0.6}] [expr {$y0 + 1.0}]] top [dict get $dac top]]
+}
+
+# order of the DAC unit cells: position p of 1 to 2^bits - 1 takes bit bits - 1 - t, where t
+# counts the trailing zeros of p, which centres every bit on the middle cell (3 2 3 1 3 2 3 0
+# 3 2 3 1 3 2 3 for four bits)
+proc dac_order {bits} {
+    set order {}
+    for {set p 1} {$p < (1 << $bits)} {incr p} {
+        set t 0
+        while {!(($p >> $t) & 1)} { incr t }
+        lappend order [expr {$bits - 1 - $t}]
+    }
+    return $order
+}
+
+# DAC unit cells left to right from x. The bit switches of all cells share one pfet row over
+# the logic's tracks, SUM - DU - BANK - DU - SUM with gates CB CODE CODE CB, so each cell
+# takes two fingers to the sum (MW) and two back to the bank (MK). The unit source (MU) of each
+# cell is its own island over the row, its drain taken down on Metal3 to the cell's two DU
+# strips.
+proc dac_row {x y tracks} {
+    lassign [fingers [size dac_to_sum]] ws ls nw
+    lassign [fingers [size dac_to_bank]] wk lk nk
+    lassign [fingers [size dac_unit]] wu lu nu
+    if {abs($ws - $wk) > 1e-6 || abs($ls - $lk) > 1e-6 || $nw != 2 || $nk != 2 || $nu != 2} {
+        error "DAC cells need two fingers each of one switch size and two unit fingers"
+    }
+    set order [dac_order [size dac_bits]]
+    set strips SUM
+    set gates {}
+    foreach b $order {
+        lappend strips DU BANK DU SUM
+        lappend gates CB$b CODE$b CODE$b CB$b
+    }
+    set row [fets p $x $y $ws $ls $strips $gates bottom]
+    set x2 [dict get $row x2]
+
+    # rails over the row: SUM, BANK and VDD on Metal2, IPTAT on Metal3 over the units
+    set y_r [expr {$y + $ws + 0.8}]
+    set rails [dict create SUM [list $y_r [expr {$y_r + 0.4}]] \
+        BANK [list [expr {$y_r + 0.7}] [expr {$y_r + 1.1}]] \
+        VDD [list [expr {$y_r + 1.4}] [expr {$y_r + 1.8}]]]
+    set y_u [expr {$y_r + 2.5}]
+    set y_i [expr {$y_u + $wu + 0.9}]
+    dict set rails IPTAT [list $y_i [expr {$y_i + 0.4}]]
+    strips_to_rails $row $rails DU
+    gates_to_rails $row $tracks
+
+    # cells: the DU strips joined on Metal2, the unit centred on the cell's BANK strip
+    set xs [lmap s [dict get $row strips] {lindex $s 0}]
+    for {set k 0} {$k < [llength $order]} {incr k} {
+        set xd1 [lindex $xs [expr {4 * $k + 1}]]
+        set xb [lindex $xs [expr {4 * $k + 2}]]
+        set xd2 [lindex $xs [expr {4 * $k + 3}]]
+        foreach xd [list $xd1 $xd2] {
+            via 1 [expr {$xd - 0.13}] [expr {$y + 0.5}] [expr {$xd + 0.13}] [expr {$y + 0.9}]
+        }
+        rect metal2 [expr {$xd1 - 0.13}] [expr {$y + 0.5}] [expr {$xd2 + 0.13}] [expr {$y + 0.9}]
+        set unit [fets p [expr {$xb - 0.15 - ($lu + 0.38)}] $y_u $wu $lu {VDD DU VDD} {IPTAT IPTAT} top]
+        strips_to_rails $unit $rails DU
+        gates_to_rails $unit $rails
+        via 1 [expr {$xb - 0.13}] [expr {$y_u + 0.1}] [expr {$xb + 0.13}] [expr {$y_u + 0.5}]
+        via 2 [expr {$xb - 0.2}] [expr {$y_u + 0.1}] [expr {$xb + 0.2}] [expr {$y_u + 0.5}]
+        via 2 [expr {$xb - 0.2}] [expr {$y + 0.5}] [expr {$xb + 0.2}] [expr {$y + 0.9}]
+        rect metal3 [expr {$xb - 0.2}] [expr {$y + 0.5}] [expr {$xb + 0.2}] [expr {$y_u + 0.5}]
+    }
+    set x2u [expr {[lindex $xs end-2] + $lu + 0.38 + 0.15}]
+    set xe [expr {max($x2, $x2u)}]
+
+    # Well ties round the row, on the VDD rail at both ends: ties at the ends alone leave the
+    # middle cells more than 20 um from a tie (LU.a).
+    lassign [dict get $rails VDD] v1 v2
+    set y_t [expr {$y_i + 0.6}]
+    foreach xt [list [expr {$x - 1.1}] [expr {$xe + 0.7}]] {
+        tap n $xt $y [expr {$xt + 0.4}] [expr {$y_t + 0.4}]
+        via 1 [expr {$xt + 0.05}] $v1 [expr {$xt + 0.35}] $v2
+    }
+    tap n [expr {$x - 1.1}] $y_t [expr {$xe + 1.1}] [expr {$y_t + 0.4}]
+    rect nwell [expr {$x - 1.72}] [expr {$y - 0.62}] [expr {$xe + 1.72}] [expr {$y_t + 1.02}]
+
+    # rails out to the left edge: VDD to its spine, the others to their risers
+    set xL $::xL
+    foreach net {SUM BANK VDD} x1 [list [expr {$xL + 4.8}] [expr {$xL + 3.9}] [expr {$xL + 0.3}]] {
+        lassign [dict get $rails $net] y1 y2
+        rect metal2 $x1 $y1 [expr {$xe + 1.1}] $y2
+    }
+    stack 2 4 [expr {$xL + 1.0}] $v1 [expr {$xL + 1.8}] $v2
+    lassign [dict get $rails IPTAT] y1 y2
+    rect metal3 [expr {$xL + 3.0}] $y1 $xe $y2
+    return [dict create rails $rails x2 [expr {$x2 + 0.3}] top [expr {$y_t + 1.02}]]
 }
 
 # Metal1 from each nfet gate bar up to the pfet gate bar over it, dropped onto the gate's track;
@@ -1139,7 +1113,7 @@ set x_bank -1.1
 set x_sum -0.45
 set ::x_on_r -1.75
 
-proc crossing {x net stack_x link_y link_layer} {
+proc crossing {x net link_y link_layer} {
     lassign [dict get $::rails_a $net] y1 y2
     rect metal4 [expr {$x - 0.2}] -3.6 [expr {$x + 0.2}] $y2
     rect $link_layer [expr {$x - 0.2}] $link_y [expr {-$x + 0.2}] [expr {$link_y + 0.6}]
@@ -1148,21 +1122,145 @@ proc crossing {x net stack_x link_y link_layer} {
             via 4 [expr {$xe - 0.2}] $link_y [expr {$xe + 0.2}] [expr {$link_y + 0.6}]
         }
     }
-    rect metal4 $stack_x $y1 [expr {$x + 0.2}] $y2
-    stack 2 4 $stack_x $y1 [expr {$stack_x + 0.6}] $y2
+    stack 2 4 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
 }
 
 proc half_crossings {} {
-    crossing $::x_bank BANK [expr {$::xL + 17.0}] 2.0 metal5
-    crossing $::x_sum SUM [expr {$::xL + 17.8}] 3.0 metal4
+    crossing $::x_bank BANK 2.0 metal5
+    crossing $::x_sum SUM 3.0 metal4
+}
+
+# ---------------------------------------------------------------------------------------------
+# Both reference arrays in one block under the lower half's header cap, drawn in the lower
+# half's turned frame. The 2 x 7 units form a checkerboard, forward where row plus column is
+# odd, so a half turn about the array centre swaps the directions: the centroids share x and
+# lie 1/7 of the row pitch apart in y, the closest that 7 units a side allow in two rows. The
+# forward nets run right of the block's axis and the reverse nets left of it, mirrored: the
+# collector and base strips on Metal3 over the rows, the resistors side by side under the
+# array, and Metal4 feeds from the C and VREF rails of both halves. The forward feeds cross
+# both stage rows from the upper half.
+
+# x of each forward feed; the reverse feeds sit at -x
+set ::ref_feeds {VREF 3.05 C 2.4 BR 1.0}
+
+proc reference_block {yb} {
+    lassign [size ref_dac_res] dw dl
+    lassign [size ref_base_res] bw bl
+    set units [size ref_units]
+
+    # resistors: RD from VREF up to C, RB from C up to BR
+    set y_d [expr {$yb + 0.78}]
+    set y_b [expr {$y_d + $dl + 1.76}]
+    foreach side {-1 1} {
+        set xd [expr {$side > 0 ? 0.5 : -0.5 - $dw}]
+        set xr [expr {$side > 0 ? 0.5 : -0.5 - $bw}]
+        lassign [rppd $xd $y_d $dw $dl] y_vref y_c
+        lassign [rppd $xr $y_b $bw $bl] y_c2 y_br
+        rect metal1 [expr {$xr + 0.02}] $y_c [expr {$xr + $bw - 0.02}] $y_c2
+    }
+
+    set ytop [expr {$y_br + 1.0 + [array_height 2]}]
+    set a [npn_array [expr {-(5.8 * ($units + 2) + 0.5) / 2.0}] $ytop 2 $units 0]
+    set xs [dict get $a xs]
+    lassign [dict get $a ys] y0 y1
+    set mid [expr {($y0 + $y1) / 2.0}]
+
+    # Metal3 strips: two collector strips outside each row, the inner one for the row's own
+    # side (forward over the upper row, reverse under the lower), and two base strips between.
+    # The keys carry the side, 1 forward and -1 reverse, and C2 is the forward strip under the
+    # rows.
+    set xa [expr {[lindex $xs 1] - 0.9}]
+    set xb [expr {[lindex $xs $units] + 0.9}]
+    foreach y [list $y0 $y1] s {1 -1} {
+        foreach d {0.0 1.1} {
+            rect metal3 $xa [expr {$y + $s * (1.55 + $d)}] $xb [expr {$y + $s * (2.15 + $d)}]
+        }
+    }
+    foreach d {0.35 -0.95} {
+        rect metal3 $xa [expr {$mid + $d}] $xb [expr {$mid + $d + 0.6}]
+    }
+    set strips [dict create \
+        C1 [list [expr {$y0 + 1.55}] [expr {$y0 + 2.15}]] C-1 [list [expr {$y0 + 2.65}] [expr {$y0 + 3.25}]] \
+        C2 [list [expr {$y1 - 3.25}] [expr {$y1 - 2.65}]] C-2 [list [expr {$y1 - 2.15}] [expr {$y1 - 1.55}]] \
+        BR1 [list [expr {$mid + 0.35}] [expr {$mid + 0.95}]] BR-1 [list [expr {$mid - 0.95}] [expr {$mid - 0.35}]]]
+
+    # units: collector out to its strip, base to its strip on one half of the bar (the left
+    # in the upper row, the right in the lower), emitter onto the row's VSS band
+    foreach y [list $y0 $y1] s {1 -1} r {0 1} {
+        for {set c 1} {$c <= $units} {incr c} {
+            set xc [lindex $xs $c]
+            set forward [expr {($r + $c) % 2}]
+            set d [expr {$forward == ($r == 0) ? 0.0 : 1.1}]
+            via 1 [expr {$xc - 0.85}] [expr {$y + $s * 1.03}] [expr {$xc + 0.85}] [expr {$y + $s * 1.25}]
+            rect metal2 [expr {$xc - 0.85}] [expr {$y + $s * 1.03}] [expr {$xc + 0.85}] [expr {$y + $s * (2.15 + $d)}]
+            via 2 [expr {$xc - 0.6}] [expr {$y + $s * (1.55 + $d)}] [expr {$xc + 0.6}] [expr {$y + $s * (2.15 + $d)}]
+
+            lassign [dict get $strips [expr {$forward ? "BR1" : "BR-1"}]] b1 b2
+            set x1 [expr {$r ? $xc + 0.2 : $xc - 0.85}]
+            via 1 [expr {$x1 + 0.1}] [expr {$y - $s * 1.02}] [expr {$x1 + 0.55}] [expr {$y - $s * 1.24}]
+            rect metal2 $x1 [expr {$y - $s * 1.02}] [expr {$x1 + 0.65}] [expr {$r ? $b2 : $b1}]
+            via 2 [expr {$x1 + 0.05}] $b1 [expr {$x1 + 0.6}] $b2
+
+            via 2 [expr {$xc - 0.82}] [expr {$y - 0.66}] [expr {$xc + 0.82}] [expr {$y + 0.66}]
+        }
+    }
+
+    # VSS: a band over each row's emitters, onto the ring at both dummies and out to the spine
+    set x0 [lindex $xs 0]
+    set x8 [lindex $xs end]
+    foreach y [list $y0 $y1] {
+        rect metal3 [expr {$x0 - 2.9}] [expr {$y - 0.9}] [expr {$::xR - 0.6}] [expr {$y + 0.9}]
+        stack 1 3 [expr {$x0 - 2.9}] [expr {$y - 0.5}] [expr {$x0 - 1.4}] [expr {$y + 0.5}]
+        stack 1 3 [expr {$x8 + 1.4}] [expr {$y - 0.5}] [expr {$x8 + 2.9}] [expr {$y + 0.5}]
+        via 3 [expr {$::xR - 1.6}] [expr {$y - 0.9}] [expr {$::xR - 0.6}] [expr {$y + 0.9}]
+    }
+
+    # feeds: VREF onto the RD foot, C through the RD head to both of its collector strips, BR
+    # from the RB head to its base strip. The forward rails lie in the upper half, at -y here.
+    foreach side {-1 1} {
+        dict for {net xf} $::ref_feeds {
+            set x [expr {$side * $xf}]
+            set x1 [expr {$x - 0.2}]
+            set x2 [expr {$x + 0.2}]
+            if {$net eq "BR"} {
+                set y_from $y_br
+                stack 1 4 $x1 [expr {$y_br - 0.2}] $x2 [expr {$y_br + 0.2}]
+            } else {
+                lassign [dict get $::rails_a $net] r1 r2
+                if {$side > 0} { lassign [list [expr {-$r2}] [expr {-$r1}]] r1 r2 }
+                set y_from $r1
+                stack 2 4 $x1 $r1 $x2 $r2
+            }
+            switch $net {
+                VREF {
+                    stack 1 4 $x1 [expr {$y_vref - 0.2}] $x2 [expr {$y_vref + 0.2}]
+                    set y_to [expr {$y_vref + 0.2}]
+                }
+                C {
+                    stack 1 4 $x1 [expr {$y_c - 0.2}] $x2 [expr {$y_c + 0.2}]
+                    foreach k {1 2} {
+                        lassign [dict get $strips C[expr {$side * $k}]] t1 t2
+                        via 3 $x1 $t1 $x2 $t2
+                    }
+                    set y_to [lindex [dict get $strips C$side] 1]
+                }
+                BR {
+                    lassign [dict get $strips BR$side] t1 y_to
+                    via 3 $x1 $t1 $x2 $y_to
+                }
+            }
+            rect metal4 $x1 $y_from $x2 $y_to
+        }
+    }
+    return [dict create top $ytop]
 }
 
 # ---------------------------------------------------------------------------------------------
 # The core is point symmetric about its centre, so that both directions see the same wiring:
-# the forward half (stage F, its reference array, bias switch, steering pfet and header) is
-# drawn above the centre line, and the same code draws the reverse half turned by 180 degrees
-# below it. A mirror about one centre line alone would make the two base feeds cross. The
-# shared mirror, DAC and logic sit in the upper half.
+# the forward half (stage F, its steering pfets and header) is drawn above the centre line, and
+# the same code draws the reverse half turned by 180 degrees below it. A mirror about one
+# centre line alone would make the two base feeds cross. The shared mirror, DAC and logic sit
+# in the upper half, the block of both reference arrays in the lower half.
 
 proc draw {} {
     plan_stage_row
@@ -1182,53 +1280,45 @@ proc draw {} {
     half_crossings
     set band_top [dict get $hf rest band_top]
 
-    # shared bias over level A
+    # shared bias over level A, the reference block in the lower half
     set cc [mirror_array $::mirror_y]
     set lg [logic $::logic_y]
-    if {[dict get $lg top] > $hdr_vc - 0.4} { error "logic runs into the header rails" }
+    if {[dict get $lg top] > $hdr_vc - 1.99} { error "DAC row runs into the header's keeper" }
     set rails [dict get $cc rails]
+    set ::turn -1
+    set ref [reference_block [expr {$::mirror_y + 1.0}]]
+    set ::turn 1
+    if {[dict get $ref top] > $hdr_vc - 3.0} { error "reference block runs into the lower header" }
 
-    # DAC currents down to the mirror rails
-    foreach strip [dict get $lg d_strips] {
-        lassign $strip x net
-        lassign [dict get $rails [expr {$net eq "D0" ? "D0" : "${net}_a"}]] y1 y2
-        rect metal3 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] [expr {[lindex [dict get $lg sum_y] 0] + 3.8}]
-        via 2 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
-    }
-    # the mirror's BANK and the switches' SUM down to the upper level A rails on Metal4 risers
+    # BANK and SUM up from the level A rails on Metal4 risers, stacked onto the mirror's BANK,
+    # the pull-down's SUM and the DAC rails
+    set dac_rails [dict get $lg dac rails]
     foreach net {BANK SUM} xr [list [expr {$xL + 3.9}] [expr {$xL + 4.8}]] {
-        set top_rail [expr {$net eq "BANK" ? [dict get $rails BANK_b] : [dict get $lg sum_y]}]
+        set stops [list [dict get $::rails_a $net] [dict get $dac_rails $net] \
+            [expr {$net eq "BANK" ? [dict get $rails BANK] : [dict get $lg sum_y]}]]
+        foreach r $stops {
+            lassign $r t1 t2
+            stack 2 4 $xr $t1 [expr {$xr + 0.4}] $t2
+        }
         lassign [dict get $::rails_a $net] y1 y2
-        lassign $top_rail t1 t2
+        lassign [dict get $dac_rails $net] t1 t2
         rect metal4 $xr $y1 [expr {$xr + 0.4}] $t2
-        stack 2 4 $xr $y1 [expr {$xr + 0.4}] $y2
-        stack 2 4 $xr $t1 [expr {$xr + 0.4}] $t2
     }
 
-    # ON_R from the lower half's gate rail up to the NOR, over the level A jogs on Metal5. The
-    # jog from the rail runs on Metal4 because the reference array's emitter plates and base
-    # join lie under it on Metal3.
+    # ON_R from the lower half's ON rail straight up to the NOR
     set x $::x_on_r
     lassign [dict get $lg tracks ON_R] t1 t2
     lassign [dict get $::rails_a ON] o1 o2
     via 3 [expr {$x - 0.3}] $t1 [expr {$x + 0.3}] $t2
-    set j1 [expr {$::rail_base - 1.4}]
-    set j2 [expr {$::rail_base + 4.1}]
-    rect metal4 [expr {$x - 0.2}] [expr {-$o2 - 0.9}] [expr {$x + 0.2}] [expr {$j1 + 0.1}]
-    rect metal4 [expr {$x - 0.2}] [expr {$j2 - 0.1}] [expr {$x + 0.2}] $t2
-    rect metal5 [expr {$x - 0.2}] $j1 [expr {$x + 0.2}] $j2
-    via 4 [expr {$x - 0.2}] $j1 [expr {$x + 0.2}] [expr {$j1 + 0.6}]
-    via 4 [expr {$x - 0.2}] [expr {$j2 - 0.6}] [expr {$x + 0.2}] $j2
-    set xr [expr {-($::res_x + 1.0)}]
-    rect metal4 [expr {$x - 0.2}] [expr {-$o2 - 0.9}] $xr [expr {-$o2 - 0.5}]
-    via 3 [expr {$xr - 0.4}] [expr {-$o2 - 0.9}] $xr [expr {-$o2 - 0.5}]
-    rect metal3 [expr {$xr - 0.4}] [expr {-$o2 - 0.9}] $xr [expr {-$o1}]
+    rect metal4 [expr {$x - 0.2}] [expr {-$o2}] [expr {$x + 0.2}] $t2
+    via 3 [expr {$x - 0.2}] [expr {-$o2}] [expr {$x + 0.2}] [expr {-$o1}]
 
     # ON_F from the spine onto its track
     lassign [dict get $lg tracks ON_F] t1 t2
     via 3 [expr {$xL + 2.1}] $t1 [expr {$xL + 2.6}] $t2
 
-    # IPTAT: gate rail up to the filter MIM's bottom plate, and out to the left edge
+    # IPTAT: gate rail up past the DAC units' rail to the filter MIM's bottom plate, and out to
+    # the left edge
     lassign [size mirror_cap] w l
     set my [expr {$hdr_vc + 3.6}]
     mim [expr {$xL + 0.9}] $my $w $l
@@ -1237,6 +1327,8 @@ proc draw {} {
     stack 2 4 $xi $y1 [expr {$xi + 0.6}] $y2
     rect metal4 $xi $y1 [expr {$xi + 0.6}] [expr {$my + 0.6}]
     via 4 $xi [expr {$my - 0.5}] [expr {$xi + 0.6}] [expr {$my + 0.6}]
+    lassign [dict get $dac_rails IPTAT] y1 y2
+    via 3 $xi $y1 [expr {$xi + 0.6}] $y2
     lassign [dict get $rails IPTAT_b] y1 y2
     pin IPTAT metal3 $xL $y1 [expr {[dict get $cc xg] + 0.3}] $y2
 
@@ -1282,7 +1374,7 @@ proc draw {} {
         }
     }
     set ::turn 1
-    foreach b [lsearch -all [size dac] *] {
+    for {set b 0} {$b < [size dac_bits]} {incr b} {
         lassign [dict get $lg tracks CODE$b] y1 y2
         pin CODE$b metal3 $xL $y1 [expr {$xL + 0.5}] $y2
     }

@@ -1,6 +1,10 @@
 """Figure reading and row status of the crossed-corner runner."""
 
+from pathlib import Path
+
 from bidiramp import crossed
+
+ROOT = Path(__file__).resolve().parents[1]
 
 EXPECTED = ["dead_fr_ns", "delay_fwd_ns"]
 ROWS = [
@@ -54,3 +58,51 @@ def test_failed_run_is_not_judged():
     status = {row.name: cells["slow"] for _, row, cells in lines}
     assert status["ctrl_dead_fr"] == (None, "failed")
     assert status["ctrl_delay_fwd"] == (2.9, "met")
+
+
+def test_stab_rows_name_the_deck_figures():
+    rows = crossed.load_rows(crossed.CONFIGURATION, ROOT)
+    stab_rows = {row.figure for row in rows if row.figure.startswith("stab.")}
+    printed = {f"stab.{name}" for name in crossed.deck_figures(ROOT / crossed.STAB_DECK)}
+    assert stab_rows == printed
+
+
+def test_unjudged_figures_have_rows():
+    figures = {row.figure for row in crossed.load_rows(crossed.CONFIGURATION, ROOT)}
+    assert set(crossed.UNJUDGED) <= figures
+
+
+def test_dac_step_has_no_row_and_stab_is_judged():
+    rows = [crossed.Row("dac_monotonic_hot", "dac.step_min_db", 0.0, None, "dB", False, ("slow",), 0),
+            crossed.Row("stability_k_fwd", "stab.k_min_fwd", 1.0, None, "", False, (), 0)]
+    dac = crossed.Run("cold", "dac", "", ["step_min_db"])
+    dac.figures = crossed.printed_figures("step_min_db = -0.09\n", dac.expected)
+    stab = crossed.Run("cold", "stab", "", ["k_min_fwd"])
+    stab.figures = crossed.printed_figures("k_min_fwd = 0.98\n", stab.expected)
+    lines = crossed.result_lines([stab, dac], rows, ["cold"])
+    assert [(figure, row.name if row else None, cells["cold"]) for figure, row, cells in lines] == [
+        ("dac.step_min_db", None, (-0.09, "no row")),
+        ("stab.k_min_fwd", "stability_k_fwd", (0.98, "missed")),
+    ]
+
+
+def test_every_corner_runs_every_bench_longest_first(monkeypatch):
+    started = []
+
+    def record(bench_name):
+        def run(name, *arguments):
+            started.append((bench_name, name))
+            return []
+        return run
+
+    def record_deck(name, netlist, folder, root, python, deck):
+        started.append((Path(deck).stem, name))
+        return []
+
+    monkeypatch.setattr(crossed, "run_trim_and_sparam", record("trim"))
+    monkeypatch.setattr(crossed, "run_dac", record("dac"))
+    monkeypatch.setattr(crossed, "run_ctrl", record("ctrl"))
+    monkeypatch.setattr(crossed, "run_deck", record_deck)
+    crossed.run_all(["one", "two"], Path("cells.spice"), Path("out"), ROOT, 1, "python3")
+    benches = ["trim", "dac", "swing", "power", "stab", "ctrl"]
+    assert started == [(bench, name) for bench in benches for name in ("one", "two")]

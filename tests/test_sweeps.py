@@ -254,7 +254,8 @@ def result_set(folder, failed_point=None, failed_sweep=None):
     """A run of the tt corner with code 7 trimmed, written as make sweeps writes it."""
     run = {key: "test input" for key in sweeps.RUN_KEYS}
     trim_result = trim.SearchResult(code=7, table={}, gain_fwd_db=9.1, gain_rev_db=8.95,
-                                    step_max_db=0.3, span_min_db=4.5, balance_db=0.15)
+                                    step_max_db=0.3, step_min_db=0.3, span_min_db=4.5,
+                                    balance_db=0.15)
     trim_rows = [{"corner": "tt", "temp_c": 27.0, "vdd_v": 1.5, "result": trim_result,
                   "status": "ok", "reason": ""}]
 

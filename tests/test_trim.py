@@ -33,6 +33,14 @@ BAD_TABLES = [
     ("repeated_plot.txt", "plot sp13 already read at line 13"),
 ]
 
+BAD_SWEEPS = [
+    ("missing.txt", "no gain table"),
+    ("sweep_truncated.txt", "lacks 5 of 32 points, first rev code 13"),
+    ("sweep_garbled.txt", "gain 'failed' is not a number"),
+    ("sweep_mixed_mode.txt", "unknown mode 'hold'"),
+    ("known_best.txt", "unknown mode 'trim'"),
+]
+
 
 def table_of(name):
     table, _ = trim.read_table(CASES / name)
@@ -79,6 +87,7 @@ def test_known_best_code():
     assert result.gain_fwd_db == pytest.approx(9.15)
     assert result.gain_rev_db == pytest.approx(9.09)
     assert result.step_max_db == pytest.approx(0.47)
+    assert result.step_min_db == pytest.approx(0.45)
     assert result.span_min_db == pytest.approx(6.75)
     assert result.balance_db == pytest.approx(0.06)
 
@@ -112,12 +121,72 @@ def test_incomplete_table_is_refused():
         trim.choose_code(table)
 
 
+def swapped(table):
+    """The same table with forward and reverse exchanged."""
+    other = {trim.FORWARD: trim.REVERSE, trim.REVERSE: trim.FORWARD}
+    return {(other[direction], code): gain for (direction, code), gain in table.items()}
+
+
+# step figures
+
+def test_falling_step_is_found():
+    result = trim.summarize_sweep(trim.read_sweep(CASES / "sweep_falling.txt"), 1.425, 85)
+    assert result.step_min_db == pytest.approx(-0.09)
+    assert result.step_min_fwd_db == pytest.approx(0.12)
+    assert result.step_min_rev_db == pytest.approx(-0.09)
+    assert result.step_max_db == pytest.approx(0.52)
+    assert result.lowest == ("rev", 7)
+
+
+def test_worst_step_in_either_direction():
+    table = trim.read_sweep(CASES / "sweep_falling.txt")
+    result = trim.summarize_sweep(swapped(table), 1.425, 85)
+    assert result.step_min_db == pytest.approx(-0.09)
+    assert result.step_min_fwd_db == pytest.approx(-0.09)
+    assert result.step_min_rev_db == pytest.approx(0.12)
+    assert result.lowest == ("fwd", 7)
+
+    # the search reports the same signed and absolute steps
+    for order in (table, swapped(table)):
+        search = trim.summarize(order)
+        assert search.step_min_db == pytest.approx(-0.09)
+        assert search.step_max_db == pytest.approx(0.52)
+
+
+def test_largest_step_counts_a_fall():
+    table = trim.read_sweep(CASES / "sweep_falling.txt")
+    for code in range(10, 16):
+        table[("fwd", code)] -= 1.0
+    result = trim.summarize_sweep(table, 1.5, 27)
+    assert result.step_min_db == pytest.approx(-0.6)
+    assert result.step_max_db == pytest.approx(0.6)
+    assert result.lowest == ("fwd", 9)
+
+
+def test_incomplete_sweep_is_refused():
+    table = trim.read_sweep(CASES / "sweep_falling.txt")
+    del table[("fwd", 0)]
+    with pytest.raises(trim.TrimError, match="lacks 1 of 32 points, first fwd code 0"):
+        trim.summarize_sweep(table, 1.5, 27)
+
+
 # table reader
 
 @pytest.mark.parametrize("name, message", BAD_TABLES)
 def test_bad_table_raises(name, message):
     with pytest.raises(trim.TrimError, match=message):
         trim.read_table(CASES / name)
+
+
+@pytest.mark.parametrize("name, message", BAD_SWEEPS)
+def test_bad_sweep_raises(name, message):
+    with pytest.raises(trim.TrimError, match=message):
+        trim.read_sweep(CASES / name)
+
+
+def test_sweep_is_no_search_table():
+    with pytest.raises(trim.TrimError, match="unknown mode 'sweep'"):
+        trim.read_table(CASES / "sweep_falling.txt")
 
 
 def test_hold_rows_read():
@@ -135,8 +204,10 @@ def test_command_prints_figures(tmp_path):
     completed = run_command("trim", tmp_path, {"FAKE_TABLE": str(CASES / "known_best.txt")})
     assert completed.returncode == 0, completed.stderr
     figures = figures_of(completed.stdout)
-    assert set(figures) == {"code", "gain_fwd_db", "gain_rev_db", "step_max_db", "span_min_db", "balance_db"}
+    assert set(figures) == {"code", "gain_fwd_db", "gain_rev_db", "step_max_db", "step_min_db",
+                            "span_min_db", "balance_db"}
     assert figures["code"] == 7
+    assert figures["step_min_db"] == pytest.approx(0.45)
     assert figures["gain_fwd_db"] == pytest.approx(9.15)
     assert figures["balance_db"] == pytest.approx(0.06)
 
@@ -202,6 +273,45 @@ def test_command_hold_needs_supply(tmp_path):
     assert "SIGNOFF_VDD is not set" in completed.stderr
 
 
+def test_command_sweep(tmp_path):
+    completed = run_command("sweep", tmp_path, {"FAKE_TABLE": str(CASES / "sweep_falling.txt")})
+    assert completed.returncode == 0, completed.stderr
+    assert figures_of(completed.stdout) == {
+        "step_min_db": -0.09, "step_min_fwd_db": 0.12, "step_min_rev_db": -0.09, "step_max_db": 0.52}
+    assert "swept at 1.425 V and -40 C, smallest step rev code 7 to 8" in completed.stdout
+    table_lines = [line for line in completed.stdout.splitlines() if line.startswith("code ")]
+    assert len(table_lines) == 16
+    assert "-0.090" in table_lines[8]
+
+    deck = (tmp_path / trim.SWEEP_DECK).read_text()
+    assert "alterparam vdd = 1.425" in deck
+    assert "option temp = -40" in deck
+    assert "option temp = 27" not in deck
+
+
+@pytest.mark.parametrize("name, message", BAD_SWEEPS)
+def test_command_sweep_fails_on_bad_table(tmp_path, name, message):
+    completed = run_command("sweep", tmp_path, {"FAKE_TABLE": str(CASES / name)})
+    assert completed.returncode != 0
+    assert re.search(message, completed.stderr)
+    assert figures_of(completed.stdout) == {}
+
+
+def test_command_sweep_fails_on_stale_table(tmp_path):
+    shutil.copyfile(CASES / "sweep_falling.txt", tmp_path / trim.SWEEP_TABLE)
+    completed = run_command("sweep", tmp_path, {"FAKE_TABLE": str(CASES / "missing.txt")})
+    assert completed.returncode != 0
+    assert "no gain table" in completed.stderr
+
+
+@pytest.mark.parametrize("name", ["SIGNOFF_TEMP", "SIGNOFF_VDD"])
+def test_command_sweep_needs_condition(tmp_path, name):
+    extra_env = {"FAKE_TABLE": str(CASES / "sweep_falling.txt"), name: ""}
+    completed = run_command("sweep", tmp_path, extra_env)
+    assert completed.returncode != 0
+    assert f"{name} is not set" in completed.stderr
+
+
 # own header for make trim
 
 def test_corner_header(tmp_path):
@@ -248,5 +358,16 @@ def test_stub_end_to_end(tmp_path):
     assert figures["code"] == 8
     assert figures["gain_fwd_db"] == pytest.approx(9.2 - 0.67 - 0.15, abs=1e-3)
     assert figures["gain_rev_db"] == pytest.approx(9.0 - 0.67 - 0.15, abs=1e-3)
+
+    # every code at -40 C and 1.425 V, with no search
+    completed = run_command("sweep", tmp_path / "sweep", ngspice="ngspice")
+    assert completed.returncode == 0, completed.stderr
+    assert figures_of(completed.stdout) == pytest.approx(
+        {"step_min_db": 0.5, "step_min_fwd_db": 0.5, "step_min_rev_db": 0.5, "step_max_db": 0.5},
+        abs=1e-3)
+    table = trim.read_sweep(tmp_path / "sweep" / trim.SWEEP_TABLE)
+    for code in trim.CODES:
+        assert table[("fwd", code)] == pytest.approx(5.2 + 0.5 * code - 0.82, abs=1e-3)
+        assert table[("rev", code)] == pytest.approx(5.0 + 0.5 * code - 0.82, abs=1e-3)
 
     assert time.monotonic() - start < 10
