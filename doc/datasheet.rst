@@ -19,10 +19,13 @@ current together.
 
 Each port has a 15 fF pad, a series inductor, a MIM DC block, and a shunt inductor with a
 de-Q resistor that is the collector load of one stage and the input shunt of the other. The
-emitter strap of each stage returns to ground through an estimated 12 pH. The bias mirror
-copies the external PTAT reference into one bank and steers it into the reference array of the
-active stage. A 4-bit binary DAC adds its current into that array's emitter resistor, so each
-code step raises the stage current by a nearly fixed ratio and the gain by 0.3 to 0.45 dB.
+emitter strap of each stage returns to ground through an estimated 12 pH. A 5 ohm base stop in series with each base cap holds Rollett K above 1 at the highest
+code. The bias mirror copies the external PTAT reference into a fixed bank and 15 DAC units.
+The bank and every unit whose bit is clear are steered into the reference array of the active
+stage, which runs at the stage units' current density, so the code-0 current is a ratio of
+array sizes. Each unit whose bit is set flows through a 150 ohm resistor between that array and
+the stage's bias node instead, so each code step raises the stage current by a nearly fixed
+ratio and the gain by 0.2 to 0.46 dB.
 The code is chosen in production at 27 C and 1.5 V by the trim picker, the code whose worse
 direction lies nearest 9 dB at 16 GHz, and held over supply and temperature.
 

@@ -236,3 +236,65 @@ then holds within 0.2 dB up to -4 dBm before the hard limit, while the typical c
 only 0.6 dB before its hard limit near -1 dBm. Fix: the steps start at -20 dBm, 2 dB apart,
 after a small-signal step at -35 dBm. The model's single tanh matches the first 1 dB
 crossing, so at the slow corner it compresses harder than the transistors above its P1dB.
+
+Trim with a ratio-set bias
+--------------------------
+
+The bias was redesigned so that the code-0 current is set by the ratio of the reference
+arrays to the stage arrays, and only the DAC's share of the drive follows the rppd sheet. The
+gain of the stage still flattens as its current rises, and the ratio of the largest step at
+fast to the span at slow became the figure to beat: a step of at most 0.45 dB with a span of
+at least 4.3 dB needs 0.105 or less. Each attempt below was simulated with the trim picker at
+27 C and 1.5 V (`python3 -m bidiramp.trim trim --corner CORNER`) on a netlist made of the
+extracted core of the previous bias, with its bias devices taken out and the new bias cell
+put in as a schematic. On the 7-unit version that netlist and the drawn, extracted core gave
+the same trimmed codes and the same steps and spans to 0.01 dB at tt, slow and fast.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - largest step, fast
+     - span, slow
+     - step over span
+     - what went wrong
+   * - DAC current added to the reference (the old dumped DAC), 5 or 6 reference units, rppd
+       of 92 to 160 ohm to the stage's bias node
+     - 0.33 to 0.58 dB
+     - 2.75 to 4.47 dB
+     - 0.121 to 0.137
+     - The reference current rises with the code, which adds a step that shrinks as the code
+       rises, on top of the flattening gain.
+   * - DAC carved from the bank, so the reference current is fixed; 40 um DAC steering and
+       2 um unit switches
+     - 0.43 to 0.51 dB
+     - 3.44 to 4.19 dB
+     - 0.113 to 0.135
+     - At ss, 85 C and 1.425 V and code 15 the unit sources kept 0.12 V (operating point), so
+       the top codes lost current at every corner.
+   * - The same with 240 um DAC steering, 8 um unit switches and 320 um bank steering
+     - 0.475 dB
+     - 4.45 dB
+     - 0.107
+     - K fell to 1.009 at slow (code 15, -40 C) and to 0.90 with fast transistors and slow
+       passives, because the top codes now reach 1 to 1.5 dB more gain.
+   * - A 5 ohm rsil base stop in each stage, bank raised to 0.98 mA to keep the code centred
+     - 0.456 dB
+     - 4.16 dB
+     - 0.110
+     - K rose to 1.15 at slow and 1.07 with fast transistors and slow passives. Over 8 mismatch
+       samples the 7-unit reference arrays spread the direction balance to 0.80 dB in fast
+       sample 2, where the reverse direction trimmed to 8.49 dB.
+   * - 14 reference units a direction on a 2.2 mA bank
+     - 0.456 dB
+     - 4.16 dB
+     - 0.110
+     - Kept. The balance stayed within -0.20 to +0.32 dB over 8 fast samples, at 1.3 mA more
+       supply current than the 7-unit arrays.
+
+An rsil of the same 150 ohm between the reference and the stage's bias node gave 0.112 with
+the step and span of the rppd, because its sheet spreads by 14 % against 10 %, but its
+temperature coefficient of +3100 ppm/K moves the DAC's step by about 20 % over -40 to 85 C
+and the trimmed gain by about 0.8 dB with it, so the rppd was kept. A lower bank current
+improved the ratio a little (0.121 at 0.6 mA against 0.135 at 0.9 mA with the narrow
+switches), but put the trimmed code at slow on code 14 or 15.

@@ -7,14 +7,15 @@ set size {
     stage_cap       {19.5 24}
     stage_res       {2 2.8}
     stage_pulldown  {4 0.45 1}
-    ref_units       7
-    ref_base_res    {1 2.8}
+    stage_stop      {4 1.6}
+    ref_units       14
+    ref_base_res    {2 2.75}
     ref_dac_res     {8 4.35}
     ref_cap         {18.3 18.3}
-    steer           {320 0.45 32}
+    steer           {640 0.45 64}
     dac_steer       {240 0.45 24}
     mirror_in       {30 1 6}
-    bank            {550 1 110}
+    bank            {1330 1 266}
     dac_bits        4
     dac_unit        {10 1 2}
     dac_to_sum      {8 0.45 2}
@@ -188,6 +189,18 @@ proc rppd_across {x y w l} {
     return $heads
 }
 
+# Salicided n+ poly resistor w wide with its body l long running right from (x, y). Each head
+# is head long and contacted over its whole area, so that a via stack or a bar can sit on it.
+proc rsil_across {x y w l head} {
+    rect poly [expr {$x - $head}] $y $x [expr {$y + $w}]
+    rect nres $x $y [expr {$x + $l}] [expr {$y + $w}]
+    rect poly [expr {$x + $l}] $y [expr {$x + $l + $head}] [expr {$y + $w}]
+    foreach x1 [list [expr {$x - $head}] [expr {$x + $l}]] {
+        rect pc [expr {$x1 + 0.2}] [expr {$y + 0.07}] [expr {$x1 + $head - 0.2}] [expr {$y + $w - 0.07}]
+        rect metal1 [expr {$x1 + 0.15}] [expr {$y + 0.02}] [expr {$x1 + $head - 0.15}] [expr {$y + $w - 0.02}]
+    }
+}
+
 # ---------------------------------------------------------------------------------------------
 # rails: each MOS strip reaches the Metal2 rail of its net on a Metal1 extension with a via,
 # each gate bar reaches the Metal3 rail of its net on a Metal2 riser
@@ -313,9 +326,11 @@ proc array_height {rows} {
 }
 
 # ---------------------------------------------------------------------------------------------
-# floorplan of a stage row, left to right: port strap, base cap, base resistor, base bar, the
-# array, the collector bar under the other port's strap
+# floorplan of a stage row, left to right: port strap, base cap, base resistor, base stop, base
+# bar, the array, the collector bar under the other port's strap. The stop's far head lies
+# under the base bar.
 set stage_rows 2
+set stop_head 1.2
 
 proc plan_stage_row {} {
     uplevel #0 {
@@ -324,14 +339,16 @@ proc plan_stage_row {} {
         if {$active * $rows != [size stage_units]} { error "stage units do not fill $rows rows" }
         lassign [size stage_cap] cap_w cap_l
         lassign [size stage_res] res_w res_l
+        lassign [size stage_stop] stop_w stop_l
         set array_w [expr {5.8 * ($active + 2) + 0.5}]
-        set W [expr {4.5 + $cap_w + 0.6 + 0.5 + $res_w + 0.8 + 2.0 + $array_w + 2.6}]
+        set W [expr {4.5 + $cap_w + 0.6 + 0.5 + $res_w + 0.8 + $stop_head + $stop_l + 2.0 + $array_w + 2.6}]
         set xL [expr {-$W / 2.0}]
         set xR [expr {$W / 2.0}]
         set cap_x [expr {$xL + 4.5}]
         set cap_edge [expr {$cap_x + $cap_w + 0.6}]
         set res_x [expr {$cap_edge + 0.5}]
-        set base_bar [expr {$res_x + $res_w + 0.8}]
+        set stop_x [expr {$res_x + $res_w + 0.8 + $stop_head}]
+        set base_bar [expr {$stop_x + $stop_l}]
         set array_x [expr {$base_bar + 2.0}]
         set array_x2 [expr {$array_x + $array_w}]
         set array_top [expr {0.8 + [array_height $rows]}]
@@ -344,18 +361,22 @@ proc plan_stage_row {} {
     }
 }
 
-# level A, above the stage: Metal2 rails under the steering row, Metal3 gate rails over it
+# level A, above the stage: Metal2 rails between the DAC steering row under them and the bank
+# steering row over them, Metal3 gate rails over both. The DAC row takes the two lowest rails
+# and the bank row the two highest, so their strips never meet on Metal1.
 proc plan_level_a {} {
     uplevel #0 {
-        set rail_base [expr {max(21.9, $cap_y2 + 1.1)}]
+        set dac_w [lindex [fingers [size dac_steer]] 0]
+        set row_b [expr {$array_top + 2.6}]
+        set rail_base [expr {max($cap_y2 + 1.1, $row_b + $dac_w + 0.8)}]
         set rail_a {}
         set k 0
-        foreach net {VDD BANK SUM C VREF} {
+        foreach net {SUM VREF VDD BANK C} {
             lappend rail_a $net [expr {$rail_base + 0.7 * $k}]
             incr k
         }
-        set row_a [expr {[dict get $rail_a VREF] + 1.2}]
-        set steer_w [expr {max([lindex [fingers [size steer]] 0], [lindex [fingers [size dac_steer]] 0])}]
+        set row_a [expr {[dict get $rail_a C] + 1.2}]
+        set steer_w [lindex [fingers [size steer]] 0]
         set gate_a [expr {$row_a + $steer_w + 0.9}]
         set ::rails_a {}
         foreach {net y} $rail_a { dict set ::rails_a $net [list $y [expr {$y + 0.4}]] }
@@ -368,11 +389,12 @@ proc plan_level_a {} {
 # one half: stage row, reference array, steering and bias switch, header
 
 proc stage_row {} {
-    global xL xR cap_x cap_w cap_y1 cap_y2 cap_edge res_x res_w res_l base_bar array_x array_top coll_bar rows active
+    global xL xR cap_x cap_w cap_y1 cap_y2 cap_edge res_x res_w res_l stop_x stop_w stop_l stop_head \
+        base_bar array_x array_top coll_bar rows active
     set a [npn_array $array_x $array_top $rows $active]
     set yc [expr {([dict get $a y1] + [dict get $a y2]) / 2.0}]
 
-    # base: strips to the bar, stacked up to the cap's bottom plate
+    # base: strips to the bar
     set ys {}
     foreach strip [dict get $a bases] {
         lassign $strip y1 y2
@@ -382,10 +404,16 @@ proc stage_row {} {
     lassign [rppd $res_x [expr {$yc + 2.0}] $res_w $res_l] y_vb y_base
     lappend ys [expr {$y_base + 0.3}]
     set ys [lsort -real $ys]
-    rect metal2 $base_bar [lindex $ys 0] [expr {$base_bar + 1.2}] [lindex $ys end]
-    stack 2 5 $base_bar [expr {$yc - 1.2}] [expr {$base_bar + 1.2}] [expr {$yc + 1.2}]
+    rect metal2 $base_bar [lindex $ys 0] [expr {$base_bar + $stop_head}] [lindex $ys end]
+
+    # base stop: far head straight under the bar, near head stacked up to the cap's bottom plate
+    set ys1 [expr {$yc - $stop_w / 2.0}]
+    set ys2 [expr {$yc + $stop_w / 2.0}]
+    rsil_across $stop_x $ys1 $stop_w $stop_l $stop_head
+    via 1 [expr {$base_bar + 0.15}] [expr {$ys1 + 0.02}] [expr {$base_bar + $stop_head - 0.15}] [expr {$ys2 - 0.02}]
+    stack 1 5 [expr {$stop_x - $stop_head + 0.15}] [expr {$ys1 + 0.02}] [expr {$stop_x - 0.15}] [expr {$ys2 - 0.02}]
     mim $cap_x $cap_y1 $cap_w [expr {$cap_y2 - $cap_y1}]
-    rect metal5 [expr {$cap_edge - 1.0}] [expr {$yc - 1.5}] [expr {$base_bar + 1.2}] [expr {$yc + 1.5}]
+    rect metal5 [expr {$cap_edge - 1.0}] [expr {$ys1 + 0.02}] [expr {$stop_x - 0.15}] [expr {$ys2 - 0.02}]
 
     # input: top plate out to the port strap at the left edge
     rect metal6 $xL [expr {$cap_y1 + 0.2}] [expr {$cap_x + 0.2}] [expr {$cap_y2 - 0.2}]
@@ -448,23 +476,27 @@ proc stage_row {} {
     set ys [lsort -real $ys]
     rect metal2 $coll_bar [lindex $ys 0] [expr {$coll_bar + 1.5}] [lindex $ys end]
     rect metal6 [expr {$coll_bar - 0.45}] [expr {-($cap_y2 - 0.2)}] $xR [lindex $ys end]
-    return [dict create array $a yc $yc ye $ye]
+    return [dict create array $a yc $yc ye $ye pd_gate [list $xg $yb1]]
 }
 
-# Steering pfets of one half on the level A rails, both gated by ONB: the bank into the
-# reference collectors (BANK to C) and the DAC sum into the reference (SUM to VREF). Well ties
-# at both ends and between the two.
-proc level_a {} {
-    global xL row_a
+# Steering pfets of one half on the level A rails, all gated by ONB: the bank into the
+# reference collectors (BANK to C) over the rails, the DAC sum into the reference (SUM to VREF)
+# under them. The DAC row's gate bar joins the pull-down's ONB riser beside it. Well ties at
+# both ends of each row.
+proc level_a {pd_gate} {
+    global xL row_a row_b
     set rails $::rails_a
     lassign [dict get $rails VDD] v1 v2
+
+    # bank steering over the rails, in two halves with a well tie between them to keep every
+    # finger within 20 um of a tie (LU.a)
     set x [expr {$xL + 1.0}]
     set ties [list $x]
-    foreach key {steer dac_steer} nets {{BANK C} {SUM VREF}} {
-        lassign [fingers [size $key]] w l nf
+    lassign [fingers [size steer]] w l nf
+    foreach n [list [expr {$nf / 2}] [expr {$nf - $nf / 2}]] {
         set strips {}
-        for {set i 0} {$i <= $nf} {incr i} { lappend strips [lindex $nets [expr {$i % 2}]] }
-        set f [fets p [expr {$x + 1.1}] $row_a $w $l $strips [lrepeat $nf ONB]]
+        for {set i 0} {$i <= $n} {incr i} { lappend strips [lindex {BANK C} [expr {$i % 2}]] }
+        set f [fets p [expr {$x + 1.1}] $row_a $w $l $strips [lrepeat $n ONB]]
         strips_to_rails $f $rails
         gates_to_rails $f $rails
         set x [expr {[dict get $f x2] + 0.7}]
@@ -478,7 +510,28 @@ proc level_a {} {
     }
     rect nwell [expr {$xL + 0.38}] [expr {$row_a - 0.62}] [expr {$x2 + 0.62}] [expr {$row_a + $::steer_w + 0.62}]
 
-    foreach net {VDD BANK SUM C VREF} {
+    # DAC steering under the rails
+    lassign $pd_gate xg yg
+    set xb [expr {$xg + 1.1}]
+    lassign [fingers [size dac_steer]] w l nf
+    set strips {}
+    for {set i 0} {$i <= $nf} {incr i} { lappend strips [lindex {SUM VREF} [expr {$i % 2}]] }
+    set f [fets p [expr {$xb + 1.1}] $row_b $w $l $strips [lrepeat $nf ONB] bottom]
+    strips_to_rails $f $rails
+    set xb2 [expr {[dict get $f x2] + 1.1}]
+    foreach xt [list $xb [expr {$xb2 - 0.4}]] {
+        tap n $xt $row_b [expr {$xt + 0.4}] [expr {$row_b + $w}]
+        rect metal1 [expr {$xt + 0.05}] [expr {$row_b + $w - 0.1}] [expr {$xt + 0.35}] $v2
+        via 1 [expr {$xt + 0.05}] $v1 [expr {$xt + 0.35}] $v2
+    }
+    rect nwell [expr {$xb - 0.62}] [expr {$row_b - 0.62}] [expr {$xb2 + 0.62}] [expr {$row_b + $w + 0.62}]
+    lassign [dict get $f bar] b1 b2
+    set xf [expr {[lindex [dict get $f bars] 0 0] + 0.02}]
+    via 1 $xf [expr {$b1 + 0.02}] [expr {$xf + 0.36}] [expr {$b2 - 0.02}]
+    rect metal2 $xg [expr {$b1 - 0.05}] [expr {$xf + 0.36}] [expr {$b2 + 0.05}]
+    via 2 $xg [expr {$b1 - 0.05}] [expr {$xg + 0.3}] [expr {$b2 + 0.05}]
+
+    foreach net {SUM VREF VDD BANK C} {
         lassign [dict get $rails $net] y1 y2
         rect metal2 [expr {$xL + 1.0}] $y1 $x2 $y2
     }
@@ -708,7 +761,7 @@ proc half_rest {hdr stage} {
 
 proc half {} {
     set s [stage_row]
-    set la [level_a]
+    set la [level_a [dict get $s pd_gate]]
     set hdr [header]
     set rest [half_rest $hdr $s]
     return [dict create stage $s level_a $la header $hdr rest $rest]
@@ -747,8 +800,19 @@ proc mirror_units {} {
         if {$c % 2} { error "every mirror device needs an even finger count" }
     }
     set n [expr {[tcl::mathop::+ {*}$counts] / 2}]
-    set blocks [expr {($n / 2) * (2 * ($l + 0.38) + 0.54) + 4.0 > $::W ? 2 : 1}]
+    set blocks 1
+    while {[mirror_span $l [mirror_row $n $blocks]] + 2.62 > $::W} { incr blocks }
     return [list $w $l $nets $counts $blocks]
+}
+
+# fingers in one row of a block: its share of the n units and a dummy at each end, made even
+proc mirror_row {n blocks} {
+    set per_row [expr {($n + $blocks - 1) / $blocks + 2}]
+    return [expr {$per_row + $per_row % 2}]
+}
+
+proc mirror_span {l per_row} {
+    return [expr {$per_row / 2 * (0.3 + 2 * ($l + 0.38) + 0.24) - 0.24}]
 }
 
 # the channel rails of a mirror block from the bottom: the upper row's on _a, the lower row's
@@ -764,18 +828,18 @@ proc mirror_height {} {
 # Units for the mirror input and the bank, both one finger size, in rows that are laid out so
 # that the lower half is the upper half turned about the array centre. Each finger has its own
 # drain strip and shares its source with its island neighbour. Two rows face a channel of
-# rails; a second pair of rows is used when one pair is wider than the core. Where the units do
-# not fill the rows, the rows end in dummy fingers.
+# rails, and further pairs of rows are stacked while the rows are wider than the core. Every
+# row starts and ends in a dummy finger, and a row that the units do not fill gets one more.
 proc mirror_array {y0} {
     lassign [mirror_units] w l nets counts blocks
     set half [lmap c $counts {expr {$c / 2}}]
     set n [tcl::mathop::+ {*}$half]
     set upper [lmap i [unit_order $half $n] {lindex $nets $i}]
     set units [expr {($n + $blocks - 1) / $blocks}]
-    set per_row [expr {$units + $units % 2}]
+    set per_row [mirror_row $n $blocks]
     set rows {}
     for {set r 0} {$r < $blocks} {incr r} {
-        set row [lrange $upper [expr {$r * $units}] [expr {($r + 1) * $units - 1}]]
+        set row [concat DUMMY [lrange $upper [expr {$r * $units}] [expr {($r + 1) * $units - 1}]]]
         lappend rows [concat $row [lrepeat [expr {$per_row - [llength $row]}] DUMMY]]
     }
     foreach row [lreverse $rows] { lappend rows [lreverse $row] }
@@ -783,7 +847,7 @@ proc mirror_array {y0} {
     set iw [expr {0.3 + 2 * ($l + 0.38)}]
     set pitch [expr {$iw + 0.24}]
     set islands [expr {$per_row / 2}]
-    set span [expr {$islands * $pitch - 0.24}]
+    set span [mirror_span $l $per_row]
     set xa [expr {-$span / 2.0}]
     set xe [expr {$xa + $span}]
     set x_rails [expr {$xe + 0.6 + ($blocks > 1 ? 0.51 : 0)}]
@@ -840,15 +904,17 @@ proc mirror_island {x y w l units side map} {
     }
     set other [expr {$side eq "top" ? "bottom" : "top"}]
     set dx [expr {$l + 0.38}]
-    if {$first eq "DUMMY"} {
+    if {$first eq "DUMMY" && $second eq "DUMMY"} {
+        set d [fets p $x $y $w $l {VDD VDD VDD} {VDD VDD} $other]
+        set rows [list $d]
+    } elseif {$first eq "DUMMY"} {
         set d [fets p $x $y $w $l {VDD VDD} VDD $other]
-        set f [fets p [expr {$x + $dx}] $y $w $l [list VDD $second] IPTAT $side]
+        set rows [list $d [fets p [expr {$x + $dx}] $y $w $l [list VDD $second] IPTAT $side]]
     } else {
-        set f [fets p $x $y $w $l [list $first VDD] IPTAT $side]
         set d [fets p [expr {$x + $dx}] $y $w $l {VDD VDD} VDD $other]
+        set rows [list $d [fets p $x $y $w $l [list $first VDD] IPTAT $side]]
     }
-    strips_to_rails $f $map
-    strips_to_rails $d $map
+    foreach f $rows { strips_to_rails $f $map }
     lassign [dict get $map VDD] r1 r2
     if {$other eq "top"} {
         set b1 [expr {$y + $w - 0.1}]; set b2 $r2
@@ -1132,21 +1198,25 @@ proc half_crossings {} {
 
 # ---------------------------------------------------------------------------------------------
 # Both reference arrays in one block under the lower half's header cap, drawn in the lower
-# half's turned frame. The 2 x 7 units form a checkerboard, forward where row plus column is
+# half's turned frame. The 4 x 7 units form a checkerboard, forward where row plus column is
 # odd, so a half turn about the array centre swaps the directions: the centroids share x and
-# lie 1/7 of the row pitch apart in y, the closest that 7 units a side allow in two rows. The
-# forward nets run right of the block's axis and the reverse nets left of it, mirrored: the
-# collector and base strips on Metal3 over the rows, the resistors side by side under the
-# array, and Metal4 feeds from the C and VREF rails of both halves. The forward feeds cross
-# both stage rows from the upper half.
+# lie 0.82 um apart in y, the closest that 7 units a row allow. The forward nets run right of
+# the block's axis and the reverse nets left of it, mirrored: the collector and base strips on
+# Metal3 between the rows, the resistors side by side under the array, and Metal4 feeds from the
+# C and VREF rails of both halves. The forward feeds cross both stage rows from the upper half.
 
 # x of each forward feed; the reverse feeds sit at -x
 set ::ref_feeds {VREF 3.05 C 2.4 BR 1.0}
+set ref_rows 4
 
 proc reference_block {yb} {
     lassign [size ref_dac_res] dw dl
     lassign [size ref_base_res] bw bl
-    set units [size ref_units]
+    set rows $::ref_rows
+    set units [expr {[size ref_units] * 2 / $rows}]
+    if {$units * $rows != 2 * [size ref_units] || $units % 2 == 0} {
+        error "reference units do not fill $rows rows of an odd length"
+    }
 
     # resistors: RD from VREF up to C, RB from C up to BR
     set y_d [expr {$yb + 0.78}]
@@ -1159,46 +1229,65 @@ proc reference_block {yb} {
         rect metal1 [expr {$xr + 0.02}] $y_c [expr {$xr + $bw - 0.02}] $y_c2
     }
 
-    set ytop [expr {$y_br + 1.0 + [array_height 2]}]
-    set a [npn_array [expr {-(5.8 * ($units + 2) + 0.5) / 2.0}] $ytop 2 $units 0]
+    set ytop [expr {$y_br + 1.0 + [array_height $rows]}]
+    set a [npn_array [expr {-(5.8 * ($units + 2) + 0.5) / 2.0}] $ytop $rows $units 0]
     set xs [dict get $a xs]
-    lassign [dict get $a ys] y0 y1
-    set mid [expr {($y0 + $y1) / 2.0}]
+    set ys [dict get $a ys]
 
-    # Metal3 strips: two collector strips outside each row, the inner one for the row's own
-    # side (forward over the upper row, reverse under the lower), and two base strips between.
-    # The keys carry the side, 1 forward and -1 reverse, and C2 is the forward strip under the
-    # rows.
+    # Metal3 strips, keyed by net and side (1 forward, -1 reverse) with a number counted from
+    # the top. Collectors: two over the first row, two between each pair of rows that face
+    # with their collectors and two under the last row. Bases: two between each pair that face
+    # with their bases. Between rows forward takes the upper strip of the two, over the first
+    # row the inner one and under the last row the outer one, so that the half turn maps every
+    # forward strip onto a reverse one.
     set xa [expr {[lindex $xs 1] - 0.9}]
     set xb [expr {[lindex $xs $units] + 0.9}]
-    foreach y [list $y0 $y1] s {1 -1} {
-        foreach d {0.0 1.1} {
-            rect metal3 $xa [expr {$y + $s * (1.55 + $d)}] $xb [expr {$y + $s * (2.15 + $d)}]
-        }
+    set strips {}
+    set y0 [lindex $ys 0]
+    set y9 [lindex $ys end]
+    dict set strips C1,1 [list [expr {$y0 + 1.55}] [expr {$y0 + 2.15}]]
+    dict set strips C-1,1 [list [expr {$y0 + 2.65}] [expr {$y0 + 3.25}]]
+    for {set r 0} {$r < $rows - 1} {incr r} {
+        set mid [expr {([lindex $ys $r] + [lindex $ys [expr {$r + 1}]]) / 2.0}]
+        set net [expr {$r % 2 ? "C" : "BR"}]
+        set k [expr {$r / 2 + 1 + ($net eq "C")}]
+        dict set strips ${net}1,$k [list [expr {$mid + 0.35}] [expr {$mid + 0.95}]]
+        dict set strips $net-1,$k [list [expr {$mid - 0.95}] [expr {$mid - 0.35}]]
     }
-    foreach d {0.35 -0.95} {
-        rect metal3 $xa [expr {$mid + $d}] $xb [expr {$mid + $d + 0.6}]
+    set k [expr {$rows / 2 + 1}]
+    dict set strips C1,$k [list [expr {$y9 - 3.25}] [expr {$y9 - 2.65}]]
+    dict set strips C-1,$k [list [expr {$y9 - 2.15}] [expr {$y9 - 1.55}]]
+    dict for {key t} $strips {
+        lassign $t t1 t2
+        rect metal3 $xa $t1 $xb $t2
     }
-    set strips [dict create \
-        C1 [list [expr {$y0 + 1.55}] [expr {$y0 + 2.15}]] C-1 [list [expr {$y0 + 2.65}] [expr {$y0 + 3.25}]] \
-        C2 [list [expr {$y1 - 3.25}] [expr {$y1 - 2.65}]] C-2 [list [expr {$y1 - 2.15}] [expr {$y1 - 1.55}]] \
-        BR1 [list [expr {$mid + 0.35}] [expr {$mid + 0.95}]] BR-1 [list [expr {$mid - 0.95}] [expr {$mid - 0.35}]]]
 
-    # units: collector out to its strip, base to its strip on one half of the bar (the left
-    # in the upper row, the right in the lower), emitter onto the row's VSS band
-    foreach y [list $y0 $y1] s {1 -1} r {0 1} {
+    # Units: collector to its strip, base to its strip, emitter onto the row's VSS band. Rows
+    # that share a collector channel take the left and the right half of their collector bars,
+    # and rows that share a base channel the left and the right half of their base bars, so
+    # that risers in one column never meet.
+    for {set r 0} {$r < $rows} {incr r} {
+        set y [lindex $ys $r]
+        set s [expr {$r % 2 ? -1 : 1}]
         for {set c 1} {$c <= $units} {incr c} {
             set xc [lindex $xs $c]
-            set forward [expr {($r + $c) % 2}]
-            set d [expr {$forward == ($r == 0) ? 0.0 : 1.1}]
-            via 1 [expr {$xc - 0.85}] [expr {$y + $s * 1.03}] [expr {$xc + 0.85}] [expr {$y + $s * 1.25}]
-            rect metal2 [expr {$xc - 0.85}] [expr {$y + $s * 1.03}] [expr {$xc + 0.85}] [expr {$y + $s * (2.15 + $d)}]
-            via 2 [expr {$xc - 0.6}] [expr {$y + $s * (1.55 + $d)}] [expr {$xc + 0.6}] [expr {$y + $s * (2.15 + $d)}]
+            set side [expr {($r + $c) % 2 ? 1 : -1}]
 
-            lassign [dict get $strips [expr {$forward ? "BR1" : "BR-1"}]] b1 b2
-            set x1 [expr {$r ? $xc + 0.2 : $xc - 0.85}]
+            set k [expr {($r + 1) / 2 + 1}]
+            lassign [dict get $strips C$side,$k] t1 t2
+            set x1 [expr {$xc - 0.85}]
+            set x2 [expr {$xc + 0.85}]
+            if {$r > 0 && $r < $rows - 1} {
+                if {$r % 2} { set x2 [expr {$xc - 0.12}] } else { set x1 [expr {$xc + 0.12}] }
+            }
+            via 1 $x1 [expr {$y + $s * 1.03}] $x2 [expr {$y + $s * 1.25}]
+            rect metal2 $x1 [expr {$y + $s * 1.03}] $x2 [expr {$s > 0 ? $t2 : $t1}]
+            via 2 [expr {$x1 + 0.1}] $t1 [expr {$x2 - 0.1}] $t2
+
+            lassign [dict get $strips BR$side,[expr {$r / 2 + 1}]] b1 b2
+            set x1 [expr {$r % 2 ? $xc + 0.2 : $xc - 0.85}]
             via 1 [expr {$x1 + 0.1}] [expr {$y - $s * 1.02}] [expr {$x1 + 0.55}] [expr {$y - $s * 1.24}]
-            rect metal2 $x1 [expr {$y - $s * 1.02}] [expr {$x1 + 0.65}] [expr {$r ? $b2 : $b1}]
+            rect metal2 $x1 [expr {$y - $s * 1.02}] [expr {$x1 + 0.65}] [expr {$s > 0 ? $b1 : $b2}]
             via 2 [expr {$x1 + 0.05}] $b1 [expr {$x1 + 0.6}] $b2
 
             via 2 [expr {$xc - 0.82}] [expr {$y - 0.66}] [expr {$xc + 0.82}] [expr {$y + 0.66}]
@@ -1208,15 +1297,16 @@ proc reference_block {yb} {
     # VSS: a band over each row's emitters, onto the ring at both dummies and out to the spine
     set x0 [lindex $xs 0]
     set x8 [lindex $xs end]
-    foreach y [list $y0 $y1] {
+    foreach y $ys {
         rect metal3 [expr {$x0 - 2.9}] [expr {$y - 0.9}] [expr {$::xR - 0.6}] [expr {$y + 0.9}]
         stack 1 3 [expr {$x0 - 2.9}] [expr {$y - 0.5}] [expr {$x0 - 1.4}] [expr {$y + 0.5}]
         stack 1 3 [expr {$x8 + 1.4}] [expr {$y - 0.5}] [expr {$x8 + 2.9}] [expr {$y + 0.5}]
         via 3 [expr {$::xR - 1.6}] [expr {$y - 0.9}] [expr {$::xR - 0.6}] [expr {$y + 0.9}]
     }
 
-    # feeds: VREF onto the RD foot, C through the RD head to both of its collector strips, BR
-    # from the RB head to its base strip. The forward rails lie in the upper half, at -y here.
+    # feeds: VREF onto the RD foot, C through the RD head to every collector strip of its side,
+    # BR from the RB head to every base strip of its side. The forward rails lie in the upper
+    # half, at -y here.
     foreach side {-1 1} {
         dict for {net xf} $::ref_feeds {
             set x [expr {$side * $xf}]
@@ -1231,22 +1321,17 @@ proc reference_block {yb} {
                 set y_from $r1
                 stack 2 4 $x1 $r1 $x2 $r2
             }
-            switch $net {
-                VREF {
-                    stack 1 4 $x1 [expr {$y_vref - 0.2}] $x2 [expr {$y_vref + 0.2}]
-                    set y_to [expr {$y_vref + 0.2}]
-                }
-                C {
-                    stack 1 4 $x1 [expr {$y_c - 0.2}] $x2 [expr {$y_c + 0.2}]
-                    foreach k {1 2} {
-                        lassign [dict get $strips C[expr {$side * $k}]] t1 t2
-                        via 3 $x1 $t1 $x2 $t2
-                    }
-                    set y_to [lindex [dict get $strips C$side] 1]
-                }
-                BR {
-                    lassign [dict get $strips BR$side] t1 y_to
-                    via 3 $x1 $t1 $x2 $y_to
+            if {$net eq "VREF"} {
+                stack 1 4 $x1 [expr {$y_vref - 0.2}] $x2 [expr {$y_vref + 0.2}]
+                set y_to [expr {$y_vref + 0.2}]
+            } else {
+                if {$net eq "C"} { stack 1 4 $x1 [expr {$y_c - 0.2}] $x2 [expr {$y_c + 0.2}] }
+                set y_to $y_from
+                dict for {key t} $strips {
+                    if {![string match $net$side,* $key]} continue
+                    lassign $t t1 t2
+                    via 3 $x1 $t1 $x2 $t2
+                    set y_to [expr {max($y_to, $t2)}]
                 }
             }
             rect metal4 $x1 $y_from $x2 $y_to

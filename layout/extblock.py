@@ -1,6 +1,7 @@
-# EXTBlock over every rppd in the core's GDS, rewritten in place (klayout -b -rd gds=FILE)
+# EXTBlock over every poly resistor in the core's GDS, rewritten in place (klayout -b -rd gds=FILE)
 # Magic writes rppd as PolyRes with GatPoly heads but no EXTBlock, and without EXTBlock it
-# reads the same GDS back as plain poly, so LVS would lose every resistor.
+# reads the same GDS back as plain poly, so LVS would lose every resistor. It does write the
+# EXTBlock and RES of rsil itself, and the block drawn here covers that one exactly.
 import pya
 
 layout = pya.Layout()

@@ -27,28 +27,28 @@ C {sg13g2_pr/cap_cmim.sym} 520 -200 0 0 {name=CPG w=25.8u l=25.8u model=cap_cmim
 C {lab_pin.sym} 520 -230 0 1 {name=l5 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 520 -170 0 1 {name=l6 sig_type=std_logic lab=IPTAT}
 T {1 pF, quiet mirror gate line} 565 -245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 940 -200 0 0 {name=MB w=550u l=1u ng=110 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 940 -200 0 0 {name=MB w=1330u l=1u ng=266 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 960 -230 0 1 {name=l7 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 920 -200 0 0 {name=l8 sig_type=std_logic lab=IPTAT}
 C {lab_pin.sym} 960 -170 0 1 {name=l9 sig_type=std_logic lab=BANK}
 C {lab_pin.sym} 960 -200 0 1 {name=l10 sig_type=std_logic lab=VDD}
-T {18.3 x input, 0.92 mA fixed bank} 985 -245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1360 -200 0 0 {name=MTF w=320u l=0.45u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {44.3 x input, 2.2 mA fixed bank} 985 -245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1360 -200 0 0 {name=MTF w=640u l=0.45u ng=64 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1380 -230 0 1 {name=l11 sig_type=std_logic lab=BANK}
 C {lab_pin.sym} 1340 -200 0 0 {name=l12 sig_type=std_logic lab=ONB_F}
 C {lab_pin.sym} 1380 -170 0 1 {name=l13 sig_type=std_logic lab=CF}
 C {lab_pin.sym} 1380 -200 0 1 {name=l14 sig_type=std_logic lab=VDD}
-T {steers bank and idle DAC units, 1.17 mA, 0.33 V at ss 85 C} 1405 -245 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1780 -200 0 0 {name=QRF[6:0] Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=1" model=npn13G2 spiceprefix=X}
+T {steers bank and idle DAC units, 2.47 mA, 0.36 V at ss 85 C} 1405 -245 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1780 -200 0 0 {name=QRF[13:0] Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=1" model=npn13G2 spiceprefix=X}
 C {lab_pin.sym} 1800 -230 0 1 {name=l15 sig_type=std_logic lab=CF}
 C {lab_pin.sym} 1760 -200 0 0 {name=l16 sig_type=std_logic lab=BRF}
 C {lab_pin.sym} 1800 -170 0 1 {name=l17 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1800 -200 0 1 {name=l18 sig_type=std_logic lab=VSS}
-T {7 units at the stage unit density, sets code 0} 1825 -245 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2200 -200 0 0 {name=RBRF w=1u l=2.8u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+T {14 units at the stage unit density, sets code 0} 1825 -245 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2200 -200 0 0 {name=RBRF w=2u l=2.75u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {lab_pin.sym} 2200 -230 0 1 {name=l19 sig_type=std_logic lab=CF}
 C {lab_pin.sym} 2200 -170 0 1 {name=l20 sig_type=std_logic lab=BRF}
-T {800 ohm copies the stage base drop at 10:7} 2245 -245 0 0 0.2 0.2 {}
+T {393 ohm copies the stage base drop at 10:14} 2245 -245 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 100 60 0 0 {name=RDF w=8u l=4.35u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {lab_pin.sym} 100 30 0 1 {name=l21 sig_type=std_logic lab=VREFF}
 C {lab_pin.sym} 100 90 0 1 {name=l22 sig_type=std_logic lab=CF}
@@ -63,22 +63,22 @@ C {lab_pin.sym} 920 60 0 0 {name=l26 sig_type=std_logic lab=ONB_F}
 C {lab_pin.sym} 960 90 0 1 {name=l27 sig_type=std_logic lab=VREFF}
 C {lab_pin.sym} 960 60 0 1 {name=l28 sig_type=std_logic lab=VDD}
 T {steers DAC sum, 0.18 V at full scale, ss 85 C} 985 15 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1360 60 0 0 {name=MTR w=320u l=0.45u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1360 60 0 0 {name=MTR w=640u l=0.45u ng=64 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1380 30 0 1 {name=l29 sig_type=std_logic lab=BANK}
 C {lab_pin.sym} 1340 60 0 0 {name=l30 sig_type=std_logic lab=ONB_R}
 C {lab_pin.sym} 1380 90 0 1 {name=l31 sig_type=std_logic lab=CR}
 C {lab_pin.sym} 1380 60 0 1 {name=l32 sig_type=std_logic lab=VDD}
-T {steers bank and idle DAC units, 1.17 mA, 0.33 V at ss 85 C} 1405 15 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1780 60 0 0 {name=QRR[6:0] Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=1" model=npn13G2 spiceprefix=X}
+T {steers bank and idle DAC units, 2.47 mA, 0.36 V at ss 85 C} 1405 15 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1780 60 0 0 {name=QRR[13:0] Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=1" model=npn13G2 spiceprefix=X}
 C {lab_pin.sym} 1800 30 0 1 {name=l33 sig_type=std_logic lab=CR}
 C {lab_pin.sym} 1760 60 0 0 {name=l34 sig_type=std_logic lab=BRR}
 C {lab_pin.sym} 1800 90 0 1 {name=l35 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1800 60 0 1 {name=l36 sig_type=std_logic lab=VSS}
-T {7 units at the stage unit density, sets code 0} 1825 15 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2200 60 0 0 {name=RBRR w=1u l=2.8u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+T {14 units at the stage unit density, sets code 0} 1825 15 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2200 60 0 0 {name=RBRR w=2u l=2.75u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {lab_pin.sym} 2200 30 0 1 {name=l37 sig_type=std_logic lab=CR}
 C {lab_pin.sym} 2200 90 0 1 {name=l38 sig_type=std_logic lab=BRR}
-T {800 ohm copies the stage base drop at 10:7} 2245 15 0 0 0.2 0.2 {}
+T {393 ohm copies the stage base drop at 10:14} 2245 15 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 100 320 0 0 {name=RDR w=8u l=4.35u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {lab_pin.sym} 100 290 0 1 {name=l39 sig_type=std_logic lab=VREFR}
 C {lab_pin.sym} 100 350 0 1 {name=l40 sig_type=std_logic lab=CR}

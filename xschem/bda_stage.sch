@@ -72,7 +72,7 @@ C {lab_pin.sym} 540 320 0 1 {name=l40 sig_type=std_logic lab=VSS}
 T {unit 10 of 10} 565 275 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 100 840 0 0 {name=CB w=19.5u l=24u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 100 810 0 1 {name=l65 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 100 870 0 1 {name=l66 sig_type=std_logic lab=BASE}
+C {lab_pin.sym} 100 870 0 1 {name=l66 sig_type=std_logic lab=STOP}
 T {0.7 pF, well above the base capacitance} 145 795 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 520 840 0 0 {name=RB w=2u l=2.8u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {lab_pin.sym} 520 810 0 1 {name=l67 sig_type=std_logic lab=VB}
@@ -84,3 +84,7 @@ C {lab_pin.sym} 920 840 0 0 {name=l70 sig_type=std_logic lab=ONB}
 C {lab_pin.sym} 960 870 0 1 {name=l71 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 960 840 0 1 {name=l72 sig_type=std_logic lab=VSS}
 T {holds the idle bias node at VSS} 985 795 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1360 840 0 0 {name=RS w=4u l=1.6u model=rsil spiceprefix=X b=0 m=1 body=VSS}
+C {lab_pin.sym} 1360 810 0 1 {name=l73 sig_type=std_logic lab=STOP}
+C {lab_pin.sym} 1360 870 0 1 {name=l74 sig_type=std_logic lab=BASE}
+T {5 ohm base stop, holds K above 1 at code 15 with slow passives} 1405 795 0 0 0.2 0.2 {}

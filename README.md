@@ -25,7 +25,7 @@ picker in `bidiramp/trim.py`.
                                    |           |
                                  VREFF       VREFR
                                    |           |
-   IPTAT, CODE[3:0] --> [bda_bias: PTAT mirror, steered reference, DAC, reference arrays]
+   IPTAT, CODE[3:0] --> [bda_bias: PTAT mirror, steered bank, unit-cell DAC, reference arrays]
    DIR, EN          --> [bda_ctrl: break-before-make] --> ON_F, ONB_F, ON_R, ONB_R
 ```
 
@@ -34,13 +34,18 @@ curve, where the trim has slope to work with. The collector of each stage sits o
 node of its output, and that node is fed from the stage's header through the port inductor
 L_p, so one inductor and one de-Q resistor per port serve as collector load for one stage and
 input shunt for the other. The emitters return to ground through the drawn strap and a via
-stack (12 pH, estimated by hand). The bias mirror copies the 50 uA PTAT reference into one
-0.48 mA bank, which a pfet pair steers into the 30-unit reference array of the active stage.
-The DAC current is steered by nfets into that array's 125 ohm emitter resistor, so each LSB
-raises the reference by 2.1 mV at 27 C and multiplies the stage current by a nearly fixed
-ratio. The control block decodes DIR and EN into ON_F and ON_R with an interlock: a side may
-turn on only when the other side's predriver and ONB output both read off, DIR is at its
-level and EN is high, which gives a dead time of 0.9 to 1.3 ns over the corners.
+stack (12 pH, estimated by hand), and a 5 ohm rsil base stop sits between each base cap and
+its array to keep Rollett K above 1 at the highest code. The bias mirror copies the 50 uA PTAT
+reference into a fixed 2.2 mA bank and fifteen 16.7 uA DAC units. A pfet pair steers the bank,
+and every unit whose code bit is clear, into the 14-unit reference array of the active
+direction, which runs at the same current density as the stage's units, so the code-0 current
+is set by the ratio of 10 stage units to 14 reference units and not by any resistor. The units
+whose bit is set enter the same array through a 150 ohm rppd from the stage's bias node, so
+the array's current never changes with the code, while each LSB raises the drive by 2.5 mV at
+27 C and multiplies the stage current by a nearly fixed ratio. Only that step follows the rppd
+sheet. The control block decodes DIR and EN into ON_F and ON_R with an interlock: a side may
+turn on only when the other side's predriver and ONB output both read off, DIR is at its level
+and EN is high, which gives a dead time of 0.9 to 1.3 ns over the corners.
 
 The core (both stages, both headers and the bias with its DAC) is drawn by one Magic script,
 `layout/bda_core.tcl`, as 73.6 by 301.9 um with the two stages a half-turn of each other
