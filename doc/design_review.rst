@@ -352,4 +352,106 @@ and the README.
        bank plus every DAC unit that is off), so code 0 is set by the ratio of 10 stage units
        to 14 reference units. Only the DAC units that are on flow through the 150 ohm rppd
        between the reference and the stage's bias node, so only the step follows the sheet.
+       The crossings still miss for other reasons (findings Q and R).
      - Rows trim_*; ``make crossed``.
+
+Found while redesigning the bias
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N
+     - With 40 um DAC steering and 2 um unit switches, the unit sources kept 0.12 V at ss,
+       85 C, 1.425 V and code 15, and the top codes lost current at every corner, which
+       flattened the top of the range.
+     - high
+     - 240 um DAC steering, 8 um unit switches and 640 um bank steering.
+     - Project row dac_monotonic_hot; trim_span.
+   * - O
+     - A centred code raised the gain at code 15 by 1 to 1.5 dB, and K at slow (code 15,
+       -40 C) fell to 1.009, with 0.90 at the crossing of fast transistors and slow passives.
+     - high
+     - A 5 ohm rsil base stop in series with each base cap (K 1.15 at slow, 1.07 at that
+       crossing, on the design netlist).
+     - Rows stability_k_*; ``make crossed``.
+   * - P
+     - Reference arrays of 7 units a direction spread the direction balance to 0.80 dB in one
+       of 8 fast samples, so the reverse direction trimmed to 8.49 dB.
+     - high
+     - 14 units a direction. Their fixed current at the stage's density is 2.5 mA with the
+       DAC, against the plan's 1.5 mA for the reference and DAC, which raises the supply power
+       at code 15 by about 2 mW. The macro stays well under the plan's 16 mW.
+     - Rows trim_gain_fwd_mismatch and trim_gain_rev_mismatch; power_*.
+   * - Q
+     - The crossings pair slow transistors with fast passives, whose smaller DAC step and
+       flatter gain curve leave code 15 short of 8.5 dB, and fast transistors with slow
+       passives, whose larger step on the steepest curve exceeds 0.5 dB at the lowest codes.
+       Both come from the step following the rppd sheet, which is what holds the span at slow
+       and the step at fast among the locked corners.
+     - medium
+     - Open, listed in signoff/pending with the figures of ``make crossed``.
+     - ``make crossed`` (doc/crossed_corners.md).
+
+Review of the redesigned bias
+-----------------------------
+
+The redesigned bias was read by a reviewer who had no part in it, with the specification,
+the schematics and the design notes. The reviewer ran the trim, sweep, noise and power benches
+and a transient of its own on the design netlist (the extracted RF core with the new bias as a
+schematic), but not the toggle or swing benches, which name inner nets of the drawn core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R
+     - The crossings of finding Q still miss: slow transistors with fast passives trim to code
+       15 at 8.12 dB with a 3.86 dB span, and fast transistors with slow passives step by
+       0.538 dB.
+     - high if those crossings count as process corners, outside sign-off as defined here
+     - Open. A drive per LSB that grows with the code (the upper bits through a longer
+       resistor) would flatten the steps in dB, but it gives up the fixed current ratio per
+       LSB that the DAC keeps. Listed in signoff/pending.
+     - ``make crossed``.
+   * - S
+     - Each ONB line now drives 880 um of steering pfet gate against the 100 fF of the control
+       bench. In the macro at slow, DIR to the new ON at 90 % takes 3.15 and 3.40 ns, and the
+       new ONB reaches 10 % at 4.2 and 4.4 ns.
+     - medium, no binding row
+     - Open. The toggle settling rows, which see the real load, keep 2.9 ns of margin at slow
+       (7.1 ns). Buffering the steering gates in the bias cell would bring the handover back
+       under 3 ns.
+     - Rows toggle_settle_*; rows ctrl_delay_* with their 100 fF loads.
+   * - T
+     - At ss, 85 C, 1.425 V and code 0 the fixed bank keeps 0.290 V against a saturation
+       voltage of 0.293 V, and the DAC units that return to the bank sit in triode at
+       18.0 uA against 19.3 uA, so the reference current moves by 1.3 % between codes 0 and 15.
+     - low
+     - None. The gain there still rises by at least 0.166 dB a code.
+     - Project row dac_monotonic_hot.
+   * - U
+     - With EN low the sum dump sinks the DAC units whose bit is set, 0.19 to 0.30 mA.
+     - low, no row
+     - None, as before the redesign.
+     - None.
+
+Checked by the reviewer and held: no node floats in idle or in the dead time, and the
+stages never conduct together; after a toggle the reference nodes settle within 1 ns of the
+new ONB edge and the stage bases within 3 ns, and the stage current is 3.5 % low 10 ns after
+the edge at slow; the bank mirror's gate line recovers from each toggle with a time constant
+near 25 ns, which works against the thermal creep; the smallest gain step is 0.166 dB at
+slow, 85 C and 1.425 V and 0.164 dB over the slow samples; the noise figure is 5.44 dB at
+fast, of which the base stop costs 0.54 dB; the supply draws 7.56 mA at tt and code 15
+(11.3 mW).

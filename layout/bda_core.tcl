@@ -12,14 +12,14 @@ set size {
     ref_base_res    {2 2.75}
     ref_dac_res     {8 4.35}
     ref_cap         {18.3 18.3}
-    steer           {640 0.45 64}
-    dac_steer       {240 0.45 24}
+    steer           {640 0.45 16}
+    dac_steer       {240 0.45 6}
     mirror_in       {30 1 6}
-    bank            {1330 1 266}
+    bank            {1340 1 67}
     dac_bits        4
-    dac_unit        {10 1 2}
-    dac_to_sum      {8 0.45 2}
-    dac_to_bank     {8 0.45 2}
+    dac_unit        {10 1 1}
+    dac_to_sum      {8 0.45 1}
+    dac_to_bank     {8 0.45 1}
     code_inv_p      {2 0.45 1}
     code_inv_n      {1 0.45 1}
     sum_off         {4 0.45 1}
@@ -361,14 +361,11 @@ proc plan_stage_row {} {
     }
 }
 
-# level A, above the stage: Metal2 rails between the DAC steering row under them and the bank
-# steering row over them, Metal3 gate rails over both. The DAC row takes the two lowest rails
-# and the bank row the two highest, so their strips never meet on Metal1.
+# level A, above the stage: Metal2 rails over the array, the bank and the DAC steering rows side
+# by side over them at the right edge, clear of the base cap, and Metal3 gate rails over both
 proc plan_level_a {} {
     uplevel #0 {
-        set dac_w [lindex [fingers [size dac_steer]] 0]
-        set row_b [expr {$array_top + 2.6}]
-        set rail_base [expr {max($cap_y2 + 1.1, $row_b + $dac_w + 0.8)}]
+        set rail_base [expr {$array_top + 1.1}]
         set rail_a {}
         set k 0
         foreach net {SUM VREF VDD BANK C} {
@@ -376,7 +373,7 @@ proc plan_level_a {} {
             incr k
         }
         set row_a [expr {[dict get $rail_a C] + 1.2}]
-        set steer_w [lindex [fingers [size steer]] 0]
+        set steer_w [expr {max([lindex [fingers [size steer]] 0], [lindex [fingers [size dac_steer]] 0])}]
         set gate_a [expr {$row_a + $steer_w + 0.9}]
         set ::rails_a {}
         foreach {net y} $rail_a { dict set ::rails_a $net [list $y [expr {$y + 0.4}]] }
@@ -476,61 +473,50 @@ proc stage_row {} {
     set ys [lsort -real $ys]
     rect metal2 $coll_bar [lindex $ys 0] [expr {$coll_bar + 1.5}] [lindex $ys end]
     rect metal6 [expr {$coll_bar - 0.45}] [expr {-($cap_y2 - 0.2)}] $xR [lindex $ys end]
-    return [dict create array $a yc $yc ye $ye pd_gate [list $xg $yb1]]
+    return [dict create array $a yc $yc ye $ye]
 }
 
-# Steering pfets of one half on the level A rails, all gated by ONB: the bank into the
-# reference collectors (BANK to C) over the rails, the DAC sum into the reference (SUM to VREF)
-# under them. The DAC row's gate bar joins the pull-down's ONB riser beside it. Well ties at
-# both ends of each row.
-proc level_a {pd_gate} {
-    global xL row_a row_b
+# Steering pfets of one half over the level A rails, all gated by ONB: the bank into the
+# reference collectors (BANK to C) in two halves, then the DAC sum into the reference (SUM to
+# VREF). A well tie between every two rows and at both ends keeps every finger within 20 um of
+# a tie (LU.a). The rails run from the supply spine at the left edge to the rows.
+proc level_a {} {
+    global xL xR row_a steer_w
     set rails $::rails_a
     lassign [dict get $rails VDD] v1 v2
 
-    # bank steering over the rails, in two halves with a well tie between them to keep every
-    # finger within 20 um of a tie (LU.a)
-    set x [expr {$xL + 1.0}]
-    set ties [list $x]
     lassign [fingers [size steer]] w l nf
-    foreach n [list [expr {$nf / 2}] [expr {$nf - $nf / 2}]] {
+    set rows {}
+    foreach n [list [expr {$nf / 2}] [expr {$nf - $nf / 2}]] { lappend rows [list $w $l $n {BANK C}] }
+    lassign [fingers [size dac_steer]] w l nf
+    lappend rows [list $w $l $nf {SUM VREF}]
+    set width 0.4
+    foreach row $rows {
+        lassign $row w l n
+        set width [expr {$width + 2.1 + $n * ($l + 0.38)}]
+    }
+    set x [expr {$xR - 2.2 - $width}]
+    set x1 [expr {$x - 0.62}]
+    if {$x1 < $::cap_edge + 0.6} { error "steering rows run into the base cap" }
+    set ties [list $x]
+    foreach row $rows {
+        lassign $row w l n nets
         set strips {}
-        for {set i 0} {$i <= $n} {incr i} { lappend strips [lindex {BANK C} [expr {$i % 2}]] }
+        for {set i 0} {$i <= $n} {incr i} { lappend strips [lindex $nets [expr {$i % 2}]] }
         set f [fets p [expr {$x + 1.1}] $row_a $w $l $strips [lrepeat $n ONB]]
         strips_to_rails $f $rails
         gates_to_rails $f $rails
         set x [expr {[dict get $f x2] + 0.7}]
         lappend ties $x
     }
-    set x2 [expr {$x + 0.4}]
     foreach xt $ties {
-        tap n $xt $row_a [expr {$xt + 0.4}] [expr {$row_a + $::steer_w}]
+        tap n $xt $row_a [expr {$xt + 0.4}] [expr {$row_a + $steer_w}]
         rect metal1 [expr {$xt + 0.05}] $v1 [expr {$xt + 0.35}] [expr {$row_a + 0.1}]
         via 1 [expr {$xt + 0.05}] $v1 [expr {$xt + 0.35}] $v2
     }
-    rect nwell [expr {$xL + 0.38}] [expr {$row_a - 0.62}] [expr {$x2 + 0.62}] [expr {$row_a + $::steer_w + 0.62}]
+    rect nwell $x1 [expr {$row_a - 0.62}] [expr {$x + 1.02}] [expr {$row_a + $steer_w + 0.62}]
 
-    # DAC steering under the rails
-    lassign $pd_gate xg yg
-    set xb [expr {$xg + 1.1}]
-    lassign [fingers [size dac_steer]] w l nf
-    set strips {}
-    for {set i 0} {$i <= $nf} {incr i} { lappend strips [lindex {SUM VREF} [expr {$i % 2}]] }
-    set f [fets p [expr {$xb + 1.1}] $row_b $w $l $strips [lrepeat $nf ONB] bottom]
-    strips_to_rails $f $rails
-    set xb2 [expr {[dict get $f x2] + 1.1}]
-    foreach xt [list $xb [expr {$xb2 - 0.4}]] {
-        tap n $xt $row_b [expr {$xt + 0.4}] [expr {$row_b + $w}]
-        rect metal1 [expr {$xt + 0.05}] [expr {$row_b + $w - 0.1}] [expr {$xt + 0.35}] $v2
-        via 1 [expr {$xt + 0.05}] $v1 [expr {$xt + 0.35}] $v2
-    }
-    rect nwell [expr {$xb - 0.62}] [expr {$row_b - 0.62}] [expr {$xb2 + 0.62}] [expr {$row_b + $w + 0.62}]
-    lassign [dict get $f bar] b1 b2
-    set xf [expr {[lindex [dict get $f bars] 0 0] + 0.02}]
-    via 1 $xf [expr {$b1 + 0.02}] [expr {$xf + 0.36}] [expr {$b2 - 0.02}]
-    rect metal2 $xg [expr {$b1 - 0.05}] [expr {$xf + 0.36}] [expr {$b2 + 0.05}]
-    via 2 $xg [expr {$b1 - 0.05}] [expr {$xg + 0.3}] [expr {$b2 + 0.05}]
-
+    set x2 [expr {$x + 0.4}]
     foreach net {SUM VREF VDD BANK C} {
         lassign [dict get $rails $net] y1 y2
         rect metal2 [expr {$xL + 1.0}] $y1 $x2 $y2
@@ -761,7 +747,7 @@ proc half_rest {hdr stage} {
 
 proc half {} {
     set s [stage_row]
-    set la [level_a [dict get $s pd_gate]]
+    set la [level_a]
     set hdr [header]
     set rest [half_rest $hdr $s]
     return [dict create stage $s level_a $la header $hdr rest $rest]
@@ -770,49 +756,46 @@ proc half {} {
 # ---------------------------------------------------------------------------------------------
 # shared bias in the upper half: the common-centroid pfet array and the DAC and NOR logic
 
-# order of n units along the rows: each next unit goes to the device furthest behind its share,
-# so that every device is spread evenly
-proc unit_order {counts n} {
-    set placed [lrepeat [llength $counts] 0]
-    set order {}
-    set total [tcl::mathop::+ {*}$counts]
-    for {set p 0} {$p < $n} {incr p} {
-        set best -1; set lead -1e9
-        foreach c $counts i [lsearch -all $counts *] {
-            set due [expr {$c * ($p + 1.0) / $total - [lindex $placed $i]}]
-            if {[lindex $placed $i] < $c && $due > $lead + 1e-9} { set best $i; set lead $due }
-        }
-        lappend order $best
-        lset placed $best [expr {[lindex $placed $best] + 1}]
-    }
-    return $order
+# Rows of the mirror array from the bottom, in blocks of a lower and an upper row that face one
+# channel of rails. The bank takes the two outer rows and the input the two inner ones, so both
+# centroids sit at the array centre, and the upper block is the lower one turned about that
+# centre but for the odd bank finger. Every row starts and ends in a dummy and is padded to
+# whole islands. Each row is {w l units}, its units naming the drain net of each finger.
+proc mirror_rows {} {
+    lassign [fingers [size mirror_in]] wi li ni
+    lassign [fingers [size bank]] wb lb nb
+    if {$ni % 2} { error "the mirror input needs an even finger count" }
+    set low [expr {($nb + 1) / 2}]
+    set outer_low [mirror_pad [concat DUMMY [lrepeat $low BANK] DUMMY]]
+    set outer_up [mirror_pad [concat DUMMY [lrepeat [expr {$nb - $low}] BANK] DUMMY]]
+    set inner [mirror_pad [concat DUMMY [lrepeat [expr {$ni / 2}] IPTAT] DUMMY]]
+    return [list \
+        [list [list $wb $lb $outer_low] [list $wi $li $inner]] \
+        [list [list $wi $li [lreverse $inner]] [list $wb $lb [lreverse $outer_up]]]]
 }
 
-proc mirror_units {} {
-    lassign [fingers [size mirror_in]] w l n_in
-    lassign [fingers [size bank]] wb lb n_bank
-    if {abs($wb - $w) > 1e-6 || abs($lb - $l) > 1e-6} {
-        error "mirror and bank fingers must share one size ($w by $l um)"
-    }
-    set nets {IPTAT BANK}
-    set counts [list $n_in $n_bank]
-    foreach c $counts {
-        if {$c % 2} { error "every mirror device needs an even finger count" }
-    }
-    set n [expr {[tcl::mathop::+ {*}$counts] / 2}]
-    set blocks 1
-    while {[mirror_span $l [mirror_row $n $blocks]] + 2.62 > $::W} { incr blocks }
-    return [list $w $l $nets $counts $blocks]
+proc mirror_pad {units} {
+    if {[llength $units] % 2} { lappend units DUMMY }
+    return $units
 }
 
-# fingers in one row of a block: its share of the n units and a dummy at each end, made even
-proc mirror_row {n blocks} {
-    set per_row [expr {($n + $blocks - 1) / $blocks + 2}]
-    return [expr {$per_row + $per_row % 2}]
+# Islands after which a row gets a well tie. A row taller than the 20 um that LU.a allows from
+# the ties above and below it gets ties across it, at most 5 islands apart.
+proc mirror_breaks {w islands} {
+    if {$w + 0.95 <= 20.0} { return {} }
+    set ties [expr {($islands + 4) / 5 - 1}]
+    set breaks {}
+    for {set t 1} {$t <= $ties} {incr t} {
+        lappend breaks [expr {int(round($t * $islands / double($ties + 1)))}]
+    }
+    return $breaks
 }
 
-proc mirror_span {l per_row} {
-    return [expr {$per_row / 2 * (0.3 + 2 * ($l + 0.38) + 0.24) - 0.24}]
+proc mirror_span {row} {
+    lassign $row w l units
+    set islands [expr {[llength $units] / 2}]
+    set breaks [mirror_breaks $w $islands]
+    return [expr {$islands * (0.54 + 2 * ($l + 0.38)) - 0.24 + 1.56 * [llength $breaks]}]
 }
 
 # the channel rails of a mirror block from the bottom: the upper row's on _a, the lower row's
@@ -821,45 +804,32 @@ set mirror_rails {VDD_b IPTAT_b BANK IPTAT_a VDD_a}
 
 # height of the mirror array from its lowest tie to its highest
 proc mirror_height {} {
-    lassign [mirror_units] w l nets counts blocks
-    return [expr {$blocks * (2 * $w + 0.7 * [llength $::mirror_rails] + 4.0) - 0.3}]
+    set h -0.3
+    foreach block [mirror_rows] {
+        lassign $block lower upper
+        set h [expr {$h + [lindex $lower 0] + [lindex $upper 0] + 0.7 * [llength $::mirror_rails] + 4.0}]
+    }
+    return $h
 }
 
-# Units for the mirror input and the bank, both one finger size, in rows that are laid out so
-# that the lower half is the upper half turned about the array centre. Each finger has its own
-# drain strip and shares its source with its island neighbour. Two rows face a channel of
-# rails, and further pairs of rows are stacked while the rows are wider than the core. Every
-# row starts and ends in a dummy finger, and a row that the units do not fill gets one more.
+# Each finger has its own drain strip and shares its source with its island neighbour. The
+# rows are centred on the core's axis, the rails run under the widest of them.
 proc mirror_array {y0} {
-    lassign [mirror_units] w l nets counts blocks
-    set half [lmap c $counts {expr {$c / 2}}]
-    set n [tcl::mathop::+ {*}$half]
-    set upper [lmap i [unit_order $half $n] {lindex $nets $i}]
-    set units [expr {($n + $blocks - 1) / $blocks}]
-    set per_row [mirror_row $n $blocks]
-    set rows {}
-    for {set r 0} {$r < $blocks} {incr r} {
-        set row [concat DUMMY [lrange $upper [expr {$r * $units}] [expr {($r + 1) * $units - 1}]]]
-        lappend rows [concat $row [lrepeat [expr {$per_row - [llength $row]}] DUMMY]]
+    set blocks [mirror_rows]
+    set span 0
+    foreach block $blocks {
+        foreach row $block { set span [expr {max($span, [mirror_span $row])}] }
     }
-    foreach row [lreverse $rows] { lappend rows [lreverse $row] }
-
-    set iw [expr {0.3 + 2 * ($l + 0.38)}]
-    set pitch [expr {$iw + 0.24}]
-    set islands [expr {$per_row / 2}]
-    set span [mirror_span $l $per_row]
     set xa [expr {-$span / 2.0}]
     set xe [expr {$xa + $span}]
-    set x_rails [expr {$xe + 0.6 + ($blocks > 1 ? 0.51 : 0)}]
+    set x_rails [expr {$xe + 0.6 + ([llength $blocks] > 1 ? 0.51 : 0)}]
     if {$xa - 1.0 < $::xL || $x_rails > $::xR - 0.2} { error "mirror array wider than the core" }
 
-    # blocks from the bottom: each a lower row, its channel and an upper row
     set y [expr {$y0 + 1.35}]
     set all_rails {}
-    for {set k 0} {$k < $blocks} {incr k} {
-        set top_row [lindex $rows [expr {2 * $blocks - 2 - 2 * $k}]]
-        set bottom_row [lindex $rows [expr {2 * $blocks - 1 - 2 * $k}]]
-        set rails [mirror_block $y $w $l $xa $xe $x_rails $pitch $islands $top_row $bottom_row]
+    foreach block $blocks {
+        lassign $block lower upper
+        set rails [mirror_block $y $lower $upper $xa $xe $x_rails]
         lappend all_rails $rails
         set y [expr {[dict get $rails top] + 1.65}]
     }
@@ -883,7 +853,7 @@ proc mirror_array {y0} {
     }
 
     # the BANK rails of all blocks joined at the right end
-    if {$blocks > 1} {
+    if {[llength $blocks] > 1} {
         set xj [expr {$xe + 0.5}]
         set ys [lsort -real -index 0 [lmap rails $all_rails {dict get $rails BANK}]]
         rect metal3 $xj [lindex $ys 0 0] [expr {$xj + 0.3}] [lindex $ys end 1]
@@ -924,10 +894,43 @@ proc mirror_island {x y w l units side map} {
     rect metal1 [expr {[dict get $d x1] + 0.02}] $b1 [expr {[dict get $d x2] - 0.02}] $b2
 }
 
+# One row of islands centred on x = 0 with its gate bars joined on Metal1 out to xg, and the
+# well ties that cross it taken to its VDD rail. Returns the row's x extent and its bar.
+proc mirror_row {y row side map xg} {
+    lassign $row w l units
+    set islands [expr {[llength $units] / 2}]
+    set breaks [mirror_breaks $w $islands]
+    set iw [expr {0.3 + 2 * ($l + 0.38)}]
+    set xa [expr {-[mirror_span $row] / 2.0}]
+    lassign [dict get $map VDD] r1 r2
+    set x $xa
+    for {set k 0} {$k < $islands} {incr k} {
+        if {$k in $breaks} {
+            set xt [expr {$x + 0.46}]
+            tap n $xt $y [expr {$xt + 0.4}] [expr {$y + $w}]
+            if {$side eq "bottom"} {
+                rect metal1 [expr {$xt + 0.05}] [expr {$y + $w - 0.1}] [expr {$xt + 0.35}] $r2
+            } else {
+                rect metal1 [expr {$xt + 0.05}] $r1 [expr {$xt + 0.35}] [expr {$y + 0.1}]
+            }
+            via 1 [expr {$xt + 0.05}] $r1 [expr {$xt + 0.35}] $r2
+            set x [expr {$x + 1.56}]
+        }
+        mirror_island $x $y $w $l [lrange $units [expr {2 * $k}] [expr {2 * $k + 1}]] $side $map
+        set x [expr {$x + $iw + 0.24}]
+    }
+    set xe [expr {$x - 0.24}]
+    set yb [expr {$side eq "top" ? $y + $w + 0.18 : $y - 0.48}]
+    rect metal1 $xg [expr {$yb + 0.02}] [expr {$xe - 0.34}] [expr {$yb + 0.28}]
+    return [list $xa $xe $yb]
+}
+
 # one lower row, its channel of Metal2 rails and one upper row, with well ties above and below
-proc mirror_block {yb w l xa xe x_rails pitch islands top_row bottom_row} {
+proc mirror_block {yb lower upper xa xe x_rails} {
     set names $::mirror_rails
-    set yc [expr {$yb + $w + 0.5}]
+    set w_low [lindex $lower 0]
+    set w_up [lindex $upper 0]
+    set yc [expr {$yb + $w_low + 0.5}]
     set rails {}
     foreach name $names i [lsearch -all $names *] {
         dict set rails $name [list [expr {$yc + 0.7 * $i}] [expr {$yc + 0.7 * $i + 0.4}]]
@@ -945,30 +948,23 @@ proc mirror_block {yb w l xa xe x_rails pitch islands top_row bottom_row} {
     dict set upper_map BANK [dict get $rails BANK]
     dict set lower_map BANK [dict get $rails BANK]
 
-    for {set k 0} {$k < $islands} {incr k} {
-        set x [expr {$xa + $k * $pitch}]
-        mirror_island $x $yt $w $l [lrange $top_row [expr {2 * $k}] [expr {2 * $k + 1}]] top $upper_map
-        mirror_island $x $yb $w $l [lrange $bottom_row [expr {2 * $k}] [expr {2 * $k + 1}]] bottom $lower_map
-    }
-    set bar_top [expr {$yt + $w + 0.18}]
-    set bar_bottom [expr {$yb - 0.48}]
-    foreach y [list $bar_top $bar_bottom] {
-        rect metal1 [expr {min($xa - 0.65, $::xL + 2.3)}] [expr {$y + 0.02}] [expr {$xe - 0.34}] [expr {$y + 0.28}]
-    }
+    set xg [expr {min($xa - 0.65, $::xL + 2.3)}]
+    lassign [mirror_row $yb $lower bottom $lower_map $xg] xa_low xe_low bar_bottom
+    lassign [mirror_row $yt $upper top $upper_map $xg] xa_up xe_up bar_top
 
     # well ties along the top and the bottom, on the VDD spine with the VDD rails
-    foreach y [list [expr {$yb - 1.35}] [expr {$yt + $w + 0.95}]] {
-        tap n $xa $y $xe [expr {$y + 0.4}]
-        rect metal1 [expr {$::xL + 0.3}] [expr {$y + 0.02}] [expr {$xa + 0.1}] [expr {$y + 0.38}]
+    foreach y [list [expr {$yb - 1.35}] [expr {$yt + $w_up + 0.95}]] x1 [list $xa_low $xa_up] x2 [list $xe_low $xe_up] {
+        tap n $x1 $y $x2 [expr {$y + 0.4}]
+        rect metal1 [expr {$::xL + 0.3}] [expr {$y + 0.02}] [expr {$x1 + 0.1}] [expr {$y + 0.38}]
         stack 1 4 [expr {$::xL + 0.3}] [expr {$y + 0.02}] [expr {$::xL + 0.9}] [expr {$y + 0.38}]
     }
-    rect nwell [expr {$xa - 0.62}] [expr {$yb - 1.97}] [expr {$xe + 0.62}] [expr {$yt + $w + 1.97}]
+    rect nwell [expr {$xa - 0.62}] [expr {$yb - 1.97}] [expr {$xe + 0.62}] [expr {$yt + $w_up + 1.97}]
     foreach name {VDD_a VDD_b} {
         lassign [dict get $rails $name] y1 y2
         rect metal2 [expr {$::xL + 0.3}] $y1 [expr {$xa - 1.7}] $y2
         stack 2 4 [expr {$::xL + 0.3}] $y1 [expr {$::xL + 0.9}] $y2
     }
-    dict set rails top [expr {$yt + $w + 1.35}]
+    dict set rails top [expr {$yt + $w_up + 1.35}]
     dict set rails bars [list $bar_top $bar_bottom]
     return $rails
 }
@@ -1075,23 +1071,29 @@ proc dac_order {bits} {
 }
 
 # DAC unit cells left to right from x. The bit switches of all cells share one pfet row over
-# the logic's tracks, SUM - DU - BANK - DU - SUM with gates CB CODE CODE CB, so each cell
-# takes two fingers to the sum (MW) and two back to the bank (MK). The unit source (MU) of each
-# cell is its own island over the row, its drain taken down on Metal3 to the cell's two DU
-# strips.
+# the logic's tracks: a cell is SUM - DU - BANK with gates CB and CODE, one finger to the sum
+# (MW) and one back to the bank (MK), and every other cell is mirrored so that neighbours share
+# a strip. The unit sources (MU) of two neighbouring cells form an island over the row on a
+# shared VDD strip, and each unit's drain comes down on a Metal3 riser over its cell's DU strip.
 proc dac_row {x y tracks} {
     lassign [fingers [size dac_to_sum]] ws ls nw
     lassign [fingers [size dac_to_bank]] wk lk nk
     lassign [fingers [size dac_unit]] wu lu nu
-    if {abs($ws - $wk) > 1e-6 || abs($ls - $lk) > 1e-6 || $nw != 2 || $nk != 2 || $nu != 2} {
-        error "DAC cells need two fingers each of one switch size and two unit fingers"
+    if {abs($ws - $wk) > 1e-6 || abs($ls - $lk) > 1e-6 || $nw != 1 || $nk != 1 || $nu != 1} {
+        error "DAC cells need one switch finger each of one size and one unit finger"
     }
+    if {0.54 + 2 * ($lu + 0.38) > 4 * ($ls + 0.38) + 1e-6} { error "DAC unit pair wider than two cells" }
     set order [dac_order [size dac_bits]]
     set strips SUM
     set gates {}
-    foreach b $order {
-        lappend strips DU BANK DU SUM
-        lappend gates CB$b CODE$b CODE$b CB$b
+    foreach b $order k [lsearch -all $order *] {
+        if {$k % 2} {
+            lappend strips DU SUM
+            lappend gates CODE$b CB$b
+        } else {
+            lappend strips DU BANK
+            lappend gates CB$b CODE$b
+        }
     }
     set row [fets p $x $y $ws $ls $strips $gates bottom]
     set x2 [dict get $row x2]
@@ -1107,29 +1109,39 @@ proc dac_row {x y tracks} {
     strips_to_rails $row $rails DU
     gates_to_rails $row $tracks
 
-    # cells: the DU strips joined on Metal2, the unit centred on the cell's BANK strip
+    # unit pairs, the left unit's drain straight over its cell's DU strip
     set xs [lmap s [dict get $row strips] {lindex $s 0}]
-    for {set k 0} {$k < [llength $order]} {incr k} {
-        set xd1 [lindex $xs [expr {4 * $k + 1}]]
-        set xb [lindex $xs [expr {4 * $k + 2}]]
-        set xd2 [lindex $xs [expr {4 * $k + 3}]]
-        foreach xd [list $xd1 $xd2] {
-            via 1 [expr {$xd - 0.13}] [expr {$y + 0.5}] [expr {$xd + 0.13}] [expr {$y + 0.9}]
+    set cells [llength $order]
+    for {set k 0} {$k < $cells} {incr k 2} {
+        set xu [expr {[lindex $xs [expr {2 * $k + 1}]] - 0.15}]
+        if {$k + 1 < $cells} {
+            set unit [fets p $xu $y_u $wu $lu {DU VDD DU} {IPTAT IPTAT} top]
+        } else {
+            set unit [fets p $xu $y_u $wu $lu {DU VDD} IPTAT top]
         }
-        rect metal2 [expr {$xd1 - 0.13}] [expr {$y + 0.5}] [expr {$xd2 + 0.13}] [expr {$y + 0.9}]
-        set unit [fets p [expr {$xb - 0.15 - ($lu + 0.38)}] $y_u $wu $lu {VDD DU VDD} {IPTAT IPTAT} top]
         strips_to_rails $unit $rails DU
         gates_to_rails $unit $rails
-        via 1 [expr {$xb - 0.13}] [expr {$y_u + 0.1}] [expr {$xb + 0.13}] [expr {$y_u + 0.5}]
-        via 2 [expr {$xb - 0.2}] [expr {$y_u + 0.1}] [expr {$xb + 0.2}] [expr {$y_u + 0.5}]
-        via 2 [expr {$xb - 0.2}] [expr {$y + 0.5}] [expr {$xb + 0.2}] [expr {$y + 0.9}]
-        rect metal3 [expr {$xb - 0.2}] [expr {$y + 0.5}] [expr {$xb + 0.2}] [expr {$y_u + 0.5}]
+        set x2u [dict get $unit x2]
+
+        # drains: Metal2 from the unit's strip to the riser, which lands on the cell's strip
+        set cell $k
+        foreach strip [dict get $unit strips] {
+            lassign $strip xt net
+            if {$net ne "DU"} continue
+            set xd [lindex $xs [expr {2 * $cell + 1}]]
+            via 1 [expr {$xt - 0.13}] [expr {$y_u + 0.1}] [expr {$xt + 0.13}] [expr {$y_u + 0.5}]
+            rect metal2 [expr {min($xt - 0.13, $xd - 0.2)}] [expr {$y_u + 0.1}] \
+                [expr {max($xt + 0.13, $xd + 0.2)}] [expr {$y_u + 0.5}]
+            via 2 [expr {$xd - 0.2}] [expr {$y_u + 0.1}] [expr {$xd + 0.2}] [expr {$y_u + 0.5}]
+            via 1 [expr {$xd - 0.13}] [expr {$y + 0.5}] [expr {$xd + 0.13}] [expr {$y + 0.9}]
+            via 2 [expr {$xd - 0.2}] [expr {$y + 0.5}] [expr {$xd + 0.2}] [expr {$y + 0.9}]
+            rect metal3 [expr {$xd - 0.2}] [expr {$y + 0.5}] [expr {$xd + 0.2}] [expr {$y_u + 0.5}]
+            incr cell
+        }
     }
-    set x2u [expr {[lindex $xs end-2] + $lu + 0.38 + 0.15}]
     set xe [expr {max($x2, $x2u)}]
 
-    # Well ties round the row, on the VDD rail at both ends: ties at the ends alone leave the
-    # middle cells more than 20 um from a tie (LU.a).
+    # well ties round the row, on the VDD rail at both ends
     lassign [dict get $rails VDD] v1 v2
     set y_t [expr {$y_i + 0.6}]
     foreach xt [list [expr {$x - 1.1}] [expr {$xe + 0.7}]] {

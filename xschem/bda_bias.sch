@@ -27,13 +27,13 @@ C {sg13g2_pr/cap_cmim.sym} 520 -200 0 0 {name=CPG w=25.8u l=25.8u model=cap_cmim
 C {lab_pin.sym} 520 -230 0 1 {name=l5 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 520 -170 0 1 {name=l6 sig_type=std_logic lab=IPTAT}
 T {1 pF, quiet mirror gate line} 565 -245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 940 -200 0 0 {name=MB w=1330u l=1u ng=266 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 940 -200 0 0 {name=MB w=1340u l=1u ng=67 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 960 -230 0 1 {name=l7 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 920 -200 0 0 {name=l8 sig_type=std_logic lab=IPTAT}
 C {lab_pin.sym} 960 -170 0 1 {name=l9 sig_type=std_logic lab=BANK}
 C {lab_pin.sym} 960 -200 0 1 {name=l10 sig_type=std_logic lab=VDD}
-T {44.3 x input, 2.2 mA fixed bank} 985 -245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1360 -200 0 0 {name=MTF w=640u l=0.45u ng=64 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {44.7 x input, 2.23 mA fixed bank, 20 um fingers to keep the extracted device count down} 985 -245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1360 -200 0 0 {name=MTF w=640u l=0.45u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1380 -230 0 1 {name=l11 sig_type=std_logic lab=BANK}
 C {lab_pin.sym} 1340 -200 0 0 {name=l12 sig_type=std_logic lab=ONB_F}
 C {lab_pin.sym} 1380 -170 0 1 {name=l13 sig_type=std_logic lab=CF}
@@ -57,13 +57,13 @@ C {sg13g2_pr/cap_cmim.sym} 520 60 0 0 {name=CVF w=18.3u l=18.3u model=cap_cmim s
 C {lab_pin.sym} 520 30 0 1 {name=l23 sig_type=std_logic lab=VREFF}
 C {lab_pin.sym} 520 90 0 1 {name=l24 sig_type=std_logic lab=VSS}
 T {0.5 pF, charges in 2 ns} 565 15 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 940 60 0 0 {name=MDF w=240u l=0.45u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 940 60 0 0 {name=MDF w=240u l=0.45u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 960 30 0 1 {name=l25 sig_type=std_logic lab=SUM}
 C {lab_pin.sym} 920 60 0 0 {name=l26 sig_type=std_logic lab=ONB_F}
 C {lab_pin.sym} 960 90 0 1 {name=l27 sig_type=std_logic lab=VREFF}
 C {lab_pin.sym} 960 60 0 1 {name=l28 sig_type=std_logic lab=VDD}
 T {steers DAC sum, 0.18 V at full scale, ss 85 C} 985 15 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1360 60 0 0 {name=MTR w=640u l=0.45u ng=64 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1360 60 0 0 {name=MTR w=640u l=0.45u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1380 30 0 1 {name=l29 sig_type=std_logic lab=BANK}
 C {lab_pin.sym} 1340 60 0 0 {name=l30 sig_type=std_logic lab=ONB_R}
 C {lab_pin.sym} 1380 90 0 1 {name=l31 sig_type=std_logic lab=CR}
@@ -87,7 +87,7 @@ C {sg13g2_pr/cap_cmim.sym} 520 320 0 0 {name=CVR w=18.3u l=18.3u model=cap_cmim 
 C {lab_pin.sym} 520 290 0 1 {name=l41 sig_type=std_logic lab=VREFR}
 C {lab_pin.sym} 520 350 0 1 {name=l42 sig_type=std_logic lab=VSS}
 T {0.5 pF, charges in 2 ns} 565 275 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 940 320 0 0 {name=MDR w=240u l=0.45u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 940 320 0 0 {name=MDR w=240u l=0.45u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 960 290 0 1 {name=l43 sig_type=std_logic lab=SUM}
 C {lab_pin.sym} 920 320 0 0 {name=l44 sig_type=std_logic lab=ONB_R}
 C {lab_pin.sym} 960 350 0 1 {name=l45 sig_type=std_logic lab=VREFR}
@@ -171,73 +171,73 @@ C {lab_pin.sym} 1340 840 0 0 {name=l96 sig_type=std_logic lab=CODE3}
 C {lab_pin.sym} 1380 870 0 1 {name=l97 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1380 840 0 1 {name=l98 sig_type=std_logic lab=VSS}
 T {code inverter} 1405 795 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1780 840 0 0 {name=MU0 w=10u l=1u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1780 840 0 0 {name=MU0 w=10u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1800 810 0 1 {name=l99 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1760 840 0 0 {name=l100 sig_type=std_logic lab=IPTAT}
 C {lab_pin.sym} 1800 870 0 1 {name=l101 sig_type=std_logic lab=DU0}
 C {lab_pin.sym} 1800 840 0 1 {name=l102 sig_type=std_logic lab=VDD}
 T {bit 0, 1 unit of 16.7 uA at 27 C} 1825 795 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2200 840 0 0 {name=MW0 w=8u l=0.45u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 840 0 0 {name=MW0 w=8u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 810 0 1 {name=l103 sig_type=std_logic lab=DU0}
 C {lab_pin.sym} 2180 840 0 0 {name=l104 sig_type=std_logic lab=CB0}
 C {lab_pin.sym} 2220 870 0 1 {name=l105 sig_type=std_logic lab=SUM}
 C {lab_pin.sym} 2220 840 0 1 {name=l106 sig_type=std_logic lab=VDD}
 T {unit to DAC sum when the bit is set} 2245 795 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 1100 0 0 {name=MK0 w=8u l=0.45u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 1100 0 0 {name=MK0 w=8u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 1070 0 1 {name=l107 sig_type=std_logic lab=DU0}
 C {lab_pin.sym} 80 1100 0 0 {name=l108 sig_type=std_logic lab=CODE0}
 C {lab_pin.sym} 120 1130 0 1 {name=l109 sig_type=std_logic lab=BANK}
 C {lab_pin.sym} 120 1100 0 1 {name=l110 sig_type=std_logic lab=VDD}
 T {unit back to the bank when clear} 145 1055 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 1100 0 0 {name=MU1[1:0] w=10u l=1u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 1100 0 0 {name=MU1[1:0] w=10u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 1070 0 1 {name=l111 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 500 1100 0 0 {name=l112 sig_type=std_logic lab=IPTAT}
 C {lab_pin.sym} 540 1130 0 1 {name=l113 sig_type=std_logic lab=DU1[1:0]}
 C {lab_pin.sym} 540 1100 0 1 {name=l114 sig_type=std_logic lab=VDD}
 T {bit 1, 2 units of 16.7 uA at 27 C} 565 1055 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 940 1100 0 0 {name=MW1[1:0] w=8u l=0.45u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 940 1100 0 0 {name=MW1[1:0] w=8u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 960 1070 0 1 {name=l115 sig_type=std_logic lab=DU1[1:0]}
 C {lab_pin.sym} 920 1100 0 0 {name=l116 sig_type=std_logic lab=CB1}
 C {lab_pin.sym} 960 1130 0 1 {name=l117 sig_type=std_logic lab=SUM}
 C {lab_pin.sym} 960 1100 0 1 {name=l118 sig_type=std_logic lab=VDD}
 T {unit to DAC sum when the bit is set} 985 1055 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1360 1100 0 0 {name=MK1[1:0] w=8u l=0.45u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1360 1100 0 0 {name=MK1[1:0] w=8u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1380 1070 0 1 {name=l119 sig_type=std_logic lab=DU1[1:0]}
 C {lab_pin.sym} 1340 1100 0 0 {name=l120 sig_type=std_logic lab=CODE1}
 C {lab_pin.sym} 1380 1130 0 1 {name=l121 sig_type=std_logic lab=BANK}
 C {lab_pin.sym} 1380 1100 0 1 {name=l122 sig_type=std_logic lab=VDD}
 T {unit back to the bank when clear} 1405 1055 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1780 1100 0 0 {name=MU2[3:0] w=10u l=1u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1780 1100 0 0 {name=MU2[3:0] w=10u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1800 1070 0 1 {name=l123 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1760 1100 0 0 {name=l124 sig_type=std_logic lab=IPTAT}
 C {lab_pin.sym} 1800 1130 0 1 {name=l125 sig_type=std_logic lab=DU2[3:0]}
 C {lab_pin.sym} 1800 1100 0 1 {name=l126 sig_type=std_logic lab=VDD}
 T {bit 2, 4 units of 16.7 uA at 27 C} 1825 1055 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2200 1100 0 0 {name=MW2[3:0] w=8u l=0.45u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 1100 0 0 {name=MW2[3:0] w=8u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 1070 0 1 {name=l127 sig_type=std_logic lab=DU2[3:0]}
 C {lab_pin.sym} 2180 1100 0 0 {name=l128 sig_type=std_logic lab=CB2}
 C {lab_pin.sym} 2220 1130 0 1 {name=l129 sig_type=std_logic lab=SUM}
 C {lab_pin.sym} 2220 1100 0 1 {name=l130 sig_type=std_logic lab=VDD}
 T {unit to DAC sum when the bit is set} 2245 1055 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 1360 0 0 {name=MK2[3:0] w=8u l=0.45u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 1360 0 0 {name=MK2[3:0] w=8u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 1330 0 1 {name=l131 sig_type=std_logic lab=DU2[3:0]}
 C {lab_pin.sym} 80 1360 0 0 {name=l132 sig_type=std_logic lab=CODE2}
 C {lab_pin.sym} 120 1390 0 1 {name=l133 sig_type=std_logic lab=BANK}
 C {lab_pin.sym} 120 1360 0 1 {name=l134 sig_type=std_logic lab=VDD}
 T {unit back to the bank when clear} 145 1315 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 1360 0 0 {name=MU3[7:0] w=10u l=1u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 1360 0 0 {name=MU3[7:0] w=10u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 1330 0 1 {name=l135 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 500 1360 0 0 {name=l136 sig_type=std_logic lab=IPTAT}
 C {lab_pin.sym} 540 1390 0 1 {name=l137 sig_type=std_logic lab=DU3[7:0]}
 C {lab_pin.sym} 540 1360 0 1 {name=l138 sig_type=std_logic lab=VDD}
 T {bit 3, 8 units of 16.7 uA at 27 C} 565 1315 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 940 1360 0 0 {name=MW3[7:0] w=8u l=0.45u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 940 1360 0 0 {name=MW3[7:0] w=8u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 960 1330 0 1 {name=l139 sig_type=std_logic lab=DU3[7:0]}
 C {lab_pin.sym} 920 1360 0 0 {name=l140 sig_type=std_logic lab=CB3}
 C {lab_pin.sym} 960 1390 0 1 {name=l141 sig_type=std_logic lab=SUM}
 C {lab_pin.sym} 960 1360 0 1 {name=l142 sig_type=std_logic lab=VDD}
 T {unit to DAC sum when the bit is set} 985 1315 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1360 1360 0 0 {name=MK3[7:0] w=8u l=0.45u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1360 1360 0 0 {name=MK3[7:0] w=8u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1380 1330 0 1 {name=l143 sig_type=std_logic lab=DU3[7:0]}
 C {lab_pin.sym} 1340 1360 0 0 {name=l144 sig_type=std_logic lab=CODE3}
 C {lab_pin.sym} 1380 1390 0 1 {name=l145 sig_type=std_logic lab=BANK}

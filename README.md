@@ -146,11 +146,15 @@ The tests and the whole sign-off, as CI runs them:
 trim picker and holds its code at the corner's own supply and temperature. Both run on the
 extracted core, as sign-off does, unless `CORE=schematic` is given.
 
-`make crossed` runs the control, trim, S-parameter, power and swing benches once at each of
-the crossed corners in `bidiramp/corners.py` (slow at high supply, fast at low supply, and
-transistors of one corner with passives of the other) on the extracted core, three runs at a
-time for about 15 minutes. These corners are outside sign-off and CI. The table goes to
+`make crossed` runs the control, trim, DAC sweep, S-parameter, stability, power and swing
+benches once at each of the crossed corners in `bidiramp/corners.py` (slow at high supply, fast
+at low supply, and transistors of one corner with passives of the other) on the extracted core,
+three runs at a time. These corners are outside sign-off and CI. The table goes to
 `build/crossed/crossed_corners.md`, and the last one is kept in `doc/crossed_corners.md`.
+
+The sign-off bench `dac` (`python3 -m bidiramp.trim sweep`) gives the gain of every code at
+the run's own supply and temperature without a search, with the smallest signed step between
+adjacent codes (`step_min_db`), which sign-off holds at 0 dB or more at slow, 85 C and 1.425 V.
 
 `make model` compiles the Verilog-A model, `model/bidiramp.va`, with OpenVAF into
 `build/model/bidiramp.osdi`. The model has the macro's pins, a two-port for each direction
