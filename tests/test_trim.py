@@ -216,18 +216,26 @@ def test_command_prints_figures(tmp_path):
     assert len(table_lines) == 16
 
 
-@pytest.mark.parametrize("name, message", BAD_TABLES)
-def test_command_fails_on_bad_table(tmp_path, name, message):
-    completed = run_command("trim", tmp_path, {"FAKE_TABLE": str(CASES / name)})
+@pytest.mark.parametrize(
+    "mode, name, message",
+    [("trim", name, message) for name, message in BAD_TABLES]
+    + [("sweep", name, message) for name, message in BAD_SWEEPS],
+)
+def test_command_fails_on_bad_table(tmp_path, mode, name, message):
+    completed = run_command(mode, tmp_path, {"FAKE_TABLE": str(CASES / name)})
     assert completed.returncode != 0
     assert re.search(message, completed.stderr)
     assert figures_of(completed.stdout) == {}
 
 
-def test_command_fails_on_stale_table(tmp_path):
+@pytest.mark.parametrize(
+    "mode, table, earlier",
+    [("trim", trim.TRIM_TABLE, "known_best.txt"), ("sweep", trim.SWEEP_TABLE, "sweep_falling.txt")],
+)
+def test_command_fails_on_stale_table(tmp_path, mode, table, earlier):
     # a table left by an earlier run must not be read when ngspice writes none
-    shutil.copyfile(CASES / "known_best.txt", tmp_path / trim.TRIM_TABLE)
-    completed = run_command("trim", tmp_path, {"FAKE_TABLE": str(CASES / "missing.txt")})
+    shutil.copyfile(CASES / earlier, tmp_path / table)
+    completed = run_command(mode, tmp_path, {"FAKE_TABLE": str(CASES / "missing.txt")})
     assert completed.returncode != 0
     assert "no gain table" in completed.stderr
 
@@ -289,19 +297,6 @@ def test_command_sweep(tmp_path):
     assert "option temp = 27" not in deck
 
 
-@pytest.mark.parametrize("name, message", BAD_SWEEPS)
-def test_command_sweep_fails_on_bad_table(tmp_path, name, message):
-    completed = run_command("sweep", tmp_path, {"FAKE_TABLE": str(CASES / name)})
-    assert completed.returncode != 0
-    assert re.search(message, completed.stderr)
-    assert figures_of(completed.stdout) == {}
-
-
-def test_command_sweep_fails_on_stale_table(tmp_path):
-    shutil.copyfile(CASES / "sweep_falling.txt", tmp_path / trim.SWEEP_TABLE)
-    completed = run_command("sweep", tmp_path, {"FAKE_TABLE": str(CASES / "missing.txt")})
-    assert completed.returncode != 0
-    assert "no gain table" in completed.stderr
 
 
 @pytest.mark.parametrize("name", ["SIGNOFF_TEMP", "SIGNOFF_VDD"])
