@@ -112,24 +112,32 @@ def results_table(rows, values, core=None):
     return rst_table(header, body)[:-1], missing
 
 
-def trim_tables(run):
-    """Gain of every code at each corner from the trim bench of the run."""
-    tables = {}
+def trim_runs(run, corner):
+    """The nominal trim run folder of a corner and its mismatch sample folders."""
     folder = Path(run) / "spec" / "trim"
     if not folder.is_dir():
         raise DatasheetError(f"no trim runs in {folder}")
+    own = [path for path in folder.iterdir() if path.name == corner or path.name.startswith(corner + "_")]
+    nominal = [path for path in own if "sample" not in path.name]
+    if len(nominal) != 1:
+        raise DatasheetError(f"expected one nominal trim run for {corner} in {folder}, found {len(nominal)}")
+    return nominal[0], sorted(path for path in own if "sample" in path.name)
+
+
+def trim_tables(run):
+    """Gain of every code at each corner from the trim bench of the run, with the direction
+    balance at the trimmed code of each mismatch sample."""
+    tables, balances = {}, {}
     for corner in CORNERS:
-        # the nominal run of a corner, named by the corner and its conditions, not a sample
-        runs = [path for path in folder.iterdir()
-                if path.name == corner or (path.name.startswith(corner + "_") and "sample" not in path.name)]
-        if len(runs) != 1:
-            raise DatasheetError(f"expected one nominal trim run for {corner} in {folder}, found {len(runs)}")
-        table, _ = trim.read_table(runs[0] / trim.TRIM_TABLE)
+        nominal, samples = trim_runs(run, corner)
+        table, _ = trim.read_table(nominal / trim.TRIM_TABLE)
         tables[corner] = trim.summarize(table)
-    return tables
+        balances[corner] = [trim.summarize(trim.read_table(path / trim.TRIM_TABLE)[0]).balance_db
+                            for path in samples]
+    return tables, balances
 
 
-def trim_lines(tables):
+def trim_lines(tables, balances):
     header = ["code"] + [f"{corner} {direction}" for corner in CORNERS for direction in trim.DIRECTIONS]
     body = []
     for code in trim.CODES:
@@ -142,12 +150,17 @@ def trim_lines(tables):
                 cells.append(text)
         body.append(cells)
     lines = rst_table(header, body)
-    lines.append("The trimmed code of each corner is marked *. Step and span at each corner:")
+    lines.append("The trimmed code of each corner is marked *. Step, span and direction balance (forward")
+    lines.append("less reverse gain at the trimmed code) at each corner:")
     lines.append("")
     for corner in CORNERS:
         result = tables[corner]
-        lines.append(f"- {corner}: code {result.code}, largest step {result.step_max_db:.2f} dB, "
-                     f"span {result.span_min_db:.2f} dB")
+        line = (f"- {corner}: code {result.code}, largest step {result.step_max_db:.2f} dB, "
+                f"span {result.span_min_db:.2f} dB")
+        if balances[corner]:
+            line += (f", balance {min(balances[corner]):+.2f} to {max(balances[corner]):+.2f} dB over "
+                     f"{len(balances[corner])} samples")
+        lines.append(line)
     return lines
 
 
@@ -195,7 +208,7 @@ def generated_lines(run, limit_files, label):
     values = read_values(Path(run) / "spec" / "values.csv")
     core = core_source(run)
     table, missing = results_table(rows, values, core)
-    tables = trim_tables(run)
+    tables, balances = trim_tables(run)
     lines = [f".. Written by python3 -m bidiramp.datasheet (make datasheet) from {label}.",
              "",
              "Results",
@@ -217,7 +230,7 @@ def generated_lines(run, limit_files, label):
               "Gain at 16 GHz in dB for every code at each corner, 27 C and 1.5 V, from the trim bench",
               f"of the same run ({label}).",
               "",
-              *trim_lines(tables),
+              *trim_lines(tables, balances),
               ""]
     lines += model_lines(run, label)
     return lines

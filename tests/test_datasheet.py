@@ -81,3 +81,39 @@ def test_model_table_needs_every_figure(tmp_path):
     run = model_run(tmp_path, MODEL_LOG.replace("iptat_v = 0.5314\n", ""))
     with pytest.raises(datasheet.DatasheetError, match="iptat_v"):
         datasheet.model_lines(run, "a run")
+
+
+TRIM_CASES = Path(__file__).parent / "cases" / "trim"
+
+
+def trim_run(tmp_path, samples):
+    """A sign-off run folder with a nominal trim run at every corner and the given samples."""
+    for corner in datasheet.CORNERS:
+        nominal = tmp_path / "spec" / "trim" / f"{corner}_temp_27_vdd_1.5"
+        nominal.mkdir(parents=True)
+        (nominal / "trim_table.txt").write_text((TRIM_CASES / "known_best.txt").read_text())
+        for number, name in enumerate(samples, start=1):
+            sample = tmp_path / "spec" / "trim" / f"{corner}_temp_27_vdd_1.5_sample_{number}"
+            sample.mkdir()
+            (sample / "trim_table.txt").write_text((TRIM_CASES / name).read_text())
+    return tmp_path
+
+
+def test_trim_lines_give_the_balance_range_of_the_samples(tmp_path):
+    run = trim_run(tmp_path, ["forward_worse.txt", "reverse_worse.txt"])
+    tables, balances = datasheet.trim_tables(run)
+    low, high = sorted(balances["tt"])
+    assert low < 0 < high
+    text = "\n".join(datasheet.trim_lines(tables, balances))
+    assert f"balance {low:+.2f} to {high:+.2f} dB over 2 samples" in text
+
+
+def test_trim_lines_without_samples_give_no_balance(tmp_path):
+    tables, balances = datasheet.trim_tables(trim_run(tmp_path, []))
+    assert "samples" not in "\n".join(datasheet.trim_lines(tables, balances))
+
+
+def test_trim_tables_fail_on_a_garbled_sample(tmp_path):
+    run = trim_run(tmp_path, ["non_numeric.txt"])
+    with pytest.raises(datasheet.trim.TrimError):
+        datasheet.trim_tables(run)
