@@ -17,19 +17,19 @@ high) or RFB to RFA (reverse, DIR low) with no switch in the signal path. A tran
 control block decodes DIR and EN with break-before-make, so that the two stages never carry
 current together.
 
-Each port has a 15 fF pad, a series inductor, a MIM DC block, and a shunt inductor with a
-de-Q resistor that is the collector load of one stage and the input shunt of the other. The
-emitter strap of each stage returns to ground through an estimated 12 pH. A 5 ohm base stop in series with each base cap holds Rollett K above 1 at the highest
-code. The bias mirror copies the external PTAT reference into a fixed bank and 15 DAC units.
-The bank and every unit whose bit is clear are steered into the reference array of the active
-stage, which runs at the stage units' current density, so the code-0 current is a ratio of
-array sizes. Each unit whose bit is set flows through a 150 ohm resistor between that array and
-the stage's bias node instead, so each code step raises the stage current by a nearly fixed
-ratio and the gain by 0.2 to 0.46 dB.
-The code is chosen in production at 27 C and 1.5 V by the trim picker, the code whose worse
-direction lies nearest 9 dB at 16 GHz, and held over supply and temperature.
+Each port has a 15 fF pad, a series inductor, a MIM DC block, and a shunt inductor with a de-Q
+resistor that is the collector load of one stage and the input shunt of the other. The emitter
+strap of each stage returns to ground through an estimated 12 pH. A 5 ohm base stop in series
+with each base cap holds Rollett K above 1 at the highest code. The bias mirror copies the
+external PTAT reference into a fixed bank and 15 DAC units. The bank and every unit whose bit
+is clear are steered into the reference array of the active stage, which runs at the stage
+units' current density, so the code-0 current is a ratio of array sizes. Each unit whose bit
+is set enters the same array through a 150 ohm resistor from the stage's bias node instead,
+so each code step raises the stage current by a nearly fixed ratio and the gain by 0.2 to 0.46
+dB. The code is chosen in production at 27 C and 1.5 V by the trim picker, the code whose
+worse direction lies nearest 9 dB at 16 GHz, and held over supply and temperature.
 
-The core (both stages, both headers, the bias and the DAC) is drawn as 73.6 by 301.9 um, with
+The core (both stages, both headers, the bias and the DAC) is drawn as 76.4 by 384.0 um, with
 the two stages a half-turn of each other about the core's centre, so that both directions see
 the same parasitics. Every figure below comes from the extracted core (capacitance only) with
 the control block as a schematic leaf and every npn13G2 self-heating, unless it is marked as
@@ -58,120 +58,124 @@ so a sink that needs more compliance should run from a negative rail.
 Operating conditions
 --------------------
 
-Power, settling and P1dB are from the clean-clone CI run of commit 2936778 on 2026-12-20, whose full results follow.
+Power, settling and P1dB are from the clean-clone CI run of commit a6524ca on 2026-12-20, whose full results follow.
 
 ======================  ==========================================================
-supply                  1.425 to 1.575 V, 6.93 mW at code 15 (typical)
+supply                  1.425 to 1.575 V, 11.85 mW at code 15 (typical)
 temperature             -40 to 85 C
 reference               50 uA PTAT at 27 C on IPTAT
 control inputs          DIR, EN, CODE[3:0], driven between VSS and VDD
-direction change        within 1 dB of the final gain in 8.1 ns (slow), 6.2 ns (tt)
-ports                   50 ohm source and load, output P1dB at 16 GHz 0.30 dBm (slow)
+direction change        within 1 dB of the final gain in 6.7 ns (slow), 5.7 ns (tt)
+ports                   50 ohm source and load, output P1dB at 16 GHz -0.71 dBm (slow)
 ======================  ==========================================================
 
 .. begin generated results
 
-.. Written by python3 -m bidiramp.datasheet (make datasheet) from the clean-clone CI run of commit 2936778 on 2026-12-20.
+.. Written by python3 -m bidiramp.datasheet (make datasheet) from the clean-clone CI run of commit a6524ca, 2026-12-20.
 
 Results
 -------
 
-Every figure of the sign-off run (the clean-clone CI run of commit 2936778 on 2026-12-20), each over the corners and, where the row
+Every figure of the sign-off run (the clean-clone CI run of commit a6524ca, 2026-12-20), each over the corners and, where the row
 asks for it, the 8 mismatch samples of each corner. The sign-off report of that run
 judges each row against its limit, and this table gives the spread. Where the source
 reads extracted, the run simulated the extracted core with the control block as a
 schematic leaf, which is why the report itself labels those rows as schematic.
 
-=====================================================================================================================================  ===============  =====================================  =====================================  ================
-figure                                                                                                                                 limit            least (where)                          greatest (where)                       source
-=====================================================================================================================================  ===============  =====================================  =====================================  ================
-trimmed S21 at 16 GHz, A to B, at each process corner, 27 C, 1.5 V (extracted)                                                         8.5 to 9.5 dB    9.00 (fast temp=27 vdd=1.5)            9.08 (tt temp=27 vdd=1.5)              extracted
-trimmed S12 at 16 GHz, B to A, at each process corner, 27 C, 1.5 V (extracted)                                                         8.5 to 9.5 dB    9.00 (fast temp=27 vdd=1.5)            9.08 (tt temp=27 vdd=1.5)              extracted
-trimmed S21 at 16 GHz, A to B, every mismatch sample at every process corner, 27 C, 1.5 V (extracted)                                  8.5 to 9.5 dB    8.75 (tt temp=27 vdd=1.5 sample 5)     9.48 (fast temp=27 vdd=1.5 sample 7)   extracted
-trimmed S12 at 16 GHz, B to A, every mismatch sample at every process corner, 27 C, 1.5 V (extracted)                                  8.5 to 9.5 dB    8.66 (fast temp=27 vdd=1.5 sample 6)   9.23 (fast temp=27 vdd=1.5 sample 5)   extracted
-largest gain change between adjacent codes, either direction, 16 GHz, 27 C, 1.5 V                                                      at most 0.5 dB   0.372 (slow temp=27 vdd=1.5)           0.461 (fast temp=27 vdd=1.5)           extracted
-largest gain change between adjacent codes, every mismatch sample, 16 GHz, 27 C, 1.5 V                                                 at most 0.5 dB   0.365 (slow temp=27 vdd=1.5 sample 8)  0.467 (fast temp=27 vdd=1.5 sample 2)  extracted
-gain at code 15 less gain at code 0, the smaller direction, 16 GHz, 27 C, 1.5 V                                                        at least 4 dB    4.02 (slow temp=27 vdd=1.5)            5.64 (fast temp=27 vdd=1.5)            extracted
-gain at code 15 less gain at code 0, every mismatch sample, 16 GHz, 27 C, 1.5 V                                                        at least 4 dB    3.90 (slow temp=27 vdd=1.5 sample 7)   5.63 (fast temp=27 vdd=1.5 sample 3)   extracted
-S21 at 16 GHz with the code trimmed at 27 C and 1.5 V, over supply and temperature (extracted)                                         7.5 to 10.5 dB   7.86 (slow temp=85 vdd=1.425)          9.51 (fast temp=-40 vdd=1.575)         extracted
-S12 at 16 GHz with the code trimmed at 27 C and 1.5 V, over supply and temperature (extracted)                                         7.5 to 10.5 dB   7.86 (slow temp=85 vdd=1.425)          9.51 (fast temp=-40 vdd=1.575)         extracted
-lowest S21 from 8 to 24 GHz, forward (extracted)                                                                                       at least 4 dB    6.21 (slow)                            6.61 (fast)                            extracted
-lowest S12 from 8 to 24 GHz, reverse (extracted)                                                                                       at least 4 dB    6.20 (slow)                            6.61 (fast)                            extracted
-highest |S11| from 8 to 24 GHz, forward (extracted)                                                                                    at most -6 dB    -7.05 (fast)                           -6.37 (slow)                           extracted
-highest |S22| from 8 to 24 GHz, forward (extracted)                                                                                    at most -6 dB    -8.75 (fast)                           -7.52 (slow)                           extracted
-highest |S11| from 8 to 24 GHz, reverse (extracted)                                                                                    at most -6 dB    -8.74 (fast)                           -7.52 (slow)                           extracted
-highest |S22| from 8 to 24 GHz, reverse (extracted)                                                                                    at most -6 dB    -7.06 (fast)                           -6.37 (slow)                           extracted
-highest reverse transmission |S12| from 8 to 24 GHz while forward is active (extracted)                                                at most -15 dB   -18.07 (fast)                          -16.87 (slow)                          extracted
-highest reverse transmission |S21| from 8 to 24 GHz while reverse is active (extracted)                                                at most -15 dB   -18.07 (fast)                          -16.87 (slow)                          extracted
-half the peak-to-peak group delay from 8 to 24 GHz, forward (stretch)                                                                  at most 10 ps    14.83 (fast)                           16.12 (slow)                           extracted
-half the peak-to-peak group delay from 8 to 24 GHz, reverse (stretch)                                                                  at most 10 ps    14.83 (fast)                           16.12 (slow)                           extracted
-noise figure at 16 GHz, A to B, 50 ohm source (extracted)                                                                              at most 6 dB     3.97 (slow)                            4.98 (fast)                            extracted
-noise figure at 16 GHz, B to A, 50 ohm source (extracted)                                                                              at most 6 dB     3.97 (slow)                            4.98 (fast)                            extracted
-lowest Rollett K from 1 to 60 GHz, forward, codes 0 and 15                                                                             at least 1       1.04 (slow)                            1.32 (fast)                            extracted
-lowest Rollett K from 1 to 60 GHz, reverse, codes 0 and 15                                                                             at least 1       1.04 (slow)                            1.32 (fast)                            extracted
-lowest Rollett K from 1 to 60 GHz, idle (EN low)                                                                                       at least 1       5.13 (slow)                            6.41 (fast)                            extracted
-highest |S11 S22 - S12 S21| from 1 to 60 GHz, forward, codes 0 and 15                                                                  at most 1        0.876 (slow)                           0.914 (fast)                           extracted
-highest |S11 S22 - S12 S21| from 1 to 60 GHz, reverse, codes 0 and 15                                                                  at most 1        0.876 (slow)                           0.914 (fast)                           extracted
-highest |S11 S22 - S12 S21| from 1 to 60 GHz, idle (EN low)                                                                            at most 1        0.964 (slow)                           0.972 (fast)                           extracted
-from the DIR edge to the forward gain at 16 GHz staying within 1 dB of final (transistors)                                             at most 10 ns    5.06 (fast)                            8.12 (slow)                            extracted
-from the DIR edge to the reverse gain at 16 GHz staying within 1 dB of final (transistors)                                             at most 10 ns    4.84 (fast)                            7.83 (slow)                            extracted
-largest peak-to-peak voltage at either port over the last 5 ns of an undriven window after each toggle (transistors)                   at most 1 mV     0.00879 (tt)                           0.0468 (slow)                          extracted
-settled 16 GHz tone gain A to B after a toggle, whole circuit at the trimmed code (transistors)                                        7.5 to 10.5 dB   8.85 (tt)                              8.85 (tt)                              extracted
-settled 16 GHz tone gain B to A after a toggle, whole circuit at the trimmed code (transistors)                                        7.5 to 10.5 dB   8.92 (tt)                              8.92 (tt)                              extracted
-settled 16 GHz tone gain A to B after a toggle, whole circuit at the trimmed code (transistors)                                        7.5 to 10.5 dB   8.61 (fast)                            9.01 (slow)                            extracted
-settled 16 GHz tone gain B to A after a toggle, whole circuit at the trimmed code (transistors)                                        7.5 to 10.5 dB   8.68 (fast)                            9.08 (slow)                            extracted
-mean emitter current of the idle npn13G2 with -11 dBm available at 16 GHz on the active input, code 15                                 at most 1 uA     0.00516 (fast)                         0.154 (slow)                           extracted
-peak collector-emitter voltage of the active npn13G2 under the same drive, below the kit's minimum BVcbo (base held at low impedance)  at most 3.8 V    1.59 (slow)                            1.76 (fast)                            extracted
-peak reverse emitter-base voltage of the idle npn13G2 under the same drive, below the kit's minimum BVebo                              at most 1 V      0.271 (slow)                           0.282 (fast)                           extracted
-supply power, forward, code 15, from a transient (schematic)                                                                           at most 27 mW    6.93 (tt)                              6.93 (tt)                              extracted
-supply power, reverse, code 15, from a transient (schematic)                                                                           at most 27 mW    6.93 (tt)                              6.93 (tt)                              extracted
-model S21 and S12 at 16 GHz against the transistors, at the trimmed code, larger direction                                             at most 0.5 dB   0.0014 (fast)                          0.0054 (slow)                          model, extracted
-output 1 dB compression at 16 GHz at the trimmed code, lower direction (model) (stretch)                                               at least -2 dBm  0.302 (slow)                           8.43 (fast)                            model
-largest current that both stages carry at the same time during either handover, averaged over one tone period (transistors)            at most 10 uA    2.27 (fast)                            3.03 (slow)                            extracted
-old ON_F below 10 % to new ON_R above 10 %, 100 fF loads (transistors)                                                                 at least 0.4 ns  0.955 (fast)                           1.34 (slow)                            extracted
-old ON_R below 10 % to new ON_F above 10 %, 100 fF loads (transistors)                                                                 at least 0.4 ns  0.934 (fast)                           1.33 (slow)                            extracted
-DIR at 50 % to ON_F at 90 %, 100 fF loads (transistors)                                                                                at most 3 ns     1.99 (fast)                            2.68 (slow)                            extracted
-DIR at 50 % to ON_R at 90 %, 100 fF loads (transistors)                                                                                at most 3 ns     1.76 (fast)                            2.44 (slow)                            extracted
-largest of min(ON_F, ON_R) over both toggles and an EN low window (transistors)                                                        at most 0.15 V   0.00214 (slow)                         0.00229 (fast)                         extracted
-=====================================================================================================================================  ===============  =====================================  =====================================  ================
+=====================================================================================================================================  ===============  ======================================  ======================================  ================
+figure                                                                                                                                 limit            least (where)                           greatest (where)                        source
+=====================================================================================================================================  ===============  ======================================  ======================================  ================
+trimmed S21 at 16 GHz, A to B, at each process corner, 27 C, 1.5 V (extracted)                                                         8.5 to 9.5 dB    8.93 (tt temp=27 vdd=1.5)               9.04 (slow temp=27 vdd=1.5)             extracted
+trimmed S12 at 16 GHz, B to A, at each process corner, 27 C, 1.5 V (extracted)                                                         8.5 to 9.5 dB    8.94 (tt temp=27 vdd=1.5)               9.05 (slow temp=27 vdd=1.5)             extracted
+trimmed S21 at 16 GHz, A to B, every mismatch sample at every process corner, 27 C, 1.5 V (extracted)                                  8.5 to 9.5 dB    8.83 (tt temp=27 vdd=1.5 sample 8)      9.19 (fast temp=27 vdd=1.5 sample 6)    extracted
+trimmed S12 at 16 GHz, B to A, every mismatch sample at every process corner, 27 C, 1.5 V (extracted)                                  8.5 to 9.5 dB    8.88 (slow temp=27 vdd=1.5 sample 2)    9.16 (fast temp=27 vdd=1.5 sample 1)    extracted
+largest gain change between adjacent codes, either direction, 16 GHz, 27 C, 1.5 V                                                      at most 0.5 dB   0.408 (slow temp=27 vdd=1.5)            0.452 (fast temp=27 vdd=1.5)            extracted
+largest gain change between adjacent codes, every mismatch sample, 16 GHz, 27 C, 1.5 V                                                 at most 0.5 dB   0.405 (slow temp=27 vdd=1.5 sample 7)   0.464 (fast temp=27 vdd=1.5 sample 1)   extracted
+gain at code 15 less gain at code 0, the smaller direction, 16 GHz, 27 C, 1.5 V                                                        at least 4 dB    4.15 (slow temp=27 vdd=1.5)             5.04 (fast temp=27 vdd=1.5)             extracted
+gain at code 15 less gain at code 0, every mismatch sample, 16 GHz, 27 C, 1.5 V                                                        at least 4 dB    4.06 (slow temp=27 vdd=1.5 sample 6)    5.18 (fast temp=27 vdd=1.5 sample 1)    extracted
+S21 at 16 GHz with the code trimmed at 27 C and 1.5 V, over supply and temperature (extracted)                                         7.5 to 10.5 dB   8.53 (tt temp=85 vdd=1.425)             9.46 (slow temp=-40 vdd=1.575)          extracted
+S12 at 16 GHz with the code trimmed at 27 C and 1.5 V, over supply and temperature (extracted)                                         7.5 to 10.5 dB   8.54 (tt temp=85 vdd=1.425)             9.47 (slow temp=-40 vdd=1.575)          extracted
+lowest S21 from 8 to 24 GHz, forward (extracted)                                                                                       at least 4 dB    6.06 (slow)                             6.37 (fast)                             extracted
+lowest S12 from 8 to 24 GHz, reverse (extracted)                                                                                       at least 4 dB    6.06 (slow)                             6.38 (fast)                             extracted
+highest |S11| from 8 to 24 GHz, forward (extracted)                                                                                    at most -6 dB    -7.67 (fast)                            -6.88 (slow)                            extracted
+highest |S22| from 8 to 24 GHz, forward (extracted)                                                                                    at most -6 dB    -8.74 (fast)                            -7.55 (slow)                            extracted
+highest |S11| from 8 to 24 GHz, reverse (extracted)                                                                                    at most -6 dB    -8.63 (fast)                            -7.46 (slow)                            extracted
+highest |S22| from 8 to 24 GHz, reverse (extracted)                                                                                    at most -6 dB    -7.76 (fast)                            -6.96 (slow)                            extracted
+highest reverse transmission |S12| from 8 to 24 GHz while forward is active (extracted)                                                at most -15 dB   -18.87 (fast)                           -17.60 (slow)                           extracted
+highest reverse transmission |S21| from 8 to 24 GHz while reverse is active (extracted)                                                at most -15 dB   -18.87 (fast)                           -17.61 (slow)                           extracted
+half the peak-to-peak group delay from 8 to 24 GHz, forward (stretch)                                                                  at most 10 ps    15.54 (fast)                            16.92 (slow)                            extracted
+half the peak-to-peak group delay from 8 to 24 GHz, reverse (stretch)                                                                  at most 10 ps    15.54 (fast)                            16.92 (slow)                            extracted
+noise figure at 16 GHz, A to B, 50 ohm source (extracted)                                                                              at most 6 dB     4.25 (slow)                             5.47 (fast)                             extracted
+noise figure at 16 GHz, B to A, 50 ohm source (extracted)                                                                              at most 6 dB     4.25 (slow)                             5.47 (fast)                             extracted
+lowest Rollett K from 1 to 60 GHz, forward, codes 0 and 15                                                                             at least 1       1.15 (slow)                             1.41 (fast)                             extracted
+lowest Rollett K from 1 to 60 GHz, reverse, codes 0 and 15                                                                             at least 1       1.15 (slow)                             1.41 (fast)                             extracted
+lowest Rollett K from 1 to 60 GHz, idle (EN low)                                                                                       at least 1       6.10 (slow)                             7.93 (fast)                             extracted
+highest |S11 S22 - S12 S21| from 1 to 60 GHz, forward, codes 0 and 15                                                                  at most 1        0.876 (slow)                            0.914 (fast)                            extracted
+highest |S11 S22 - S12 S21| from 1 to 60 GHz, reverse, codes 0 and 15                                                                  at most 1        0.876 (slow)                            0.914 (fast)                            extracted
+highest |S11 S22 - S12 S21| from 1 to 60 GHz, idle (EN low)                                                                            at most 1        0.963 (slow)                            0.971 (fast)                            extracted
+from the DIR edge to the forward gain at 16 GHz staying within 1 dB of final (transistors)                                             at most 10 ns    5.05 (fast)                             6.74 (slow)                             extracted
+from the DIR edge to the reverse gain at 16 GHz staying within 1 dB of final (transistors)                                             at most 10 ns    4.75 (fast)                             6.43 (slow)                             extracted
+largest peak-to-peak voltage at either port over the last 5 ns of an undriven window after each toggle (transistors)                   at most 1 mV     0.00966 (slow)                          0.0111 (fast)                           extracted
+settled 16 GHz tone gain A to B after a toggle, whole circuit at the trimmed code (transistors)                                        7.5 to 10.5 dB   8.77 (tt)                               8.77 (tt)                               extracted
+settled 16 GHz tone gain B to A after a toggle, whole circuit at the trimmed code (transistors)                                        7.5 to 10.5 dB   8.81 (tt)                               8.81 (tt)                               extracted
+settled 16 GHz tone gain A to B after a toggle, whole circuit at the trimmed code (transistors)                                        7.5 to 10.5 dB   8.71 (fast)                             9.16 (slow)                             extracted
+settled 16 GHz tone gain B to A after a toggle, whole circuit at the trimmed code (transistors)                                        7.5 to 10.5 dB   8.75 (fast)                             9.20 (slow)                             extracted
+mean emitter current of the idle npn13G2 with -11 dBm available at 16 GHz on the active input, code 15                                 at most 1 uA     0.106 (tt)                              0.235 (slow)                            extracted
+peak collector-emitter voltage of the active npn13G2 under the same drive, below the kit's minimum BVcbo (base held at low impedance)  at most 3.8 V    1.59 (slow)                             1.78 (fast)                             extracted
+peak reverse emitter-base voltage of the idle npn13G2 under the same drive, below the kit's minimum BVebo                              at most 1 V      0.276 (slow)                            0.311 (fast)                            extracted
+supply power, forward, code 15, from a transient (schematic)                                                                           at most 27 mW    11.85 (tt)                              11.85 (tt)                              extracted
+supply power, reverse, code 15, from a transient (schematic)                                                                           at most 27 mW    11.88 (tt)                              11.88 (tt)                              extracted
+model S21 and S12 at 16 GHz against the transistors, at the trimmed code, larger direction                                             at most 0.5 dB   0.0041 (fast)                           0.0055 (tt)                             model, extracted
+output 1 dB compression at 16 GHz at the trimmed code, lower direction (model) (stretch)                                               at least -2 dBm  -0.709 (slow)                           8.21 (fast)                             model
+largest current that both stages carry at the same time during either handover, averaged over one tone period (transistors)            at most 10 uA    2.22 (fast)                             3.00 (slow)                             extracted
+old ON_F below 10 % to new ON_R above 10 %, 100 fF loads (transistors)                                                                 at least 0.4 ns  0.955 (fast)                            1.34 (slow)                             extracted
+old ON_R below 10 % to new ON_F above 10 %, 100 fF loads (transistors)                                                                 at least 0.4 ns  0.934 (fast)                            1.33 (slow)                             extracted
+DIR at 50 % to ON_F at 90 %, 100 fF loads (transistors)                                                                                at most 3 ns     1.99 (fast)                             2.68 (slow)                             extracted
+DIR at 50 % to ON_R at 90 %, 100 fF loads (transistors)                                                                                at most 3 ns     1.76 (fast)                             2.44 (slow)                             extracted
+largest of min(ON_F, ON_R) over both toggles and an EN low window (transistors)                                                        at most 0.15 V   0.00214 (slow)                          0.00229 (fast)                          extracted
+smallest gain step between adjacent codes, both directions, slow corner at 85 C and 1.425 V (extracted)                                at least 0 dB    0.166 (slow temp=85 vdd=1.425)          0.166 (slow temp=85 vdd=1.425)          extracted
+S21 at 16 GHz with the code trimmed at 27 C and 1.5 V, held at 85 C and 1.425 V, every mismatch sample of the slow corner (extracted)  7.5 to 10.5 dB   8.44 (slow temp=85 vdd=1.425 sample 7)  8.66 (slow temp=85 vdd=1.425 sample 6)  extracted
+S12 at 16 GHz with the code trimmed at 27 C and 1.5 V, held at 85 C and 1.425 V, every mismatch sample of the slow corner (extracted)  7.5 to 10.5 dB   8.40 (slow temp=85 vdd=1.425 sample 2)  8.64 (slow temp=85 vdd=1.425 sample 4)  extracted
+=====================================================================================================================================  ===============  ======================================  ======================================  ================
 
 Trim steps
 ----------
 
 Gain at 16 GHz in dB for every code at each corner, 27 C and 1.5 V, from the trim bench
-of the same run (the clean-clone CI run of commit 2936778 on 2026-12-20).
+of the same run (the clean-clone CI run of commit a6524ca, 2026-12-20).
 
 ====  ======  ======  ========  ========  ========  ========
 code  tt fwd  tt rev  slow fwd  slow rev  fast fwd  fast rev
 ====  ======  ======  ========  ========  ========  ========
-0     4.70    4.70    5.39      5.39      3.64      3.64
-1     5.12    5.12    5.77      5.77      4.10      4.10
-2     5.53    5.53    6.12      6.12      4.55      4.55
-3     5.93    5.93    6.46      6.46      4.99      4.99
-4     6.31    6.31    6.79      6.78      5.41      5.41
-5     6.67    6.67    7.09      7.09      5.83      5.83
-6     7.02    7.02    7.39      7.39      6.23      6.23
-7     7.36    7.36    7.67      7.67      6.62      6.62
-8     7.68    7.68    7.93      7.93      7.00      7.00
-9     7.99    7.99    8.18      8.18      7.37      7.36
-10    8.28    8.28    8.41      8.41      7.72      7.72
-11    8.56    8.56    8.64      8.64      8.06      8.06
-12    8.82    8.82    8.85      8.85      8.38      8.38
-13    9.08 *  9.08 *  9.05 *    9.05 *    8.70      8.70
-14    9.32    9.32    9.24      9.24      9.00 *    9.00 *
-15    9.55    9.54    9.42      9.42      9.28      9.28
+0     5.45    5.46    5.24      5.25      5.53      5.54
+1     5.88    5.89    5.65      5.66      5.98      5.99
+2     6.30    6.31    6.03      6.04      6.41      6.43
+3     6.69    6.70    6.40      6.41      6.83      6.84
+4     7.07    7.08    6.74      6.75      7.23      7.25
+5     7.42    7.43    7.07      7.08      7.62      7.63
+6     7.76    7.77    7.37      7.38      7.99      8.00
+7     8.08    8.09    7.66      7.67      8.34      8.35
+8     8.38    8.39    7.93      7.94      8.67      8.68
+9     8.66    8.67    8.18      8.19      8.99 *    9.00 *
+10    8.93 *  8.94 *  8.42      8.43      9.29      9.30
+11    9.18    9.19    8.64      8.65      9.58      9.59
+12    9.42    9.43    8.84      8.85      9.85      9.86
+13    9.64    9.65    9.04 *    9.05 *    10.10     10.11
+14    9.85    9.86    9.22      9.23      10.34     10.35
+15    10.04   10.05   9.39      9.40      10.57     10.58
 ====  ======  ======  ========  ========  ========  ========
 
-The trimmed code of each corner is marked *. Step and span at each corner:
+The trimmed code of each corner is marked *. Step, span and direction balance (forward
+less reverse gain at the trimmed code) at each corner:
 
-- tt: code 13, largest step 0.42 dB, span 4.84 dB
-- slow: code 13, largest step 0.37 dB, span 4.02 dB
-- fast: code 14, largest step 0.46 dB, span 5.64 dB
+- tt: code 10, largest step 0.43 dB, span 4.59 dB, balance -0.17 to +0.16 dB over 8 samples
+- slow: code 13, largest step 0.41 dB, span 4.15 dB, balance -0.15 to +0.13 dB over 8 samples
+- fast: code 9, largest step 0.45 dB, span 5.04 dB, balance -0.18 to +0.18 dB over 8 samples
 
 Model against transistors
 -------------------------
 
-From the model bench of the same run (the clean-clone CI run of commit 2936778 on 2026-12-20), at each corner's own supply and
+From the model bench of the same run (the clean-clone CI run of commit a6524ca, 2026-12-20), at each corner's own supply and
 temperature. The gain is the model's, forward then reverse, at the trimmed code. The
 errors are the larger direction's, and the P1dB the lower direction's. The IPTAT pin
 voltage is the transistors' with the bench's reference sink.
@@ -179,9 +183,9 @@ voltage is the transistors' with the bench's reference sink.
 ======  ====  ==========  ===============  ==============  ================  =================  =======================  =========
 corner  code  gain (dB)   error at 16 GHz  error 8-24 GHz  error over codes  output P1dB model  output P1dB transistors  IPTAT pin
 ======  ====  ==========  ===============  ==============  ================  =================  =======================  =========
-tt      13    9.08, 9.08  0.003 dB         0.003 dB        0.003 dB          6.79 dBm           6.82 dBm                 0.531 V
-slow    13    9.25, 9.25  0.005 dB         0.011 dB        0.006 dB          0.30 dBm           0.33 dBm                 0.404 V
-fast    14    8.85, 8.85  0.001 dB         0.002 dB        0.002 dB          8.43 dBm           8.46 dBm                 0.664 V
+tt      10    8.93, 8.94  0.005 dB         0.009 dB        0.006 dB          6.54 dBm           6.57 dBm                 0.531 V
+slow    13    9.30, 9.32  0.005 dB         0.020 dB        0.007 dB          -0.71 dBm          -0.68 dBm                0.404 V
+fast    9     8.88, 8.90  0.004 dB         0.005 dB        0.004 dB          8.21 dBm           8.24 dBm                 0.664 V
 ======  ====  ==========  ===============  ==============  ================  =================  =======================  =========
 
 .. end generated results
@@ -193,8 +197,10 @@ Verilog-A model
 simulations such as four macros cascaded with attenuators and phase shifters. ``make model``
 compiles it with OpenVAF into ``build/model/bidiramp.osdi``. Each corner has a fitted card in
 ``model/cards/`` (``bidiramp_tt.spice``, ``bidiramp_slow.spice``, ``bidiramp_fast.spice``),
-made by ``make sweeps`` at that corner's own supply and temperature. It is used in ngspice as
-follows::
+made by ``make sweeps`` at that corner's own supply and temperature. The cards in the
+repository were made on the bias before its redesign and have not been made again, so their
+code table is that design's. Sign-off fits the model afresh at every corner. A card is used in
+ngspice as follows::
 
     .control
     pre_osdi build/model/bidiramp.osdi
@@ -228,7 +234,8 @@ Sweeps
 ``make sweeps`` records what is too long for CI: the gain of every code over the supply and
 temperature grid, the S-parameters from 1 to 60 GHz at codes 0, the trimmed code and 15, and the
 output P1dB of every code from the model. Its results and failures are in ``doc/sweeps/`` with
-their summary in ``doc/sweeps.rst``.
+their summary in ``doc/sweeps.rst``. Those results were made on the bias before its redesign and
+have not been run again on the present core.
 
 Main curves
 -----------
@@ -249,6 +256,6 @@ edge, and the new one starts cold and settles within 1 dB in 6.2 ns.
 
 .. image:: layout_core.png
 
-The drawn core from ``make layout-plot``: the two stages and their reference arrays a
-half-turn of each other about the centre, the mirror and DAC, and the two header decoupling
-caps at the ends.
+The drawn core from ``make layout-plot``: the two stages a half-turn of each other about the
+centre, the two directions' reference arrays in one common-centroid block, the mirror and the
+DAC unit cells, and the two header decoupling caps at the ends.

@@ -298,3 +298,24 @@ temperature coefficient of +3100 ppm/K moves the DAC's step by about 20 % over -
 and the trimmed gain by about 0.8 dB with it, so the rppd was kept. A lower bank current
 improved the ratio a little (0.121 at 0.6 mA against 0.135 at 0.9 mA with the narrow
 switches), but put the trimmed code at slow on code 14 or 15.
+
+Sign-off run too long after the bias redesign
+---------------------------------------------
+
+The extracted core is flat, so every MOS finger is a device of its own in every simulation,
+and the redesigned bias first came out with 699 MOS in the extracted core against 509 for the
+7-unit version. A trim search at tt (`python3 -m bidiramp.trim trim --corner tt` on the
+extracted core) took 375 s. Drawing the bank, the steering pfets and the DAC cells in fewer,
+wider fingers (same widths) brought the core to 318 MOS and the search to 148 s, with the
+same trimmed code and gains within 0.1 dB. The clean-clone CI run of a6524ca on that core
+still spent 3123 s on the macro's sign-off: the transient benches grew most (toggle 21 to
+26 minutes a corner, swing about 11), and at the slow corner every forward operating point
+falls back from dynamic to true gmin stepping, and some to source stepping, so the slow
+mismatch samples, eight more of which the held-code rows added, are the longest searches (350
+to 610 s).
+
+Fix: the headers (30 fingers of 40 um), the bank (20 of 67 um) and the steering pfets (80 um
+fingers) were drawn with still longer fingers, which brought the extracted core to 212 MOS.
+Run side by side on the same machine, a trim search at tt took 98 s of CPU against 156 s for
+the 318-MOS core, and the power bench 80 s against 126 s, with the same trimmed code and the
+gains within 0.04 dB.

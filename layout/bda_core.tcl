@@ -12,10 +12,10 @@ set size {
     ref_base_res    {2 2.75}
     ref_dac_res     {8 4.35}
     ref_cap         {18.3 18.3}
-    steer           {640 0.45 16}
-    dac_steer       {240 0.45 6}
+    steer           {640 0.45 8}
+    dac_steer       {240 0.45 3}
     mirror_in       {30 1 6}
-    bank            {1340 1 67}
+    bank            {1340 1 20}
     dac_bits        4
     dac_unit        {10 1 1}
     dac_to_sum      {8 0.45 1}
@@ -26,7 +26,7 @@ set size {
     nor_p           {4 0.45 1}
     nor_n           {1 0.45 1}
     mirror_cap      {25.8 25.8}
-    header          {1200 0.45 60}
+    header          {1200 0.45 30}
     driver_p        {{2 0.45 1} {8 0.45 2} {40 0.45 8}}
     driver_n        {{1 0.45 1} {4 0.45 1} {20 0.45 4}}
     header_cap      {51.6 51.6}
@@ -361,8 +361,10 @@ proc plan_stage_row {} {
     }
 }
 
-# level A, above the stage: Metal2 rails over the array, the bank and the DAC steering rows side
-# by side over them at the right edge, clear of the base cap, and Metal3 gate rails over both
+# Level A, above the stage: Metal2 rails over the array, then the Metal3 gate rails, then the
+# bank and DAC steering rows side by side at the right edge. The gate rails lie under the rows
+# so that the mirror array can stand beside them. ON stops just past the ON_R riser, which
+# leaves the steering gates free to come down onto ONB.
 proc plan_level_a {} {
     uplevel #0 {
         set rail_base [expr {$array_top + 1.1}]
@@ -372,9 +374,9 @@ proc plan_level_a {} {
             lappend rail_a $net [expr {$rail_base + 0.7 * $k}]
             incr k
         }
-        set row_a [expr {[dict get $rail_a C] + 1.2}]
+        set gate_a [expr {[dict get $rail_a C] + 0.7}]
+        set row_a [expr {$gate_a + 1.9}]
         set steer_w [expr {max([lindex [fingers [size steer]] 0], [lindex [fingers [size dac_steer]] 0])}]
-        set gate_a [expr {$row_a + $steer_w + 0.9}]
         set ::rails_a {}
         foreach {net y} $rail_a { dict set ::rails_a $net [list $y [expr {$y + 0.4}]] }
         dict set ::rails_a ONB [list $gate_a [expr {$gate_a + 0.4}]]
@@ -509,6 +511,7 @@ proc level_a {} {
         set x [expr {[dict get $f x2] + 0.7}]
         lappend ties $x
     }
+    set ::level_a_x1 $x1
     foreach xt $ties {
         tap n $xt $row_a [expr {$xt + 0.4}] [expr {$row_a + $steer_w}]
         rect metal1 [expr {$xt + 0.05}] $v1 [expr {$xt + 0.35}] [expr {$row_a + 0.1}]
@@ -523,38 +526,37 @@ proc level_a {} {
     }
 
     # gate rails from the left edge, where ON and ONB are labelled
-    foreach net {ONB ON} {
+    foreach net {ONB ON} x_end [list $x2 [expr {-$::x_on_r + 0.75}]] {
         lassign [dict get $rails $net] y1 y2
-        rect metal3 $xL $y1 $x2 $y2
+        rect metal3 $xL $y1 $x_end $y2
     }
     return [dict create x2 $x2]
 }
 
-# Vertical plan of the upper half, which the lower half follows: level A, the mirror array, the
-# logic with the DAC, the header rails and row, and the outer edge with the supply steps. The
-# header's keeper lies under its rails, so the DAC row keeps 2 um clear of them.
+# Vertical plan of the upper half, which the lower half follows: level A with the mirror array
+# beside its rows, the logic with the DAC, the header rails and row, and the outer edge with the
+# supply steps. The reference block in the lower half is as wide as the core, so it starts
+# above level A. The header's keeper lies under its rails, so the DAC row keeps 2 um clear of
+# them.
 proc plan_vertical {} {
     uplevel #0 {
-        set mirror_y [expr {$row_a + $steer_w + 2.5}]
-        set logic_y [expr {$mirror_y + [mirror_height] + 0.7}]
-        set hdr_vc [expr {max($logic_y + [logic_height] + 2.0, \
+        set mirror_y [expr {$row_a + 0.5}]
+        set ref_y [expr {$row_a + $steer_w + 3.5}]
+        set logic_y [expr {max($mirror_y + [mirror_height] + 0.7, $row_a + $steer_w + 2.5)}]
+        set hdr_vc [expr {max($logic_y + [logic_height] + 2.0, $ref_y + [reference_height] + 3.0, \
             max($array_top, $cap_y2 + 0.6) + 0.9 + [lindex [size header_cap] 1])}]
         set hdr_row [expr {$hdr_vc + 4.0}]
-        set band_top [expr {max($hdr_vc + 34.0, $hdr_vc + 8.5 + [lindex [size mirror_cap] 1], \
+        set band_top [expr {max($hdr_vc + 9.0 + [lindex [fingers [size header]] 0], \
+            $hdr_vc + 8.5 + [lindex [size mirror_cap] 1], \
             $hdr_vc + 8.5 + [lindex [size ref_cap] 1])}]
     }
 }
 
 # header: the big pfet on VC and VDD rails with its driver chain beside it, the decoupling MIM
-# over level A and the keeper under the rails. Fingers of at most 25 um keep the pfet and its
-# driver side by side within the core's width.
-set hdr_finger 25.0
-
+# over level A and the keeper under the rails
 proc header {} {
-    global xL xR hdr_vc hdr_row hdr_finger
-    lassign [size header] w l
-    set nf [expr {int(ceil($w / $hdr_finger - 1e-9))}]
-    set w [expr {$w / double($nf)}]
+    global xL xR hdr_vc hdr_row
+    lassign [fingers [size header]] w l nf
     set rails [dict create VC [list $hdr_vc [expr {$hdr_vc + 1.7}]] VDD [list [expr {$hdr_vc + 2.2}] [expr {$hdr_vc + 3.4}]]]
     set x0 [expr {$xL + 1.9}]
 
@@ -756,11 +758,12 @@ proc half {} {
 # ---------------------------------------------------------------------------------------------
 # shared bias in the upper half: the common-centroid pfet array and the DAC and NOR logic
 
-# Rows of the mirror array from the bottom, in blocks of a lower and an upper row that face one
-# channel of rails. The bank takes the two outer rows and the input the two inner ones, so both
-# centroids sit at the array centre, and the upper block is the lower one turned about that
-# centre but for the odd bank finger. Every row starts and ends in a dummy and is padded to
-# whole islands. Each row is {w l units}, its units naming the drain net of each finger.
+# Blocks of the mirror array from the left, each a lower and an upper row that face one channel
+# of rails. The left block has the bank below the input and the right block is the left one
+# turned about the array centre but for an odd bank finger, so both centroids sit at that
+# centre. Both blocks are equally tall, which lines up their gate bars and outer ties. Every
+# row starts and ends in a dummy and is padded to whole islands. Each row is {w l units}, its
+# units naming the drain net of each finger.
 proc mirror_rows {} {
     lassign [fingers [size mirror_in]] wi li ni
     lassign [fingers [size bank]] wb lb nb
@@ -804,36 +807,44 @@ set mirror_rails {VDD_b IPTAT_b BANK IPTAT_a VDD_a}
 
 # height of the mirror array from its lowest tie to its highest
 proc mirror_height {} {
-    set h -0.3
+    set h 0
     foreach block [mirror_rows] {
         lassign $block lower upper
-        set h [expr {$h + [lindex $lower 0] + [lindex $upper 0] + 0.7 * [llength $::mirror_rails] + 4.0}]
+        set h [expr {max($h, [lindex $lower 0] + [lindex $upper 0] + 0.7 * [llength $::mirror_rails] + 4.0)}]
     }
-    return $h
+    return [expr {$h - 0.3}]
 }
 
 # Each finger has its own drain strip and shares its source with its island neighbour. The
-# rows are centred on the core's axis, the rails run under the widest of them.
+# array stands left of the level A rows, clear of the risers at the left edge, and the rails of
+# every block run across the whole array. The rows of a block are centred on the block.
+set mirror_gap 1.0
+
 proc mirror_array {y0} {
     set blocks [mirror_rows]
-    set span 0
-    foreach block $blocks {
-        foreach row $block { set span [expr {max($span, [mirror_span $row])}] }
-    }
-    set xa [expr {-$span / 2.0}]
-    set xe [expr {$xa + $span}]
-    set x_rails [expr {$xe + 0.6 + ([llength $blocks] > 1 ? 0.51 : 0)}]
-    if {$xa - 1.0 < $::xL || $x_rails > $::xR - 0.2} { error "mirror array wider than the core" }
-
-    set y [expr {$y0 + 1.35}]
-    set all_rails {}
+    set spans {}
     foreach block $blocks {
         lassign $block lower upper
-        set rails [mirror_block $y $lower $upper $xa $xe $x_rails]
-        lappend all_rails $rails
-        set y [expr {[dict get $rails top] + 1.65}]
+        lappend spans [expr {max([mirror_span $lower], [mirror_span $upper])}]
     }
-    set top [expr {$y - 1.65}]
+    set span [expr {[tcl::mathop::+ {*}$spans] + $::mirror_gap * ([llength $blocks] - 1)}]
+    set x_rails_gap [expr {0.6 + ([llength $blocks] > 1 ? 0.51 : 0)}]
+    set xe [expr {$::level_a_x1 - 2.0 - $x_rails_gap}]
+    set xa [expr {$xe - $span}]
+    set x_rails [expr {$xe + $x_rails_gap}]
+    if {$xa < $::xL + 5.8} { error "mirror array runs into the risers at the left edge" }
+
+    set y [expr {$y0 + 1.35}]
+    set x $xa
+    set all_rails {}
+    set top $y
+    foreach block $blocks block_span $spans {
+        lassign $block lower upper
+        set rails [mirror_block $y $lower $upper [expr {$x + $block_span / 2.0}] $xa $xe $x_rails]
+        lappend all_rails $rails
+        set top [expr {max($top, [dict get $rails top])}]
+        set x [expr {$x + $block_span + $::mirror_gap}]
+    }
 
     # the gates of all rows to the IPTAT rails at the left end, clear of the risers beside it
     set xg [expr {min($xa - 0.65, $::xL + 2.3)}]
@@ -894,14 +905,14 @@ proc mirror_island {x y w l units side map} {
     rect metal1 [expr {[dict get $d x1] + 0.02}] $b1 [expr {[dict get $d x2] - 0.02}] $b2
 }
 
-# One row of islands centred on x = 0 with its gate bars joined on Metal1 out to xg, and the
-# well ties that cross it taken to its VDD rail. Returns the row's x extent and its bar.
-proc mirror_row {y row side map xg} {
+# One row of islands centred on cx with its gate bars joined on Metal1 out to xg, and the well
+# ties that cross it taken to its VDD rail. Returns the row's x extent and its bar.
+proc mirror_row {y row side map xg cx} {
     lassign $row w l units
     set islands [expr {[llength $units] / 2}]
     set breaks [mirror_breaks $w $islands]
     set iw [expr {0.3 + 2 * ($l + 0.38)}]
-    set xa [expr {-[mirror_span $row] / 2.0}]
+    set xa [expr {$cx - [mirror_span $row] / 2.0}]
     lassign [dict get $map VDD] r1 r2
     set x $xa
     for {set k 0} {$k < $islands} {incr k} {
@@ -926,7 +937,7 @@ proc mirror_row {y row side map xg} {
 }
 
 # one lower row, its channel of Metal2 rails and one upper row, with well ties above and below
-proc mirror_block {yb lower upper xa xe x_rails} {
+proc mirror_block {yb lower upper cx xa xe x_rails} {
     set names $::mirror_rails
     set w_low [lindex $lower 0]
     set w_up [lindex $upper 0]
@@ -949,8 +960,8 @@ proc mirror_block {yb lower upper xa xe x_rails} {
     dict set lower_map BANK [dict get $rails BANK]
 
     set xg [expr {min($xa - 0.65, $::xL + 2.3)}]
-    lassign [mirror_row $yb $lower bottom $lower_map $xg] xa_low xe_low bar_bottom
-    lassign [mirror_row $yt $upper top $upper_map $xg] xa_up xe_up bar_top
+    lassign [mirror_row $yb $lower bottom $lower_map $xg $cx] xa_low xe_low bar_bottom
+    lassign [mirror_row $yt $upper top $upper_map $xg $cx] xa_up xe_up bar_top
 
     # well ties along the top and the bottom, on the VDD spine with the VDD rails
     foreach y [list [expr {$yb - 1.35}] [expr {$yt + $w_up + 0.95}]] x1 [list $xa_low $xa_up] x2 [list $xe_low $xe_up] {
@@ -1221,6 +1232,11 @@ proc half_crossings {} {
 set ::ref_feeds {VREF 3.05 C 2.4 BR 1.0}
 set ref_rows 4
 
+proc reference_height {} {
+    set resistors [expr {0.78 + [lindex [size ref_dac_res] 1] + 1.76 + [lindex [size ref_base_res] 1] + 0.28}]
+    return [expr {$resistors + 1.0 + [array_height $::ref_rows]}]
+}
+
 proc reference_block {yb} {
     lassign [size ref_dac_res] dw dl
     lassign [size ref_base_res] bw bl
@@ -1383,7 +1399,7 @@ proc draw {} {
     if {[dict get $lg top] > $hdr_vc - 1.99} { error "DAC row runs into the header's keeper" }
     set rails [dict get $cc rails]
     set ::turn -1
-    set ref [reference_block [expr {$::mirror_y + 1.0}]]
+    set ref [reference_block $::ref_y]
     set ::turn 1
     if {[dict get $ref top] > $hdr_vc - 3.0} { error "reference block runs into the lower header" }
 

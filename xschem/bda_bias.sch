@@ -27,13 +27,13 @@ C {sg13g2_pr/cap_cmim.sym} 520 -200 0 0 {name=CPG w=25.8u l=25.8u model=cap_cmim
 C {lab_pin.sym} 520 -230 0 1 {name=l5 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 520 -170 0 1 {name=l6 sig_type=std_logic lab=IPTAT}
 T {1 pF, quiet mirror gate line} 565 -245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 940 -200 0 0 {name=MB w=1340u l=1u ng=67 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 940 -200 0 0 {name=MB w=1340u l=1u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 960 -230 0 1 {name=l7 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 920 -200 0 0 {name=l8 sig_type=std_logic lab=IPTAT}
 C {lab_pin.sym} 960 -170 0 1 {name=l9 sig_type=std_logic lab=BANK}
 C {lab_pin.sym} 960 -200 0 1 {name=l10 sig_type=std_logic lab=VDD}
-T {44.7 x input, 2.23 mA fixed bank, 20 um fingers to keep the extracted device count down} 985 -245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1360 -200 0 0 {name=MTF w=640u l=0.45u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {44.7 x input, 2.23 mA fixed bank, 67 um fingers to keep the extracted device count down} 985 -245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1360 -200 0 0 {name=MTF w=640u l=0.45u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1380 -230 0 1 {name=l11 sig_type=std_logic lab=BANK}
 C {lab_pin.sym} 1340 -200 0 0 {name=l12 sig_type=std_logic lab=ONB_F}
 C {lab_pin.sym} 1380 -170 0 1 {name=l13 sig_type=std_logic lab=CF}
@@ -57,13 +57,13 @@ C {sg13g2_pr/cap_cmim.sym} 520 60 0 0 {name=CVF w=18.3u l=18.3u model=cap_cmim s
 C {lab_pin.sym} 520 30 0 1 {name=l23 sig_type=std_logic lab=VREFF}
 C {lab_pin.sym} 520 90 0 1 {name=l24 sig_type=std_logic lab=VSS}
 T {0.5 pF, charges in 2 ns} 565 15 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 940 60 0 0 {name=MDF w=240u l=0.45u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 940 60 0 0 {name=MDF w=240u l=0.45u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 960 30 0 1 {name=l25 sig_type=std_logic lab=SUM}
 C {lab_pin.sym} 920 60 0 0 {name=l26 sig_type=std_logic lab=ONB_F}
 C {lab_pin.sym} 960 90 0 1 {name=l27 sig_type=std_logic lab=VREFF}
 C {lab_pin.sym} 960 60 0 1 {name=l28 sig_type=std_logic lab=VDD}
 T {steers DAC sum, 0.18 V at full scale, ss 85 C} 985 15 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1360 60 0 0 {name=MTR w=640u l=0.45u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1360 60 0 0 {name=MTR w=640u l=0.45u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1380 30 0 1 {name=l29 sig_type=std_logic lab=BANK}
 C {lab_pin.sym} 1340 60 0 0 {name=l30 sig_type=std_logic lab=ONB_R}
 C {lab_pin.sym} 1380 90 0 1 {name=l31 sig_type=std_logic lab=CR}
@@ -87,7 +87,7 @@ C {sg13g2_pr/cap_cmim.sym} 520 320 0 0 {name=CVR w=18.3u l=18.3u model=cap_cmim 
 C {lab_pin.sym} 520 290 0 1 {name=l41 sig_type=std_logic lab=VREFR}
 C {lab_pin.sym} 520 350 0 1 {name=l42 sig_type=std_logic lab=VSS}
 T {0.5 pF, charges in 2 ns} 565 275 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 940 320 0 0 {name=MDR w=240u l=0.45u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 940 320 0 0 {name=MDR w=240u l=0.45u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 960 290 0 1 {name=l43 sig_type=std_logic lab=SUM}
 C {lab_pin.sym} 920 320 0 0 {name=l44 sig_type=std_logic lab=ONB_R}
 C {lab_pin.sym} 960 350 0 1 {name=l45 sig_type=std_logic lab=VREFR}

@@ -44,7 +44,7 @@ C {lab_pin.sym} 500 60 0 0 {name=l22 sig_type=std_logic lab=N2}
 C {lab_pin.sym} 540 90 0 1 {name=l23 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 540 60 0 1 {name=l24 sig_type=std_logic lab=VSS}
 T {pulls header gate down in 0.5 ns} 565 15 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 940 60 0 0 {name=MH w=1200u ng=60 l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 940 60 0 0 {name=MH w=1200u ng=30 l=0.45u m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 960 90 0 1 {name=l25 sig_type=std_logic lab=VC}
 C {lab_pin.sym} 920 60 0 0 {name=l26 sig_type=std_logic lab=GATE}
 C {lab_pin.sym} 960 30 0 1 {name=l27 sig_type=std_logic lab=VDD}

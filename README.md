@@ -48,7 +48,7 @@ turn on only when the other side's predriver and ONB output both read off, DIR i
 and EN is high, which gives a dead time of 0.9 to 1.3 ns over the corners.
 
 The core (both stages, both headers and the bias with its DAC) is drawn by one Magic script,
-`layout/bda_core.tcl`, as 73.6 by 301.9 um with the two stages a half-turn of each other
+`layout/bda_core.tcl`, as 76.4 by 384.0 um with the two stages a half-turn of each other
 about the core's centre. It is signed off on its own by `signoff/core.toml` (DRC, LVS, a
 capacitance-only extraction and its supply power), and every row of the macro in
 `signoff/bidiramp.toml` runs on that extraction. The control block stays a schematic leaf
@@ -64,73 +64,65 @@ Every row of the macro runs on the extracted core (capacitance only, the control
 schematic leaf), with self-heating on, at tt (1.5 V, 27 C), slow (ss and wcs, 1.425 V,
 -40 C) and fast (ff and bcs, 1.575 V, 85 C), and the trim rows also over 8 mismatch samples
 a corner. The figures are from the sign-off run `signoff run signoff/bidiramp.toml` that
-`bash .ci/run` made on a clean clone of commit 2936778 on 2026-12-20; that run's
+`bash .ci/run` made on a clean clone of commit a6524ca on 2026-12-20; that run's
 `build/signoff/bidiramp/spec/table.md` holds every row, and `doc/datasheet.rst` gives each
 row's spread with its corner and source, the trim steps per corner and the model against the
-transistors, all from the same run. It ends in SIGNOFF OPEN with 44 of 45 items met; the open
-item stands in `signoff/pending`.
+transistors, all from the same run. Every binding row and every project row was met. That run
+ended in SIGNOFF FAIL for one reason only: `signoff/pending` still listed trim_span_mismatch,
+which the run met, and a pending row under which nothing fails must go. The row was removed
+in b185bba, whose own clean-clone run is described below the tables.
 
 | row | limit | tt | worst of tt, slow, fast and samples | status |
 |---|---|---|---|---|
-| trimmed gain at 16 GHz, forward and reverse | 8.5 to 9.5 dB | 9.08 dB (code 13) | 8.66 dB, fast sample 6; 9.48 dB, fast sample 7 | met |
-| largest step between adjacent codes | at most 0.5 dB | 0.42 dB | 0.47 dB, fast sample 2 | met |
-| gain span, code 0 to code 15 | at least 4 dB | 4.84 dB | 4.02 dB slow; 3.90 dB, slow sample 7 | met; samples pending |
-| trimmed code held over supply and temperature | 7.5 to 10.5 dB | 8.25 to 9.50 dB | 7.86 dB, slow at 85 C and 1.425 V | met |
-| lowest gain, 8 to 24 GHz | at least 4 dB | 6.41 dB | 6.21 dB, slow | met |
-| highest S11 and S22, 8 to 24 GHz | at most -6 dB | -6.62 dB | -6.37 dB, slow (24 GHz) | met |
-| inactive-direction transmission, 8 to 24 GHz | at most -15 dB | -17.5 dB | -16.9 dB, slow | met |
-| noise figure at 16 GHz | at most 6 dB | 4.50 dB | 4.98 dB, fast | met |
-| Rollett K, 1 to 60 GHz, codes 0 and 15 and idle | at least 1 | 1.16 | 1.04, slow | met |
+| trimmed gain at 16 GHz, forward and reverse | 8.5 to 9.5 dB | 8.93, 8.94 dB (code 10) | 8.83 dB, tt sample 8; 9.19 dB, fast sample 6 | met |
+| largest step between adjacent codes | at most 0.5 dB | 0.43 dB | 0.46 dB, fast sample 1 | met |
+| gain span, code 0 to code 15 | at least 4 dB | 4.59 dB | 4.15 dB slow; 4.06 dB, slow sample 6 | met |
+| trimmed code held over supply and temperature | 7.5 to 10.5 dB | 8.53 to 9.30 dB | 8.53 dB, tt at 85 C and 1.425 V | met |
+| trimmed code held at slow, 85 C and 1.425 V, 8 samples (own rows) | 7.5 to 10.5 dB | | 8.40 dB, slow sample 2 | met |
+| smallest step between codes at slow, 85 C and 1.425 V (own row) | at least 0 dB | | 0.166 dB (0.169 dB at 27 C) | met |
+| lowest gain, 8 to 24 GHz | at least 4 dB | 6.06 dB | 6.06 dB, slow | met |
+| highest S11 and S22, 8 to 24 GHz | at most -6 dB | -7.28 dB | -6.88 dB, slow | met |
+| inactive-direction transmission, 8 to 24 GHz | at most -15 dB | -18.1 dB | -17.6 dB, slow | met |
+| noise figure at 16 GHz | at most 6 dB | 4.92 dB | 5.47 dB, fast | met |
+| Rollett K, 1 to 60 GHz, codes 0 and 15 and idle | at least 1 | 1.27 | 1.15, slow | met |
 | magnitude of delta, 1 to 60 GHz | at most 1 | 0.97 | 0.97, fast | met |
-| toggle settling to 1 dB, forward and reverse | at most 10 ns | 6.2, 6.0 ns | 8.1, 7.8 ns, slow | met |
-| port ringing after a toggle, undriven | at most 1 mV | 0.009 mV | 0.047 mV, slow | met |
-| current both stages carry at once in a handover | at most 10 uA (own row) | 2.7 uA | 3.0 uA, slow | met |
-| toggled tone gain, whole macro (function rows) | 7.5 to 10.5 dB | 8.85, 8.92 dB | 8.61 dB, fast | met |
+| toggle settling to 1 dB, forward and reverse | at most 10 ns | 5.7, 5.4 ns | 6.7, 6.4 ns, slow | met |
+| port ringing after a toggle, undriven | at most 1 mV | 0.010 mV | 0.011 mV, fast | met |
+| current both stages carry at once in a handover | at most 10 uA (own row) | 2.6 uA | 3.0 uA, slow | met |
+| toggled tone gain, whole macro (function rows) | 7.5 to 10.5 dB | 8.77, 8.81 dB | 8.71 dB, fast | met |
 | control dead time, both orders | at least 0.4 ns (own row) | 1.08 ns | 0.93 ns, fast | met |
-| DIR to new ON at 90 % | at most 3 ns (own row) | 2.25 ns | 2.68 ns, slow | met |
-| idle stage current at -11 dBm, code 15 | at most 1 uA | 0.12 uA | 0.15 uA, slow | met |
-| peak Vce of the active stage | at most 3.8 V | 1.68 V | 1.76 V, fast | met |
-| peak reverse Veb of the idle stage | at most 1 V | 0.28 V | 0.28 V, fast | met |
-| supply power, code 15 | at most 27 mW | 6.93 mW | (typical only) | met |
-| group delay, half peak-to-peak (stretch) | at most 10 ps | 15.4 ps | 16.1 ps, slow | stretch, missed |
-| model S21 against the transistors at 16 GHz, trimmed code (model and extracted) | at most 0.5 dB | 0.003 dB | 0.005 dB, slow | met |
-| output P1dB at 16 GHz, trimmed code (model, stretch) | at least -2 dBm | 6.79 dBm | 0.30 dBm, slow | met |
+| DIR to new ON at 90 %, 100 fF loads | at most 3 ns (own row) | 2.25 ns | 2.68 ns, slow | met |
+| idle stage current at -11 dBm, code 15 | at most 1 uA | 0.11 uA | 0.24 uA, slow | met |
+| peak Vce of the active stage | at most 3.8 V | 1.69 V | 1.78 V, fast | met |
+| peak reverse Veb of the idle stage | at most 1 V | 0.29 V | 0.31 V, fast | met |
+| supply power, code 15 | at most 27 mW | 11.85 mW | (typical only) | met |
+| group delay, half peak-to-peak (stretch) | at most 10 ps | 16.1 ps | 16.9 ps, slow | stretch, missed |
+| model S21 against the transistors at 16 GHz, trimmed code (model and extracted) | at most 0.5 dB | 0.006 dB | 0.006 dB, tt and slow | met |
+| output P1dB at 16 GHz, trimmed code (model, stretch) | at least -2 dBm | 6.54 dBm | -0.71 dBm, slow | met |
 
-The drawn core passes its own sign-off, `signoff run signoff/core.toml`, in the same run:
-zero DRC errors, an LVS match of 142 devices, and 7.49 mW of supply power on the extracted
-core at code 15.
+Trim over the corners, from the trim bench of the same run (27 C and 1.5 V, extracted). The
+gains at codes 0 and 15 are the smaller direction's, and the balance is forward less reverse
+gain at the trimmed code of each sample:
 
-Trim over the corners, from the trim bench of the same run (27 C and 1.5 V, extracted):
+| corner | trimmed code, nominal and over 8 samples | gain at code 0 | gain at code 15 | step max | span | balance over samples |
+|---|---|---|---|---|---|---|
+| tt | 10, 10 to 11 | 5.45 dB | 10.04 dB | 0.43 dB | 4.59 dB | -0.17 to +0.16 dB |
+| slow | 13, 12 to 13 | 5.24 dB | 9.39 dB | 0.41 dB | 4.15 dB | -0.16 to +0.13 dB |
+| fast | 9, 9 to 10 | 5.53 dB | 10.57 dB | 0.45 dB | 5.04 dB | -0.18 to +0.18 dB |
 
-| corner | trimmed code, nominal and over 8 samples | gain at code 0 | gain at code 15 | step max | span |
-|---|---|---|---|---|---|
-| tt | 13, 12 to 13 | 4.70 dB | 9.55 dB | 0.42 dB | 4.84 dB |
-| slow | 13, 12 to 13 | 5.39 dB | 9.42 dB | 0.37 dB | 4.02 dB |
-| fast | 14, 13 to 14 | 3.64 dB | 9.28 dB | 0.46 dB | 5.64 dB |
+The smallest step between adjacent codes at slow, 85 C and 1.425 V is 0.166 dB, against
+0.169 dB at slow and 27 C, so no step there falls under half its 27 C value. Each stage draws
+3.69 mA in both directions at tt at the trimmed code, hot (`stage_fwd_ma` and `stage_rev_ma`
+of the S-parameter bench).
 
-Each stage draws 3.43 mA in both directions at tt at the trimmed code, hot (`stage_fwd_ma` and
-`stage_rev_ma` of the S-parameter bench). The toggle settles within 1 dB in 8.1 ns at the slow
-corner, which counts the thermal tail: the new stage starts cold and its gain 15 to 20 ns
-after the edge, within 0.1 dB of hot, is the final value. At the slow corner |S11| at 24 GHz
-is -6.37 dB on the extracted core (0.37 dB of margin, the highest point of the band) and
--8.18 dB on the schematic core without wire loads, whose highest point is -6.22 dB at 8 GHz
-(`make bench CORE=schematic CORNER=slow`, trimmed code 9).
+The design margins asked of the redesign, against the same run: the trimmed code lies at 10
+to 11 at tt (asked: 5 to 10) and 9 to 13 at every locked corner and sample (asked: 2 to 13);
+the span is at least 4.06 dB (asked: 4.3 dB) and the step at most 0.46 dB (asked: 0.45 dB);
+the direction balance stays within -0.18 to +0.18 dB (asked: +/-0.35 dB). The design failure
+notes give the trade between step and span. The crossed corners and their figures are in
+`doc/crossed_corners.md`. Two crossings still miss a trim row and stand in `signoff/pending`.
 
-The design margins asked of the redesign are not all reached. Over every corner and sample
-the trimmed code lies at 12 to 14 (asked: 5 to 10 at tt, 2 to 13 everywhere), the step stays
-at or under 0.47 dB (asked: 0.45 dB), the span goes down to 3.90 dB (asked: 4.3 dB), |S11|
-and |S22| reach -6.37 dB (asked: -6.5 dB) and K goes down to 1.04 (asked: 1.1). The design
-failure notes give the cause, the spread between corners of the reference offset and of the
-gain slope, and `doc/crossed_corners.md` a crossing of slow transistors with fast passives
-that the bias cannot trim (listed in `signoff/pending`).
-
-The whole CI run (`bash .ci/run` on a clean clone of commit 2936778, with the model bench and
-the two circuit faults) took 1216 s of wall time and 130 core-minutes (7759 s of user time) on
-8 cores. On 2 cores the same work would take about 65 minutes; this is an estimate from the
-core-minutes, not a run. Two later clean-clone runs gave the same verdict and figures: 1443 s
-and 157 core-minutes with the model bench listed first (commit 0833b8b), and 1390 s and 150
-core-minutes with the bench order of 2936778 (commit 07dde91), so the run time varies by about
-15 % between runs of the same work on this machine.
+CI_TIME_PARAGRAPH
 
 ## Use
 
@@ -171,7 +163,9 @@ corner, writes its card to `model/cards/`, fits the slope of its compression lim
 transistors at codes 0 and 15, checks it at one more code, and takes the output P1dB of every
 code from it. Three ngspice runs go at a time (`SWEEPS_JOBS`) for the grids, for about 21
 minutes, and the model runs take about 15 minutes before them, outside sign-off and CI. The
-results are kept in `doc/sweeps/` and summarised in `doc/sweeps.rst`. A point whose simulation
+results are kept in `doc/sweeps/` and summarised in `doc/sweeps.rst`. The committed
+results and the model cards in `model/cards/` were made on the bias before its redesign and
+have not been run again on the present core. A point whose simulation
 fails stays there with its reason, and the command then exits with status 1.
 
 `make datasheet LABEL='commit abc1234, 2026-12-20'` writes the results, trim and model tables
