@@ -341,7 +341,8 @@ and the README.
        a centred code raises the gain at code 15 at every corner.
      - high
      - A 5 ohm rsil base stop between each base cap and its array, and the stability bench at
-       codes 0 and 15 at every crossing of ``make crossed``.
+       codes 0 and 15 at every crossing of ``make crossed``. K is 1.066 or more at every
+       crossing and 1.15 or more at the locked corners.
      - Rows stability_k_* at the locked corners; ``make crossed`` (doc/crossed_corners.md).
    * - 16
      - The stage ran at exp(I R/VT) times the reference density with I a copy of IPTAT and R an
@@ -419,7 +420,7 @@ schematic), but not the toggle or swing benches, which name inner nets of the dr
    * - R
      - The crossings of finding Q still miss: slow transistors with fast passives trim to code
        15 at 8.12 dB with a 3.86 dB span, and fast transistors with slow passives step by
-       0.538 dB.
+       0.538 dB (7.99 dB and 0.534 dB on the drawn core, ``make crossed``).
      - high if those crossings count as process corners, outside sign-off as defined here
      - Open. A drive per LSB that grows with the code (the upper bits through a longer
        resistor) would flatten the steps in dB, but it gives up the fixed current ratio per

@@ -69,14 +69,20 @@ a corner. The figures are from the sign-off run `signoff run signoff/bidiramp.to
 row's spread with its corner and source, the trim steps per corner and the model against the
 transistors, all from the same run. Every binding row and every project row was met. That run
 ended in SIGNOFF FAIL for one reason only: `signoff/pending` still listed trim_span_mismatch,
-which the run met, and a pending row under which nothing fails must go. The row was removed
-in b185bba, whose own clean-clone run is described below the tables.
+which the run met, and a pending row under which nothing fails must go.
+
+The present commit draws the same circuit with longer fingers (212 MOS in the extracted core
+against 318), so its mismatch samples draw differently. In its clean-clone run the trim
+searches of every corner and sample gave the same nominal codes (10, 13 and 9), gains of 8.71
+to 9.24 dB, steps up to 0.46 dB, but a span of 3.88 dB in slow sample 7 (the other slow samples
+4.02 to 4.22 dB), so trim_span_mismatch stands in `signoff/pending` again. The rest of that run
+had not finished when these notes were written.
 
 | row | limit | tt | worst of tt, slow, fast and samples | status |
 |---|---|---|---|---|
 | trimmed gain at 16 GHz, forward and reverse | 8.5 to 9.5 dB | 8.93, 8.94 dB (code 10) | 8.83 dB, tt sample 8; 9.19 dB, fast sample 6 | met |
 | largest step between adjacent codes | at most 0.5 dB | 0.43 dB | 0.46 dB, fast sample 1 | met |
-| gain span, code 0 to code 15 | at least 4 dB | 4.59 dB | 4.15 dB slow; 4.06 dB, slow sample 6 | met |
+| gain span, code 0 to code 15 | at least 4 dB | 4.59 dB | 4.15 dB slow; 4.06 dB, slow sample 6 | met; samples pending at the present commit |
 | trimmed code held over supply and temperature | 7.5 to 10.5 dB | 8.53 to 9.30 dB | 8.53 dB, tt at 85 C and 1.425 V | met |
 | trimmed code held at slow, 85 C and 1.425 V, 8 samples (own rows) | 7.5 to 10.5 dB | | 8.40 dB, slow sample 2 | met |
 | smallest step between codes at slow, 85 C and 1.425 V (own row) | at least 0 dB | | 0.166 dB (0.169 dB at 27 C) | met |
@@ -117,12 +123,29 @@ of the S-parameter bench).
 
 The design margins asked of the redesign, against the same run: the trimmed code lies at 10
 to 11 at tt (asked: 5 to 10) and 9 to 13 at every locked corner and sample (asked: 2 to 13);
-the span is at least 4.06 dB (asked: 4.3 dB) and the step at most 0.46 dB (asked: 0.45 dB);
+the span is at least 4.06 dB, and 3.88 dB in one slow sample of the present commit (asked:
+4.3 dB), and the step at most 0.46 dB (asked: 0.45 dB);
 the direction balance stays within -0.18 to +0.18 dB (asked: +/-0.35 dB). The design failure
 notes give the trade between step and span. The crossed corners and their figures are in
 `doc/crossed_corners.md`. Two crossings still miss a trim row and stand in `signoff/pending`.
 
-CI_TIME_PARAGRAPH
+The drawn core passes its own sign-off, `signoff run signoff/core.toml`, on the layout of the
+present commit (run while drawing it): zero DRC errors, an LVS match of 145 devices, and
+13.56 mW of supply power on the extracted core at code 15 (forward, tt). The clean-clone run of
+a6524ca stopped before the core's sign-off, because the macro's run failed on the stale
+pending row.
+
+The clean-clone CI run of a6524ca took about 55 minutes of wall time on 8 cores, 3123 s of it
+in the macro's specification rows and 213 s in its faults, against the 25 minutes asked. Every
+MOS finger of the flat extracted core is a device of its own, and that core had 318 MOS. The
+present core draws the headers, the bank and the steering pfets in longer fingers and has
+212 MOS, which made a trim search at tt 37 % shorter in a side-by-side run (98 s of CPU against
+156 s) and the power bench 36 % shorter. The whole CI was not timed on it alone: its
+clean-clone run here shared the machine with `make crossed` and another sign-off run, which
+makes its wall time meaningless. The longest runs are the toggle benches (21 to 26 minutes a
+corner on the 318-MOS core), the swing benches and the 16 searches of slow mismatch samples.
+On 2 cores the same work would take well over the 2 hours that CI allows; this is an estimate
+from the run above, not a run, and it is the first thing to mend.
 
 ## Use
 

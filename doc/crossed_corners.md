@@ -1,36 +1,12 @@
 # Crossed corners
 
-The table below was made by `make crossed`, which ran
-`python3 -m bidiramp.crossed --netlist build/crossed/cells_extracted.spice --netlist-kind 'extracted core' --out build/crossed --jobs 3`.
-The netlist is the extracted core. It holds the schematic netlist of bda_ctrl followed by the
-bda_core netlist that `signoff extract signoff/core.toml bda_core` writes from the drawn core
-(`make layout`), so it is what sign-off simulates. The run took 845 s of wall time and about
-42 core-minutes, three runs at a time. It ran on the port network just before the series
-inductors went from 0.28 to 0.22 nH, which moved S11 at 24 GHz at the slow corner from -6.12
-to -6.41 dB at code 13 and left the trim figures within 0.02 dB; the table was not rerun.
+Made by `python3 -m bidiramp.crossed --netlist build/cells_extracted.spice --netlist-kind 'extracted core' --out build/crossed --jobs 3` on the extracted core (build/cells_extracted.spice).
 
-The locked corners pair slow transistors with slow passives at -40 C and 1.425 V, and fast
-with fast at 85 C and 1.575 V. The specification's range of 1.425 to 1.575 V and -40 to 85 C
-allows other pairings, and the kit gives MOS, HBT, resistor and capacitor corners separately.
-We run each block's short benches once at six such crossings. They are defined as
-`CROSSED_CORNERS` in `bidiramp/corners.py` and are never run by sign-off or CI.
-
-| bench | how it is run at a crossed corner |
-|---|---|
-| ctrl | `benches/ctrl.cir` composed as the bench runner composes a deck, after the corner's header and the `[spice]` options of `signoff/bidiramp.toml` (reltol=1e-4, gear) |
-| trim, hold | `python3 -m bidiramp.trim hold --corner NAME`, which is the trim search at 27 C and 1.5 V followed by the chosen code at the corner's own supply and temperature. The trim figures are read from the same run's table, so the search runs once |
-| sparam | `python3 -m bidiramp.bench benches/sparam.cir --code N --corner NAME`, with N from that search |
-| power, swing | `python3 -m bidiramp.bench benches/X.cir --corner NAME` at code 15, as sign-off runs them |
-
-The headers of the trim, sparam, power and swing runs are those of `bidiramp/corners.py`, as
-`make bench` and `make trim` use them. They carry no `.option` line, and the trim, power and
-swing decks set gear and reltol=1e-4 themselves. As a cross-check, `signoff sim` was run on the
-ctrl and sparam benches at the slow corner with `--at vdd=1.575`. Both gave the figures of
-slow_cold_high_supply below to the fourth digit (S11 -6.068 dB, delay 2.115 ns).
-
-Met and missed below compare each figure with its row's bounds. This is no sign-off verdict.
-Rows with mismatch samples, and the noise, stab and toggle benches, were not run. The power
-rows hold at the typical corner only, and their figures are printed here for reference.
+The table was made by `make crossed` on the drawn core of commit 3da5f9a (the same core as
+its successors), three runs at a time while two sign-off runs shared the machine, so the run
+times below are longer than on a quiet machine. Met and missed compare each figure with its
+row's bounds and are no sign-off verdict. The mismatch samples and the noise and toggle
+benches were not run at the crossings.
 
 | corner | MOS | HBT | resistors | capacitors | temperature | supply |
 |---|---|---|---|---|---|---|
@@ -54,212 +30,147 @@ rows hold at the typical corner only, and their figures are printed here for ref
 | ctrl.edge_max_ps | no row | | 131.9 | 153.6 | 162.5 | 164.4 | 126.8 | 138.4 | |
 | ctrl.powerup_error_v | no row | | 1.663e-09 | 3e-06 | 4e-06 | 3e-06 | 4.431e-09 | 9.403e-08 | |
 | ctrl.idd_static_ua | no row | | 0.0001878 | 0.04388 | 0.000183 | 0.0001697 | 0.0002604 | 0.07763 | |
-| trim.code | no row | | 12 | 14 | 15 | 15 | 4 | 4 | |
-| trim.gain_fwd_db | trim_gain_fwd | 8.5 to 9.5 dB | 9.024 met | 9.08 met | **6.965 missed** | **6.965 missed** | 9.06 met | 9.06 met | 6.965, slow_transistors_fast_passives |
-| trim.gain_rev_db | trim_gain_rev | 8.5 to 9.5 dB | 9.023 met | 9.079 met | **6.965 missed** | **6.965 missed** | 9.059 met | 9.059 met | 6.965, slow_transistors_fast_passives |
-| trim.step_max_db | trim_step | at most 0.5 dB | 0.3768 met | 0.465 met | 0.3862 met | 0.3862 met | 0.4734 met | 0.4734 met | 0.4734, fast_transistors_slow_passives |
-| trim.span_min_db | trim_span | at least 4 dB | 4.076 met | 5.728 met | 4.625 met | 4.625 met | 5.132 met | 5.132 met | 4.076, slow_cold_high_supply |
-| trim.balance_db | no row | | 0.00055 | 0.00076 | 0.00071 | 0.00071 | 0.00065 | 0.00065 | |
-| hold.code | no row | | 12 | 14 | 15 | 15 | 4 | 4 | |
-| hold.gain_fwd_db | hold_gain_fwd | 7.5 to 10.5 dB | 9.424 met | 8.573 met | **6.965 missed** | **7.139 missed** | 9.06 met | 8.983 met | 6.965, slow_transistors_fast_passives |
-| hold.gain_rev_db | hold_gain_rev | 7.5 to 10.5 dB | 9.423 met | 8.573 met | **6.965 missed** | **7.139 missed** | 9.059 met | 8.983 met | 6.965, slow_transistors_fast_passives |
-| sparam.gain_min_fwd_db | band_gain_fwd | at least 4 dB | 5.926 met | 6.103 met | 4.201 met | 4.403 met | 6.459 met | 6.357 met | 4.201, slow_transistors_fast_passives |
-| sparam.gain_min_rev_db | band_gain_rev | at least 4 dB | 5.925 met | 6.103 met | 4.201 met | 4.403 met | 6.458 met | 6.357 met | 4.201, slow_transistors_fast_passives |
-| sparam.s11_max_fwd_db | band_s11_fwd | at most -6 dB | -6.068 met | -7.012 met | -6.943 met | -6.98 met | -6.234 met | -6.253 met | -6.068, slow_cold_high_supply |
-| sparam.s22_max_fwd_db | band_s22_fwd | at most -6 dB | -7.073 met | -8.48 met | -8.125 met | -7.981 met | -7.22 met | -7.212 met | -7.073, slow_cold_high_supply |
-| sparam.s11_max_rev_db | band_s11_rev | at most -6 dB | -7.071 met | -8.478 met | -8.122 met | -7.979 met | -7.222 met | -7.213 met | -7.071, slow_cold_high_supply |
-| sparam.s22_max_rev_db | band_s22_rev | at most -6 dB | -6.07 met | -7.015 met | -6.946 met | -6.983 met | -6.233 met | -6.252 met | -6.07, slow_cold_high_supply |
-| sparam.iso_max_fwd_db | isolation_fwd | at most -15 dB | -16.74 met | -17.85 met | -17.16 met | -17.07 met | -16.63 met | -16.67 met | -16.63, fast_transistors_slow_passives |
-| sparam.iso_max_rev_db | isolation_rev | at most -15 dB | -16.74 met | -17.85 met | -17.16 met | -17.07 met | -16.63 met | -16.67 met | -16.63, fast_transistors_slow_passives |
-| sparam.gd_dev_fwd_ps | group_delay_fwd (stretch) | at most 10 ps | **14.81 missed, stretch** | **13.56 missed, stretch** | **14.34 missed, stretch** | **14.22 missed, stretch** | **12.69 missed, stretch** | **12.79 missed, stretch** | 14.81, slow_cold_high_supply |
-| sparam.gd_dev_rev_ps | group_delay_rev (stretch) | at most 10 ps | **14.81 missed, stretch** | **13.55 missed, stretch** | **14.34 missed, stretch** | **14.22 missed, stretch** | **12.69 missed, stretch** | **12.79 missed, stretch** | 14.81, slow_cold_high_supply |
-| sparam.gain_8g_fwd_db | no row | | 8.369 | 6.936 | 5.637 | 5.757 | 7.103 | 7.057 | |
-| sparam.gain_8g_rev_db | no row | | 8.369 | 6.936 | 5.636 | 5.756 | 7.103 | 7.056 | |
-| sparam.s11_8g_fwd_db | no row | | -6.637 | -7.958 | -8.324 | -8.222 | -6.234 | -6.253 | |
-| sparam.s22_8g_fwd_db | no row | | -7.963 | -9.311 | -9.704 | -9.699 | -7.22 | -7.212 | |
-| sparam.stage_fwd_ma | no row | | 2.88 | 3.482 | 2.778 | 2.198 | 2.493 | 2.999 | |
-| sparam.stage_rev_ma | no row | | 2.88 | 3.482 | 2.778 | 2.198 | 2.493 | 2.999 | |
-| power.p_fwd_mw | power_fwd (row holds at tt) | at most 27 mW | 6.278 met | 6.559 met | 5.342 met | 3.989 met | 8.98 met | 11.15 met | 11.15, fast_transistors_slow_passives_hot_high_supply |
-| power.p_rev_mw | power_rev (row holds at tt) | at most 27 mW | 6.287 met | 6.564 met | 5.347 met | 3.993 met | 8.992 met | 11.16 met | 11.16, fast_transistors_slow_passives_hot_high_supply |
-| swing.idle_ua | idle_stage_off | at most 1 uA | 0.005923 met | 0.01141 met | 0.01349 met | 0.02593 met | 0.02045 met | 0.03278 met | 0.03278, fast_transistors_slow_passives_hot_high_supply |
-| swing.vce_peak_v | breakdown_vce | at most 3.8 V | 1.781 met | 1.612 met | 1.635 met | 1.566 met | 1.799 met | 1.862 met | 1.862, fast_transistors_slow_passives_hot_high_supply |
-| swing.veb_idle_v | breakdown_veb_idle | at most 1 V | 0.2903 met | 0.2787 met | 0.2178 met | 0.2239 met | 0.3947 met | 0.3886 met | 0.3947, fast_transistors_slow_passives |
-| swing.vbe_idle_peak_v | no row | | 0.2544 | 0.2457 | 0.1819 | 0.1853 | 0.3686 | 0.3633 | |
-| swing.port_peak_v | no row | | 0.2974 | 0.2881 | 0.2236 | 0.2284 | 0.4113 | 0.4055 | |
+| trim.code | no row | | 13 | 9 | 15 | 15 | 5 | 5 | |
+| trim.gain_fwd_db | trim_gain_fwd | 8.5 to 9.5 dB | 9.004 met | 8.946 met | **7.989 missed** | **7.989 missed** | 9.013 met | 9.013 met | 7.989, slow_transistors_fast_passives |
+| trim.gain_rev_db | trim_gain_rev | 8.5 to 9.5 dB | 9.017 met | 8.963 met | **8.005 missed** | **8.005 missed** | 9.028 met | 9.028 met | 8.005, slow_transistors_fast_passives |
+| trim.step_max_db | trim_step | at most 0.5 dB | 0.4093 met | 0.4524 met | 0.3518 met | 0.3518 met | **0.5338 missed** | **0.5338 missed** | 0.5338, fast_transistors_slow_passives |
+| trim.step_min_db | no row | | 0.1697 | 0.2275 | 0.1752 | 0.1752 | 0.2136 | 0.2136 | |
+| trim.span_min_db | trim_span | at least 4 dB | 4.156 met | 5.049 met | **3.856 missed** | **3.856 missed** | 5.457 met | 5.457 met | 3.856, slow_transistors_fast_passives |
+| trim.balance_db | no row | | -0.01331 | -0.01727 | -0.01617 | -0.01617 | -0.01473 | -0.01473 | |
+| dac.step_min_db | no row | | 0.1739 | 0.223 | 0.1752 | 0.1816 | 0.2136 | 0.2011 | |
+| hold.code | no row | | 13 | 9 | 15 | 15 | 5 | 5 | |
+| hold.gain_fwd_db | hold_gain_fwd | 7.5 to 10.5 dB | 9.422 met | 8.586 met | 7.989 met | 8.213 met | 9.013 met | 8.943 met | 7.989, slow_transistors_fast_passives |
+| hold.gain_rev_db | hold_gain_rev | 7.5 to 10.5 dB | 9.436 met | 8.604 met | 8.005 met | 8.229 met | 9.028 met | 8.957 met | 8.005, slow_transistors_fast_passives |
+| sparam.gain_min_fwd_db | band_gain_fwd | at least 4 dB | 6.149 met | 6.098 met | 5.088 met | 5.356 met | 6.397 met | 6.273 met | 5.088, slow_transistors_fast_passives |
+| sparam.gain_min_rev_db | band_gain_rev | at least 4 dB | 6.16 met | 6.113 met | 5.102 met | 5.37 met | 6.409 met | 6.285 met | 5.102, slow_transistors_fast_passives |
+| sparam.s11_max_fwd_db | band_s11_fwd | at most -6 dB | -6.817 met | -7.663 met | -7.208 met | -7.085 met | -6.921 met | -6.981 met | -6.817, slow_cold_high_supply |
+| sparam.s22_max_fwd_db | band_s22_fwd | at most -6 dB | -7.531 met | -8.754 met | -8.069 met | -7.876 met | -8.178 met | -8.235 met | -7.531, slow_cold_high_supply |
+| sparam.s11_max_rev_db | band_s11_rev | at most -6 dB | -7.398 met | -8.593 met | -7.939 met | -7.746 met | -8.204 met | -8.261 met | -7.398, slow_cold_high_supply |
+| sparam.s22_max_rev_db | band_s22_rev | at most -6 dB | -6.933 met | -7.795 met | -7.318 met | -7.196 met | -6.905 met | -6.965 met | -6.905, fast_transistors_slow_passives |
+| sparam.iso_max_fwd_db | isolation_fwd | at most -15 dB | -17.73 met | -18.75 met | -18.46 met | -18.25 met | -17.6 met | -17.77 met | -17.6, fast_transistors_slow_passives |
+| sparam.iso_max_rev_db | isolation_rev | at most -15 dB | -17.73 met | -18.75 met | -18.47 met | -18.25 met | -17.61 met | -17.77 met | -17.61, fast_transistors_slow_passives |
+| sparam.gd_dev_fwd_ps | group_delay_fwd (stretch) | at most 10 ps | **16.89 missed, stretch** | **15.57 missed, stretch** | **16.78 missed, stretch** | **16.58 missed, stretch** | **14.89 missed, stretch** | **15.09 missed, stretch** | 16.89, slow_cold_high_supply |
+| sparam.gd_dev_rev_ps | group_delay_rev (stretch) | at most 10 ps | **16.89 missed, stretch** | **15.57 missed, stretch** | **16.78 missed, stretch** | **16.58 missed, stretch** | **14.89 missed, stretch** | **15.09 missed, stretch** | 16.89, slow_cold_high_supply |
+| sparam.gain_8g_fwd_db | no row | | 9.447 | 7.831 | 7.816 | 7.922 | 8.056 | 8.085 | |
+| sparam.gain_8g_rev_db | no row | | 9.462 | 7.849 | 7.833 | 7.94 | 8.071 | 8.101 | |
+| sparam.s11_8g_fwd_db | no row | | -7.444 | -8.868 | -9.499 | -9.306 | -6.921 | -6.981 | |
+| sparam.s22_8g_fwd_db | no row | | -9.195 | -10.65 | -11.63 | -11.53 | -8.178 | -8.235 | |
+| sparam.stage_fwd_ma | no row | | 3.53 | 3.999 | 4.181 | 3.302 | 2.834 | 3.468 | |
+| sparam.stage_rev_ma | no row | | 3.53 | 3.999 | 4.181 | 3.302 | 2.834 | 3.468 | |
+| stab.k_min_fwd | stability_k_fwd | at least 1 | 1.143 met | 1.419 met | 1.556 met | 1.467 met | 1.067 met | 1.121 met | 1.067, fast_transistors_slow_passives |
+| stab.k_min_rev | stability_k_rev | at least 1 | 1.142 met | 1.417 met | 1.555 met | 1.465 met | 1.066 met | 1.12 met | 1.066, fast_transistors_slow_passives |
+| stab.k_min_idle | stability_k_idle | at least 1 | 6.187 met | 7.976 met | 7.65 met | 7.377 met | 6.528 met | 6.708 met | 6.187, slow_cold_high_supply |
+| stab.delta_max_fwd | stability_delta_fwd | at most 1 | 0.8837 met | 0.9078 met | 0.9034 met | 0.9042 met | 0.8882 met | 0.8867 met | 0.9078, fast_hot_low_supply |
+| stab.delta_max_rev | stability_delta_rev | at most 1 | 0.8837 met | 0.9078 met | 0.9034 met | 0.9042 met | 0.8881 met | 0.8866 met | 0.9078, fast_hot_low_supply |
+| stab.delta_max_idle | stability_delta_idle | at most 1 | 0.9629 met | 0.971 met | 0.9711 met | 0.971 met | 0.9628 met | 0.9628 met | 0.9711, slow_transistors_fast_passives |
+| power.p_fwd_mw | power_fwd (row holds at tt) | at most 27 mW | 9.823 met | 13.15 met | 10.47 met | 7.826 met | 13.62 met | 17.07 met | 17.07, fast_transistors_slow_passives_hot_high_supply |
+| power.p_rev_mw | power_rev (row holds at tt) | at most 27 mW | 9.87 met | 13.19 met | 10.51 met | 7.859 met | 13.67 met | 17.13 met | 17.13, fast_transistors_slow_passives_hot_high_supply |
+| swing.idle_ua | idle_stage_off | at most 1 uA | 0.01734 met | 0.03714 met | 0.01839 met | 0.006048 met | 0.04269 met | 0.05886 met | 0.05886, fast_transistors_slow_passives_hot_high_supply |
+| swing.vce_peak_v | breakdown_vce | at most 3.8 V | 1.764 met | 1.614 met | 1.633 met | 1.564 met | 1.767 met | 1.826 met | 1.826, fast_transistors_slow_passives_hot_high_supply |
+| swing.veb_idle_v | breakdown_veb_idle | at most 1 V | 0.2799 met | 0.3033 met | 0.2285 met | 0.2341 met | 0.3759 met | 0.3669 met | 0.3759, fast_transistors_slow_passives |
+| swing.vbe_idle_peak_v | no row | | 0.241 | 0.2716 | 0.1956 | 0.195 | 0.3424 | 0.3376 | |
+| swing.port_peak_v | no row | | 0.29 | 0.3237 | 0.2424 | 0.2444 | 0.3953 | 0.3888 | |
 
 ## Missed rows
 
 | corner | row | figure | value | limit |
 |---|---|---|---|---|
-| slow_transistors_fast_passives | trim_gain_fwd | trim.gain_fwd_db | 6.965 | 8.5 to 9.5 dB |
-| slow_transistors_fast_passives_cold_low_supply | trim_gain_fwd | trim.gain_fwd_db | 6.965 | 8.5 to 9.5 dB |
-| slow_transistors_fast_passives | trim_gain_rev | trim.gain_rev_db | 6.965 | 8.5 to 9.5 dB |
-| slow_transistors_fast_passives_cold_low_supply | trim_gain_rev | trim.gain_rev_db | 6.965 | 8.5 to 9.5 dB |
-| slow_transistors_fast_passives | hold_gain_fwd | hold.gain_fwd_db | 6.965 | 7.5 to 10.5 dB |
-| slow_transistors_fast_passives_cold_low_supply | hold_gain_fwd | hold.gain_fwd_db | 7.139 | 7.5 to 10.5 dB |
-| slow_transistors_fast_passives | hold_gain_rev | hold.gain_rev_db | 6.965 | 7.5 to 10.5 dB |
-| slow_transistors_fast_passives_cold_low_supply | hold_gain_rev | hold.gain_rev_db | 7.139 | 7.5 to 10.5 dB |
-| slow_cold_high_supply | group_delay_fwd (stretch) | sparam.gd_dev_fwd_ps | 14.81 | at most 10 ps |
-| fast_hot_low_supply | group_delay_fwd (stretch) | sparam.gd_dev_fwd_ps | 13.56 | at most 10 ps |
-| slow_transistors_fast_passives | group_delay_fwd (stretch) | sparam.gd_dev_fwd_ps | 14.34 | at most 10 ps |
-| slow_transistors_fast_passives_cold_low_supply | group_delay_fwd (stretch) | sparam.gd_dev_fwd_ps | 14.22 | at most 10 ps |
-| fast_transistors_slow_passives | group_delay_fwd (stretch) | sparam.gd_dev_fwd_ps | 12.69 | at most 10 ps |
-| fast_transistors_slow_passives_hot_high_supply | group_delay_fwd (stretch) | sparam.gd_dev_fwd_ps | 12.79 | at most 10 ps |
-| slow_cold_high_supply | group_delay_rev (stretch) | sparam.gd_dev_rev_ps | 14.81 | at most 10 ps |
-| fast_hot_low_supply | group_delay_rev (stretch) | sparam.gd_dev_rev_ps | 13.55 | at most 10 ps |
-| slow_transistors_fast_passives | group_delay_rev (stretch) | sparam.gd_dev_rev_ps | 14.34 | at most 10 ps |
-| slow_transistors_fast_passives_cold_low_supply | group_delay_rev (stretch) | sparam.gd_dev_rev_ps | 14.22 | at most 10 ps |
-| fast_transistors_slow_passives | group_delay_rev (stretch) | sparam.gd_dev_rev_ps | 12.69 | at most 10 ps |
-| fast_transistors_slow_passives_hot_high_supply | group_delay_rev (stretch) | sparam.gd_dev_rev_ps | 12.79 | at most 10 ps |
+| slow_transistors_fast_passives | trim_gain_fwd | trim.gain_fwd_db | 7.989 | 8.5 to 9.5 dB |
+| slow_transistors_fast_passives_cold_low_supply | trim_gain_fwd | trim.gain_fwd_db | 7.989 | 8.5 to 9.5 dB |
+| slow_transistors_fast_passives | trim_gain_rev | trim.gain_rev_db | 8.005 | 8.5 to 9.5 dB |
+| slow_transistors_fast_passives_cold_low_supply | trim_gain_rev | trim.gain_rev_db | 8.005 | 8.5 to 9.5 dB |
+| fast_transistors_slow_passives | trim_step | trim.step_max_db | 0.5338 | at most 0.5 dB |
+| fast_transistors_slow_passives_hot_high_supply | trim_step | trim.step_max_db | 0.5338 | at most 0.5 dB |
+| slow_transistors_fast_passives | trim_span | trim.span_min_db | 3.856 | at least 4 dB |
+| slow_transistors_fast_passives_cold_low_supply | trim_span | trim.span_min_db | 3.856 | at least 4 dB |
+| slow_cold_high_supply | group_delay_fwd (stretch) | sparam.gd_dev_fwd_ps | 16.89 | at most 10 ps |
+| fast_hot_low_supply | group_delay_fwd (stretch) | sparam.gd_dev_fwd_ps | 15.57 | at most 10 ps |
+| slow_transistors_fast_passives | group_delay_fwd (stretch) | sparam.gd_dev_fwd_ps | 16.78 | at most 10 ps |
+| slow_transistors_fast_passives_cold_low_supply | group_delay_fwd (stretch) | sparam.gd_dev_fwd_ps | 16.58 | at most 10 ps |
+| fast_transistors_slow_passives | group_delay_fwd (stretch) | sparam.gd_dev_fwd_ps | 14.89 | at most 10 ps |
+| fast_transistors_slow_passives_hot_high_supply | group_delay_fwd (stretch) | sparam.gd_dev_fwd_ps | 15.09 | at most 10 ps |
+| slow_cold_high_supply | group_delay_rev (stretch) | sparam.gd_dev_rev_ps | 16.89 | at most 10 ps |
+| fast_hot_low_supply | group_delay_rev (stretch) | sparam.gd_dev_rev_ps | 15.57 | at most 10 ps |
+| slow_transistors_fast_passives | group_delay_rev (stretch) | sparam.gd_dev_rev_ps | 16.78 | at most 10 ps |
+| slow_transistors_fast_passives_cold_low_supply | group_delay_rev (stretch) | sparam.gd_dev_rev_ps | 16.58 | at most 10 ps |
+| fast_transistors_slow_passives | group_delay_rev (stretch) | sparam.gd_dev_rev_ps | 14.89 | at most 10 ps |
+| fast_transistors_slow_passives_hot_high_supply | group_delay_rev (stretch) | sparam.gd_dev_rev_ps | 15.09 | at most 10 ps |
 
 ## Failed runs
 
 Every run simulated and printed every figure.
 
-## Trim range with slow transistors and fast passives
-
-At slow_transistors_fast_passives the trim search ends at code 15 with 6.97 dB in both
-directions, against 8.5 to 9.5 dB. At -40 C and 1.425 V the same code holds 7.14 dB, against
-7.5 to 10.5 dB. Every other row is met there, although the lowest band gain of 4.20 dB is only
-0.2 dB above its limit. If these crossings are taken as process corners, trim_gain_fwd,
-trim_gain_rev, hold_gain_fwd and hold_gain_rev miss at them with the present bias.
-
-Each stage runs from the reference array of its direction. The bank current leaves that array
-through the reference emitter resistor (rppd), the DAC current is steered into the same
-resistor, and the stage, which has no emitter resistor, runs at about exp(drop/VT) times the
-array's current density. The bank and DAC currents are copies of IPTAT, which does not follow
-the rppd sheet resistance (234, 260 and 286 ohm/sq at bcs, typ and wcs), so the drop moves with
-the resistor corner. At the locked corners this helps us, because the wcs resistors come with
-the slow HBT and raise its current. At this crossing both lower the gain.
-
-We split the loss on copies of the netlist in build/ with a short deck (operating point and S21
-at 16 GHz, forward, 27 C, 1.5 V, MOS ss and HBT wcs). One group of resistors was moved to the
-other corner by scaling its length by 286/234. These runs are not part of `make crossed`.
-
-| resistors | capacitors | code | stage current | reference emitter drop | S21 at 16 GHz |
-|---|---|---|---|---|---|
-| wcs (slow corner) | wcs | 0 | 1.68 mA | 65.0 mV | 5.52 dB |
-| wcs (slow corner) | wcs | 15 | 4.01 mA | 98.7 mV | 9.60 dB |
-| bcs (the crossing) | bcs | 0 | 1.21 mA | 54.9 mV | 2.34 dB |
-| bcs (the crossing) | bcs | 15 | 2.78 mA | 83.4 mV | 6.97 dB |
-| bcs | wcs | 15 | 2.78 mA | 83.4 mV | 7.19 dB |
-| wcs | bcs | 15 | 4.01 mA | 98.7 mV | 9.37 dB |
-| bcs, reference emitter resistors at wcs | bcs | 15 | 4.01 mA | 98.7 mV | 8.51 dB |
-| bcs, port de-Q resistors at wcs | bcs | 15 | 2.78 mA | 83.4 mV | 7.68 dB |
-
-Of the 2.63 dB lost at code 15, the reference emitter resistor accounts for 1.55 dB (the stage
-current falls by 31 %), the port de-Q resistors R_pA and R_pB for 0.72 dB and the MIM
-capacitors for 0.23 dB. Even with the bias held at its wcs value the crossing reaches only
-8.51 dB at code 15.
-
-Moving the whole range up does not mend it. With the reference emitter resistors 15 % longer
-at every corner, code 15 at the crossing gives 8.07 dB, code 0 at fast_transistors_slow_passives
-gives 8.95 dB, and the trim span at the slow corner falls from 4.08 dB to 3.61 dB (6.83 to
-10.44 dB), below the 4 dB of trim_span.
-
-The opposite crossing, fast transistors with slow passives, trims at code 4 to 9.06 dB and
-meets every row. Its largest step of 0.473 dB is the closest to the 0.5 dB limit of any corner
-run here.
-
-## Proposed mend
-
-The reference drop has to stop following the rppd sheet resistance, and then the range has to
-be centred again. We see two ways, and both need the design review before they are drawn.
-The circuits were not changed.
-
-1. Bias the bank and DAC from a current that scales as 1/R, made inside the macro from a
-   voltage across a matched rppd. The drop then becomes a resistor ratio times that voltage.
-   This moves the bias away from the bench PTAT reference as the specification words it, so
-   it is a change of architecture.
-2. Keep IPTAT, but keep the bank current out of the resistor that sets the drop, for example
-   with the reference emitters grounded and the DAC current fed through a resistor in series
-   with the stage bias. The code-0 current is then set by the ratio of stage and reference
-   array areas, and only the DAC's share of the drop (about 34 mV at code 15) follows the
-   sheet. Scaled from the measured 1.44 times the current for 15.3 mV, the bias loss at the
-   crossing would fall from 1.55 dB to about 0.5 dB. This is an estimate and was not
-   simulated. With the 0.95 dB that the passives in the RF path still cost, code 15 would give
-   about 8 dB, so the top of the range also needs about 0.5 dB more, within the 0.5 dB step.
-
-## Rows proposed for sign-off
-
-Of the two crossings that the locked corners reach with `at = {vdd = ...}`, slow at 1.575 V and
-fast at 1.425 V, only the port match comes out worse than at any locked corner. S11 forward and
-S22 reverse read -6.068 and -6.070 dB at slow and 1.575 V, against -6.118 and -6.121 dB at slow
-and 1.425 V, which leaves 0.07 dB to the -6 dB limit. Every other figure at these two crossings
-lies within the worst of tt, slow and fast (ctrl_overlap rises from 0.0023 to 0.0025 V at fast
-and 1.425 V, far inside 0.15 V). The locked corners were run once with the same runner for this
-comparison (`python3 -m bidiramp.crossed --corner tt --corner slow --corner fast --out
-build/locked`, 475 s), and gave no failed run and no missed row other than group delay. The
-hold rows already run every corner at both ends of the supply and temperature range.
-
-We propose these rows for `signoff/bidiramp.toml`. They add one sparam run with its trim search
-at the slow corner and 1.575 V, about 3.5 minutes. `signoff validate` reads a copy of the
-configuration with the first row added. S22 forward and S11 reverse move by the same 0.05 dB
-but keep 1.07 dB of margin, so they get no row.
-
-```toml
-# port match at the top of the supply range, where the slow corner matches worst
-[[spec]]
-name = "band_s11_fwd_high_supply"
-figure = "sparam.s11_max_fwd_db"
-max = -6.0
-unit = "dB"
-about = "highest |S11| from 8 to 24 GHz, forward, slow corner at 1.575 V (extracted)"
-corners = ["slow"]
-at = {vdd = 1.575}
-reason = "the slow corner at the top of the supply range matches worst of all corners"
-
-[[spec]]
-name = "band_s22_rev_high_supply"
-figure = "sparam.s22_max_rev_db"
-max = -6.0
-unit = "dB"
-about = "highest |S22| from 8 to 24 GHz, reverse, slow corner at 1.575 V (extracted)"
-corners = ["slow"]
-at = {vdd = 1.575}
-reason = "the slow corner at the top of the supply range matches worst of all corners"
-```
-
-Written as `at = {vdd = [1.425, 1.575]}` at every corner instead, the same rows would cost six
-sparam runs, about 20 core-minutes. The crossings of transistors and passives cannot be
-written this way, because they need corners with their own `res`, `cap` and `hbt` keys.
-
-## Not run
-
-The noise, stab and toggle benches, the mismatch samples and the whole sign-off were not run at
-the crossed corners. `make crossed CROSSED_CORE=schematic` was not run.
-
 ## Run times
 
 | corner | bench | seconds | command |
 |---|---|---|---|
-| slow_cold_high_supply | trim and hold | 182 | `python3 -m bidiramp.trim hold --corner slow_cold_high_supply --netlist build/crossed/cells_extracted.spice --run-dir build/crossed/slow_cold_high_supply/hold` |
-| slow_cold_high_supply | sparam | 16 | `python3 -m bidiramp.bench benches/sparam.cir --code 12 --corner slow_cold_high_supply --netlist build/crossed/cells_extracted.spice --run-dir build/crossed/slow_cold_high_supply/sparam` |
-| fast_hot_low_supply | trim and hold | 188 | `python3 -m bidiramp.trim hold --corner fast_hot_low_supply --netlist build/crossed/cells_extracted.spice --run-dir build/crossed/fast_hot_low_supply/hold` |
-| fast_hot_low_supply | sparam | 32 | `python3 -m bidiramp.bench benches/sparam.cir --code 14 --corner fast_hot_low_supply --netlist build/crossed/cells_extracted.spice --run-dir build/crossed/fast_hot_low_supply/sparam` |
-| slow_transistors_fast_passives | trim and hold | 182 | `python3 -m bidiramp.trim hold --corner slow_transistors_fast_passives --netlist build/crossed/cells_extracted.spice --run-dir build/crossed/slow_transistors_fast_passives/hold` |
-| slow_transistors_fast_passives | sparam | 18 | `python3 -m bidiramp.bench benches/sparam.cir --code 15 --corner slow_transistors_fast_passives --netlist build/crossed/cells_extracted.spice --run-dir build/crossed/slow_transistors_fast_passives/sparam` |
-| slow_transistors_fast_passives_cold_low_supply | trim and hold | 180 | `python3 -m bidiramp.trim hold --corner slow_transistors_fast_passives_cold_low_supply --netlist build/crossed/cells_extracted.spice --run-dir build/crossed/slow_transistors_fast_passives_cold_low_supply/hold` |
-| slow_transistors_fast_passives_cold_low_supply | sparam | 13 | `python3 -m bidiramp.bench benches/sparam.cir --code 15 --corner slow_transistors_fast_passives_cold_low_supply --netlist build/crossed/cells_extracted.spice --run-dir build/crossed/slow_transistors_fast_passives_cold_low_supply/sparam` |
-| fast_transistors_slow_passives | trim and hold | 201 | `python3 -m bidiramp.trim hold --corner fast_transistors_slow_passives --netlist build/crossed/cells_extracted.spice --run-dir build/crossed/fast_transistors_slow_passives/hold` |
-| fast_transistors_slow_passives | sparam | 24 | `python3 -m bidiramp.bench benches/sparam.cir --code 4 --corner fast_transistors_slow_passives --netlist build/crossed/cells_extracted.spice --run-dir build/crossed/fast_transistors_slow_passives/sparam` |
-| fast_transistors_slow_passives_hot_high_supply | trim and hold | 199 | `python3 -m bidiramp.trim hold --corner fast_transistors_slow_passives_hot_high_supply --netlist build/crossed/cells_extracted.spice --run-dir build/crossed/fast_transistors_slow_passives_hot_high_supply/hold` |
-| fast_transistors_slow_passives_hot_high_supply | sparam | 26 | `python3 -m bidiramp.bench benches/sparam.cir --code 4 --corner fast_transistors_slow_passives_hot_high_supply --netlist build/crossed/cells_extracted.spice --run-dir build/crossed/fast_transistors_slow_passives_hot_high_supply/sparam` |
-| slow_cold_high_supply | swing | 157 | `python3 -m bidiramp.bench benches/swing.cir --corner slow_cold_high_supply --netlist build/crossed/cells_extracted.spice --run-dir build/crossed/slow_cold_high_supply/swing` |
-| fast_hot_low_supply | swing | 164 | `python3 -m bidiramp.bench benches/swing.cir --corner fast_hot_low_supply --netlist build/crossed/cells_extracted.spice --run-dir build/crossed/fast_hot_low_supply/swing` |
-| slow_transistors_fast_passives | swing | 139 | `python3 -m bidiramp.bench benches/swing.cir --corner slow_transistors_fast_passives --netlist build/crossed/cells_extracted.spice --run-dir build/crossed/slow_transistors_fast_passives/swing` |
-| slow_transistors_fast_passives_cold_low_supply | swing | 133 | `python3 -m bidiramp.bench benches/swing.cir --corner slow_transistors_fast_passives_cold_low_supply --netlist build/crossed/cells_extracted.spice --run-dir build/crossed/slow_transistors_fast_passives_cold_low_supply/swing` |
-| fast_transistors_slow_passives | swing | 132 | `python3 -m bidiramp.bench benches/swing.cir --corner fast_transistors_slow_passives --netlist build/crossed/cells_extracted.spice --run-dir build/crossed/fast_transistors_slow_passives/swing` |
-| fast_transistors_slow_passives_hot_high_supply | swing | 156 | `python3 -m bidiramp.bench benches/swing.cir --corner fast_transistors_slow_passives_hot_high_supply --netlist build/crossed/cells_extracted.spice --run-dir build/crossed/fast_transistors_slow_passives_hot_high_supply/swing` |
-| slow_cold_high_supply | power | 51 | `python3 -m bidiramp.bench benches/power.cir --corner slow_cold_high_supply --netlist build/crossed/cells_extracted.spice --run-dir build/crossed/slow_cold_high_supply/power` |
-| fast_hot_low_supply | power | 65 | `python3 -m bidiramp.bench benches/power.cir --corner fast_hot_low_supply --netlist build/crossed/cells_extracted.spice --run-dir build/crossed/fast_hot_low_supply/power` |
-| slow_transistors_fast_passives | power | 50 | `python3 -m bidiramp.bench benches/power.cir --corner slow_transistors_fast_passives --netlist build/crossed/cells_extracted.spice --run-dir build/crossed/slow_transistors_fast_passives/power` |
-| slow_transistors_fast_passives_cold_low_supply | power | 57 | `python3 -m bidiramp.bench benches/power.cir --corner slow_transistors_fast_passives_cold_low_supply --netlist build/crossed/cells_extracted.spice --run-dir build/crossed/slow_transistors_fast_passives_cold_low_supply/power` |
-| fast_transistors_slow_passives | power | 58 | `python3 -m bidiramp.bench benches/power.cir --corner fast_transistors_slow_passives --netlist build/crossed/cells_extracted.spice --run-dir build/crossed/fast_transistors_slow_passives/power` |
-| fast_transistors_slow_passives_hot_high_supply | power | 62 | `python3 -m bidiramp.bench benches/power.cir --corner fast_transistors_slow_passives_hot_high_supply --netlist build/crossed/cells_extracted.spice --run-dir build/crossed/fast_transistors_slow_passives_hot_high_supply/power` |
-| slow_cold_high_supply | ctrl | 5 | `ngspice -b build/crossed/slow_cold_high_supply/ctrl/ctrl.cir` |
-| fast_hot_low_supply | ctrl | 3 | `ngspice -b build/crossed/fast_hot_low_supply/ctrl/ctrl.cir` |
-| slow_transistors_fast_passives | ctrl | 5 | `ngspice -b build/crossed/slow_transistors_fast_passives/ctrl/ctrl.cir` |
-| slow_transistors_fast_passives_cold_low_supply | ctrl | 6 | `ngspice -b build/crossed/slow_transistors_fast_passives_cold_low_supply/ctrl/ctrl.cir` |
-| fast_transistors_slow_passives | ctrl | 3 | `ngspice -b build/crossed/fast_transistors_slow_passives/ctrl/ctrl.cir` |
-| fast_transistors_slow_passives_hot_high_supply | ctrl | 4 | `ngspice -b build/crossed/fast_transistors_slow_passives_hot_high_supply/ctrl/ctrl.cir` |
+| slow_cold_high_supply | trim and hold | 416 | `python3 -m bidiramp.trim hold --corner slow_cold_high_supply --netlist build/cells_extracted.spice --run-dir build/crossed/slow_cold_high_supply/hold` |
+| slow_cold_high_supply | sparam | 20 | `python3 -m bidiramp.bench benches/sparam.cir --code 13 --corner slow_cold_high_supply --netlist build/cells_extracted.spice --run-dir build/crossed/slow_cold_high_supply/sparam` |
+| fast_hot_low_supply | trim and hold | 293 | `python3 -m bidiramp.trim hold --corner fast_hot_low_supply --netlist build/cells_extracted.spice --run-dir build/crossed/fast_hot_low_supply/hold` |
+| fast_hot_low_supply | sparam | 43 | `python3 -m bidiramp.bench benches/sparam.cir --code 9 --corner fast_hot_low_supply --netlist build/cells_extracted.spice --run-dir build/crossed/fast_hot_low_supply/sparam` |
+| slow_transistors_fast_passives | trim and hold | 457 | `python3 -m bidiramp.trim hold --corner slow_transistors_fast_passives --netlist build/cells_extracted.spice --run-dir build/crossed/slow_transistors_fast_passives/hold` |
+| slow_transistors_fast_passives | sparam | 28 | `python3 -m bidiramp.bench benches/sparam.cir --code 15 --corner slow_transistors_fast_passives --netlist build/cells_extracted.spice --run-dir build/crossed/slow_transistors_fast_passives/sparam` |
+| slow_transistors_fast_passives_cold_low_supply | trim and hold | 471 | `python3 -m bidiramp.trim hold --corner slow_transistors_fast_passives_cold_low_supply --netlist build/cells_extracted.spice --run-dir build/crossed/slow_transistors_fast_passives_cold_low_supply/hold` |
+| slow_transistors_fast_passives_cold_low_supply | sparam | 15 | `python3 -m bidiramp.bench benches/sparam.cir --code 15 --corner slow_transistors_fast_passives_cold_low_supply --netlist build/cells_extracted.spice --run-dir build/crossed/slow_transistors_fast_passives_cold_low_supply/sparam` |
+| fast_transistors_slow_passives | trim and hold | 326 | `python3 -m bidiramp.trim hold --corner fast_transistors_slow_passives --netlist build/cells_extracted.spice --run-dir build/crossed/fast_transistors_slow_passives/hold` |
+| fast_transistors_slow_passives | sparam | 42 | `python3 -m bidiramp.bench benches/sparam.cir --code 5 --corner fast_transistors_slow_passives --netlist build/cells_extracted.spice --run-dir build/crossed/fast_transistors_slow_passives/sparam` |
+| fast_transistors_slow_passives_hot_high_supply | trim and hold | 339 | `python3 -m bidiramp.trim hold --corner fast_transistors_slow_passives_hot_high_supply --netlist build/cells_extracted.spice --run-dir build/crossed/fast_transistors_slow_passives_hot_high_supply/hold` |
+| fast_transistors_slow_passives_hot_high_supply | sparam | 42 | `python3 -m bidiramp.bench benches/sparam.cir --code 5 --corner fast_transistors_slow_passives_hot_high_supply --netlist build/cells_extracted.spice --run-dir build/crossed/fast_transistors_slow_passives_hot_high_supply/sparam` |
+| slow_cold_high_supply | dac | 120 | `python3 -m bidiramp.trim sweep --corner slow_cold_high_supply --netlist build/cells_extracted.spice --run-dir build/crossed/slow_cold_high_supply/dac` |
+| fast_hot_low_supply | dac | 322 | `python3 -m bidiramp.trim sweep --corner fast_hot_low_supply --netlist build/cells_extracted.spice --run-dir build/crossed/fast_hot_low_supply/dac` |
+| slow_transistors_fast_passives | dac | 468 | `python3 -m bidiramp.trim sweep --corner slow_transistors_fast_passives --netlist build/cells_extracted.spice --run-dir build/crossed/slow_transistors_fast_passives/dac` |
+| slow_transistors_fast_passives_cold_low_supply | dac | 140 | `python3 -m bidiramp.trim sweep --corner slow_transistors_fast_passives_cold_low_supply --netlist build/cells_extracted.spice --run-dir build/crossed/slow_transistors_fast_passives_cold_low_supply/dac` |
+| fast_transistors_slow_passives | dac | 293 | `python3 -m bidiramp.trim sweep --corner fast_transistors_slow_passives --netlist build/cells_extracted.spice --run-dir build/crossed/fast_transistors_slow_passives/dac` |
+| fast_transistors_slow_passives_hot_high_supply | dac | 333 | `python3 -m bidiramp.trim sweep --corner fast_transistors_slow_passives_hot_high_supply --netlist build/cells_extracted.spice --run-dir build/crossed/fast_transistors_slow_passives_hot_high_supply/dac` |
+| slow_cold_high_supply | swing | 540 | `python3 -m bidiramp.bench benches/swing.cir --corner slow_cold_high_supply --netlist build/cells_extracted.spice --run-dir build/crossed/slow_cold_high_supply/swing` |
+| fast_hot_low_supply | swing | 587 | `python3 -m bidiramp.bench benches/swing.cir --corner fast_hot_low_supply --netlist build/cells_extracted.spice --run-dir build/crossed/fast_hot_low_supply/swing` |
+| slow_transistors_fast_passives | swing | 550 | `python3 -m bidiramp.bench benches/swing.cir --corner slow_transistors_fast_passives --netlist build/cells_extracted.spice --run-dir build/crossed/slow_transistors_fast_passives/swing` |
+| slow_transistors_fast_passives_cold_low_supply | swing | 589 | `python3 -m bidiramp.bench benches/swing.cir --corner slow_transistors_fast_passives_cold_low_supply --netlist build/cells_extracted.spice --run-dir build/crossed/slow_transistors_fast_passives_cold_low_supply/swing` |
+| fast_transistors_slow_passives | swing | 632 | `python3 -m bidiramp.bench benches/swing.cir --corner fast_transistors_slow_passives --netlist build/cells_extracted.spice --run-dir build/crossed/fast_transistors_slow_passives/swing` |
+| fast_transistors_slow_passives_hot_high_supply | swing | 633 | `python3 -m bidiramp.bench benches/swing.cir --corner fast_transistors_slow_passives_hot_high_supply --netlist build/cells_extracted.spice --run-dir build/crossed/fast_transistors_slow_passives_hot_high_supply/swing` |
+| slow_cold_high_supply | power | 225 | `python3 -m bidiramp.bench benches/power.cir --corner slow_cold_high_supply --netlist build/cells_extracted.spice --run-dir build/crossed/slow_cold_high_supply/power` |
+| fast_hot_low_supply | power | 235 | `python3 -m bidiramp.bench benches/power.cir --corner fast_hot_low_supply --netlist build/cells_extracted.spice --run-dir build/crossed/fast_hot_low_supply/power` |
+| slow_transistors_fast_passives | power | 161 | `python3 -m bidiramp.bench benches/power.cir --corner slow_transistors_fast_passives --netlist build/cells_extracted.spice --run-dir build/crossed/slow_transistors_fast_passives/power` |
+| slow_transistors_fast_passives_cold_low_supply | power | 157 | `python3 -m bidiramp.bench benches/power.cir --corner slow_transistors_fast_passives_cold_low_supply --netlist build/cells_extracted.spice --run-dir build/crossed/slow_transistors_fast_passives_cold_low_supply/power` |
+| fast_transistors_slow_passives | power | 134 | `python3 -m bidiramp.bench benches/power.cir --corner fast_transistors_slow_passives --netlist build/cells_extracted.spice --run-dir build/crossed/fast_transistors_slow_passives/power` |
+| fast_transistors_slow_passives_hot_high_supply | power | 127 | `python3 -m bidiramp.bench benches/power.cir --corner fast_transistors_slow_passives_hot_high_supply --netlist build/cells_extracted.spice --run-dir build/crossed/fast_transistors_slow_passives_hot_high_supply/power` |
+| slow_cold_high_supply | stab | 18 | `python3 -m bidiramp.bench benches/stab.cir --corner slow_cold_high_supply --netlist build/cells_extracted.spice --run-dir build/crossed/slow_cold_high_supply/stab` |
+| fast_hot_low_supply | stab | 33 | `python3 -m bidiramp.bench benches/stab.cir --corner fast_hot_low_supply --netlist build/cells_extracted.spice --run-dir build/crossed/fast_hot_low_supply/stab` |
+| slow_transistors_fast_passives | stab | 28 | `python3 -m bidiramp.bench benches/stab.cir --corner slow_transistors_fast_passives --netlist build/cells_extracted.spice --run-dir build/crossed/slow_transistors_fast_passives/stab` |
+| slow_transistors_fast_passives_cold_low_supply | stab | 18 | `python3 -m bidiramp.bench benches/stab.cir --corner slow_transistors_fast_passives_cold_low_supply --netlist build/cells_extracted.spice --run-dir build/crossed/slow_transistors_fast_passives_cold_low_supply/stab` |
+| fast_transistors_slow_passives | stab | 34 | `python3 -m bidiramp.bench benches/stab.cir --corner fast_transistors_slow_passives --netlist build/cells_extracted.spice --run-dir build/crossed/fast_transistors_slow_passives/stab` |
+| fast_transistors_slow_passives_hot_high_supply | stab | 37 | `python3 -m bidiramp.bench benches/stab.cir --corner fast_transistors_slow_passives_hot_high_supply --netlist build/cells_extracted.spice --run-dir build/crossed/fast_transistors_slow_passives_hot_high_supply/stab` |
+| slow_cold_high_supply | ctrl | 12 | `ngspice -b build/crossed/slow_cold_high_supply/ctrl/ctrl.cir` |
+| fast_hot_low_supply | ctrl | 6 | `ngspice -b build/crossed/fast_hot_low_supply/ctrl/ctrl.cir` |
+| slow_transistors_fast_passives | ctrl | 8 | `ngspice -b build/crossed/slow_transistors_fast_passives/ctrl/ctrl.cir` |
+| slow_transistors_fast_passives_cold_low_supply | ctrl | 12 | `ngspice -b build/crossed/slow_transistors_fast_passives_cold_low_supply/ctrl/ctrl.cir` |
+| fast_transistors_slow_passives | ctrl | 7 | `ngspice -b build/crossed/fast_transistors_slow_passives/ctrl/ctrl.cir` |
+| fast_transistors_slow_passives_hot_high_supply | ctrl | 8 | `ngspice -b build/crossed/fast_transistors_slow_passives_hot_high_supply/ctrl/ctrl.cir` |
+
+Wall time 2989 s with 3 runs at once.
+
+## What the crossings show
+
+The bias sets the code-0 current by the ratio of the stage arrays to the reference arrays, and
+only the DAC's step follows the rppd sheet. The crossing of slow transistors with fast passives
+that trimmed to 6.97 dB with the earlier bias now reaches 7.99 dB at code 15, and its
+held gain at -40 C and 1.425 V is 8.21 dB, inside the hold rows. Two crossings still
+miss a trim row:
+
+- Slow transistors with fast passives (27 C, 1.5 V): code 15 gives 7.99 dB against
+  8.5 dB, and the span is 3.86 dB against 4 dB. The slow HBT's flatter gain curve, the
+  fast MIM caps detuning the port match and the 10 % smaller rppd step all lower the top of
+  the range.
+- Fast transistors with slow passives (27 C, 1.5 V): the largest step is 0.534 dB against
+  0.5 dB, between codes 0 and 1. The fast HBT's gain curve is steepest at low current, and the
+  wcs rppd makes each step 10 % larger.
+
+Both come from the DAC step following the rppd sheet, which is also what holds the span at
+the slow corner and the step at the fast corner among the locked corners, where the kit pairs
+the resistor corner with the HBT corner. A step that grows with the code would flatten the
+steps in dB at every corner, but the DAC would then no longer give a fixed current ratio per
+LSB. These two crossings stay listed in `signoff/pending` as crossed_corners.
+
+Rollett K is now run at every crossing at codes 0 and 15 (stab bench). The 5 ohm base stop in
+each stage holds it at 1.066 or more at every crossing (fast transistors with slow passives,
+code 15), where the review of the built macro measured 0.928 with the earlier design.
