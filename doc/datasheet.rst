@@ -251,8 +251,9 @@ Gain at 16 GHz for every code at the typical corner, from the trim search of ``m
 .. image:: toggle_tt.png
 
 Base bias nodes and collector currents of both stages while DIR toggles at 2, 22, 42 and 57 ns
-with a 16 GHz tone until 42 ns, from ``make plots``. The old stage is off about 2 ns after the
-edge, and the new one starts cold and settles within 1 dB in 6.2 ns.
+with a 16 GHz tone until 42 ns, from ``make plots`` on the present core. The old stage is off
+about 4 ns after the edge, because each ONB line now drives the bias cell's 880 um of steering
+gate, and the new one starts cold and settles within 1 dB in 5.8 ns.
 
 .. image:: layout_core.png
 

@@ -75,8 +75,9 @@ The present commit draws the same circuit with longer fingers (212 MOS in the ex
 against 318), so its mismatch samples draw differently. In its clean-clone run the trim
 searches of every corner and sample gave the same nominal codes (10, 13 and 9), gains of 8.71
 to 9.24 dB, steps up to 0.46 dB, but a span of 3.88 dB in slow sample 7 (the other slow samples
-4.02 to 4.22 dB), so trim_span_mismatch stands in `signoff/pending` again. The rest of that run
-had not finished when these notes were written.
+4.02 to 4.22 dB), so trim_span_mismatch stands in `signoff/pending` again. That run met the
+other 47 items of the macro and both planted faults, and ended in SIGNOFF FAIL on that row
+alone, because it ran before the row went back on the pending list.
 
 | row | limit | tt | worst of tt, slow, fast and samples | status |
 |---|---|---|---|---|
@@ -140,12 +141,13 @@ in the macro's specification rows and 213 s in its faults, against the 25 minute
 MOS finger of the flat extracted core is a device of its own, and that core had 318 MOS. The
 present core draws the headers, the bank and the steering pfets in longer fingers and has
 212 MOS, which made a trim search at tt 37 % shorter in a side-by-side run (98 s of CPU against
-156 s) and the power bench 36 % shorter. The whole CI was not timed on it alone: its
-clean-clone run here shared the machine with `make crossed` and another sign-off run, which
-makes its wall time meaningless. The longest runs are the toggle benches (21 to 26 minutes a
+156 s) and the power bench 36 % shorter. Its clean-clone CI run took 60 minutes of wall time
+and 224 core-minutes of user time, but it shared the machine with `make crossed` and another
+sign-off run, so only the core-minutes say much: 3453 s of the run went to the macro's
+specification rows and 135 s to its faults. The longest runs are the toggle benches (21 to 26 minutes a
 corner on the 318-MOS core), the swing benches and the 16 searches of slow mismatch samples.
-On 2 cores the same work would take well over the 2 hours that CI allows; this is an estimate
-from the run above, not a run, and it is the first thing to mend.
+On 2 cores the 224 core-minutes would take close to the 2 hours that CI allows; this is an
+estimate from the run above, not a run, and it is the first thing to mend.
 
 ## Use
 
