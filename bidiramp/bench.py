@@ -101,7 +101,7 @@ def run_bench(deck, run_dir, header, netlist, root, trimmed, code=None):
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     if trimmed and code is None:
-        result = trim.search(run_dir / "search", header, netlist, root=root)
+        result = trim.find_code(run_dir / "search", header, netlist, root=root)
         code = result.code
         lines += result.table_lines()
         lines.append(f"trimmed code {code}")
@@ -135,7 +135,7 @@ def parse_arguments(argv):
                                      description="Run a bidiramp bench deck.")
     parser.add_argument("deck", help="bench deck, for example benches/sparam.cir")
     parser.add_argument("--trimmed", action="store_true",
-                        help="run the trim search first and set its code")
+                        help="find the trimmed code first and set it")
     parser.add_argument("--code", type=int, help="fixed code instead of the search")
     parser.add_argument("--corner", choices=sorted(corners.ALL_CORNERS), default="tt",
                         help="corner when SIGNOFF_HEADER is unset")

@@ -204,30 +204,19 @@ def run_ctrl(name, netlist, folder, root, options):
 
 
 def run_trim_and_sparam(name, netlist, folder, root, python):
-    """Trim search with the code held at the corner's own supply and temperature, then
-    the S-parameters at that code.
-
-    The hold command runs the same search as the trim command before it holds, so the
-    trim figures are read from its table and the search runs once.
-    """
-    run_dir = folder / "hold"
-    hold_run = Run(name, "hold", "", ["code", "gain_fwd_db", "gain_rev_db"])
+    """Full trim search, the code held at the corner's own supply and temperature, then
+    the S-parameters at that code."""
     trim_run = Run(name, "trim", "", ["code", "gain_fwd_db", "gain_rev_db", "step_max_db",
                                       "step_min_db", "span_min_db", "balance_db"])
-    output = run_command(hold_run, [python, "-m", "bidiramp.trim", "hold", "--corner", name,
-                                    "--netlist", str(netlist), "--run-dir", str(run_dir)],
-                         run_dir, root)
-    trim_run.command = hold_run.command
-    if not hold_run.error:
-        hold_run.figures = printed_figures(output, hold_run.expected)
-        hold_run.error = missing_text(hold_run)
-        try:
-            table, _ = trim.read_table(run_dir / trim.HOLD_TABLE, hold=True)
-            trim_run.figures = trim.summarize(table).figures()
-        except trim.TrimError as problem:
-            trim_run.error = str(problem)
-    else:
-        trim_run.error = hold_run.error
+    hold_run = Run(name, "hold", "", ["code", "gain_fwd_db", "gain_rev_db"])
+    for run in (trim_run, hold_run):
+        run_dir = folder / run.bench
+        output = run_command(run, [python, "-m", "bidiramp.trim", run.bench, "--corner", name,
+                                   "--netlist", str(netlist), "--run-dir", str(run_dir)],
+                             run_dir, root)
+        if not run.error:
+            run.figures = printed_figures(output, run.expected)
+            run.error = missing_text(run)
 
     # a failed search leaves the S-parameter bench to search again on its own
     sparam_run = Run(name, "sparam", "", deck_figures(Path(root) / SPARAM_DECK))

@@ -28,6 +28,8 @@ FIXTURE = "benches/fixture.spice"
 
 TRIM_DECK = "trim.cir"
 TRIM_TABLE = "trim_table.txt"
+FIND_DECK = "find.cir"
+FIND_TABLE = "find_table.txt"
 HOLD_DECK = "hold.cir"
 HOLD_TABLE = "hold_table.txt"
 SWEEP_DECK = "sweep.cir"
@@ -43,6 +45,15 @@ TIE_TOLERANCE_DB = 1e-9
 
 class TrimError(RuntimeError):
     pass
+
+
+def gain_lines(table, chosen):
+    """One line for each code in the table, both directions, the chosen code marked."""
+    lines = []
+    for code in sorted({code for _, code in table}):
+        line = f"code {code:2d}  fwd {table[(FORWARD, code)]:8.3f} dB  rev {table[(REVERSE, code)]:8.3f} dB"
+        lines.append(line + ("  chosen" if code == chosen else ""))
+    return lines
 
 
 @dataclass(frozen=True)
@@ -68,16 +79,7 @@ class SearchResult:
         }
 
     def table_lines(self):
-        lines = []
-        for code in CODES:
-            line = (
-                f"code {code:2d}  fwd {self.table[(FORWARD, code)]:8.3f} dB"
-                f"  rev {self.table[(REVERSE, code)]:8.3f} dB"
-            )
-            if code == self.code:
-                line += "  chosen"
-            lines.append(line)
-        return lines
+        return gain_lines(self.table, self.code)
 
 
 @dataclass(frozen=True)
@@ -95,6 +97,32 @@ class HoldResult:
             "gain_fwd_db": self.gain_fwd_db,
             "gain_rev_db": self.gain_rev_db,
         }
+
+
+@dataclass(frozen=True)
+class ShortResult:
+    """The code of a short search, with the points it ran."""
+    code: int
+    table: dict
+
+    @property
+    def gain_fwd_db(self):
+        return self.table[(FORWARD, self.code)]
+
+    @property
+    def gain_rev_db(self):
+        return self.table[(REVERSE, self.code)]
+
+    def figures(self):
+        return {
+            "code": self.code,
+            "gain_fwd_db": self.gain_fwd_db,
+            "gain_rev_db": self.gain_rev_db,
+            "balance_db": self.gain_fwd_db - self.gain_rev_db,
+        }
+
+    def table_lines(self):
+        return gain_lines(self.table, self.code)
 
 
 @dataclass(frozen=True)
@@ -160,6 +188,87 @@ def choose_code(table):
         if error < best_error:
             best_code, best_error = code, error
     return best_code
+
+
+def short_search(gain_of, target=TARGET_DB):
+    """The code that choose_code would pick from the full table, found from few codes.
+
+    gain_of(code) gives (forward, reverse) in dB. The mean of the two directions must rise
+    with the code, so a bisection finds where it crosses the target. The worse direction's
+    miss is never less than the mean's, so a code beyond the neighbours can only win while
+    the mean there still lies closer to the target than the best miss so far. Returns the
+    code and the points run, keyed (code).
+    """
+    points = {}
+
+    def point(code):
+        if code not in points:
+            points[code] = tuple(gain_of(code))
+        return points[code]
+
+    def mean(code):
+        forward, reverse = point(code)
+        return (forward + reverse) / 2
+
+    def miss(code):
+        forward, reverse = point(code)
+        return max(abs(forward - target), abs(reverse - target))
+
+    # bisection: mean(low) < target <= mean(high)
+    low, high = CODES[0] - 1, CODES[-1] + 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if mean(middle) < target:
+            low = middle
+        else:
+            high = middle
+    if low < CODES[0]:
+        low = high
+    if high > CODES[-1]:
+        high = low
+
+    # neighbours, the lower code on a tie
+    best = low
+    if miss(high) < miss(best):
+        best = high
+    while low > CODES[0] and target - mean(low) < miss(best):
+        low -= 1
+        if miss(low) <= miss(best):
+            best = low
+    while high < CODES[-1] and mean(high) - target < miss(best):
+        high += 1
+        if miss(high) < miss(best):
+            best = high
+
+    check_rising(points)
+    return best, points
+
+
+def check_rising(points):
+    """Refuse points whose gain does not rise with the code in either direction."""
+    codes = sorted(points)
+    for index, direction in enumerate(DIRECTIONS):
+        for lower, upper in zip(codes, codes[1:]):
+            if not points[upper][index] > points[lower][index]:
+                raise TrimError(
+                    f"{direction} gain does not rise from code {lower} ({points[lower][index]:.4f} dB) "
+                    f"to code {upper} ({points[upper][index]:.4f} dB), so the short search "
+                    "cannot stand in for the full table")
+
+
+def replay_search(table):
+    """The short search on the points that ngspice ran, which must be exactly those it asks for."""
+    def gain_of(code):
+        missing = [direction for direction in DIRECTIONS if (direction, code) not in table]
+        if missing:
+            raise TrimError(f"the short search needs {missing[0]} code {code}, which the table lacks")
+        return tuple(table[(direction, code)] for direction in DIRECTIONS)
+
+    code, points = short_search(gain_of)
+    extra = sorted({code for _, code in table} - set(points))
+    if extra:
+        raise TrimError(f"the table has code {extra[0]}, which the short search never asks for")
+    return ShortResult(code=code, table=dict(table))
 
 
 def signed_steps(table):
@@ -268,7 +377,6 @@ def read_table(path, hold=False):
     """The search table and the held points of a trim or hold run."""
     tables = read_points(path, ("trim", "hold"))
     table, held = tables["trim"], tables["hold"]
-    check_complete(table)
     if hold:
         held_codes = {code for _, code in held}
         held_directions = sorted(direction for direction, _ in held)
@@ -277,6 +385,13 @@ def read_table(path, hold=False):
     elif held:
         raise TrimError(f"{path}: unexpected hold results in a search table")
     return table, held
+
+
+def read_full(path):
+    """Every code both ways, from a full search."""
+    table, _ = read_table(path)
+    check_complete(table)
+    return table
 
 
 def read_sweep(path):
@@ -307,37 +422,77 @@ def point_lines(mode, direction, code, temp, table_name, indent=""):
     return [indent + line for line in lines]
 
 
-def control_block(table_name, hold_at=None):
+def search_lines(table_name):
+    """The short search in ngspice's control language, leaving its code in $best_code.
+
+    It runs the steps of short_search in the same order and compares the echoed strings,
+    which Python reads back, so both sides decide on the same numbers. The gains are kept in
+    the constants plot, because every analysis makes a plot of its own.
+    """
+    target = f"{TARGET_DB:g}"
+    last = CODES[-1]
+
+    def run(code):
+        lines = [f"  if ran[{code}] < 1"]
+        for direction in DIRECTIONS:
+            lines += point_lines("trim", direction, f"$&{code}", TRIM_TEMP, table_name, "    ")
+            lines += ['    set gain_text = "$&gain"', "    setplot const",
+                      f"    let {direction}_gain[{code}] = $gain_text"]
+        return lines + [f"    let ran[{code}] = 1", "  end"]
+
+    def miss(code):
+        return [f"  let miss = abs(fwd_gain[{code}] - {target})",
+                f"  if abs(rev_gain[{code}] - {target}) > miss",
+                f"    let miss = abs(rev_gain[{code}] - {target})",
+                "  end"]
+
+    def mean(code):
+        return f"(fwd_gain[{code}] + rev_gain[{code}])/2"
+
+    lines = [f"let {name} = vector({len(CODES)})*0" for name in ("fwd_gain", "rev_gain", "ran")]
+
+    # bisection on the mean gain
+    lines += [f"let low = {CODES[0] - 1}", f"let high = {last + 1}",
+              "while high - low > 1",
+              "  let middle = floor((low + high)/2)",
+              *run("middle"),
+              f"  if {mean('middle')} < {target}",
+              "    let low = middle",
+              "  else",
+              "    let high = middle",
+              "  end",
+              "end",
+              f"if low < {CODES[0]}", "  let low = high", "end",
+              f"if high > {last}", "  let high = low", "end"]
+
+    # neighbours, the lower code on a tie
+    lines += ["let best = low", *[line[2:] for line in miss("low")], "let best_miss = miss",
+              *[line[2:] for line in miss("high")],
+              "if miss < best_miss", "  let best = high", "  let best_miss = miss", "end"]
+    lines += [f"while low > {CODES[0]}",
+              f"  if {target} - {mean('low')} >= best_miss", "    break", "  end",
+              "  let low = low - 1", *run("low"), *miss("low"),
+              "  if miss <= best_miss", "    let best = low", "    let best_miss = miss", "  end",
+              "end"]
+    lines += [f"while high < {last}",
+              f"  if {mean('high')} - {target} >= best_miss", "    break", "  end",
+              "  let high = high + 1", *run("high"), *miss("high"),
+              "  if miss < best_miss", "    let best = high", "    let best_miss = miss", "  end",
+              "end",
+              'set best_code = "$&best"']
+    return lines
+
+
+def control_block(table_name, hold_at=None, short=False):
+    """Every code both ways, or the short search and, with hold_at, its code held there."""
     lines = [".control", *SETUP_LINES]
-
-    # search
-    if hold_at:
-        lines += ["set best_code = -1", "set best_fwd = 1e30", "set best_rev = 1e30"]
-    lines.append("foreach code " + " ".join(str(code) for code in CODES))
-    for direction in DIRECTIONS:
-        lines += point_lines("trim", direction, "$code", TRIM_TEMP, table_name, "  ")
-        if hold_at:
-            lines.append(f'  set {direction} = "$&gain"')
-
-    # Choose in ngspice from the echoed strings, which Python reads back, so
-    # both sides compare the same numbers.
-    if hold_at:
-        lines += [
-            f"  let miss = abs($fwd - {TARGET_DB:g})",
-            f"  if abs($rev - {TARGET_DB:g}) > miss",
-            f"    let miss = abs($rev - {TARGET_DB:g})",
-            "  end",
-            f"  let best_miss = abs($best_fwd - {TARGET_DB:g})",
-            f"  if abs($best_rev - {TARGET_DB:g}) > best_miss",
-            f"    let best_miss = abs($best_rev - {TARGET_DB:g})",
-            "  end",
-            "  if miss < best_miss",
-            "    set best_code = $code",
-            "    set best_fwd = $fwd",
-            "    set best_rev = $rev",
-            "  end",
-        ]
-    lines.append("end")
+    if short or hold_at:
+        lines += search_lines(table_name)
+    else:
+        lines.append("foreach code " + " ".join(str(code) for code in CODES))
+        for direction in DIRECTIONS:
+            lines += point_lines("trim", direction, "$code", TRIM_TEMP, table_name, "  ")
+        lines.append("end")
 
     # hold at the run's own supply and temperature
     if hold_at:
@@ -381,6 +536,14 @@ def deck_text(header, netlist, macro_files, fixture, table_name, hold_at=None, c
     lines += [
         f".include {fixture}",
         "",
+        # In the forward state norm in bda_bias is held by leakage alone, about 50 fA at the
+        # slow corner. The last 1 pS step of dynamic gmin stepping leaves it near 50 mV instead
+        # of 0.48 V, and the final solve fails, so every forward point fell back to true gmin
+        # or source stepping. A tenth of the default gmin lets the stepping finish, and the
+        # gain table moves by less than 0.001 dB.
+        "* gmin stepping ends at 0.1 pS",
+        ".option gmin=1e-13",
+        "",
         "XDUT RFA RFB VDD 0 DIR EN CODE3 CODE2 CODE1 CODE0 IPTAT bidiramp",
         "",
         "* every npn13G2 unit starts cold",
@@ -402,7 +565,8 @@ def deck_text(header, netlist, macro_files, fixture, table_name, hold_at=None, c
     return "\n".join(lines)
 
 
-def simulate(run_dir, header, netlist, macro_files, root, fixture, command, hold_at, sweep_at=None):
+def simulate(run_dir, header, netlist, macro_files, root, fixture, command, hold_at, sweep_at=None,
+             short=False):
     root = Path(root or Path.cwd()).resolve()
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -419,15 +583,21 @@ def simulate(run_dir, header, netlist, macro_files, root, fixture, command, hold
         if any(character.isspace() for character in str(path)):
             raise TrimError(f"{label} path {path} contains white space, which .include cannot take")
 
-    control = title = None
+    title = None
     if sweep_at:
         deck_name, table_name = SWEEP_DECK, SWEEP_TABLE
         control = sweep_block(table_name, *sweep_at)
         title = f"bidiramp gain of every code at 16 GHz, {sweep_at[0]:g} V and {sweep_at[1]:g} C"
     elif hold_at:
         deck_name, table_name = HOLD_DECK, HOLD_TABLE
+        control = control_block(table_name, hold_at)
+    elif short:
+        deck_name, table_name = FIND_DECK, FIND_TABLE
+        control = control_block(table_name, short=True)
+        title = "bidiramp trim code at 16 GHz, short search"
     else:
         deck_name, table_name = TRIM_DECK, TRIM_TABLE
+        control = control_block(table_name)
     deck = run_dir / deck_name
     table = run_dir / table_name
 
@@ -442,21 +612,28 @@ def simulate(run_dir, header, netlist, macro_files, root, fixture, command, hold
 def search(run_dir, header, netlist, macro_files=None, root=None, fixture=None, command="ngspice"):
     """Step every code in both directions at 27 C and 1.5 V and choose one."""
     table_path = simulate(run_dir, header, netlist, macro_files, root, fixture, command, None)
+    return summarize(read_full(table_path))
+
+
+def find_code(run_dir, header, netlist, macro_files=None, root=None, fixture=None, command="ngspice"):
+    """The code that search would choose, from the short search at 27 C and 1.5 V."""
+    table_path = simulate(run_dir, header, netlist, macro_files, root, fixture, command, None,
+                          short=True)
     table, _ = read_table(table_path)
-    return summarize(table)
+    return replay_search(table)
 
 
 def hold(run_dir, header, netlist, vdd, temp, macro_files=None, root=None, fixture=None, command="ngspice"):
-    """Search as above, then run the chosen code at vdd and temp in the same process."""
+    """The short search, then its code run at vdd and temp in the same process."""
     hold_at = (float(vdd), float(temp))
     table_path = simulate(run_dir, header, netlist, macro_files, root, fixture, command, hold_at)
     table, held = read_table(table_path, hold=True)
-    result = summarize(table)
+    result = replay_search(table)
 
     held_code = next(iter(held))[1]
     if held_code != result.code:
-        gap = abs(worst_error(table, held_code) - worst_error(table, result.code))
-        if gap > TIE_TOLERANCE_DB:
+        searched = (FORWARD, held_code) in table and (REVERSE, held_code) in table
+        if not searched or abs(worst_error(table, held_code) - worst_error(table, result.code)) > TIE_TOLERANCE_DB:
             raise TrimError(
                 f"{table_path}: ngspice held code {held_code}, but the search table gives code {result.code}"
             )

@@ -43,8 +43,7 @@ BAD_SWEEPS = [
 
 
 def table_of(name):
-    table, _ = trim.read_table(CASES / name)
-    return table
+    return trim.read_full(CASES / name)
 
 
 def run_command(mode, run_dir, extra_env=None, ngspice=FAKE_NGSPICE):
@@ -127,6 +126,72 @@ def swapped(table):
     return {(other[direction], code): gain for (direction, code), gain in table.items()}
 
 
+# short search
+
+FULL_TABLES = ["known_best.txt", "tie.txt", "forward_worse.txt", "reverse_worse.txt",
+               "extracted_tt.txt", "extracted_slow.txt"]
+
+
+def gains(table, asked=None):
+    def gain_of(code):
+        if asked is not None:
+            asked.append(code)
+        return table[("fwd", code)], table[("rev", code)]
+    return gain_of
+
+
+@pytest.mark.parametrize("name", FULL_TABLES)
+@pytest.mark.parametrize("order", ["as read", "directions swapped"])
+def test_short_search_picks_the_full_choice(name, order):
+    table = table_of(name)
+    if order == "directions swapped":
+        table = swapped(table)
+    asked = []
+    code, points = trim.short_search(gains(table, asked))
+    assert code == trim.choose_code(table)
+    assert len(asked) == len(set(asked)) == len(points)
+    assert len(points) <= 8
+
+
+def test_short_search_keeps_the_lower_code_of_a_tie():
+    table = table_of("tie.txt")
+    code, points = trim.short_search(gains(table))
+    assert code == 5
+    assert {5, 6} <= set(points)
+
+
+@pytest.mark.parametrize("shift, code", [(-20.0, 15), (20.0, 0)])
+def test_short_search_at_the_ends_of_the_range(shift, code):
+    table = {key: gain + shift for key, gain in table_of("known_best.txt").items()}
+    assert trim.choose_code(table) == code
+    assert trim.short_search(gains(table))[0] == code
+
+
+def test_short_search_refuses_a_falling_gain():
+    table = table_of("known_best.txt")
+    table[("fwd", 6)] = 8.0
+    with pytest.raises(trim.TrimError, match="fwd gain does not rise from code 5 .* to code 6"):
+        trim.short_search(gains(table))
+    table = swapped(table)
+    with pytest.raises(trim.TrimError, match="rev gain does not rise from code 5 .* to code 6"):
+        trim.short_search(gains(table))
+
+
+def test_replay_needs_exactly_the_points_asked_for():
+    points, _ = trim.read_table(CASES / "hold_good.txt", hold=True)
+    assert trim.replay_search(points).code == 7
+
+    missing = dict(points)
+    del missing[("rev", 6)]
+    with pytest.raises(trim.TrimError, match="needs rev code 6, which the table lacks"):
+        trim.replay_search(missing)
+
+    extra = dict(points)
+    extra[("fwd", 12)] = extra[("rev", 12)] = 11.4
+    with pytest.raises(trim.TrimError, match="has code 12, which the short search never asks for"):
+        trim.replay_search(extra)
+
+
 # step figures
 
 def test_falling_step_is_found():
@@ -175,7 +240,7 @@ def test_incomplete_sweep_is_refused():
 @pytest.mark.parametrize("name, message", BAD_TABLES)
 def test_bad_table_raises(name, message):
     with pytest.raises(trim.TrimError, match=message):
-        trim.read_table(CASES / name)
+        trim.read_full(CASES / name)
 
 
 @pytest.mark.parametrize("name, message", BAD_SWEEPS)
