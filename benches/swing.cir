@@ -9,7 +9,11 @@ XDUT RFA RFB VDD 0 DIR EN CODE3 CODE2 CODE1 CODE0 IPTAT bidiramp
 * direction, and enable rising at 1 ns so that the run starts from the idle state
 VDIR dir_drive 0 {dir*vdd}
 RDIR dir_drive DIR 1k
-VEN en_drive 0 PWL(0 0 1n 0 1.1n {en*vdd})
+
+* The flat corner at 10 ns puts a time point on the start of the reading window. The idle
+* emitter carries about 0.9 mA at 16 GHz, and meas avg starts at the first point inside the
+* window, so a window edge between points biased idle_ua by up to 0.2 uA.
+VEN en_drive 0 PWL(0 0 1n 0 1.1n {en*vdd} 10n {en*vdd})
 REN en_drive EN 1k
 
 * -11 dBm available: 0.178 V EMF behind 50 ohm at the active input
@@ -22,10 +26,12 @@ RSB srcb RFB 50
 set num_threads=1
 option method=gear reltol=1e-4
 
+* At 3 ps steps the peaks read within 1 mV of 2 ps steps, against figures printed to 10 mV.
+
 * forward: stage F active, stage R idle
 alterparam dir=1
 reset
-tran 2p 14n 0 2p
+tran 3p 14n 0 3p
 let vce = v(xdut.pb) - v(xdut.emf)
 let veb = v(xdut.emr) - v(xdut.xcore.xstager.base)
 let vbe = v(xdut.xcore.xstager.base) - v(xdut.emr)
@@ -43,7 +49,7 @@ set port_fwd = "$&port_fwd"
 * reverse: stage R active, stage F idle
 alterparam dir=0
 reset
-tran 2p 14n 0 2p
+tran 3p 14n 0 3p
 let vce = v(xdut.pa) - v(xdut.emr)
 let veb = v(xdut.emf) - v(xdut.xcore.xstagef.base)
 let vbe = v(xdut.xcore.xstagef.base) - v(xdut.emf)
