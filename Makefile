@@ -83,11 +83,13 @@ crossed: build/cells_$(CROSSED_CORE).spice
 	  --out build/crossed --jobs $(CROSSED_JOBS)
 
 # datasheet plots from typical-corner runs, written to doc/
-plots: $(CELLS_NETLIST) layout-plot
+plots: $(CELLS_NETLIST) layout-plot model
+	$(PYTHON) -m bidiramp.trim trim --corner tt --netlist $(CELLS_NETLIST) --run-dir build/trim/tt
 	$(PYTHON) -m bidiramp.bench benches/sparam.cir --trimmed --corner tt \
 	  --netlist $(CELLS_NETLIST) --run-dir build/bench/sparam_tt_forward
 	$(PYTHON) -m bidiramp.bench benches/toggle.cir --trimmed --corner tt \
 	  --netlist $(CELLS_NETLIST) --run-dir build/bench/toggle_tt
+	$(PYTHON) -m bidiramp.model --corner tt --netlist $(CELLS_NETLIST) --run-dir build/model/tt
 	$(PYTHON) -m bidiramp.plots
 
 # results, trim and model tables of doc/datasheet.rst from a sign-off run, named by LABEL

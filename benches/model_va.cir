@@ -1,5 +1,5 @@
-* bidiramp Verilog-A model at the fitted corner: every code, then the trimmed code wideband and in compression
-* The model bench sets vdd, temperature, the trimmed code and the model card.
+* bidiramp Verilog-A model at the fitted corner: every code, the trimmed, check and fitted codes wideband, the trimmed code in compression
+* The model bench sets vdd, temperature, the codes and the model card.
 
 .include $ROOT/benches/pins.spice
 
@@ -37,20 +37,27 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   echo model rev $code $&gain $curplot >> codes.txt
 end
 
-* trimmed code, forward
+* trimmed, check and fitted codes, wideband both ways
+foreach code $WIDE_CODES
+  alterparam code = $code
+  alterparam dir = 1
+  reset
+  sp lin 120 0.5e9 60e9
+  wrdata wide_fwd_{$code}.txt real(s_1_1) imag(s_1_1) real(s_2_1) imag(s_2_1) real(s_1_2) imag(s_1_2) real(s_2_2) imag(s_2_2)
+  alterparam dir = 0
+  reset
+  sp lin 120 0.5e9 60e9
+  wrdata wide_rev_{$code}.txt real(s_1_1) imag(s_1_1) real(s_2_1) imag(s_2_1) real(s_1_2) imag(s_1_2) real(s_2_2) imag(s_2_2)
+end
+
+* trimmed code in compression, forward then reverse
 alterparam code = $CODE
 alterparam dir = 1
 reset
-sp lin 120 0.5e9 60e9
-wrdata wide_fwd.txt real(s_1_1) imag(s_1_1) real(s_2_1) imag(s_2_1) real(s_1_2) imag(s_1_2) real(s_2_2) imag(s_2_2)
 tran 2p $STOP 0 2p
 wrdata compress_fwd.txt v(rfa) v(rfb) v(amp)
-
-* trimmed code, reverse
 alterparam dir = 0
 reset
-sp lin 120 0.5e9 60e9
-wrdata wide_rev.txt real(s_1_1) imag(s_1_1) real(s_2_1) imag(s_2_1) real(s_1_2) imag(s_1_2) real(s_2_2) imag(s_2_2)
 tran 2p $STOP 0 2p
 wrdata compress_rev.txt v(rfa) v(rfb) v(amp)
 .endc

@@ -168,14 +168,14 @@ BEGIN = ".. begin generated results"
 END = ".. end generated results"
 
 
-MODEL_FIGURES = ("code", "gain_fwd_db", "gain_rev_db", "error_db", "error_band_db", "error_codes_db",
-                 "op1db_dbm", "op1db_transistors_dbm", "iptat_v")
+MODEL_FIGURES = ("code", "gain_fwd_db", "gain_rev_db", "error_db", "error_codes_db",
+                 "codes_s21_error_db", "codes_s11_error_db", "codes_s22_error_db", "op1db_dbm", "iptat_v")
 
 
 def model_lines(run, label):
     """The model against the transistors at each corner, from the model bench's own printout."""
-    header = ("corner", "code", "gain (dB)", "error at 16 GHz", "error 8-24 GHz", "error over codes",
-              "output P1dB model", "output P1dB transistors", "IPTAT pin")
+    header = ("corner", "code", "gain (dB)", "error at 16 GHz", "error over codes",
+              "S21, S11, S22 error at unfitted codes", "output P1dB model", "IPTAT pin")
     body = []
     for corner in CORNERS:
         log = Path(run) / "spec" / "model" / corner / "command.log"
@@ -187,17 +187,18 @@ def model_lines(run, label):
             raise DatasheetError(str(problem)) from None
         body.append((corner, f"{figures['code']:.0f}",
                      f"{figures['gain_fwd_db']:.2f}, {figures['gain_rev_db']:.2f}",
-                     f"{figures['error_db']:.3f} dB", f"{figures['error_band_db']:.3f} dB",
-                     f"{figures['error_codes_db']:.3f} dB", f"{figures['op1db_dbm']:.2f} dBm",
-                     f"{figures['op1db_transistors_dbm']:.2f} dBm", f"{figures['iptat_v']:.3f} V"))
+                     f"{figures['error_db']:.3f} dB", f"{figures['error_codes_db']:.3f} dB",
+                     ", ".join(f"{figures[f'codes_{name}_error_db']:.2f}" for name in ("s21", "s11", "s22"))
+                     + " dB", f"{figures['op1db_dbm']:.2f} dBm", f"{figures['iptat_v']:.3f} V"))
     lines = rst_table(header, body)[:-1]
     return ["Model against transistors",
             "-------------------------",
             "",
             f"From the model bench of the same run ({label}), at each corner's own supply and",
             "temperature. The gain is the model's, forward then reverse, at the trimmed code. The",
-            "errors are the larger direction's, and the P1dB the lower direction's. The IPTAT pin",
-            "voltage is the transistors' with the bench's reference sink.",
+            "errors are the larger direction's, those at unfitted codes the largest from 8 to 24 GHz",
+            "at codes 3 and 12 in dB, and the P1dB the lower direction's. The IPTAT pin voltage is the",
+            "transistors' with the bench's reference sink.",
             "",
             *lines,
             ""]

@@ -2,11 +2,8 @@
 
 import argparse
 import math
-import csv
-import hashlib
 import os
 import shlex
-import subprocess
 import time
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -15,7 +12,8 @@ from pathlib import Path
 
 import numpy as np
 
-from bidiramp import bench, corners, hierarchy, ngspice, toggle, trim
+from bidiramp import bench, corners, hierarchy, ngspice, sweeps, toggle, trim, va
+from bidiramp.va import fitted_two_port, interpolated, sections_response
 
 FREQUENCY = trim.FREQUENCY
 BAND = (8e9, 24e9)
@@ -23,10 +21,20 @@ Z0 = 50.0
 CODES = trim.CODES
 DIRECTIONS = (trim.FORWARD, trim.REVERSE)
 
-# wideband sweep of the fitted code, and the fit
+# Two-ports fitted at these codes with common poles and interpolated between them, and the
+# codes that the model is checked at, which the fit never sees
+FIT_CODES = va.FIT_CODES
+CHECK_CODES = (3, 12)
+
+# A compression run costs about 200 s of CPU on the extracted core, so only the forward
+# direction is run at each fitted code. The nominal core draws its two stages as a half-turn
+# of each other, and both directions' limits are set to the forward output P1dB.
+COMPRESSED = trim.FORWARD
+
+# wideband sweep of each fitted code, and the fit
 SWEEP = (120, 0.5e9, 60e9)
 W0 = 2 * math.pi * 20e9
-SECTIONS = 5
+SECTIONS = va.SECTIONS
 FIT_ITERATIONS = 15
 BAND_WEIGHT = 3.0
 
@@ -36,9 +44,10 @@ BAND_WEIGHT = 3.0
 # reading of the tone in a transient cancels out of the compression. At the slow corner the
 # gain falls by 1 dB well below the hard limit, so the steps start low.
 REFERENCE_DBM = -35.0
-LEVELS_DBM = (REFERENCE_DBM,) + tuple(-20.0 + 2.0 * step for step in range(14))
-# Low codes at the fast corner hold their gain beyond +6 dBm, so the sweep goes further.
-SWEEP_LEVELS_DBM = (REFERENCE_DBM,) + tuple(-20.0 + 2.0 * step for step in range(17))
+# Past the 1 dB point the stage clips and ngspice takes steps of a quarter of a picosecond,
+# so the run stops at the first step whose tone has fallen 1 dB (read as RMS in ngspice),
+# and goes on to +12 dBm only for the low codes at the fast corner that need it.
+LEVELS_DBM = (REFERENCE_DBM,) + tuple(-20.0 + 2.0 * step for step in range(17))
 MODEL_LEVELS_DBM = (REFERENCE_DBM,) + tuple(-24.0 + 0.5 * step for step in range(77))
 FIRST_STEP = 1.0e-9
 STEP = 0.5e-9
@@ -52,13 +61,16 @@ PORT_DECK = "benches/model_port.cir"
 VA_DECK = "benches/model_va.cir"
 VA_CODES_DECK = "benches/model_va_codes.cir"
 
-# Y parameter of each model term: current into port i for the voltage at port j
-TERMS = {"yaa": (0, 0), "yba": (1, 0), "yab": (0, 1), "ybb": (1, 1)}
-SUFFIX = {trim.FORWARD: "f", trim.REVERSE: "r"}
+TERMS = va.TERMS
+SUFFIX = va.SUFFIX
 PORT_NODES = ("rfa", "rfb")
 
 
 class ModelError(RuntimeError):
+    pass
+
+
+class ShortOfCompression(ModelError):
     pass
 
 
@@ -130,11 +142,12 @@ def _sorted_poles(values):
     return poles
 
 
-def vector_fit(s, responses, weights, pairs=SECTIONS, iterations=FIT_ITERATIONS):
+def vector_fit(s, responses, weights, pairs=SECTIONS, iterations=FIT_ITERATIONS, capacitive=None):
     """Fit responses[:, m] ~ sum of partial fractions + d + e s, with common poles.
 
     s is normalised complex frequency. Returns the poles and, for each response, the basis
-    coefficients followed by d and e.
+    coefficients followed by d and e. A response marked in capacitive gets e of 0 where its
+    own e would come out negative.
     """
     s = np.asarray(s)
     responses = np.asarray(responses)
@@ -166,7 +179,10 @@ def vector_fit(s, responses, weights, pairs=SECTIONS, iterations=FIT_ITERATIONS)
     for index in range(count):
         weight = weights[:, index]
         matrix = np.hstack([phi, np.ones((len(s), 1)), s[:, None]]) * weight[:, None]
-        coefficients.append(_solve(matrix, responses[:, index] * weight))
+        solved = _solve(matrix, responses[:, index] * weight)
+        if capacitive is not None and capacitive[index] and solved[-1] < 0:
+            solved = np.append(_solve(matrix[:, :-1], responses[:, index] * weight), 0.0)
+        coefficients.append(solved)
     return poles, np.array(coefficients)
 
 
@@ -206,15 +222,6 @@ def second_order_sections(poles, coefficients):
     if column != order:
         raise ModelError("pole bookkeeping went wrong")
     return denominators, numerators
-
-
-def sections_response(s, denominators, numerators, constant, slope):
-    """Response of one term as the Verilog-A model computes it."""
-    s = np.asarray(s)
-    total = constant + slope * s
-    for (a0, a1), (b0, b1) in zip(denominators, numerators):
-        total = total + (b0 + b1 * s) / (s * s + a1 * s + a0)
-    return total
 
 
 # compression
@@ -298,13 +305,8 @@ def level_amplitude(level_dbm, z0=Z0):
 
 def step_times(levels=LEVELS_DBM):
     """Start and end of each amplitude step."""
-    times = []
-    start = 0.0
-    for index in range(len(levels)):
-        end = start + (FIRST_STEP if index == 0 else STEP)
-        times.append((start, end))
-        start = end
-    return times
+    ends = np.cumsum([FIRST_STEP] + [STEP] * (len(levels) - 1))
+    return list(zip([0.0, *ends[:-1]], ends))
 
 
 def stimulus_lines(levels=LEVELS_DBM):
@@ -319,10 +321,12 @@ def stimulus_lines(levels=LEVELS_DBM):
 
 
 def compression_curve(time, output, levels=LEVELS_DBM, frequency=FREQUENCY, z0=Z0):
-    """Available input power and output power of each step, both in dBm."""
+    """Available input power and output power of each step that the run reached, both in dBm."""
     curve = []
     period = 1 / frequency
     for (start, end), level in zip(step_times(levels), levels):
+        if end > time[-1] + 1e-15:
+            break
         _, amplitude = toggle.tone_amplitude(time, output, frequency, periods=READ_PERIODS,
                                              start=end - READ_PERIODS * period, stop=end)
         power = amplitude[-1] ** 2 / (2 * z0)
@@ -351,16 +355,18 @@ def output_p1db(curve, compression_db=COMPRESSION_DB):
             share = (compression_db - low) / (high - low)
             before, after = curve[index][1], curve[index + 1][1]
             return before + share * (after - before)
-    raise ModelError(f"only {max(compression):.2f} dB of compression up to "
+    raise ShortOfCompression(f"only {max(compression):.2f} dB of compression up to "
                      f"{curve[-1][0]:g} dBm available")
 
 
 # simulator results
 
+SPARAMETER_NAMES = [f"{part}(s_{row}_{column})" for column in (1, 2) for row in (1, 2) for part in ("real", "imag")]
+
+
 def read_sparameters(path, points=SWEEP[0]):
     """Frequencies and 2x2 S matrices from a wrdata file of real and imaginary parts."""
-    names = ["real(s_1_1)", "imag(s_1_1)", "real(s_2_1)", "imag(s_2_1)",
-             "real(s_1_2)", "imag(s_1_2)", "real(s_2_2)", "imag(s_2_2)"]
+    names = SPARAMETER_NAMES
     try:
         waves = toggle.read_waveforms(path, names)
     except toggle.ToggleDataError as problem:
@@ -395,29 +401,9 @@ class Blocks:
     gain: dict          # (direction, code) -> dB at 16 GHz, run's supply and temperature
     currents: dict      # figure name -> value
     frequency: np.ndarray
-    sparameters: dict   # direction -> S matrices of the trimmed code
-    curves: dict        # direction -> [(available dBm, output dBm)]
-    p1db: dict          # direction -> output P1dB, dBm
-
-
-def fitted_two_port(parameters, direction, code=None, frequency=FREQUENCY):
-    """The model's Y matrices from its parameters, at one frequency or an array of them, the
-    transfer scaled for code."""
-    suffix = SUFFIX[direction]
-    s = 1j * 2 * math.pi * np.asarray(frequency, float) / parameters["w0"]
-    denominators = [(parameters[f"a0_{index}"], parameters[f"a1_{index}"])
-                    for index in range(1, SECTIONS + 1)]
-    admittance = np.zeros(s.shape + (2, 2), complex)
-    for term, (row, column) in TERMS.items():
-        name = f"{term}_{suffix}"
-        numerators = [(parameters[f"{name}_b0_{index}"], parameters[f"{name}_b1_{index}"])
-                      for index in range(1, SECTIONS + 1)]
-        admittance[..., row, column] = sections_response(s, denominators, numerators,
-                                                         parameters[f"{name}_d"], parameters[f"{name}_e"])
-    if code is not None:
-        source, load = ports(direction)
-        admittance[..., load, source] *= parameters[f"scale_{suffix}_{code}"]
-    return admittance
+    sparameters: dict   # (direction, code) -> S matrices, fitted and check codes
+    curves: dict        # (direction, code) -> [(available dBm, output dBm)], compression runs
+    p1db: dict          # (direction, code) -> output P1dB in dBm, compression runs
 
 
 def fit_parameters(blocks):
@@ -426,41 +412,47 @@ def fit_parameters(blocks):
     s = 1j * 2 * math.pi * frequency / W0
     band = (frequency >= BAND[0] - 1e9) & (frequency <= BAND[1] + 1e9)
 
-    # one response per direction and term, weighted to its own size and to the band
+    # one response per fitted code, direction and term, weighted to its own size and to the band
     responses, keys = [], []
-    for direction in DIRECTIONS:
-        admittance = s_to_y(blocks.sparameters[direction])
-        for term, (row, column) in TERMS.items():
-            responses.append(admittance[:, row, column])
-            keys.append((direction, term))
+    for slot, code in enumerate(FIT_CODES):
+        for direction in DIRECTIONS:
+            admittance = s_to_y(blocks.sparameters[(direction, code)])
+            for term, (row, column) in TERMS.items():
+                responses.append(admittance[:, row, column])
+                keys.append(f"{term}_{SUFFIX[direction]}{slot}")
     responses = np.array(responses).T
     weights = np.ones(responses.shape) / np.sqrt(np.mean(np.abs(responses) ** 2, axis=0))
     weights[band] *= BAND_WEIGHT
-    poles, coefficients = vector_fit(s, responses, weights)
+    # A negative capacitance at a port makes the model's transient diverge step by step.
+    poles, coefficients = vector_fit(s, responses, weights,
+                                     capacitive=[key[:3] in ("yaa", "ybb") for key in keys])
     denominators, numerators = second_order_sections(poles, coefficients)
     if len(denominators) != SECTIONS:
         raise ModelError(f"the fit gave {len(denominators)} sections, the model has {SECTIONS}")
 
-    parameters = {"w0": W0, "code_ref": blocks.code}
+    parameters = {"w0": W0}
+    for slot, code in enumerate(FIT_CODES):
+        parameters[f"fit_{slot}"] = code
     for index, (a0, a1) in enumerate(denominators, start=1):
         parameters[f"a0_{index}"] = a0
         parameters[f"a1_{index}"] = a1
     order = coefficients.shape[1] - 2
-    for (direction, term), c, numerator in zip(keys, coefficients, numerators):
-        name = f"{term}_{SUFFIX[direction]}"
+    for name, c, numerator in zip(keys, coefficients, numerators):
         parameters[f"{name}_d"] = c[order]
         parameters[f"{name}_e"] = c[order + 1]
         for index, (b0, b1) in enumerate(numerator, start=1):
             parameters[f"{name}_b0_{index}"] = b0
             parameters[f"{name}_b1_{index}"] = b1
 
-    # Transfer scale of every code for its gain at 16 GHz, on the transistors' own two-port
-    # of the fitted code, so that the fit's error at 16 GHz stays in the comparison
+    # Transfer scale of every code for its gain at 16 GHz, solved on the transistors' own
+    # two-ports interpolated to the code, so that the fit's error at 16 GHz stays in the
+    # comparison
     for direction in DIRECTIONS:
-        admittance = at_frequency(frequency, s_to_y(blocks.sparameters[direction]))
+        fitted = [at_frequency(frequency, s_to_y(blocks.sparameters[(direction, code)]))
+                  for code in FIT_CODES]
         for code in CODES:
             parameters[f"scale_{SUFFIX[direction]}_{code}"] = code_scale(
-                admittance, direction, blocks.gain[(direction, code)])
+                interpolated(fitted, code), direction, blocks.gain[(direction, code)])
 
     # supply current, a straight line through codes 0 and 15
     last = CODES[-1]
@@ -476,25 +468,20 @@ def fit_parameters(blocks):
         raise ModelError(f"reference pin at {pin_voltage:g} V with {pin_current:g} A cannot be a resistor to VDD")
     parameters["r_iptat"] = (vdd - pin_voltage) / pin_current
 
-    # Transfer current limit from the output P1dB of the fitted code, on the fitted two-port
-    # at 16 GHz. Only that code is run in compression here, so the limit is the same for
-    # every code until a sweep fits its slope.
+    # transfer current limit of each fitted code from its own output P1dB
     for direction in DIRECTIONS:
-        suffix = SUFFIX[direction]
-        parameters[f"isat_{suffix}"] = limit_for_p1db(fitted_two_port(parameters, direction),
-                                                      direction, blocks.p1db[direction])
-        parameters[f"isat_step_{suffix}"] = 0.0
+        for slot, code in enumerate(FIT_CODES):
+            parameters[f"isat_{SUFFIX[direction]}{slot}"] = limit_for_p1db(
+                fitted_two_port(parameters, direction, code), direction, blocks.p1db[(COMPRESSED, code)])
 
-    # fit quality on the transistors' own sweep
+    # fit quality on the transistors' own sweeps of the fitted codes
     quality = {}
     for direction in DIRECTIONS:
-        fitted_s = y_to_s(fitted_two_port(parameters, direction, frequency=frequency))
-        measured = blocks.sparameters[direction]
-        inside = (frequency >= BAND[0]) & (frequency <= BAND[1])
-        source, load = ports(direction)
-        quality[f"fit_gain_band_{direction}_db"] = float(np.max(np.abs(
-            db(fitted_s[inside, load, source]) - db(measured[inside, load, source]))))
-        quality[f"fit_s_max_{direction}"] = float(np.max(np.abs(fitted_s - measured)))
+        pairs = [(y_to_s(fitted_two_port(parameters, direction, code, frequency, scaled=False)),
+                  blocks.sparameters[(direction, code)]) for code in FIT_CODES]
+        quality[f"fit_gain_band_{direction}_db"] = max(
+            worst_in_band(frequency, fitted, measured, *ports(direction)[::-1])[0] for fitted, measured in pairs)
+        quality[f"fit_s_max_{direction}"] = float(max(np.max(np.abs(fitted - measured)) for fitted, measured in pairs))
     return parameters, quality
 
 
@@ -509,20 +496,27 @@ def card_text(parameters, title):
 # decks
 
 def blocks_control(table_name, hold_at):
-    """Every code both ways at 27 C and 1.5 V, again at the run's own supply and temperature
-    where they differ, and the currents the model needs."""
+    """The trimmed code at 27 C and 1.5 V, every code both ways at the run's own supply and
+    temperature, and the currents the model needs."""
     vdd, temp = hold_at
     lines = [".control", *trim.SETUP_LINES]
-    lines.append("foreach code " + " ".join(str(code) for code in CODES))
-    for direction in DIRECTIONS:
-        lines += trim.point_lines("trim", direction, "$code", trim.TRIM_TEMP, table_name, "  ")
-    lines.append("end")
-    lines.append(f"alterparam vdd = {vdd:g}")
-    if (vdd, temp) != (trim.TRIM_VDD, trim.TRIM_TEMP):
-        lines.append("foreach code " + " ".join(str(code) for code in CODES))
+    at_trim = (vdd, temp) == (trim.TRIM_VDD, trim.TRIM_TEMP)
+    if not at_trim:
+        lines += trim.search_lines(table_name)
+        lines.append(f"alterparam vdd = {vdd:g}")
+    # The fitted and check codes are swept wideband, and their gain is the 16 GHz point of the
+    # sweep, so that each code takes one operating point.
+    at_16 = round((FREQUENCY - SWEEP[1]) / (SWEEP[2] - SWEEP[1]) * (SWEEP[0] - 1))
+    lines += ["set wr_singlescale", "set wr_vecnames"]
+    for code in CODES:
         for direction in DIRECTIONS:
-            lines += trim.point_lines("corner", direction, "$code", temp, table_name, "  ")
-        lines.append("end")
+            point = trim.point_lines("trim" if at_trim else "corner", direction, code, temp, table_name)
+            if code in (*FIT_CODES, *CHECK_CODES):
+                _, transmission = trim.DIRECTIONS[direction]
+                point[4:6] = [f"sp lin {SWEEP[0]} {SWEEP[1]:g} {SWEEP[2]:g}",
+                              f"wrdata {wide_file(direction, code)} " + " ".join(SPARAMETER_NAMES),
+                              f"let gain = db({transmission}[{at_16}])"]
+            lines += point
 
     # supply current at the end codes, then idle
     for direction in DIRECTIONS:
@@ -548,15 +542,39 @@ def stop_time(levels=LEVELS_DBM):
     return f"{step_times(levels)[-1][1] * 1e9:.3f}n"
 
 
-def port_deck(template, direction, code, header, netlist, root, levels=LEVELS_DBM):
-    """The wideband sweep and the compression run of one direction on the transistors."""
+def compression_lines(direction, levels=LEVELS_DBM):
+    """The amplitude-stepped transient, stopped after each step and resumed only while the
+    output tone's RMS over the step's last periods stays within 1 dB of the first step's."""
+    node = PORT_NODES[ports(direction)[1]]
+    window = READ_PERIODS / FREQUENCY
+    steps = list(zip(step_times(levels), map(level_amplitude, levels)))
+    (_, first_end), first_amplitude = steps[0]
+    lines = ["set going = 1", f"stop when time > {first_end:.4g}", f"tran 2p {stop_time(levels)} 0 2p",
+             f"meas tran level_0 rms v({node}) from={first_end - window:.4g} to={first_end:.4g}",
+             f"let limit = {10 ** (-COMPRESSION_DB / 20):.6f}*level_0/{first_amplitude:.6g}"]
+    for index, ((_, end), amplitude) in enumerate(steps[1:], start=1):
+        lines += ["if $going = 1", "  delete all"]
+        if index + 1 < len(steps):
+            lines.append(f"  stop when time > {end:.4g}")
+        lines += ["  resume", f"  meas tran level_{index} rms v({node}) from={end - window:.4g} to={end:.4g}",
+                  f"  if level_{index}/{amplitude:.6g} < limit", "    set going = 0", "  end", "end"]
+    return lines + ["wrdata compress.txt v(rfa) v(rfb) v(amp)"]
+
+
+def port_deck(template, direction, code, header, netlist, root):
+    """The compression run of one direction at one code on the transistors."""
     level, _ = trim.DIRECTIONS[direction]
-    text = Path(template).read_text().replace("$STOP", stop_time(levels))
+    text = Path(template).read_text().replace("$COMPRESSION", "\n".join(compression_lines(direction)))
     cells = [netlist] + [Path(root) / path for path in trim.MACRO_FILES]
     composed = bench.compose(text, header, netlist, root, code, hierarchy.thermal_nodesets(cells),
                              hierarchy.core_is_flat(cells))
-    extra = [f".param dir={level}", *stimulus_lines(levels)]
+    extra = [f".param dir={level}", *stimulus_lines()]
     return composed.replace("\n.end\n", "\n" + "\n".join(extra) + "\n.end\n")
+
+
+def wide_codes(code):
+    """Codes that the model is swept at: the trimmed, the check and the fitted codes."""
+    return sorted({code, *CHECK_CODES, *FIT_CODES})
 
 
 def model_deck(template, card, osdi, code, hold_at, root):
@@ -565,6 +583,7 @@ def model_deck(template, card, osdi, code, hold_at, root):
     vdd, temp = hold_at
     text = Path(template).read_text()
     for key, value in (("$ROOT", str(root)), ("$OSDI", str(osdi)), ("$CODE", str(code)),
+                       ("$WIDE_CODES", " ".join(map(str, wide_codes(code)))),
                        ("$STOP", stop_time(MODEL_LEVELS_DBM))):
         text = text.replace(key, value)
     lines = text.splitlines()
@@ -587,51 +606,69 @@ def read_output(path, direction, levels=LEVELS_DBM):
 
 # runs
 
-def run_parallel(jobs):
-    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
-        futures = [pool.submit(job) for job in jobs]
-        return [future.result() for future in futures]
+def compressed(direction, code):
+    return direction == COMPRESSED and code in FIT_CODES
 
 
-def port_folder(run_dir, direction, code=None):
-    return Path(run_dir) / (f"port_{direction}" + ("" if code is None else f"_code{code}"))
+def wide_file(direction, code):
+    return f"wide_{direction}_{code}.txt"
 
 
-def port_run(run_dir, direction, code, header, netlist, root, folder=None, levels=LEVELS_DBM):
-    folder = folder or port_folder(run_dir, direction)
+def port_folder(run_dir, direction, code):
+    return Path(run_dir) / f"port_{direction}_code{code}"
+
+
+def compression_run(run_dir, direction, code, header, netlist, root):
+    folder = port_folder(run_dir, direction, code)
     folder.mkdir(parents=True, exist_ok=True)
+    (folder / "compress.txt").unlink(missing_ok=True)
     deck = folder / "model_port.cir"
-    for name in ("wide.txt", "compress.txt"):
-        (folder / name).unlink(missing_ok=True)
-    deck.write_text(port_deck(Path(root) / PORT_DECK, direction, code, header, netlist, root, levels))
+    deck.write_text(port_deck(Path(root) / PORT_DECK, direction, code, header, netlist, root))
     ngspice.run(deck, folder)
 
 
+def read_compression(folder, direction):
+    """Compression curve and output P1dB of a port folder."""
+    curve = read_output(Path(folder) / "compress.txt", direction)
+    return curve, output_p1db(curve)
+
+
 def simulate_blocks(run_dir, header, netlist, root, hold_at):
-    """Every code both ways, then the trimmed code wideband and in compression, both
-    directions at once."""
+    """The code tables with the wideband sweeps, then the fitted codes in compression."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     (run_dir / BLOCKS_TABLE).unlink(missing_ok=True)
+    for old in run_dir.glob("wide_*.txt"):
+        old.unlink()
     macro_files = [Path(root) / path for path in trim.MACRO_FILES]
     deck = run_dir / "model_blocks.cir"
     deck.write_text(trim.deck_text(header, netlist, macro_files, Path(root) / trim.FIXTURE, BLOCKS_TABLE,
                                    control=blocks_control(BLOCKS_TABLE, hold_at),
-                                   title="bidiramp model blocks: every code both ways"))
+                                   title="bidiramp model blocks: trimmed code and every code both ways"))
     ngspice.run(deck, run_dir)
-    code = read_tables(run_dir)[0].code
-
-    # the macro deck names nested includes by $ROOT, which ngspice reads from the environment
-    os.environ["ROOT"] = str(root)
-    run_parallel([lambda direction=direction: port_run(run_dir, direction, code, header, netlist, root)
-                  for direction in DIRECTIONS])
+    compression_runs(run_dir, [(COMPRESSED, code) for code in FIT_CODES], header, netlist, root)
     return read_blocks(run_dir)
 
 
+def compression_runs(run_dir, runs, header, netlist, root):
+    """Compression runs of (direction, code), as many at once as there are cores."""
+    # the macro deck names nested includes by $ROOT, which ngspice reads from the environment
+    os.environ["ROOT"] = str(root)
+    with ThreadPoolExecutor(max_workers=min(len(runs), os.cpu_count() or 1)) as pool:
+        for future in [pool.submit(compression_run, run_dir, *run, header, netlist, root) for run in runs]:
+            future.result()
+
+
 def read_tables(run_dir):
+    """The trimmed code's search and the gain of every code at the run's condition."""
     tables = trim.read_points(Path(run_dir) / BLOCKS_TABLE, ("trim", "corner"))
-    search = trim.summarize(tables["trim"])
-    corner_table = tables["corner"] if tables["corner"] else tables["trim"]
+    if tables["corner"]:
+        search = trim.replay_search(tables["trim"])
+        corner_table = tables["corner"]
+    else:
+        trim.check_complete(tables["trim"])
+        search = trim.summarize(tables["trim"])
+        corner_table = tables["trim"]
     trim.check_complete(corner_table)
     return search, corner_table
 
@@ -643,73 +680,82 @@ def read_blocks(run_dir):
     currents = bench.read_figures(run_dir / "model_blocks.log", CURRENT_FIGURES)
     frequency = None
     sparameters, curves, p1db = {}, {}, {}
-    for direction in DIRECTIONS:
-        folder = port_folder(run_dir, direction)
-        sweep, matrices = read_sparameters(folder / "wide.txt")
-        if frequency is None:
-            frequency = sweep
-        elif not np.array_equal(sweep, frequency):
-            raise ModelError("the two directions were swept at different frequencies")
-        sparameters[direction] = matrices
-        curves[direction] = read_output(folder / "compress.txt", direction)
-        p1db[direction] = output_p1db(curves[direction])
+    for code in (*FIT_CODES, *CHECK_CODES):
+        for direction in DIRECTIONS:
+            sweep, sparameters[(direction, code)] = read_sparameters(run_dir / wide_file(direction, code))
+            if frequency is None:
+                frequency = sweep
+            elif not np.array_equal(sweep, frequency):
+                raise ModelError("the wideband sweeps are at different frequencies")
+            if compressed(direction, code):
+                curves[(direction, code)], p1db[(direction, code)] = read_compression(
+                    port_folder(run_dir, direction, code), direction)
     return Blocks(search.code, search, corner_table, currents, frequency, sparameters, curves, p1db)
 
 
 def model_run(run_dir, card, osdi, code, hold_at, root):
+    """The model's gain of every code, its sweeps at the trimmed, check and fitted codes, and
+    its compression at the trimmed code."""
     folder = Path(run_dir) / "model"
     folder.mkdir(parents=True, exist_ok=True)
-    outputs = ["codes.txt"] + [f"{kind}_{direction}.txt" for kind in ("wide", "compress")
-                               for direction in DIRECTIONS]
-    for name in outputs:
-        (folder / name).unlink(missing_ok=True)
+    for old in folder.glob("*.txt"):
+        old.unlink()
     deck = folder / "model_va.cir"
     deck.write_text(model_deck(Path(root) / VA_DECK, card, osdi, code, hold_at, root))
     ngspice.run(deck, folder)
-    codes = trim.read_points(folder / "codes.txt", ("model",))["model"]
-    results = []
+    gains = trim.read_points(folder / "codes.txt", ("model",))["model"]
+    sweeps, curves = {}, {}
     for direction in DIRECTIONS:
-        frequency, matrices = read_sparameters(folder / f"wide_{direction}.txt")
-        curve = read_output(folder / f"compress_{direction}.txt", direction, MODEL_LEVELS_DBM)
-        results.append((frequency, matrices, codes, curve))
-    return results
+        for wide in wide_codes(code):
+            sweeps[(direction, wide)] = read_sparameters(folder / f"wide_{direction}_{wide}.txt")
+        curves[direction] = read_output(folder / f"compress_{direction}.txt", direction, MODEL_LEVELS_DBM)
+    return gains, sweeps, curves
+
+
+def worst_in_band(frequency, model_s, transistor_s, row, column):
+    """Largest dB difference of one S parameter from 8 to 24 GHz, and its frequency."""
+    inside = (frequency >= BAND[0]) & (frequency <= BAND[1])
+    difference = np.abs(db(model_s[inside, row, column]) - db(transistor_s[inside, row, column]))
+    index = int(np.argmax(difference))
+    return float(difference[index]), float(frequency[inside][index])
 
 
 def compare(blocks, model_results):
     """Model against transistors: the figures of the model bench."""
+    gains, sweeps, curves = model_results
     figures = {"code": blocks.code}
-    errors, band_errors, code_errors, match_errors, p1db = [], [], [], [], {}
-    for direction, (frequency, matrices, codes, curve) in zip(DIRECTIONS, model_results):
-        if not np.array_equal(frequency, blocks.frequency):
-            raise ModelError("the model was swept at other frequencies than the transistors")
-        source, load = ports(direction)
-        transistors = blocks.sparameters[direction]
-        gain_model = float(db(at_frequency(frequency, matrices[:, load, source])))
-        gain_transistors = float(db(at_frequency(frequency, transistors[:, load, source])))
-        error = abs(gain_model - gain_transistors)
-        errors.append(error)
-        figures[f"gain_{direction}_db"] = gain_model
-        figures[f"error_{direction}_db"] = error
-
-        inside = (frequency >= BAND[0]) & (frequency <= BAND[1])
-        band_errors.append(float(np.max(np.abs(db(matrices[inside, load, source])
-                                                - db(transistors[inside, load, source])))))
-        match_errors.append(float(np.max(np.abs(matrices[inside] - transistors[inside]))))
+    errors, code_errors, p1db = [], [], {}
+    for direction in DIRECTIONS:
         for code in CODES:
-            if (direction, code) not in codes:
+            if (direction, code) not in gains:
                 raise ModelError(f"the model run has no {direction} gain for code {code}")
-            code_errors.append(abs(codes[(direction, code)] - blocks.gain[(direction, code)]))
-
-        p1db[direction] = output_p1db(curve)
+            code_errors.append(abs(gains[(direction, code)] - blocks.gain[(direction, code)]))
+        gain = gains[(direction, blocks.code)]
+        errors.append(abs(gain - blocks.gain[(direction, blocks.code)]))
+        figures[f"gain_{direction}_db"] = gain
+        figures[f"error_{direction}_db"] = errors[-1]
+        p1db[direction] = output_p1db(curves[direction])
         figures[f"op1db_{direction}_dbm"] = p1db[direction]
-        figures[f"op1db_transistors_{direction}_dbm"] = blocks.p1db[direction]
+
+    # codes the fit never used, across the band
+    for label, cell in (("s21", None), ("s11", (0, 0)), ("s22", (1, 1))):
+        worst = (-1.0, None, None, None)
+        for direction in DIRECTIONS:
+            for code in CHECK_CODES:
+                frequency, model_s = sweeps[(direction, code)]
+                if not np.array_equal(frequency, blocks.frequency):
+                    raise ModelError("the model was swept at other frequencies than the transistors")
+                error, at = worst_in_band(frequency, model_s, blocks.sparameters[(direction, code)],
+                                          *(cell or ports(direction)[::-1]))
+                if error > worst[0]:
+                    worst = (error, direction, code, at)
+        error, direction, code, at = worst
+        figures.update({f"codes_{label}_error_db": error, f"codes_{label}_code": code,
+                        f"codes_{label}_ghz": at / 1e9, f"codes_{label}_reverse": int(direction == trim.REVERSE)})
 
     figures["error_db"] = max(errors)
-    figures["error_band_db"] = max(band_errors)
-    figures["s_error_band"] = max(match_errors)
     figures["error_codes_db"] = max(code_errors)
     figures["op1db_dbm"] = min(p1db.values())
-    figures["op1db_transistors_dbm"] = min(blocks.p1db.values())
     return figures
 
 
@@ -722,60 +768,37 @@ def run_bench(run_dir, header, netlist, root, hold_at, osdi, label):
     parameters, quality = fit_parameters(blocks)
     card = Path(run_dir) / "bidiramp_fit.spice"
     card.write_text(card_text(parameters, f"bidiramp model, corner {label} at {hold_at[0]:g} V and "
-                                          f"{hold_at[1]:g} C, fitted at code {blocks.code} by bidiramp.model"))
+                                          f"{hold_at[1]:g} C, two-ports fitted at codes "
+                                          f"{', '.join(map(str, FIT_CODES))} by bidiramp.model"))
     model_results = model_run(run_dir, card, osdi.resolve(), blocks.code, hold_at, root)
     figures = compare(blocks, model_results)
     figures.update(quality)
     figures["iptat_v"] = blocks.currents["v_iptat"]
 
     lines = blocks.search.table_lines()
-    lines.append(f"trimmed code {blocks.code}, model fitted at {hold_at[0]:g} V and {hold_at[1]:g} C")
-    for direction in DIRECTIONS:
-        steps = ", ".join(f"{level:g}:{output:.2f}" for level, output in blocks.curves[direction])
-        lines.append(f"compression {direction}, available dBm:output dBm  {steps}")
+    lines.append(f"trimmed code {blocks.code}, model fitted at {hold_at[0]:g} V and {hold_at[1]:g} C "
+                 f"at codes {', '.join(map(str, FIT_CODES))}, checked at codes "
+                 f"{', '.join(map(str, CHECK_CODES))}")
+    for (direction, code), curve in blocks.curves.items():
+        steps = ", ".join(f"{level:g}:{output:.2f}" for level, output in curve)
+        lines.append(f"compression {direction} code {code}, P1dB {blocks.p1db[(direction, code)]:.2f} dBm, "
+                     f"available dBm:output dBm  {steps}")
     lines += [trim.format_figure(name, value) for name, value in figures.items()]
     return lines, blocks, parameters, card
 
 
 # compression of every code, for make sweeps
 
-SWEEP_FIT_CODES = (CODES[0], CODES[-1])
-SWEEP_CHECK_CODES = (7, 8)
-
-
-def p1db_sweep(run_dir, blocks, parameters, card, osdi, header, netlist, root, hold_at, label):
-    """Fit the slope of the transfer limit and take the output P1dB of every code.
-
-    The transistors are run in compression at codes 0 and 15 besides the fitted code, and the
-    limit becomes the least-squares line through the three. One more code, which the line
-    never saw, checks it. The card is written again with the slope. Returns CSV rows.
-    """
-    check = next(code for code in SWEEP_CHECK_CODES if code != blocks.code)
-    fit_codes = sorted({*SWEEP_FIT_CODES, blocks.code})
-    jobs = [(direction, code) for direction in DIRECTIONS for code in sorted({*fit_codes, check})
-            if code != blocks.code]
-    os.environ["ROOT"] = str(root)
-    run_parallel([lambda direction=direction, code=code: port_run(
-        run_dir, direction, code, header, netlist, root, port_folder(run_dir, direction, code),
-        SWEEP_LEVELS_DBM) for direction, code in jobs])
-    transistors = {(direction, blocks.code): blocks.p1db[direction] for direction in DIRECTIONS}
-    for direction, code in jobs:
-        curve = read_output(port_folder(run_dir, direction, code) / "compress.txt", direction,
-                            SWEEP_LEVELS_DBM)
-        transistors[(direction, code)] = output_p1db(curve)
-
-    for direction in DIRECTIONS:
-        suffix = SUFFIX[direction]
-        limits = [limit_for_p1db(fitted_two_port(parameters, direction, code), direction,
-                                 transistors[(direction, code)]) for code in fit_codes]
-        offsets = np.array(fit_codes, float) - blocks.code
-        step, at_reference = np.polyfit(offsets, limits, 1)
-        parameters[f"isat_{suffix}"] = float(at_reference)
-        parameters[f"isat_step_{suffix}"] = float(step)
-    card.write_text(card_text(parameters, f"bidiramp model, corner {label} at {hold_at[0]:g} V and "
-                                          f"{hold_at[1]:g} C, fitted at code {blocks.code} and its "
-                                          f"limit at codes {', '.join(map(str, fit_codes))} "
-                                          "by bidiramp.model --p1db-sweep"))
+def p1db_sweep(run_dir, blocks, card, osdi, header, netlist, root, hold_at, label):
+    """The model's output P1dB of every code, against the transistors at the fitted and check
+    codes in both directions, each run here in compression that the bench did not run. Returns
+    CSV rows."""
+    runs = [(direction, code) for code in (*FIT_CODES, *CHECK_CODES) for direction in DIRECTIONS
+            if not compressed(direction, code)]
+    compression_runs(run_dir, runs, header, netlist, root)
+    transistors = dict(blocks.p1db)
+    for direction, code in runs:
+        transistors[(direction, code)] = read_compression(port_folder(run_dir, direction, code), direction)[1]
 
     folder = Path(run_dir) / "model_codes"
     folder.mkdir(parents=True, exist_ok=True)
@@ -792,7 +815,7 @@ def p1db_sweep(run_dir, blocks, parameters, card, osdi, header, netlist, root, h
             curve = read_output(folder / f"compress_{direction}_{code}.txt", direction, MODEL_LEVELS_DBM)
             modelled = output_p1db(curve)
             measured = transistors.get((direction, code))
-            role = "fit" if code in fit_codes else "check" if code == check else ""
+            role = "fit" if code in FIT_CODES else "check" if code in CHECK_CODES else ""
             rows.append({
                 "corner": label, "direction": direction, "code": code,
                 "gain_db": f"{gains[(direction, code)]:.3f}",
@@ -802,26 +825,6 @@ def p1db_sweep(run_dir, blocks, parameters, card, osdi, header, netlist, root, h
                 "role": role,
             })
     return rows
-
-
-def current_commit():
-    return subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
-                          text=True).stdout.strip() or "unknown"
-
-
-def write_csv(path, rows, command, commit, netlist, seconds):
-    """Rows in the layout of the sweep result files, with the run in the leading comments."""
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    digest = hashlib.sha256(Path(netlist).read_bytes()).hexdigest()[:12]
-    run = {"generated by": command, "commit": commit, "date": time.strftime("%Y-%m-%d"),
-           "core netlist": f"{netlist} (sha256 {digest})",
-           "runs": f"model bench and compression runs, {seconds:.0f} s of wall time"}
-    with open(path, "w", newline="") as stream:
-        stream.write("".join(f"# {key}: {value}\n" for key, value in run.items()))
-        writer = csv.writer(stream, lineterminator="\n")
-        writer.writerow(rows[0])
-        writer.writerows(row.values() for row in rows)
 
 
 # command line
@@ -844,8 +847,9 @@ def main(argv=None):
     argv_used = sys.argv[1:] if argv is None else list(argv)
     arguments = parse_arguments(argv_used)
     started = time.monotonic()
-    commit = current_commit()
     root = Path.cwd().resolve()
+    run = {"generated by": shlex.join(["python3", "-m", "bidiramp.model", *argv_used]),
+           "commit": sweeps.git_commit(root), "date": time.strftime("%Y-%m-%d")}
     try:
         netlist, header, run_dir = corners.run_inputs(
             arguments.netlist, arguments.run_dir, arguments.corner, None, root / "build" / "model")
@@ -861,16 +865,17 @@ def main(argv=None):
         lines, blocks, parameters, card = run_bench(run_dir, header.resolve(), netlist.resolve(), root, hold_at,
                                         osdi, label)
         if arguments.p1db_sweep:
-            rows = p1db_sweep(run_dir, blocks, parameters, card, osdi, header.resolve(),
+            rows = p1db_sweep(run_dir, blocks, card, osdi, header.resolve(),
                               netlist.resolve(), root, hold_at, label)
-            command = "python3 -m bidiramp.model " + " ".join(shlex.quote(word) for word in argv_used)
-            write_csv(arguments.p1db_sweep, rows, command, commit, arguments.netlist or netlist,
-                      time.monotonic() - started)
+            run["core netlist"] = sweeps.netlist_text(netlist, "core", root)
+            run["runs"] = f"model bench and compression runs, {time.monotonic() - started:.0f} s of wall time"
+            sweeps.write_table(Path(arguments.p1db_sweep), run, list(rows[0]),
+                               [list(row.values()) for row in rows], root)
         if arguments.card:
             Path(arguments.card).parent.mkdir(parents=True, exist_ok=True)
             Path(arguments.card).write_text(card.read_text())
     except (ModelError, trim.TrimError, bench.BenchError, toggle.ToggleDataError,
-            ngspice.SimulationError, hierarchy.HierarchyError, OSError, RuntimeError,
+            ngspice.SimulationError, hierarchy.HierarchyError, sweeps.SweepError, OSError, RuntimeError,
             ValueError, np.linalg.LinAlgError) as problem:
         print(f"model: {problem}", file=sys.stderr)
         return 1

@@ -53,10 +53,11 @@ code = 13
 gain_fwd_db = 9.0802
 gain_rev_db = 9.0777
 error_db = 0.0027
-error_band_db = 0.0034
 error_codes_db = 0.0030
+codes_s21_error_db = 0.2113
+codes_s11_error_db = 0.4521
+codes_s22_error_db = 0.3876
 op1db_dbm = 6.7903
-op1db_transistors_dbm = 6.8246
 iptat_v = 0.5314
 """
 
@@ -73,7 +74,7 @@ def test_model_table_reads_each_corner(tmp_path):
     lines = datasheet.model_lines(model_run(tmp_path), "a run")
     rows = [line for line in lines if line.startswith(datasheet.CORNERS)]
     assert [row.split()[0] for row in rows] == list(datasheet.CORNERS)
-    assert "0.003 dB" in rows[0] and "6.79 dBm" in rows[0] and "6.82 dBm" in rows[0]
+    assert "0.003 dB" in rows[0] and "6.79 dBm" in rows[0] and "0.21, 0.45, 0.39 dB" in rows[0]
     assert "0.531 V" in rows[0]
 
 
