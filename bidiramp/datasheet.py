@@ -104,7 +104,8 @@ def results_table(rows, values, core=None):
             missing.append(row["name"])
             continue
         least, greatest = summary(figures)
-        about = row.get("about", row["name"])
+        # a bare |S11| would be read as an RST substitution
+        about = row.get("about", row["name"]).replace("|", "\\|")
         if row.get("stretch"):
             about += " (stretch)"
         body.append((about, limit_text(row), f"{number(least[1])} ({least[0]})",

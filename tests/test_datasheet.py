@@ -29,6 +29,11 @@ def test_limits_and_sources_are_written():
     assert rows["noise figure at 16 GHz"].rstrip().endswith("extracted")
 
 
+def test_bars_in_a_row_are_escaped_for_rst():
+    rows, _ = table_rows()
+    assert "-6.88 (slow)" in rows[r"highest \|S11\| from 8 to 24 GHz"]
+
+
 def test_a_row_without_figures_is_listed():
     _, missing = table_rows()
     assert missing == ["output_p1db"]

@@ -20,3 +20,10 @@ min = -2.0
 unit = "dBm"
 about = "output P1dB (model)"
 stretch = true
+
+[[spec]]
+name = "band_s11_fwd"
+figure = "sparam.s11_max_fwd_db"
+max = -6.0
+unit = "dB"
+about = "highest |S11| from 8 to 24 GHz"
