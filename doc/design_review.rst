@@ -333,9 +333,13 @@ and the README.
        equals the transistors', and only the transfer term scales with code, so away from
        16 GHz at code 0 the model misses by several dB.
      - medium
-     - Open. The bias redesign leaves the model as it was; per-code bandwidth stands in
-       signoff/pending.
-     - None yet.
+     - The two-ports are fitted at codes 0, 5, 10 and 15 with common poles and taken between
+       them in straight lines, so port match, isolation and bandwidth follow the code, and
+       the compression limit comes from a run at each of those codes. Three project rows
+       compare model and transistors from 8 to 24 GHz at codes 3 and 12, which the fit never
+       sees. Before the sign-off run, ``python3 -m bidiramp.model`` gave at most 0.084 dB
+       in S21 and 0.134 dB in S11 and S22 over tt, slow and fast.
+     - Project rows model_codes, model_codes_s11 and model_codes_s22.
    * - 15
      - K at the crossing of fast transistors with slow passives fell to 0.928 at code 15, and
        a centred code raises the gain at code 15 at every corner.
@@ -456,3 +460,56 @@ near 25 ns, which works against the thermal creep; the smallest gain step is 0.1
 slow, 85 C and 1.425 V and 0.164 dB over the slow samples; the noise figure is 5.44 dB at
 fast, of which the base stop costs 0.54 dB; the supply draws 7.56 mA at tt and code 15
 (11.3 mW).
+
+Review of the ratio-set bias
+----------------------------
+
+The redesigned bias was reviewed again with an operating-point sweep over the codes on the
+extracted core at tt, slow, fast and two crossings. Findings 17 and 18 are the trim law's and
+are open. Finding 19 was worked on with the model and sign-off time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - The reference arrays carry a fixed current, so they copy the stage's density only at
+       code 0, and each LSB's drive is partly spent in emitter resistance, base current and
+       self-heating that the reference does not copy. The stage current spans 66 % of the
+       ideal exponent at slow and 80 % at fast.
+     - high
+     - Open. A trim law set by device ratios, with a reference that copies the stage at every
+       code.
+     - trim_span_mismatch and crossed_corners in signoff/pending.
+   * - 18
+     - No retune of the present law meets both trim rows at the crossings (step 0.534 dB with
+       fast transistors and slow passives, span 3.856 dB with slow transistors and fast
+       passives).
+     - high
+     - Open, as finding 17.
+     - ``make crossed``; crossed_corners in signoff/pending.
+   * - 19
+     - The sign-off took 153 core-minutes and 23 minutes of wall time on 8 cores, about 60 full
+       trim searches among them, and the slow operating point at 27 C and 1.5 V took about
+       five times a cold or hot one.
+     - medium
+     - The benches that need only the trimmed code find it with a short search that picks the
+       same code as the full table. The trim deck's gmin of 0.1 pS lets every forward point at
+       slow finish dynamic gmin stepping (design failure notes, forward operating point at the
+       slow corner). The swing runs at 3 ps, and the code-bus fault is caught by the DAC row.
+       The model's compression runs stop past the 1 dB point.
+     - The clean-clone CI run's own user time, printed by ``.ci/run``; tests of the short
+       search against the full tables in tests/cases/trim/.
+   * - V
+     - In the forward state NORM, the inner node of the IDLE NOR gate's pfet stack in bda_bias,
+       is held only by about 48 fA of leakage, as in any NOR stack. The circuit works, but the
+       operating point at slow could not finish dynamic gmin stepping.
+     - low, simulation only
+     - The trim deck's gmin (finding 19). The other benches keep the default and fall back to
+       true gmin stepping at slow, which costs time and not accuracy.
+     - Every sign-off run at slow.

@@ -319,3 +319,212 @@ fingers) were drawn with still longer fingers, which brought the extracted core 
 Run side by side on the same machine, a trim search at tt took 98 s of CPU against 156 s for
 the 318-MOS core, and the power bench 80 s against 126 s, with the same trimmed code and the
 gains within 0.04 dB.
+
+Forward operating point at the slow corner
+------------------------------------------
+
+At ss and wcs, 27 C and 1.5 V every forward point of a trim search failed dynamic gmin
+stepping and fell back to true gmin or source stepping, so a slow search took 164 s of CPU
+against 97 s at tt, and slow sample 7 took 233 s. The reverse points converged at once. An
+operating-point dump of both directions at code 1 shows one node that differs between them
+besides the mirrored control and stage nodes: NORM, the node between the two series pfets of
+the IDLE NOR gate in bda_bias (MNA and MNB). In forward, MNA is off and MNB has its source
+on NORM and its drain on the low IDLE, so NORM is held only by about 48 fA of leakage and
+settles near 0.48 V, as the inner node of any NOR stack does. Dynamic gmin stepping ends at
+the default gmin of 1 pS, where that node sits near 48 mV, and the last Newton solve without
+the shunt cannot move it by 0.43 V. A 1 Tohm resistor on NORM (a diagnostic, not kept) let
+dynamic gmin complete in 191 iterations.
+
+Guesses do not fix it, because a nodeset acts only in the first gmin step. A nodeset of every
+node from the converged forward solution still failed, and without noopiter the direct
+Newton solve ran into NaN. Fix: the trim deck sets ``gmin=1e-13``, a tenth of the default,
+so the stepping ends where NORM is within a few millivolts of its solution. Every point then
+takes dynamic gmin. The trim, hold and DAC sweeps and the model's block deck share that
+deck. The other benches keep the default and still fall back at slow, which costs time and
+not accuracy.
+
+Full searches, ``python3 -m bidiramp.trim trim`` on the extracted core, run side by side on a
+loaded machine, so the CPU times vary by about 10 %:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - default gmin, CPU
+     - gmin 1e-13, CPU
+     - largest gain difference
+   * - slow
+     - 164 s
+     - 64 s
+     - 0.00037 dB (forward code 1, which had converged through source stepping)
+   * - slow, sample 7
+     - 233 s
+     - 58 s
+     - 0.00027 dB
+   * - tt
+     - 97 s
+     - 90 s
+     - 0.00001 dB
+   * - fast
+     - 111 s
+     - 101 s
+     - 0.00001 dB
+
+Other attempts at slow, each a full search: a nodeset on NORM alone (81 s, every forward
+point still through true gmin), ``gminsteps=10`` (137 s, source stepping for 31 of 32 points),
+source stepping alone (114 s), ``itl1=400`` (185 s, no change), and the interlock nodesets
+removed (323 s, every forward point through source stepping).
+
+Trim code found without the full table
+--------------------------------------
+
+Every bench that needed the trimmed code ran the full search of 32 points first, so one
+sign-off ran about 60 full searches. The hold, S-parameter, noise and toggle benches and the
+model's block deck now find the code with a short search. A bisection on the mean of the
+two directions finds where it crosses 9 dB, and neighbours are added only while one of them
+could still beat the best code so far, since the worse direction's miss is never less than
+the mean's. It picks the same code as the full table whenever the mean gain rises with the
+code, and fails when a run's gain does not rise over the codes it ran. A short search runs 4
+to 6 codes (8 to 12 points). A hold run at slow took 36 s of CPU against about 150 s for the
+full search and hold before. The trim bench keeps the full table, because the step and span
+need every code.
+
+Model fitted at four codes
+--------------------------
+
+The model's two-ports are now fitted at codes 0, 5, 10 and 15 with common poles and taken
+between them in straight lines. With the five second-order sections of the one-code fit, the
+fit over all four codes missed the transistors' gain by up to 0.33 dB at the fitted codes
+(tt, ``python3 -m bidiramp.model --corner tt``), and several port terms came out with a
+negative capacitance (a negative s term in yaa or ybb). In the Verilog-A model's transient
+that negative capacitance made the port voltages grow by orders of magnitude each time step,
+and ngspice stopped with "timestep too small" at 29 ps. Fix: seven sections, which took the
+gain error at the fitted codes to 0.019 dB (six gave 0.10 dB, eight 0.024 dB), and a port
+term whose s term would come out negative is fitted without it. The section count was chosen
+on the fitted codes' error. The errors at the check codes 3 and 12 at tt were computed in the
+same pass, so tt is not a held-out result for that choice (0.61, 0.13, 0.064 and 0.052 dB
+largest error for five to eight sections), while slow and fast were first run afterwards.
+
+Compression runs of the model
+-----------------------------
+
+A compression run at one code, with the tone stepped from -20 to +12 dBm available, took
+214 s of CPU at tt on an otherwise quiet machine and about 6 minutes with ten runs sharing
+eight cores, and the model needs one at each fitted code. Past the 1 dB point the stage clips
+and ngspice's steps shrink to a quarter of a picosecond: in that run 11,362 of 16,209 time
+points fell in the last 3.5 ns. Attempts:
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - result at tt, code 10, forward
+   * - steps of 0.25 ns instead of 0.5 ns
+     - 117 s, but every step read about 0.13 dB low, and the output P1dB came out 6.41 dBm
+       against 6.60 dBm, because the bias has not settled after a step
+   * - KLU instead of Sparse 1.3
+     - no faster: 179 s of CPU to reach 7.85 ns, where Sparse had taken about 156 s to 7.5 ns
+   * - a 4 ps largest step
+     - no faster over the first 2.2 ns (stopped there), because below the 1 dB point the error
+       control already holds the step near 1.5 to 1.9 ps
+   * - runs of steps each from 0 dBm up, only while short of the 1 dB point
+     - each run costs an operating point and a 1 ns reference, and still runs past the point
+   * - one run stopped after each step (``stop when`` and ``resume``), and resumed only while
+       the output's RMS over the step's last four periods stays within 1 dB of the first step's
+     - kept: 135 s, output P1dB 6.596 dBm against 6.597 dBm for the full run
+
+Only the forward direction is run in compression, at each fitted code, and both directions'
+limits are set to its output P1dB. The nominal core draws its two stages a half-turn of each
+other, and its two directions' gains differ by 0.015 dB at tt. The wideband sweeps of the
+fitted and check codes moved into the block deck, where each code already has its operating
+point, so that they cost no run of their own.
+
+Transient lengths of the toggle and swing benches
+-------------------------------------------------
+
+Each transient was cut to what its figures need, and every figure was compared with the
+settings before, at tt (code 10 for the toggle, code 15 for the swing) and then at slow and
+fast, with ``python3 -m bidiramp.bench`` on the extracted core.
+
+The toggle bench keeps its 72 ns and its 2 ps step. In the driven windows the step is already
+set by the error control (1.73 ps median), and the gain is still rising at the end of each
+20 ns window as the new stage heats (0.004 to 0.009 dB/ns), so the window's length is set by
+the final gain and not by the settling (4.7 to 6.8 ns). The 15 ns quiet windows read a port
+that is still drifting after the edge, and a shorter window reads more of that drift:
+
+.. list-table::
+   :header-rows: 1
+
+   * - toggle setting
+     - gain_fwd_db, gain_rev_db
+     - ring_mv
+     - CPU at tt
+   * - 2 ps, 20 ns driven, 15 ns quiet (kept)
+     - 8.718, 8.796
+     - 0.0101 (slow 0.0098, fast 0.0112)
+     - 599 s
+   * - 3 ps largest step
+     - 8.719, 8.798
+     - 0.0101
+     - 583 s
+   * - 19 ns driven, 14 ns quiet
+     - 8.716, 8.792
+     - 0.0110
+     - 561 s
+   * - quiet windows of 13 ns and 12 ns, read from the kept run's waveforms
+     -
+     - 0.0120 and 0.093 at tt, 0.182 and 1.044 at slow
+     -
+
+The swing bench keeps its two 14 ns runs and its 10 to 14 ns window, in which the active
+stage is still heating (veb_idle_v falls by about 1.3 mV/ns). Its step goes from 2 ps to 3 ps.
+On the way a reading error was found in idle_ua: the idle emitter inductor carries about
+0.9 mA at 16 GHz, and ``meas avg`` started at the first time point inside the window rather
+than at 10 ns, so a part-step of RF current biased the average by up to 0.07 uA at 2 ps and
+0.1 uA at 3 ps. A flat corner of the EN source at 10 ns now puts a time point on the window's
+start. With it, the figures at 2 ps and 3 ps steps agree within 1 mV and 0.004 uA:
+
+.. list-table::
+   :header-rows: 1
+
+   * - swing, tt
+     - idle_ua
+     - vce_peak_v
+     - veb_idle_v
+     - vbe_idle_peak_v
+     - port_peak_v
+     - CPU
+   * - 2 ps, before
+     - 0.0304
+     - 1.6911
+     - 0.2932
+     - 0.2586
+     - 0.3089
+     - 210 to 236 s
+   * - 2 ps with the time point at 10 ns
+     - 0.0447
+     - 1.6910
+     - 0.2932
+     - 0.2586
+     - 0.3089
+     - 218 s
+   * - 3 ps with the time point (kept)
+     - 0.0418
+     - 1.6910
+     - 0.2926
+     - 0.2586
+     - 0.3085
+     - 149 to 180 s
+   * - 4 ps with the time point
+     - 0.0414
+     - 1.6909
+     - 0.2912
+     - 0.2586
+     - 0.3077
+     - 131 to 138 s
+
+At slow the kept setting moves vce_peak_v from 1.5949 to 1.5951 V, and at fast every voltage
+by 0.9 mV or less. The 4 ps step read veb_idle_v 2.1 mV low at fast and 1.5 mV low at slow,
+so it was not kept. idle_ua now reads 0.042, 0.027 and 0.046 uA at tt, slow and fast, against
+0.030, 0.025 and 0.037 uA with the old window start. Those times were taken on a loaded
+machine, where the same deck varied by about 10 %.
