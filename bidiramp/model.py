@@ -707,7 +707,7 @@ def model_run(run_dir, card, osdi, code, hold_at, root):
     sweeps, curves = {}, {}
     for direction in DIRECTIONS:
         for wide in wide_codes(code):
-            sweeps[(direction, wide)] = read_sparameters(folder / f"wide_{direction}_{wide}.txt")
+            sweeps[(direction, wide)] = read_sparameters(folder / wide_file(direction, wide))
         curves[direction] = read_output(folder / f"compress_{direction}.txt", direction, MODEL_LEVELS_DBM)
     return gains, sweeps, curves
 

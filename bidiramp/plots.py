@@ -99,8 +99,8 @@ def model_plot(run_dir, output):
     fitted, unfitted = model.FIT_CODES[2], model.CHECK_CODES[1]
     figure, axes = plt.subplots(1, 2, figsize=(9, 3.4), sharey=True)
     for axis, code, title in ((axes[0], fitted, "fitted"), (axes[1], unfitted, "not fitted")):
-        frequency, transistors = model.read_sparameters(model.port_folder(run_dir, trim.FORWARD, code) / "wide.txt")
-        _, modelled = model.read_sparameters(run_dir / "model" / f"wide_{trim.FORWARD}_{code}.txt")
+        frequency, transistors = model.read_sparameters(run_dir / model.wide_file(trim.FORWARD, code))
+        _, modelled = model.read_sparameters(run_dir / "model" / model.wide_file(trim.FORWARD, code))
         for (row, column), label, colour in (((1, 0), "S21", "C0"), ((0, 0), "S11", "C1"), ((1, 1), "S22", "C2")):
             axis.plot(frequency / 1e9, model.db(transistors[:, row, column]), color=colour, label=f"{label} transistors")
             axis.plot(frequency / 1e9, model.db(modelled[:, row, column]), color=colour, linestyle="--",

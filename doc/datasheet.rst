@@ -197,10 +197,9 @@ Verilog-A model
 simulations such as four macros cascaded with attenuators and phase shifters. ``make model``
 compiles it with OpenVAF into ``build/model/bidiramp.osdi``. Each corner has a fitted card in
 ``model/cards/`` (``bidiramp_tt.spice``, ``bidiramp_slow.spice``, ``bidiramp_fast.spice``),
-made by ``make sweeps`` at that corner's own supply and temperature. The cards in the
-repository were made on the bias before its redesign and have not been made again, so their
-code table is that design's. Sign-off fits the model afresh at every corner. A card is used in
-ngspice as follows::
+written by the model bench, ``python3 -m bidiramp.model --corner CORNER``, on the present core
+at that corner's own supply and temperature. Sign-off fits the model afresh at every corner. A
+card is used in ngspice as follows::
 
     .control
     pre_osdi build/model/bidiramp.osdi
@@ -208,25 +207,35 @@ ngspice as follows::
     .include model/cards/bidiramp_tt.spice
     N1 RFA RFB VDD VSS DIR EN CODE3 CODE2 CODE1 CODE0 IPTAT bidiramp_fit
 
-For each direction the model is the two-port of the macro at the trimmed code, fitted from 0.5
-to 60 GHz by vector fitting with ten common poles, which it realises as five second-order
-sections driven by each port voltage. Only the transfer term changes with code: a scale for each
-code sets its gain at 16 GHz to the transistors', so the port match and the isolation stay those
-of the trimmed code. The transfer current passes a tanh limiter, whose limit is set so that the
-model's output P1dB at 16 GHz equals the transistors'. DIR and EN blend the two directions and
-switch the transfer term through smooth steps of 50 mV, and CODE[3:0] are read as smooth bits,
-so the gain between codes follows the four bits multilinearly. The supply current is a straight
-line in code for each direction, with its idle value when EN is low, and IPTAT is a resistor to
-VDD that gives the pin's voltage at the reference current.
+For each direction the model holds the macro's two-port at codes 0, 5, 10 and 15, each fitted
+from 0.5 to 60 GHz by vector fitting with fourteen poles common to every code and term, which
+it realises as seven second-order sections driven by each port voltage. Between those codes it
+takes the two-ports in straight lines, so port match, isolation and bandwidth change with the
+code as the transistors' do. A transfer scale for each code then sets its gain at 16 GHz to
+the transistors'. The scale is solved on the transistors' own two-ports taken between the
+fitted codes in the same way, so it stays within about 0.1 % of 1 and the fit's error at
+16 GHz stays in the comparison. The transfer current passes a tanh limiter, whose limit at
+each fitted code is set so that the model's output P1dB at 16 GHz equals the transistors' at
+that code, and is taken between the fitted codes in straight lines too. DIR and EN blend the
+two directions and switch the transfer term through smooth steps of 50 mV, and CODE[3:0] are
+read as smooth bits. The supply current is a straight line in code for each direction, with
+its idle value when EN is low, and IPTAT is a resistor to VDD that gives the pin's voltage at
+the reference current. ``model/bidiramp.va`` is written by ``python3 -m bidiramp.va``, which
+also holds the same equations in Python for the fit.
 
-The model has no noise, no thermal or bias transient after a direction change (it switches in
-the time of its control edges), and only one compression law: at the slow corner the transistors
-lose about 1 dB softly and then hold their gain until a hard limit, which the single tanh does
-not follow beyond its P1dB. Sign-off fits the limit at the trimmed code alone. ``make sweeps``
-fits its slope over codes 0, the trimmed code and 15, and checks code 7, which the fit never
-saw: the model's output P1dB there is 0.27 dB low at tt and 0.23 dB low at fast, and 2.16 dB
-low at slow, where the transistors' P1dB is far from a straight line in code
-(``doc/sweeps.rst``).
+Sign-off compares the model with the transistors at codes 3 and 12, which the fit never sees,
+from 8 to 24 GHz in both directions (rows model_codes, model_codes_s11 and model_codes_s22).
+
+The model has no noise and no thermal or bias transient after a direction change (it switches
+in the time of its control edges). Its compression comes from the forward direction alone,
+since the two stages are drawn alike, and it has one compression law: at the slow corner the
+transistors lose about 1 dB softly and then hold their gain until a hard limit, which the
+single tanh does not follow beyond its P1dB.
+
+.. image:: model_tt.png
+
+Model (dashed) against the extracted transistors at the typical corner, forward, at code 10,
+which the fit uses, and at code 12, which it does not, from ``make plots``.
 
 Sweeps
 ------
@@ -234,8 +243,41 @@ Sweeps
 ``make sweeps`` records what is too long for CI: the gain of every code over the supply and
 temperature grid, the S-parameters from 1 to 60 GHz at codes 0, the trimmed code and 15, and the
 output P1dB of every code from the model. Its results and failures are in ``doc/sweeps/`` with
-their summary in ``doc/sweeps.rst``. Those results were made on the bias before its redesign and
-have not been run again on the present core.
+their summary in ``doc/sweeps.rst``. Those results, the output P1dB from the earlier model fitted
+at one code among them, were made on the bias before its redesign and have not been run again on
+the present core.
+
+Make targets
+------------
+
+Besides ``make bench`` and ``make check`` in the README, the Makefile has these targets. They
+run on the extracted core, as sign-off does, unless ``CORE=schematic`` is given.
+
+==========================  ===================================================================
+target                      what it does
+==========================  ===================================================================
+``make netlist``            leaf netlists from xschem
+``make layout``             the core drawn by ``layout/bda_core.tcl`` into
+                            ``build/layout/bda_core.gds``; ``signoff run signoff/core.toml``
+                            then checks it alone (DRC, LVS, extraction, supply power)
+``make trim CORNER=slow``   the trim picker's short search, its code held at the corner's
+``SEED=3``                  own supply and temperature
+``make model``              ``model/bidiramp.va`` compiled by OpenVAF into
+                            ``build/model/bidiramp.osdi``
+``make crossed``            the control, trim, hold, DAC sweep, S-parameter, stability, power
+                            and swing benches at each crossed corner of
+                            ``bidiramp/corners.py``, three runs at a time, into
+                            ``build/crossed/crossed_corners.md`` (kept in
+                            ``doc/crossed_corners.md``)
+``make sweeps``             the gain of every code over supply and temperature, the
+                            S-parameters to 60 GHz, the model's card of each corner in
+                            ``model/cards/`` and the output P1dB of every code, into
+                            ``doc/sweeps/`` and ``doc/sweeps.rst``; a failed point stays
+                            there with its reason and makes the target fail
+``make plots``              the plots of this page, from typical-corner runs
+``make datasheet``          the generated tables of this page from a sign-off run
+                            (``LABEL='commit abc1234, 2026-12-20'``, ``SIGNOFF_RUN``)
+==========================  ===================================================================
 
 Main curves
 -----------

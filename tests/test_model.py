@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -266,6 +267,16 @@ def test_two_port_mixes_the_fitted_codes(direction):
     scaled = va.fitted_two_port(parameters, direction, 7)
     assert scaled[load, source] == pytest.approx(1.07 * plain[load, source])
     assert scaled[source, load] == pytest.approx(plain[source, load])
+
+
+@pytest.mark.parametrize("corner", ["tt", "slow", "fast"])
+def test_committed_cards_name_only_model_parameters(corner):
+    text = (Path(__file__).parents[1] / "model" / "bidiramp.va").read_text()
+    declared = set(re.findall(r"(\w+) = [-0-9.e]+", text))
+    card = (Path(__file__).parents[1] / "model" / "cards" / f"bidiramp_{corner}.spice").read_text()
+    names = [line[2:].split("=")[0] for line in card.splitlines() if line.startswith("+ ")]
+    assert len(names) > 500
+    assert sorted(set(names) - declared) == []
 
 
 def test_generated_verilog_a_is_committed():
