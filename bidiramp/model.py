@@ -26,9 +26,10 @@ DIRECTIONS = (trim.FORWARD, trim.REVERSE)
 FIT_CODES = va.FIT_CODES
 CHECK_CODES = (3, 12)
 
-# A compression run costs about 200 s of CPU on the extracted core, so only the forward
-# direction is run at each fitted code. The nominal core draws its two stages as a half-turn
-# of each other, and both directions' limits are set to the forward output P1dB.
+# A compression run costs 2 to 6 minutes of CPU on the extracted core, so only the forward
+# direction is run, at each fitted code and at the trimmed code. The nominal core draws its
+# two stages as a half-turn of each other, and both directions' limits are set to the forward
+# output P1dB.
 COMPRESSED = trim.FORWARD
 
 # wideband sweep of each fitted code, and the fit
@@ -430,19 +431,14 @@ def fit_parameters(blocks):
     if len(denominators) != SECTIONS:
         raise ModelError(f"the fit gave {len(denominators)} sections, the model has {SECTIONS}")
 
-    parameters = {"w0": W0}
-    for slot, code in enumerate(FIT_CODES):
-        parameters[f"fit_{slot}"] = code
+    parameters = {"w0": W0, **{f"fit_{slot}": code for slot, code in enumerate(FIT_CODES)}}
     for index, (a0, a1) in enumerate(denominators, start=1):
-        parameters[f"a0_{index}"] = a0
-        parameters[f"a1_{index}"] = a1
+        parameters.update({f"a0_{index}": a0, f"a1_{index}": a1})
     order = coefficients.shape[1] - 2
     for name, c, numerator in zip(keys, coefficients, numerators):
-        parameters[f"{name}_d"] = c[order]
-        parameters[f"{name}_e"] = c[order + 1]
+        parameters.update({f"{name}_d": c[order], f"{name}_e": c[order + 1]})
         for index, (b0, b1) in enumerate(numerator, start=1):
-            parameters[f"{name}_b0_{index}"] = b0
-            parameters[f"{name}_b1_{index}"] = b1
+            parameters.update({f"{name}_b0_{index}": b0, f"{name}_b1_{index}": b1})
 
     # Transfer scale of every code for its gain at 16 GHz, solved on the transistors' own
     # two-ports interpolated to the code, so that the fit's error at 16 GHz stays in the
@@ -455,24 +451,25 @@ def fit_parameters(blocks):
                 interpolated(fitted, code), direction, blocks.gain[(direction, code)])
 
     # supply current, a straight line through codes 0 and 15
-    last = CODES[-1]
     for direction in DIRECTIONS:
-        suffix = SUFFIX[direction]
-        low = blocks.currents[f"idd_{direction}_code0"]
-        high = blocks.currents[f"idd_{direction}_code{last}"]
-        parameters[f"idd_{suffix}_0"] = low
-        parameters[f"idd_{suffix}_1"] = (high - low) / last
+        low, high = (blocks.currents[f"idd_{direction}_code{code}"] for code in (CODES[0], CODES[-1]))
+        parameters.update({f"idd_{SUFFIX[direction]}_0": low, f"idd_{SUFFIX[direction]}_1": (high - low) / CODES[-1]})
     parameters["idd_idle"] = blocks.currents["idd_idle"]
     vdd, pin_voltage, pin_current = (blocks.currents[name] for name in ("vdd", "v_iptat", "i_iptat"))
     if not pin_current > 0 or not vdd > pin_voltage:
         raise ModelError(f"reference pin at {pin_voltage:g} V with {pin_current:g} A cannot be a resistor to VDD")
     parameters["r_iptat"] = (vdd - pin_voltage) / pin_current
 
-    # transfer current limit of each fitted code from its own output P1dB
+    # transfer current limit of each fitted code and of the trimmed code from its own output P1dB
+    parameters["below_t"], parameters["above_t"] = va.trim_knot(blocks.code)
+    parameters["code_t"] = blocks.code
     for direction in DIRECTIONS:
-        for slot, code in enumerate(FIT_CODES):
-            parameters[f"isat_{SUFFIX[direction]}{slot}"] = limit_for_p1db(
-                fitted_two_port(parameters, direction, code), direction, blocks.p1db[(COMPRESSED, code)])
+        suffix = SUFFIX[direction]
+        limits = {code: limit_for_p1db(fitted_two_port(parameters, direction, code), direction,
+                                       blocks.p1db[(COMPRESSED, code)]) for code in compression_codes(blocks.code)}
+        fitted = [limits[code] for code in FIT_CODES]
+        parameters.update({f"isat_{suffix}{slot}": limit for slot, limit in enumerate(fitted)})
+        parameters[f"isat_ratio_{suffix}"] = limits[blocks.code] / interpolated(fitted, blocks.code)
 
     # fit quality on the transistors' own sweeps of the fitted codes
     quality = {}
@@ -606,8 +603,8 @@ def read_output(path, direction, levels=LEVELS_DBM):
 
 # runs
 
-def compressed(direction, code):
-    return direction == COMPRESSED and code in FIT_CODES
+def compression_codes(trimmed):
+    return sorted({*FIT_CODES, trimmed})
 
 
 def wide_file(direction, code):
@@ -646,7 +643,8 @@ def simulate_blocks(run_dir, header, netlist, root, hold_at):
                                    control=blocks_control(BLOCKS_TABLE, hold_at),
                                    title="bidiramp model blocks: trimmed code and every code both ways"))
     ngspice.run(deck, run_dir)
-    compression_runs(run_dir, [(COMPRESSED, code) for code in FIT_CODES], header, netlist, root)
+    trimmed = read_tables(run_dir)[0].code
+    compression_runs(run_dir, [(COMPRESSED, code) for code in compression_codes(trimmed)], header, netlist, root)
     return read_blocks(run_dir)
 
 
@@ -662,14 +660,9 @@ def compression_runs(run_dir, runs, header, netlist, root):
 def read_tables(run_dir):
     """The trimmed code's search and the gain of every code at the run's condition."""
     tables = trim.read_points(Path(run_dir) / BLOCKS_TABLE, ("trim", "corner"))
-    if tables["corner"]:
-        search = trim.replay_search(tables["trim"])
-        corner_table = tables["corner"]
-    else:
-        trim.check_complete(tables["trim"])
-        search = trim.summarize(tables["trim"])
-        corner_table = tables["trim"]
+    corner_table = tables["corner"] or tables["trim"]
     trim.check_complete(corner_table)
+    search = trim.replay_search(tables["trim"]) if tables["corner"] else trim.summarize(tables["trim"])
     return search, corner_table
 
 
@@ -687,23 +680,28 @@ def read_blocks(run_dir):
                 frequency = sweep
             elif not np.array_equal(sweep, frequency):
                 raise ModelError("the wideband sweeps are at different frequencies")
-            if compressed(direction, code):
-                curves[(direction, code)], p1db[(direction, code)] = read_compression(
-                    port_folder(run_dir, direction, code), direction)
+    for code in compression_codes(search.code):
+        curves[(COMPRESSED, code)], p1db[(COMPRESSED, code)] = read_compression(
+            port_folder(run_dir, COMPRESSED, code), COMPRESSED)
     return Blocks(search.code, search, corner_table, currents, frequency, sparameters, curves, p1db)
+
+
+def model_deck_run(folder, template, card, osdi, code, hold_at, root):
+    """One deck of the Verilog-A model in its own folder, and the gain of every code it echoed."""
+    folder.mkdir(parents=True, exist_ok=True)
+    for old in folder.glob("*.txt"):
+        old.unlink()
+    deck = folder / Path(template).name
+    deck.write_text(model_deck(Path(root) / template, card, osdi, code, hold_at, root))
+    ngspice.run(deck, folder)
+    return trim.read_points(folder / "codes.txt", ("model",))["model"]
 
 
 def model_run(run_dir, card, osdi, code, hold_at, root):
     """The model's gain of every code, its sweeps at the trimmed, check and fitted codes, and
     its compression at the trimmed code."""
     folder = Path(run_dir) / "model"
-    folder.mkdir(parents=True, exist_ok=True)
-    for old in folder.glob("*.txt"):
-        old.unlink()
-    deck = folder / "model_va.cir"
-    deck.write_text(model_deck(Path(root) / VA_DECK, card, osdi, code, hold_at, root))
-    ngspice.run(deck, folder)
-    gains = trim.read_points(folder / "codes.txt", ("model",))["model"]
+    gains = model_deck_run(folder, VA_DECK, card, osdi, code, hold_at, root)
     sweeps, curves = {}, {}
     for direction in DIRECTIONS:
         for wide in wide_codes(code):
@@ -767,18 +765,17 @@ def run_bench(run_dir, header, netlist, root, hold_at, osdi, label):
     blocks = simulate_blocks(run_dir, header, netlist, root, hold_at)
     parameters, quality = fit_parameters(blocks)
     card = Path(run_dir) / "bidiramp_fit.spice"
+    fitted = f"at codes {', '.join(map(str, FIT_CODES))}"
     card.write_text(card_text(parameters, f"bidiramp model, corner {label} at {hold_at[0]:g} V and "
-                                          f"{hold_at[1]:g} C, two-ports fitted at codes "
-                                          f"{', '.join(map(str, FIT_CODES))} by bidiramp.model"))
+                                          f"{hold_at[1]:g} C, two-ports fitted {fitted} by bidiramp.model"))
     model_results = model_run(run_dir, card, osdi.resolve(), blocks.code, hold_at, root)
     figures = compare(blocks, model_results)
     figures.update(quality)
     figures["iptat_v"] = blocks.currents["v_iptat"]
 
     lines = blocks.search.table_lines()
-    lines.append(f"trimmed code {blocks.code}, model fitted at {hold_at[0]:g} V and {hold_at[1]:g} C "
-                 f"at codes {', '.join(map(str, FIT_CODES))}, checked at codes "
-                 f"{', '.join(map(str, CHECK_CODES))}")
+    lines.append(f"trimmed code {blocks.code}, model fitted at {hold_at[0]:g} V and {hold_at[1]:g} C {fitted}, "
+                 f"checked at codes {', '.join(map(str, CHECK_CODES))}")
     for (direction, code), curve in blocks.curves.items():
         steps = ", ".join(f"{level:g}:{output:.2f}" for level, output in curve)
         lines.append(f"compression {direction} code {code}, P1dB {blocks.p1db[(direction, code)]:.2f} dBm, "
@@ -794,20 +791,14 @@ def p1db_sweep(run_dir, blocks, card, osdi, header, netlist, root, hold_at, labe
     codes in both directions, each run here in compression that the bench did not run. Returns
     CSV rows."""
     runs = [(direction, code) for code in (*FIT_CODES, *CHECK_CODES) for direction in DIRECTIONS
-            if not compressed(direction, code)]
+            if not (direction == COMPRESSED and code in compression_codes(blocks.code))]
     compression_runs(run_dir, runs, header, netlist, root)
     transistors = dict(blocks.p1db)
     for direction, code in runs:
         transistors[(direction, code)] = read_compression(port_folder(run_dir, direction, code), direction)[1]
 
     folder = Path(run_dir) / "model_codes"
-    folder.mkdir(parents=True, exist_ok=True)
-    for old in folder.glob("*.txt"):
-        old.unlink()
-    deck = folder / "model_va_codes.cir"
-    deck.write_text(model_deck(Path(root) / VA_CODES_DECK, card, osdi, blocks.code, hold_at, root))
-    ngspice.run(deck, folder)
-    gains = trim.read_points(folder / "codes.txt", ("model",))["model"]
+    gains = model_deck_run(folder, VA_CODES_DECK, card, osdi, blocks.code, hold_at, root)
 
     rows = []
     for direction in DIRECTIONS:

@@ -64,6 +64,24 @@ def fitted_two_port(parameters, direction, code, frequency=trim.FREQUENCY, scale
     return admittance
 
 
+def trim_knot(code):
+    """Fitted codes on either side of the trimmed code, or its neighbours where it is one."""
+    if code in FIT_CODES:
+        return code - 1, code + 1
+    return max(knot for knot in FIT_CODES if knot < code), min(knot for knot in FIT_CODES if knot > code)
+
+
+def transfer_limit(parameters, direction, code):
+    """Transfer current limit at a code: straight lines between the fitted codes, raised or
+    lowered towards the trimmed code's own limit between its neighbouring fitted codes."""
+    suffix = SUFFIX[direction]
+    fitted = [parameters[f"fit_{slot}"] for slot in range(SLOTS)]
+    limit = interpolated([parameters[f"isat_{suffix}{slot}"] for slot in range(SLOTS)], code, fitted)
+    below, trimmed, above = (parameters[name] for name in ("below_t", "code_t", "above_t"))
+    share = min(max(min((code - below) / (trimmed - below), (above - code) / (above - trimmed)), 0.0), 1.0)
+    return max(limit * (1 + (parameters[f"isat_ratio_{suffix}"] - 1) * share), 1e-6)
+
+
 # the Verilog-A text
 
 HEADER = """\
@@ -171,17 +189,20 @@ def text():
     for direction in DIRECTIONS:
         out += wrap("  parameter real", [f"scale_{direction}_{code} = 1" for code in CODES], "    ")
     out.append("")
-    out.append("  // transfer current limit at each fitted code")
+    out.append("  // transfer current limit at each fitted code, and its ratio at the trimmed code code_t to")
+    out.append("  // the straight line between the fitted codes below_t and above_t on either side")
     for direction in DIRECTIONS:
         out += wrap("  parameter real", [f"isat_{direction}{slot} = 0.01 from (0:inf)" for slot in range(SLOTS)],
                     "    ")
+    out.append("  parameter real code_t = 10, below_t = 9, above_t = 11;")
+    out.append("  parameter real isat_ratio_f = 1 from (0:inf), isat_ratio_r = 1 from (0:inf);")
     out.append("")
     out.append("  // supply current i0 + i1 code when enabled, and when idle; the reference pin as a resistor to VDD")
     out.append("  parameter real idd_f_0 = 0, idd_f_1 = 0, idd_r_0 = 0, idd_r_1 = 0, idd_idle = 0;")
     out.append("  parameter real r_iptat = 1e4 from (0:inf);")
     out.append("")
     out.append("  real vdd, fwd, on, b3, b2, b1, b0, code, va, vb, dva, dvb;")
-    out.append("  real w_0, w_1, w_2, w_3;")
+    out.append("  real w_0, w_1, w_2, w_3, w_t;")
     out.append("  real yaa_f, yab_f, yba_f, ybb_f, yaa_r, yab_r, yba_r, ybb_r;")
     out.append("  real scale_f, scale_r, limit_f, limit_r, transfer_f, transfer_r;")
     out.append(FUNCTIONS)
@@ -205,6 +226,7 @@ def text():
             "    w_1 = min(share(code - fit_0, fit_1 - fit_0), share(fit_2 - code, fit_2 - fit_1));",
             "    w_2 = min(share(code - fit_1, fit_2 - fit_1), share(fit_3 - code, fit_3 - fit_2));",
             "    w_3 = share(code - fit_2, fit_3 - fit_2);",
+            "    w_t = min(share(code - below_t, code_t - below_t), share(above_t - code, above_t - code_t));",
             ""]
     for port in ("a", "b"):
         out.append(f"    // sections driven by port {port.upper()}")
@@ -224,9 +246,10 @@ def text():
         "                      " + ", ".join(f"scale_r_{code}" for code in range(6, 12)) + ",",
         "                      " + ", ".join(f"scale_r_{code}" for code in range(12, 16)) + ");",
         "",
-        "    // saturating transfer, the limit taken between the fitted codes as the two-ports are",
-        "    limit_f = max(w_0*isat_f0 + w_1*isat_f1 + w_2*isat_f2 + w_3*isat_f3, 1e-6);",
-        "    limit_r = max(w_0*isat_r0 + w_1*isat_r1 + w_2*isat_r2 + w_3*isat_r3, 1e-6);",
+        "    // saturating transfer, the limit taken between the fitted codes as the two-ports are, and",
+        "    // bent to the trimmed code's own limit",
+        "    limit_f = max((w_0*isat_f0 + w_1*isat_f1 + w_2*isat_f2 + w_3*isat_f3)*(1 + (isat_ratio_f - 1)*w_t), 1e-6);",
+        "    limit_r = max((w_0*isat_r0 + w_1*isat_r1 + w_2*isat_r2 + w_3*isat_r3)*(1 + (isat_ratio_r - 1)*w_t), 1e-6);",
         "    transfer_f = on*limit_f*tanh(scale_f*yba_f/limit_f);",
         "    transfer_r = on*limit_r*tanh(scale_r*yab_r/limit_r);",
         "",

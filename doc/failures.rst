@@ -433,8 +433,8 @@ points fell in the last 3.5 ns. Attempts:
        the output's RMS over the step's last four periods stays within 1 dB of the first step's
      - kept: 135 s, output P1dB 6.596 dBm against 6.597 dBm for the full run
 
-Only the forward direction is run in compression, at each fitted code, and both directions'
-limits are set to its output P1dB. The nominal core draws its two stages a half-turn of each
+Only the forward direction is run in compression, and both directions' limits are set to its
+output P1dB. The nominal core draws its two stages a half-turn of each
 other, and its two directions' gains differ by 0.015 dB at tt. The wideband sweeps of the
 fitted and check codes moved into the block deck, where each code already has its operating
 point, so that they cost no run of their own.
@@ -525,6 +525,25 @@ start. With it, the figures at 2 ps and 3 ps steps agree within 1 mV and 0.004 u
 
 At slow the kept setting moves vce_peak_v from 1.5949 to 1.5951 V, and at fast every voltage
 by 0.9 mV or less. The 4 ps step read veb_idle_v 2.1 mV low at fast and 1.5 mV low at slow,
-so it was not kept. idle_ua now reads 0.042, 0.027 and 0.046 uA at tt, slow and fast, against
-0.030, 0.025 and 0.037 uA with the old window start. Those times were taken on a loaded
-machine, where the same deck varied by about 10 %.
+so it was not kept. With ``python3 -m bidiramp.bench`` on the extracted core idle_ua reads
+0.042, 0.027 and 0.046 uA at tt, slow and fast, against 0.030, 0.025 and 0.037 uA with the
+old window start. The sign-off run of 71dc2f2 read 0.091, 0.183 and 0.201 uA with the same
+deck, on its own extraction and header, against 0.106 uA at tt and 0.235 uA at slow in the
+run of a6524ca. The figure is the average of an RF current of about 0.9 mA, so differences of
+a tenth of a microampere are at the level of the integration's own error, against a 1 uA
+limit. Those times were taken on a loaded machine, where the same deck varied by about 10 %.
+
+Model's compression between the fitted codes
+--------------------------------------------
+
+With its limit taken in a straight line between the fitted codes, the model put the output
+P1dB at the slow corner's trimmed code 13 at 2.30 dBm (clean-clone CI run of 71dc2f2), while a
+compression run of the transistors there gave -0.55 dBm. At slow the transistors' P1dB is
+7.30, 6.65, 5.55 and -0.82 dBm at codes 0, 5, 10 and 15, so it falls by 6 dB from code 10 to
+code 13 and then flattens, which no straight line between codes 10 and 15 follows. At tt and
+code 12 the same straight line gives 5.20 dBm against 5.86 dBm on the transistors (the model's
+card of that run, taken through its describing function). Fix: the trimmed code is run in
+compression too, and the limit is bent towards its value between the two fitted codes around
+it. Fitted again on the blocks of the same run with the run at code 13 added, the model gives
+-0.58 dBm there. It costs one more compression run at each corner whose trimmed code is not a
+fitted code.
