@@ -357,7 +357,7 @@ def output_p1db(curve, compression_db=COMPRESSION_DB):
             before, after = curve[index][1], curve[index + 1][1]
             return before + share * (after - before)
     raise ShortOfCompression(f"only {max(compression):.2f} dB of compression up to "
-                     f"{curve[-1][0]:g} dBm available")
+                             f"{curve[-1][0]:g} dBm available")
 
 
 # simulator results
