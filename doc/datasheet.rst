@@ -58,7 +58,7 @@ so a sink that needs more compliance should run from a negative rail.
 Operating conditions
 --------------------
 
-Power, settling and P1dB are from the clean-clone CI run of commit 71dc2f2 on 2026-12-21, whose full results follow.
+Power, settling and P1dB are from the clean-clone CI run of commit 7a975aa on 2026-12-21, whose full results follow.
 
 ======================  ==========================================================
 supply                  1.425 to 1.575 V, 11.84 mW at code 15 (typical)
@@ -66,17 +66,17 @@ temperature             -40 to 85 C
 reference               50 uA PTAT at 27 C on IPTAT
 control inputs          DIR, EN, CODE[3:0], driven between VSS and VDD
 direction change        within 1 dB of the final gain in 6.8 ns (slow), 5.8 ns (tt)
-ports                   50 ohm source and load, output P1dB at 16 GHz 2.30 dBm (slow, model)
+ports                   50 ohm source and load, output P1dB at 16 GHz -0.58 dBm (slow, model)
 ======================  ==========================================================
 
 .. begin generated results
 
-.. Written by python3 -m bidiramp.datasheet (make datasheet) from the clean-clone CI run of commit 71dc2f2, 2026-12-21.
+.. Written by python3 -m bidiramp.datasheet (make datasheet) from the clean-clone CI run of commit 7a975aa, 2026-12-21.
 
 Results
 -------
 
-Every figure of the sign-off run (the clean-clone CI run of commit 71dc2f2, 2026-12-21), each over the corners and, where the row
+Every figure of the sign-off run (the clean-clone CI run of commit 7a975aa, 2026-12-21), each over the corners and, where the row
 asks for it, the 8 mismatch samples of each corner. The sign-off report of that run
 judges each row against its limit, and this table gives the spread. Where the source
 reads extracted, the run simulated the extracted core with the control block as a
@@ -126,7 +126,7 @@ peak reverse emitter-base voltage of the idle npn13G2 under the same drive, belo
 supply power, forward, code 15, from a transient (schematic)                                                                                            at most 27 mW    11.80 (tt)                              11.80 (tt)                              extracted
 supply power, reverse, code 15, from a transient (schematic)                                                                                            at most 27 mW    11.84 (tt)                              11.84 (tt)                              extracted
 model S21 and S12 at 16 GHz against the transistors, at the trimmed code, larger direction                                                              at most 0.5 dB   0.001 (slow)                            0.006 (fast)                            model, extracted
-output 1 dB compression at 16 GHz at the trimmed code, lower direction (model) (stretch)                                                                at least -2 dBm  2.30 (slow)                             8.27 (fast)                             model
+output 1 dB compression at 16 GHz at the trimmed code, lower direction (model) (stretch)                                                                at least -2 dBm  -0.582 (slow)                           8.22 (fast)                             model
 largest current that both stages carry at the same time during either handover, averaged over one tone period (transistors)                             at most 10 uA    2.21 (fast)                             2.99 (slow)                             extracted
 old ON_F below 10 % to new ON_R above 10 %, 100 fF loads (transistors)                                                                                  at least 0.4 ns  0.955 (fast)                            1.34 (slow)                             extracted
 old ON_R below 10 % to new ON_F above 10 %, 100 fF loads (transistors)                                                                                  at least 0.4 ns  0.934 (fast)                            1.33 (slow)                             extracted
@@ -145,7 +145,7 @@ Trim steps
 ----------
 
 Gain at 16 GHz in dB for every code at each corner, 27 C and 1.5 V, from the trim bench
-of the same run (the clean-clone CI run of commit 71dc2f2, 2026-12-21).
+of the same run (the clean-clone CI run of commit 7a975aa, 2026-12-21).
 
 ====  ======  ======  ========  ========  ========  ========
 code  tt fwd  tt rev  slow fwd  slow rev  fast fwd  fast rev
@@ -178,7 +178,7 @@ less reverse gain at the trimmed code) at each corner:
 Model against transistors
 -------------------------
 
-From the model bench of the same run (the clean-clone CI run of commit 71dc2f2, 2026-12-21), at each corner's own supply and
+From the model bench of the same run (the clean-clone CI run of commit 7a975aa, 2026-12-21), at each corner's own supply and
 temperature. The gain is the model's, forward then reverse, at the trimmed code. The
 errors are the larger direction's, those at unfitted codes the largest from 8 to 24 GHz
 at codes 3 and 12 in dB, and the P1dB the lower direction's. The IPTAT pin voltage is the
@@ -188,8 +188,8 @@ transistors' with the bench's reference sink.
 corner  code  gain (dB)   error at 16 GHz  error over codes  S21, S11, S22 error at unfitted codes  output P1dB model  IPTAT pin
 ======  ====  ==========  ===============  ================  =====================================  =================  =========
 tt      10    8.88, 8.90  0.005 dB         0.018 dB          0.05, 0.06, 0.06 dB                    6.55 dBm           0.531 V
-slow    13    9.27, 9.28  0.001 dB         0.018 dB          0.08, 0.13, 0.13 dB                    2.30 dBm           0.404 V
-fast    9     8.83, 8.85  0.006 dB         0.016 dB          0.04, 0.07, 0.07 dB                    8.27 dBm           0.664 V
+slow    13    9.27, 9.28  0.001 dB         0.018 dB          0.08, 0.13, 0.13 dB                    -0.58 dBm          0.404 V
+fast    9     8.83, 8.85  0.006 dB         0.016 dB          0.04, 0.07, 0.07 dB                    8.22 dBm           0.664 V
 ======  ====  ==========  ===============  ================  =====================================  =================  =========
 
 .. end generated results

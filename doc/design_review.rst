@@ -337,8 +337,8 @@ and the README.
        them in straight lines, so port match, isolation and bandwidth follow the code, and
        the compression limit comes from a run at each of those codes. Three project rows
        compare model and transistors from 8 to 24 GHz at codes 3 and 12, which the fit never
-       sees. Before the sign-off run, ``python3 -m bidiramp.model`` gave at most 0.084 dB
-       in S21 and 0.134 dB in S11 and S22 over tt, slow and fast.
+       sees. The clean-clone run of 7a975aa met them with at most 0.084 dB in S21 and 0.134 dB
+       in S11 and S22 over tt, slow and fast.
      - Project rows model_codes, model_codes_s11 and model_codes_s22.
    * - 15
      - K at the crossing of fast transistors with slow passives fell to 0.928 at code 15, and
@@ -502,7 +502,9 @@ are open. Finding 19 was worked on with the model and sign-off time.
        same code as the full table. The trim deck's gmin of 0.1 pS lets every forward point at
        slow finish dynamic gmin stepping (design failure notes, forward operating point at the
        slow corner). The swing runs at 3 ps, and the code-bus fault is caught by the DAC row.
-       The model's compression runs stop past the 1 dB point.
+       The model's compression runs stop past the 1 dB point. Still open: with the model's
+       compression at four or five codes a corner the clean-clone run of 7a975aa took 165
+       core-minutes and 1535 s (design failure notes, sign-off time with the per-code model).
      - The clean-clone CI run's own user time, printed by ``.ci/run``; tests of the short
        search against the full tables in tests/cases/trim/.
    * - V

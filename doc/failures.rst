@@ -408,11 +408,11 @@ largest error for five to eight sections), while slow and fast were first run af
 Compression runs of the model
 -----------------------------
 
-A compression run at one code, with the tone stepped from -20 to +12 dBm available, took
-214 s of CPU at tt on an otherwise quiet machine and about 6 minutes with ten runs sharing
-eight cores, and the model needs one at each fitted code. Past the 1 dB point the stage clips
-and ngspice's steps shrink to a quarter of a picosecond: in that run 11,362 of 16,209 time
-points fell in the last 3.5 ns. Attempts:
+A compression run at one code, with the tone stepped from -20 to +6 dBm available, took
+214 s of CPU at tt with two or three other runs beside it and about 6 minutes with ten runs
+sharing eight cores, and the model needs one at each fitted code. Past the 1 dB point the stage clips
+and ngspice's steps shrink to a quarter of a picosecond: in a run to +12 dBm, 11,362 of its
+16,209 time points fell in the last 3.5 ns. Attempts:
 
 .. list-table::
    :header-rows: 1
@@ -547,3 +547,68 @@ compression too, and the limit is bent towards its value between the two fitted 
 it. Fitted again on the blocks of the same run with the run at code 13 added, the model gives
 -0.58 dBm there. It costs one more compression run at each corner whose trimmed code is not a
 fitted code.
+
+Sign-off time with the per-code model
+-------------------------------------
+
+The aim was at most 100 core-minutes of user time and 20 minutes of wall time on 8 cores, from
+153 core-minutes and 23 minutes at dd2e031. Two clean-clone runs of ``bash .ci/run``, each on a
+machine with nothing else running:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - wall time
+     - user time
+     - what changed
+   * - 71dc2f2
+     - 1614 s
+     - 168.1 core-minutes
+     - short search, slow operating point, swing step, model fitted at four codes
+   * - 7a975aa
+     - 1535 s
+     - 165.1 core-minutes
+     - the model's compression also at the trimmed code
+
+Neither run meets the aim, and the second costs more than the run of dd2e031. Time spent in
+each bench's runs in the run of 7a975aa, taken from the run folders' file times and added over
+the runs (so a run that waited for a core counts its wait too, and the sum, 187 minutes, is
+above the user time):
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - minutes
+   * - model
+     - 3
+     - 55.0, of which 47.6 in 14 compression runs
+   * - trim
+     - 27
+     - 46.3
+   * - toggle
+     - 3
+     - 40.2
+   * - swing
+     - 3
+     - 26.5
+   * - hold
+     - 20
+     - 11.3
+   * - the rest
+     - 14
+     - 8.1
+
+The hold runs took 11 minutes against 39 before, and the S-parameter and noise runs 4 against
+9.5, so the short search saved what was expected of it. The model's compression runs added
+about as much again. CPU time on this machine also depends on how many runs share it: the
+swing deck took 150 to 180 s of CPU with two other runs beside it and about 6 minutes a corner
+in the sign-off, and a compression run at tt and code 10 took 214 s with two or three other
+runs beside it and about 6 minutes with nine others. An estimate from the single runs timed
+while this work was done, most of them beside two to four other runs, puts one sign-off's runs
+at about 120 CPU minutes when few run at once (trim 38, toggle 30, model about 25, hold 10,
+swing 8 and the rest about 9). So even without the model's compression the aim would need a cut
+in the trim or toggle runs, which neither the short search (the trim bench keeps its full
+table) nor the transient lengths (design failure notes above) could give.

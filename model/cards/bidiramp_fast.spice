@@ -5,563 +5,563 @@
 + fit_1=5
 + fit_2=10
 + fit_3=15
-+ a0_1=0.0419513548468
-+ a1_1=0.0955373196927
-+ a0_2=0.0469378968428
-+ a1_2=0.0626580464524
-+ a0_3=1.52967918248
-+ a1_3=0.125228832378
-+ a0_4=1.60525922805
-+ a1_4=0.138092902691
-+ a0_5=1.69377639645
-+ a1_5=0.162263467819
-+ a0_6=1.79398875789
-+ a1_6=0.193249773949
-+ a0_7=4.43744422252
-+ a1_7=2.5564853775
-+ yaa_f0_d=-0.00151990691189
-+ yaa_f0_e=0.00210567458609
-+ yaa_f0_b0_1=0.000173187022244
-+ yaa_f0_b1_1=-0.000248695835979
-+ yaa_f0_b0_2=-0.000499412369706
-+ yaa_f0_b1_2=0.00589851701754
-+ yaa_f0_b0_3=0.000626686431975
-+ yaa_f0_b1_3=-0.000197296104072
-+ yaa_f0_b0_4=-0.00039493626974
-+ yaa_f0_b1_4=0.00199960634882
-+ yaa_f0_b0_5=-0.00361048157348
-+ yaa_f0_b1_5=-0.00325964361983
-+ yaa_f0_b0_6=0.00461109263477
-+ yaa_f0_b1_6=0.0191047492082
-+ yaa_f0_b0_7=0.0334833389225
-+ yaa_f0_b1_7=0.0216817303318
-+ yba_f0_d=-0.00507004104984
-+ yba_f0_e=0.000689261026078
-+ yba_f0_b0_1=0.00121069169273
-+ yba_f0_b1_1=0.0181114425508
-+ yba_f0_b0_2=-0.00286020958351
-+ yba_f0_b1_2=-0.0194134781716
-+ yba_f0_b0_3=0.000219870710298
-+ yba_f0_b1_3=-0.000423363837625
-+ yba_f0_b0_4=0.00217792280621
-+ yba_f0_b1_4=0.000941655691417
-+ yba_f0_b0_5=-0.0041653887658
-+ yba_f0_b1_5=0.00497719052693
-+ yba_f0_b0_6=0.0408694061179
-+ yba_f0_b1_6=-0.050184066387
-+ yba_f0_b0_7=0.0666862161738
-+ yba_f0_b1_7=0.0685325157388
-+ yab_f0_d=-0.000812187149722
-+ yab_f0_e=0.000137920304351
-+ yab_f0_b0_1=5.51596165988e-05
-+ yab_f0_b1_1=3.59914377833e-05
-+ yab_f0_b0_2=-6.72010903537e-05
-+ yab_f0_b1_2=0.000116375401786
-+ yab_f0_b0_3=-8.28770910424e-05
-+ yab_f0_b1_3=-3.66689090624e-05
-+ yab_f0_b0_4=0.000250229825789
-+ yab_f0_b1_4=-0.000191548142432
-+ yab_f0_b0_5=0.000510323522101
-+ yab_f0_b1_5=0.000603149400209
-+ yab_f0_b0_6=-0.00511774481532
-+ yab_f0_b1_6=-0.0046732589781
-+ yab_f0_b0_7=0.0151056832757
-+ yab_f0_b1_7=0.0071231345278
-+ ybb_f0_d=-0.00257666519367
-+ ybb_f0_e=0.00230648200936
-+ ybb_f0_b0_1=-0.000333853975321
-+ ybb_f0_b1_1=0.00667750163715
-+ ybb_f0_b0_2=7.38601235157e-05
-+ ybb_f0_b1_2=-0.000749219162272
-+ ybb_f0_b0_3=0.000411662222146
-+ ybb_f0_b1_3=7.82104966337e-05
-+ ybb_f0_b0_4=-0.000971293824991
-+ ybb_f0_b1_4=0.00103173056312
-+ ybb_f0_b0_5=-0.00162240346424
-+ ybb_f0_b1_5=-0.00284822269269
-+ ybb_f0_b0_6=0.00314128853948
-+ ybb_f0_b1_6=0.0175725099837
-+ ybb_f0_b0_7=0.0408530620336
-+ ybb_f0_b1_7=0.026753650241
-+ yaa_r0_d=-0.00254062231694
-+ yaa_r0_e=0.0023019933257
-+ yaa_r0_b0_1=-0.000334488394324
-+ yaa_r0_b1_1=0.00667898801072
-+ yaa_r0_b0_2=7.53166163905e-05
-+ yaa_r0_b1_2=-0.00075841222222
-+ yaa_r0_b0_3=0.000412768546986
-+ yaa_r0_b1_3=7.44459581892e-05
-+ yaa_r0_b0_4=-0.000949048920593
-+ yaa_r0_b1_4=0.0010557861285
-+ yaa_r0_b0_5=-0.00177275784139
-+ yaa_r0_b1_5=-0.00286715801071
-+ yaa_r0_b0_6=0.00349016297375
-+ yaa_r0_b1_6=0.017837772052
-+ yaa_r0_b0_7=0.040112583322
-+ yaa_r0_b1_7=0.0263349943037
-+ yba_r0_d=-0.000808248397907
-+ yba_r0_e=0.00013745021372
-+ yba_r0_b0_1=5.49745623656e-05
-+ yba_r0_b1_1=3.52545438881e-05
-+ yba_r0_b0_2=-6.7015664239e-05
-+ yba_r0_b1_2=0.000116767620076
-+ yba_r0_b0_3=-8.36671429956e-05
-+ yba_r0_b1_3=-3.29890872279e-05
-+ yba_r0_b0_4=0.000233468010055
-+ yba_r0_b1_4=-0.000201219925563
-+ yba_r0_b0_5=0.00055829334381
-+ yba_r0_b1_5=0.000586514439468
-+ yba_r0_b0_6=-0.00514956609818
-+ yba_r0_b1_6=-0.0046450940544
-+ yba_r0_b0_7=0.0150940233595
-+ yba_r0_b1_7=0.00710027148768
-+ yab_r0_d=-0.00508963246224
-+ yab_r0_e=0.000694847381962
-+ yab_r0_b0_1=0.00121296155147
-+ yab_r0_b1_1=0.018123138396
-+ yab_r0_b0_2=-0.00286565931404
-+ yab_r0_b1_2=-0.0194350600639
-+ yab_r0_b0_3=0.000165656759498
-+ yab_r0_b1_3=-0.000407537166902
-+ yab_r0_b0_4=0.00220530184955
-+ yab_r0_b1_4=0.000748383387726
-+ yab_r0_b0_5=-0.00368440767558
-+ yab_r0_b1_5=0.00530824066247
-+ yab_r0_b0_6=0.0404423149302
-+ yab_r0_b1_6=-0.0504178235258
-+ yab_r0_b0_7=0.0670137858993
-+ yab_r0_b1_7=0.0686600414217
-+ ybb_r0_d=-0.00156606874564
-+ ybb_r0_e=0.00211410068428
-+ ybb_r0_b0_1=0.000174117883226
-+ ybb_r0_b1_1=-0.000243978232944
-+ ybb_r0_b0_2=-0.000501016290975
-+ ybb_r0_b1_2=0.0059007699649
-+ ybb_r0_b0_3=0.000623345148849
-+ ybb_r0_b1_3=-0.000208341654103
-+ ybb_r0_b0_4=-0.00033936751968
-+ ybb_r0_b1_4=0.00201917930628
-+ ybb_r0_b0_5=-0.00374280919586
-+ ybb_r0_b1_5=-0.00321716690366
-+ ybb_r0_b0_6=0.00448387383178
-+ ybb_r0_b1_6=0.0187905473501
-+ ybb_r0_b0_7=0.0342650717149
-+ ybb_r0_b1_7=0.0221061517935
-+ yaa_f1_d=-5.65368585826e-05
-+ yaa_f1_e=0.00184018242753
-+ yaa_f1_b0_1=0.000140211417652
-+ yaa_f1_b1_1=-8.83088212615e-05
-+ yaa_f1_b0_2=-0.00047477431884
-+ yaa_f1_b1_2=0.00570030152338
-+ yaa_f1_b0_3=0.000229506567285
-+ yaa_f1_b1_3=1.91411375449e-05
-+ yaa_f1_b0_4=-0.000580648586779
-+ yaa_f1_b1_4=4.22578715046e-05
-+ yaa_f1_b0_5=-0.000914535791239
-+ yaa_f1_b1_5=0.0182508046921
-+ yaa_f1_b0_6=0.00185758931575
-+ yaa_f1_b1_6=-0.000452167370472
-+ yaa_f1_b0_7=0.0290710771651
-+ yaa_f1_b1_7=0.016463365693
-+ yba_f1_d=-0.00156284994206
-+ yba_f1_e=9.71178507511e-05
-+ yba_f1_b0_1=0.00147966348834
-+ yba_f1_b1_1=0.0232232735002
-+ yba_f1_b0_2=-0.00365765266456
-+ yba_f1_b1_2=-0.0251464564778
-+ yba_f1_b0_3=0.00155692246208
-+ yba_f1_b1_3=0.00028903874576
-+ yba_f1_b0_4=-0.0040000263458
-+ yba_f1_b1_4=0.00441794403069
-+ yba_f1_b0_5=0.0507113117126
-+ yba_f1_b1_5=-0.0574962651149
-+ yba_f1_b0_6=-0.00135281619199
-+ yba_f1_b1_6=0.00133227831221
-+ yba_f1_b0_7=0.072945798352
-+ yba_f1_b1_7=0.062995521919
-+ yab_f1_d=-0.000307194842569
-+ yab_f1_e=4.00270337128e-05
-+ yab_f1_b0_1=5.40592950367e-05
-+ yab_f1_b1_1=5.05580624311e-05
-+ yab_f1_b0_2=-6.66060587597e-05
-+ yab_f1_b1_2=0.00010356176829
-+ yab_f1_b0_3=6.54676532224e-05
-+ yab_f1_b1_3=-6.47057360041e-05
-+ yab_f1_b0_4=0.000237360894938
-+ yab_f1_b1_4=0.000335295142068
-+ yab_f1_b0_5=-0.0039951498834
-+ yab_f1_b1_5=-0.00423845320032
-+ yab_f1_b0_6=0.000125226576294
-+ yab_f1_b1_6=0.00014156456768
-+ yab_f1_b0_7=0.0112390236401
-+ yab_f1_b1_7=0.00505773270833
-+ ybb_f1_d=-0.000921923418733
-+ ybb_f1_e=0.00200479780823
-+ ybb_f1_b0_1=-0.000332873799413
-+ ybb_f1_b1_1=0.00686552489976
-+ ybb_f1_b0_2=4.98193659127e-05
-+ ybb_f1_b1_2=-0.000987606413216
-+ ybb_f1_b0_3=0.000115073794342
-+ ybb_f1_b1_3=0.000295236295838
-+ ybb_f1_b0_4=-0.00130384827753
-+ ybb_f1_b1_4=-0.000633645641273
-+ ybb_f1_b0_5=0.000528368491733
-+ ybb_f1_b1_5=0.0160623020068
-+ ybb_f1_b0_6=0.00120850076105
-+ ybb_f1_b1_6=0.000167416581886
-+ ybb_f1_b0_7=0.0363930714056
-+ ybb_f1_b1_7=0.021050144124
-+ yaa_r1_d=-0.000910649718615
-+ yaa_r1_e=0.00200474544687
-+ yaa_r1_b0_1=-0.000333644041533
-+ yaa_r1_b1_1=0.00686566165692
-+ yaa_r1_b0_2=5.14260917087e-05
-+ yaa_r1_b1_2=-0.000995682510658
-+ yaa_r1_b0_3=0.000110177469507
-+ yaa_r1_b1_3=0.000310264258481
-+ yaa_r1_b0_4=-0.00138391132581
-+ yaa_r1_b1_4=-0.000681445966815
-+ yaa_r1_b0_5=0.000832480025582
-+ yaa_r1_b1_5=0.0163773192611
-+ yaa_r1_b0_6=0.00116305885129
-+ yaa_r1_b1_6=0.00012328865904
-+ yaa_r1_b0_7=0.0358526907661
-+ yaa_r1_b1_7=0.0207420159065
-+ yba_r1_d=-0.000305450664346
-+ yba_r1_e=4.00134601905e-05
-+ yba_r1_b0_1=5.38556116994e-05
-+ yba_r1_b1_1=4.98459201325e-05
-+ yba_r1_b0_2=-6.64011157777e-05
-+ yba_r1_b1_2=0.000103876221295
-+ yba_r1_b0_3=6.11686541537e-05
-+ yba_r1_b1_3=-6.58118823587e-05
-+ yba_r1_b0_4=0.00025550798819
-+ yba_r1_b1_4=0.000325134789548
-+ yba_r1_b0_5=-0.00401840114582
-+ yba_r1_b1_5=-0.00423007187317
-+ yba_r1_b0_6=0.000133881652923
-+ yba_r1_b1_6=0.000147975612746
-+ yba_r1_b0_7=0.0112378840071
-+ yba_r1_b1_7=0.00504383254452
-+ yab_r1_d=-0.00159733914837
-+ yab_r1_e=0.000105936576274
-+ yab_r1_b0_1=0.00148304691512
-+ yab_r1_b1_1=0.0232410855705
-+ yab_r1_b0_2=-0.00366520802797
-+ yab_r1_b1_2=-0.025176042574
-+ yab_r1_b0_3=0.00155395770137
-+ yab_r1_b1_3=0.000255573070876
-+ yab_r1_b0_4=-0.00379344378584
-+ yab_r1_b1_4=0.00454561440821
-+ yab_r1_b0_5=0.0506604719278
-+ yab_r1_b1_5=-0.0578449748181
-+ yab_r1_b0_6=-0.00144396562427
-+ yab_r1_b1_6=0.00148495101005
-+ yab_r1_b0_7=0.0733546749155
-+ yab_r1_b1_7=0.0631915170501
-+ ybb_r1_d=-6.98726692273e-05
-+ ybb_r1_e=0.00184237920926
-+ ybb_r1_b0_1=0.000141045391458
-+ ybb_r1_b1_1=-8.34231408241e-05
-+ ybb_r1_b0_2=-0.000476314624378
-+ ybb_r1_b1_2=0.00570223912546
-+ ybb_r1_b0_3=0.000234788925322
-+ ybb_r1_b1_3=2.66154353418e-05
-+ ybb_r1_b0_4=-0.000641742788783
-+ ybb_r1_b1_4=3.9432818187e-05
-+ ybb_r1_b0_5=-0.000994938699778
-+ ybb_r1_b1_5=0.0180503113917
-+ ybb_r1_b0_6=0.00182713493171
-+ ybb_r1_b1_6=-0.000485915642457
-+ ybb_r1_b0_7=0.0296290077181
-+ ybb_r1_b1_7=0.0167455890049
-+ yaa_f2_d=0.00109787366387
-+ yaa_f2_e=0.00163529026189
-+ yaa_f2_b0_1=0.00011060246117
-+ yaa_f2_b1_1=0.000121500422676
-+ yaa_f2_b0_2=-0.000453800379295
-+ yaa_f2_b1_2=0.00546809992071
-+ yaa_f2_b0_3=0.000530440124931
-+ yaa_f2_b1_3=-0.000193424569799
-+ yaa_f2_b0_4=-0.000909559246932
-+ yaa_f2_b1_4=0.0193950652558
-+ yaa_f2_b0_5=-0.000704426625025
-+ yaa_f2_b1_5=-0.00136511105084
-+ yaa_f2_b0_6=0.0011728520266
-+ yaa_f2_b1_6=0.000202598458384
-+ yaa_f2_b0_7=0.0256043549452
-+ yaa_f2_b1_7=0.0122552240821
-+ yba_f2_d=0.00291475524365
-+ yba_f2_e=-0.000649396397796
-+ yba_f2_b0_1=0.00172857842539
-+ yba_f2_b1_1=0.0286112785036
-+ yba_f2_b0_2=-0.00448782753586
-+ yba_f2_b1_2=-0.0312561559594
-+ yba_f2_b0_3=0.000506525184702
-+ yba_f2_b1_3=0.000649193771274
-+ yba_f2_b0_4=0.0520322934476
-+ yba_f2_b1_4=-0.0552661585112
-+ yba_f2_b0_5=-0.00261543958384
-+ yba_f2_b1_5=-0.00583693731076
-+ yba_f2_b0_6=0.00346472215023
-+ yba_f2_b1_6=0.00162027389444
-+ yba_f2_b0_7=0.0826083323449
-+ yba_f2_b1_7=0.0541913223799
-+ yab_f2_d=6.75824102419e-05
-+ yab_f2_e=-2.96193152935e-05
-+ yab_f2_b0_1=5.27321405728e-05
-+ yab_f2_b1_1=6.18434945066e-05
-+ yab_f2_b0_2=-6.56966490376e-05
-+ yab_f2_b1_2=9.25407957928e-05
-+ yab_f2_b0_3=0.000103513753641
-+ yab_f2_b1_3=2.09718090885e-05
-+ yab_f2_b0_4=-0.00294840600545
-+ yab_f2_b1_4=-0.0032337660195
-+ yab_f2_b0_5=-0.000399255966719
-+ yab_f2_b1_5=-0.000257265827616
-+ yab_f2_b0_6=0.000287368134484
-+ yab_f2_b1_6=9.09325965928e-06
-+ yab_f2_b0_7=0.00841966091785
-+ yab_f2_b1_7=0.00346469864155
-+ ybb_f2_d=0.000456333083384
-+ ybb_f2_e=0.00175840518949
-+ ybb_f2_b0_1=-0.000326679775216
-+ ybb_f2_b1_1=0.00708802730405
-+ ybb_f2_b0_2=1.88297921335e-05
-+ ybb_f2_b1_2=-0.00124782872637
-+ ybb_f2_b0_3=0.000459108624785
-+ ybb_f2_b1_3=0.000106690289915
-+ ybb_f2_b0_4=-0.00184269419077
-+ ybb_f2_b1_4=0.0166228673702
-+ ybb_f2_b0_5=0.000795860473615
-+ ybb_f2_b1_5=-0.00162945087996
-+ ybb_f2_b0_6=0.000790692374689
-+ ybb_f2_b1_6=0.000791037234786
-+ ybb_f2_b0_7=0.0330029529018
-+ ybb_f2_b1_7=0.0162523517577
-+ yaa_r2_d=0.000444749220093
-+ yaa_r2_e=0.00176254344287
-+ yaa_r2_b0_1=-0.000327511081525
-+ yaa_r2_b1_1=0.00708658506571
-+ yaa_r2_b0_2=2.05101003266e-05
-+ yaa_r2_b1_2=-0.00125451284286
-+ yaa_r2_b0_3=0.00041906084437
-+ yaa_r2_b1_3=0.000105052534268
-+ yaa_r2_b0_4=-0.00164976295904
-+ yaa_r2_b1_4=0.0168930883187
-+ yaa_r2_b0_5=0.000779064902608
-+ yaa_r2_b1_5=-0.00169701309418
-+ yaa_r2_b0_6=0.000794967866357
-+ yaa_r2_b1_6=0.000801857273841
-+ yaa_r2_b0_7=0.0326346319209
-+ yaa_r2_b1_7=0.0160470072672
-+ yba_r2_d=6.81081665414e-05
-+ yba_r2_e=-2.94422402283e-05
-+ yba_r2_b0_1=5.25394622909e-05
-+ yba_r2_b1_1=6.12756592006e-05
-+ yba_r2_b0_2=-6.54992525714e-05
-+ yba_r2_b1_2=9.27787593641e-05
-+ yba_r2_b0_3=0.000109055550846
-+ yba_r2_b1_3=1.84065898196e-05
-+ yba_r2_b0_4=-0.00297494727481
-+ yba_r2_b1_4=-0.00324553014309
-+ yba_r2_b0_5=-0.000366813330953
-+ yba_r2_b1_5=-0.000241786488147
-+ yba_r2_b0_6=0.000276405514244
-+ yba_r2_b1_6=1.09600603168e-05
-+ yba_r2_b0_7=0.00842011793361
-+ yba_r2_b1_7=0.00345573434298
-+ yab_r2_d=0.00289797217838
-+ yab_r2_e=-0.0006443362904
-+ yab_r2_b0_1=0.00173259913086
-+ yab_r2_b1_1=0.0286355136926
-+ yab_r2_b0_2=-0.00449718250807
-+ yab_r2_b1_2=-0.0312950732886
-+ yab_r2_b0_3=0.000601898221747
-+ yab_r2_b1_3=0.000727571179242
-+ yab_r2_b0_4=0.0521831931972
-+ yab_r2_b1_4=-0.0558327437271
-+ yab_r2_b0_5=-0.00265609311291
-+ yab_r2_b1_5=-0.00536009250983
-+ yab_r2_b0_6=0.0033322965462
-+ yab_r2_b1_6=0.00152442943217
-+ yab_r2_b0_7=0.0829989107364
-+ yab_r2_b1_7=0.0543349472887
-+ ybb_r2_d=0.00110289792758
-+ ybb_r2_e=0.00163442268624
-+ ybb_r2_b0_1=0.000111346250383
-+ ybb_r2_b1_1=0.000126404061175
-+ ybb_r2_b0_2=-0.000455271002255
-+ ybb_r2_b1_2=0.00546973478123
-+ ybb_r2_b0_3=0.000497690505142
-+ ybb_r2_b1_3=-0.000193962104585
-+ ybb_r2_b0_4=-0.00098351186376
-+ ybb_r2_b1_4=0.0192809852187
-+ ybb_r2_b0_5=-0.00077545596041
-+ ybb_r2_b1_5=-0.001470014655
-+ ybb_r2_b0_6=0.00121273177957
-+ ybb_r2_b1_6=0.000213805819666
-+ ybb_r2_b0_7=0.0260315163085
-+ ybb_r2_b1_7=0.0124505273837
-+ yaa_f3_d=0.00213299072939
-+ yaa_f3_e=0.00145129979297
-+ yaa_f3_b0_1=8.20035311169e-05
-+ yaa_f3_b1_1=0.000340208987591
-+ yaa_f3_b0_2=-0.000434014317976
-+ yaa_f3_b1_2=0.0052298447228
-+ yaa_f3_b0_3=7.75042546662e-05
-+ yaa_f3_b1_3=0.017838502468
-+ yaa_f3_b0_4=0.000428859126998
-+ yaa_f3_b1_4=0.00198559499659
-+ yaa_f3_b0_5=-0.00257235922709
-+ yaa_f3_b1_5=-0.00144415374457
-+ yaa_f3_b0_6=0.00167812764154
-+ yaa_f3_b1_6=-0.000140338160921
-+ yaa_f3_b0_7=0.0227233605433
-+ yaa_f3_b1_7=0.00839880298879
-+ yba_f3_d=0.00793388394575
-+ yba_f3_e=-0.00149937382632
-+ yba_f3_b0_1=0.00194398531329
-+ yba_f3_b1_1=0.0340321702844
-+ yba_f3_b0_2=-0.00529953706795
-+ yba_f3_b1_2=-0.0374007356178
-+ yba_f3_b0_3=0.0596677725423
-+ yba_f3_b1_3=-0.0627192606549
-+ yba_f3_b0_4=-0.0048073112325
-+ yba_f3_b1_4=0.000325820105102
-+ yba_f3_b0_5=-0.000473261409228
-+ yba_f3_b1_5=-0.0059407039938
-+ yba_f3_b0_6=0.0041918535016
-+ yba_f3_b1_6=0.00199099662891
-+ yba_f3_b0_7=0.093386057518
-+ yba_f3_b1_7=0.0434803236334
-+ yab_f3_d=0.000302967727085
-+ yab_f3_e=-7.04771480297e-05
-+ yab_f3_b0_1=5.17676219774e-05
-+ yab_f3_b1_1=7.28298535991e-05
-+ yab_f3_b0_2=-6.50306292353e-05
-+ yab_f3_b1_2=8.19924608744e-05
-+ yab_f3_b0_3=-0.00226876103019
-+ yab_f3_b1_3=-0.00307323020942
-+ yab_f3_b0_4=-0.000373457006863
-+ yab_f3_b1_4=0.000254600543811
-+ yab_f3_b0_5=-0.000226459528039
-+ yab_f3_b1_5=-0.000480147553537
-+ yab_f3_b0_6=0.000349934949897
-+ yab_f3_b1_6=9.67634668192e-05
-+ yab_f3_b0_7=0.00651040356235
-+ yab_f3_b1_7=0.00240211755601
-+ ybb_f3_d=0.00172217791578
-+ ybb_f3_e=0.0015320393982
-+ ybb_f3_b0_1=-0.000318962753752
-+ ybb_f3_b1_1=0.00730704216748
-+ ybb_f3_b0_2=-1.43159254084e-05
-+ ybb_f3_b1_2=-0.00150228521848
-+ ybb_f3_b0_3=0.000101710425193
-+ ybb_f3_b1_3=0.0158726603222
-+ ybb_f3_b0_4=-0.000577700005043
-+ ybb_f3_b1_4=0.00148751026031
-+ ybb_f3_b0_5=-0.00118714005143
-+ ybb_f3_b1_5=-0.00193843267185
-+ ybb_f3_b0_6=0.00148890821257
-+ ybb_f3_b1_6=0.000476040438898
-+ ybb_f3_b0_7=0.0302924379435
-+ ybb_f3_b1_7=0.0117869904872
-+ yaa_r3_d=0.0016889356541
-+ yaa_r3_e=0.00154002212226
-+ yaa_r3_b0_1=-0.000319688552258
-+ yaa_r3_b1_1=0.00730522050418
-+ yaa_r3_b0_2=-1.2726182592e-05
-+ yaa_r3_b1_2=-0.00150817711656
-+ yaa_r3_b0_3=0.000210197651756
-+ yaa_r3_b1_3=0.0162282236627
-+ yaa_r3_b0_4=-0.000728093779703
-+ yaa_r3_b1_4=0.0012447873298
-+ yaa_r3_b0_5=-0.000940962655192
-+ yaa_r3_b1_5=-0.00190204316521
-+ yaa_r3_b0_6=0.00141244730052
-+ yaa_r3_b1_6=0.000518470947552
-+ yaa_r3_b0_7=0.0300454592859
-+ yaa_r3_b1_7=0.0116776509445
-+ yba_r3_d=0.000304812760007
-+ yba_r3_e=-7.0624133946e-05
-+ yba_r3_b0_1=5.15592093493e-05
-+ yba_r3_b1_1=7.22149902365e-05
-+ yba_r3_b0_2=-6.48197784858e-05
-+ yba_r3_b1_2=8.22473001051e-05
-+ yba_r3_b0_3=-0.00229654183759
-+ yba_r3_b1_3=-0.00310200650404
-+ yba_r3_b0_4=-0.000308741979368
-+ yba_r3_b1_4=0.000279306347691
-+ yba_r3_b0_5=-0.000264458781572
-+ yba_r3_b1_5=-0.00045930966877
-+ yba_r3_b0_6=0.000349951592401
-+ yba_r3_b1_6=8.36079917004e-05
-+ yba_r3_b0_7=0.00650692819055
-+ yba_r3_b1_7=0.00238848645397
-+ yab_r3_d=0.00794827701855
-+ yab_r3_e=-0.00149970888469
-+ yab_r3_b0_1=0.00194770620489
-+ yab_r3_b1_1=0.0340567769082
-+ yab_r3_b0_2=-0.00530978978778
-+ yab_r3_b1_2=-0.0374461775877
-+ yab_r3_b0_3=0.0602970272406
-+ yab_r3_b1_3=-0.0635246592169
-+ yab_r3_b0_4=-0.0048930510242
-+ yab_r3_b1_4=0.00153002160043
-+ yab_r3_b0_5=-0.00131335458693
-+ yab_r3_b1_5=-0.00640262974471
-+ yab_r3_b0_6=0.0045255575329
-+ yab_r3_b1_6=0.00192920693494
-+ yab_r3_b0_7=0.0938521619746
-+ yab_r3_b1_7=0.0435250836825
-+ ybb_r3_d=0.0021404834281
-+ ybb_r3_e=0.00145040610772
-+ ybb_r3_b0_1=8.28567748665e-05
-+ ybb_r3_b1_1=0.000346556241263
-+ ybb_r3_b0_2=-0.000435590431962
-+ ybb_r3_b1_2=0.00523048128705
-+ ybb_r3_b0_3=-2.3396216154e-05
-+ ybb_r3_b1_3=0.0178417933786
-+ ybb_r3_b0_4=0.000224304989607
-+ ybb_r3_b1_4=0.00173885273552
-+ ybb_r3_b0_5=-0.0023224105365
-+ ybb_r3_b1_5=-0.00145142208601
-+ ybb_r3_b0_6=0.00162924817793
-+ ybb_r3_b1_6=-8.41184699186e-05
-+ ybb_r3_b0_7=0.0230695142238
-+ ybb_r3_b1_7=0.00856836988129
-+ scale_f_0=0.999999892899
-+ scale_f_1=0.996448824567
-+ scale_f_2=0.995137593419
-+ scale_f_3=0.9955600688
-+ scale_f_4=0.997297114744
-+ scale_f_5=1.00000049954
-+ scale_f_6=0.99865953976
-+ scale_f_7=0.99824521931
-+ scale_f_8=0.998477741921
-+ scale_f_9=0.999126620742
-+ scale_f_10=0.999999676881
-+ scale_f_11=1.00010591333
-+ scale_f_12=1.00025831888
-+ scale_f_13=1.00034539579
-+ scale_f_14=1.00028161802
-+ scale_f_15=1.00000119286
++ a0_1=0.0419513548358
++ a1_1=0.0955373196902
++ a0_2=0.0469378968452
++ a1_2=0.0626580464015
++ a0_3=1.52967919114
++ a1_3=0.12522882989
++ a0_4=1.60525921633
++ a1_4=0.138092901731
++ a0_5=1.69377640324
++ a1_5=0.162263477618
++ a0_6=1.79398875516
++ a1_6=0.19324977741
++ a0_7=4.43744422876
++ a1_7=2.55648537513
++ yaa_f0_d=-0.00151990698052
++ yaa_f0_e=0.00210567459981
++ yaa_f0_b0_1=0.000173187022261
++ yaa_f0_b1_1=-0.000248695822582
++ yaa_f0_b0_2=-0.000499412369687
++ yaa_f0_b1_2=0.00589851700677
++ yaa_f0_b0_3=0.000626686569219
++ yaa_f0_b1_3=-0.000197296434607
++ yaa_f0_b0_4=-0.000394936073006
++ yaa_f0_b1_4=0.00199960697216
++ yaa_f0_b0_5=-0.0036104837185
++ yaa_f0_b1_5=-0.00325964522608
++ yaa_f0_b0_6=0.00461109455215
++ yaa_f0_b1_6=0.0191047504954
++ yaa_f0_b0_7=0.0334833391237
++ yaa_f0_b1_7=0.0216817305405
++ yba_f0_d=-0.005070041049
++ yba_f0_e=0.000689261039219
++ yba_f0_b0_1=0.00121069168649
++ yba_f0_b1_1=0.0181114424756
++ yba_f0_b0_2=-0.00286020957269
++ yba_f0_b1_2=-0.0194134780781
++ yba_f0_b0_3=0.000219870113907
++ yba_f0_b1_3=-0.000423363607111
++ yba_f0_b0_4=0.00217792329464
++ yba_f0_b1_4=0.000941652847199
++ yba_f0_b0_5=-0.00416538679502
++ yba_f0_b1_5=0.0049771984158
++ yba_f0_b0_6=0.0408694038892
++ yba_f0_b1_6=-0.0501840715338
++ yba_f0_b0_7=0.0666862161481
++ yba_f0_b1_7=0.0685325155515
++ yab_f0_d=-0.000812187134589
++ yab_f0_e=0.000137920300681
++ yab_f0_b0_1=5.51596164478e-05
++ yab_f0_b1_1=3.59914379994e-05
++ yab_f0_b0_2=-6.72010902077e-05
++ yab_f0_b1_2=0.000116375401653
++ yab_f0_b0_3=-8.28771973836e-05
++ yab_f0_b1_3=-3.66688720881e-05
++ yab_f0_b0_4=0.000250229813542
++ yab_f0_b1_4=-0.000191548382953
++ yab_f0_b0_5=0.000510324317502
++ yab_f0_b1_5=0.000603149827419
++ yab_f0_b0_6=-0.0051177455232
++ yab_f0_b1_6=-0.00467325919841
++ yab_f0_b0_7=0.0151056832607
++ yab_f0_b1_7=0.00712313447233
++ ybb_f0_d=-0.00257666526246
++ ybb_f0_e=0.00230648202479
++ ybb_f0_b0_1=-0.000333853973363
++ ybb_f0_b1_1=0.00667750164254
++ ybb_f0_b0_2=7.38601220216e-05
++ ybb_f0_b1_2=-0.000749219163352
++ ybb_f0_b0_3=0.000411662435179
++ ybb_f0_b1_3=7.82104024347e-05
++ ybb_f0_b0_4=-0.000971293884497
++ ybb_f0_b1_4=0.00103173103019
++ ybb_f0_b0_5=-0.00162240504409
++ ybb_f0_b1_5=-0.00284822437809
++ ybb_f0_b0_6=0.00314129006894
++ ybb_f0_b1_6=0.0175725112808
++ ybb_f0_b0_7=0.0408530622341
++ ybb_f0_b1_7=0.0267536504467
++ yaa_r0_d=-0.00254062232795
++ yaa_r0_e=0.00230199332848
++ yaa_r0_b0_1=-0.000334488392954
++ yaa_r0_b1_1=0.00667898800903
++ yaa_r0_b0_2=7.53166149281e-05
++ yaa_r0_b1_2=-0.000758412219152
++ yaa_r0_b0_3=0.000412768813136
++ yaa_r0_b1_3=7.44458296549e-05
++ yaa_r0_b0_4=-0.000949048949437
++ yaa_r0_b1_4=0.00105578655754
++ yaa_r0_b0_5=-0.00177275964692
++ yaa_r0_b1_5=-0.00286715930468
++ yaa_r0_b0_6=0.00349016464425
++ yaa_r0_b1_6=0.017837773044
++ yaa_r0_b0_7=0.0401125833045
++ yaa_r0_b1_7=0.0263349943238
++ yba_r0_d=-0.000808248377032
++ yba_r0_e=0.000137450210018
++ yba_r0_b0_1=5.49745619708e-05
++ yba_r0_b1_1=3.52545425744e-05
++ yba_r0_b0_2=-6.70156638889e-05
++ yba_r0_b1_2=0.000116767620564
++ yba_r0_b0_3=-8.36672072187e-05
++ yba_r0_b1_3=-3.29890413364e-05
++ yba_r0_b0_4=0.000233467908625
++ yba_r0_b1_4=-0.00020122007313
++ yba_r0_b0_5=0.000558294117808
++ yba_r0_b1_5=0.000586514615353
++ yba_r0_b0_6=-0.00514956673053
++ yba_r0_b1_6=-0.00464509412187
++ yba_r0_b0_7=0.0150940233234
++ yba_r0_b1_7=0.00710027140294
++ yab_r0_d=-0.0050896324617
++ yab_r0_e=0.000694847390574
++ yab_r0_b0_1=0.00121296154392
++ yab_r0_b1_1=0.0181231383246
++ yab_r0_b0_2=-0.00286565930659
++ yab_r0_b1_2=-0.0194350600051
++ yab_r0_b0_3=0.000165656061986
++ yab_r0_b1_3=-0.000407537444241
++ yab_r0_b0_4=0.00220530327552
++ yab_r0_b1_4=0.000748382082084
++ yab_r0_b0_5=-0.00368440666283
++ yab_r0_b1_5=0.00530824692795
++ yab_r0_b0_6=0.0404423128798
++ yab_r0_b1_6=-0.0504178282572
++ yab_r0_b0_7=0.0670137864451
++ yab_r0_b1_7=0.0686600413455
++ ybb_r0_d=-0.00156606876316
++ ybb_r0_e=0.00211410068837
++ ybb_r0_b0_1=0.000174117882948
++ ybb_r0_b1_1=-0.000243978217784
++ ybb_r0_b0_2=-0.000501016290776
++ ybb_r0_b1_2=0.00590076995184
++ ybb_r0_b0_3=0.000623345361647
++ ybb_r0_b1_3=-0.000208341914954
++ ybb_r0_b0_4=-0.000339367535384
++ ybb_r0_b1_4=0.00201917972387
++ ybb_r0_b0_5=-0.00374281121851
++ ybb_r0_b1_5=-0.00321716808346
++ ybb_r0_b0_6=0.00448387576358
++ ybb_r0_b1_6=0.0187905483687
++ ybb_r0_b0_7=0.0342650717206
++ ybb_r0_b1_7=0.0221061518395
++ yaa_f1_d=-5.6536863609e-05
++ yaa_f1_e=0.00184018242844
++ yaa_f1_b0_1=0.000140211417628
++ yaa_f1_b1_1=-8.83088163927e-05
++ yaa_f1_b0_2=-0.000474774318331
++ yaa_f1_b1_2=0.00570030151884
++ yaa_f1_b0_3=0.000229507032664
++ yaa_f1_b1_3=1.91414462953e-05
++ yaa_f1_b0_4=-0.000580651422519
++ yaa_f1_b1_4=4.22577621035e-05
++ yaa_f1_b0_5=-0.00091453370827
++ yaa_f1_b1_5=0.0182508056025
++ yaa_f1_b0_6=0.00185758974222
++ yaa_f1_b1_6=-0.000452168477534
++ yaa_f1_b0_7=0.0290710772052
++ yaa_f1_b1_7=0.0164633656956
++ yba_f1_d=-0.00156284975361
++ yba_f1_e=9.71178080748e-05
++ yba_f1_b0_1=0.00147966347649
++ yba_f1_b1_1=0.0232232733262
++ yba_f1_b0_2=-0.00365765264497
++ yba_f1_b1_2=-0.0251464563094
++ yba_f1_b0_3=0.00155692200322
++ yba_f1_b1_3=0.000289036611668
++ yba_f1_b0_4=-0.00400001595827
++ yba_f1_b1_4=0.00441794812389
++ yba_f1_b0_5=0.0507113054986
++ yba_f1_b1_5=-0.0574962688314
++ yba_f1_b0_6=-0.00135282058475
++ yba_f1_b1_6=0.00133228018685
++ yba_f1_b0_7=0.0729457978299
++ yba_f1_b1_7=0.0629955211265
++ yab_f1_d=-0.000307194835852
++ yab_f1_e=4.00270333653e-05
++ yab_f1_b0_1=5.40592947937e-05
++ yab_f1_b1_1=5.05580613061e-05
++ yab_f1_b0_2=-6.66060584989e-05
++ yab_f1_b1_2=0.000103561768952
++ yab_f1_b0_3=6.54674896605e-05
++ yab_f1_b1_3=-6.4705815795e-05
++ yab_f1_b0_4=0.00023736153905
++ yab_f1_b1_4=0.000335294836107
++ yab_f1_b0_5=-0.00399515059585
++ yab_f1_b1_5=-0.00423845306319
++ yab_f1_b0_6=0.000125226774185
++ yab_f1_b1_6=0.000141564814999
++ yab_f1_b0_7=0.0112390236597
++ yab_f1_b1_7=0.00505773268215
++ ybb_f1_d=-0.000921923472688
++ ybb_f1_e=0.00200479781633
++ ybb_f1_b0_1=-0.000332873796551
++ ybb_f1_b1_1=0.00686552489585
++ ybb_f1_b0_2=4.9819363961e-05
++ ybb_f1_b1_2=-0.000987606404367
++ ybb_f1_b0_3=0.000115074383302
++ ybb_f1_b1_3=0.000295236691533
++ ybb_f1_b0_4=-0.00130385110886
++ ybb_f1_b1_4=-0.000633645612532
++ ybb_f1_b0_5=0.000528370537651
++ ybb_f1_b1_5=0.0160623022623
++ ybb_f1_b0_6=0.001208501131
++ ybb_f1_b1_6=0.00016741589035
++ ybb_f1_b0_7=0.0363930714944
++ ybb_f1_b1_7=0.0210501442984
++ yaa_r1_d=-0.000910649653332
++ yaa_r1_e=0.0020047454331
++ yaa_r1_b0_1=-0.000333644040832
++ yaa_r1_b1_1=0.00686566165266
++ yaa_r1_b0_2=5.14260907388e-05
++ yaa_r1_b1_2=-0.000995682506674
++ yaa_r1_b0_3=0.000110177716587
++ yaa_r1_b1_3=0.000310264609831
++ yaa_r1_b0_4=-0.00138391338853
++ yaa_r1_b1_4=-0.000681446363092
++ yaa_r1_b0_5=0.000832482067369
++ yaa_r1_b1_5=0.0163773206623
++ yaa_r1_b0_6=0.00116305872623
++ yaa_r1_b1_6=0.000123287342475
++ yaa_r1_b0_7=0.0358526905068
++ yaa_r1_b1_7=0.0207420156442
++ yba_r1_d=-0.000305450667331
++ yba_r1_e=4.00134617704e-05
++ yba_r1_b0_1=5.38556113846e-05
++ yba_r1_b1_1=4.98459182356e-05
++ yba_r1_b0_2=-6.64011154506e-05
++ yba_r1_b1_2=0.000103876222326
++ yba_r1_b0_3=6.1168555432e-05
++ yba_r1_b1_3=-6.58119737499e-05
++ yba_r1_b0_4=0.000255508545051
++ yba_r1_b1_4=0.000325134600346
++ yba_r1_b0_5=-0.00401840198354
++ yba_r1_b1_5=-0.00423007191544
++ yba_r1_b0_6=0.000133882005315
++ yba_r1_b1_6=0.000147975925907
++ yba_r1_b0_7=0.0112378840737
++ yba_r1_b1_7=0.00504383255173
++ yab_r1_d=-0.00159733940108
++ yab_r1_e=0.000105936633321
++ yab_r1_b0_1=0.00148304691051
++ yab_r1_b1_1=0.0232410855139
++ yab_r1_b0_2=-0.00366520802295
++ yab_r1_b1_2=-0.025176042515
++ yab_r1_b0_3=0.00155395870495
++ yab_r1_b1_3=0.000255571620698
++ yab_r1_b0_4=-0.00379343781619
++ yab_r1_b1_4=0.00454561952483
++ yab_r1_b0_5=0.0506604682018
++ yab_r1_b1_5=-0.0578449834569
++ yab_r1_b0_6=-0.00144396913779
++ yab_r1_b1_6=0.00148495584652
++ yab_r1_b0_7=0.0733546757634
++ yab_r1_b1_7=0.0631915179404
++ ybb_r1_d=-6.98726021589e-05
++ ybb_r1_e=0.00184237919502
++ ybb_r1_b0_1=0.000141045390544
++ ybb_r1_b1_1=-8.34231283876e-05
++ ybb_r1_b0_2=-0.000476314623738
++ ybb_r1_b1_2=0.00570223911327
++ ybb_r1_b0_3=0.000234789094021
++ ybb_r1_b1_3=2.66157087103e-05
++ ybb_r1_b0_4=-0.000641745041415
++ ybb_r1_b1_4=3.94323275816e-05
++ ybb_r1_b0_5=-0.000994936484692
++ ybb_r1_b1_5=0.0180503131632
++ ybb_r1_b0_6=0.00182713490712
++ ybb_r1_b1_6=-0.000485917155136
++ ybb_r1_b0_7=0.029629007455
++ ybb_r1_b1_7=0.0167455887369
++ yaa_f2_d=0.00109787362076
++ yaa_f2_e=0.00163529027399
++ yaa_f2_b0_1=0.00011060246206
++ yaa_f2_b1_1=0.000121500434572
++ yaa_f2_b0_2=-0.000453800379704
++ yaa_f2_b1_2=0.00546809991317
++ yaa_f2_b0_3=0.000530440846914
++ yaa_f2_b1_3=-0.00019342523303
++ yaa_f2_b0_4=-0.000909562636768
++ yaa_f2_b1_4=0.0193950629187
++ yaa_f2_b0_5=-0.000704422536442
++ yaa_f2_b1_5=-0.00136510792618
++ yaa_f2_b0_6=0.00117285069571
++ yaa_f2_b1_6=0.000202598338827
++ yaa_f2_b0_7=0.0256043549925
++ yaa_f2_b1_7=0.0122552242303
++ yba_f2_d=0.00291475506498
++ yba_f2_e=-0.000649396391957
++ yba_f2_b0_1=0.00172857841984
++ yba_f2_b1_1=0.0286112783368
++ yba_f2_b0_2=-0.00448782751311
++ yba_f2_b1_2=-0.0312561557462
++ yba_f2_b0_3=0.000506520760856
++ yba_f2_b1_3=0.000649194981354
++ yba_f2_b0_4=0.0520322982509
++ yba_f2_b1_4=-0.0552661483428
++ yba_f2_b0_5=-0.0026154424841
++ yba_f2_b1_5=-0.00583695212588
++ yba_f2_b0_6=0.00346472461208
++ yba_f2_b1_6=0.00162027750241
++ yba_f2_b0_7=0.0826083316492
++ yba_f2_b1_7=0.0541913228736
++ yab_f2_d=6.75824425728e-05
++ yab_f2_e=-2.96193229774e-05
++ yab_f2_b0_1=5.27321397856e-05
++ yab_f2_b1_1=6.18434901893e-05
++ yab_f2_b0_2=-6.56966483546e-05
++ yab_f2_b1_2=9.25407977431e-05
++ yab_f2_b0_3=0.00010351368762
++ yab_f2_b1_3=2.09718424208e-05
++ yab_f2_b0_4=-0.00294840468783
++ yab_f2_b1_4=-0.00323376580735
++ yab_f2_b0_5=-0.000399257670683
++ yab_f2_b1_5=-0.000257265851739
++ yab_f2_b0_6=0.000287368530405
++ yab_f2_b1_6=9.09303844038e-06
++ yab_f2_b0_7=0.00841966090893
++ yab_f2_b1_7=0.00346469852614
++ ybb_f2_d=0.00045633302519
++ ybb_f2_e=0.00175840520468
++ ybb_f2_b0_1=-0.000326679773054
++ ybb_f2_b1_1=0.00708802730615
++ ybb_f2_b0_2=1.88297906539e-05
++ ybb_f2_b1_2=-0.00124782872164
++ ybb_f2_b0_3=0.000459109364204
++ ybb_f2_b1_3=0.000106689919828
++ ybb_f2_b0_4=-0.00184269737794
++ ybb_f2_b1_4=0.0166228650247
++ ybb_f2_b0_5=0.00079586444046
++ ybb_f2_b1_5=-0.00162944816215
++ ybb_f2_b0_6=0.000790690950835
++ ybb_f2_b1_6=0.000791037242274
++ ybb_f2_b0_7=0.0330029529235
++ ybb_f2_b1_7=0.0162523519501
++ yaa_r2_d=0.000444749162894
++ yaa_r2_e=0.00176254345456
++ yaa_r2_b0_1=-0.000327511079685
++ yaa_r2_b1_1=0.0070865850663
++ yaa_r2_b0_2=2.0510098491e-05
++ yaa_r2_b1_2=-0.0012545128401
++ yaa_r2_b0_3=0.000419061759693
++ yaa_r2_b1_3=0.000105052009849
++ yaa_r2_b0_4=-0.00164976618778
++ yaa_r2_b1_4=0.0168930872067
++ yaa_r2_b0_5=0.000779068220265
++ yaa_r2_b1_5=-0.00169701193138
++ yaa_r2_b0_6=0.00079496697006
++ yaa_r2_b1_6=0.000801857726023
++ yaa_r2_b0_7=0.0326346320013
++ yaa_r2_b1_7=0.0160470074672
++ yba_r2_d=6.81081874772e-05
++ yba_r2_e=-2.94422444295e-05
++ yba_r2_b0_1=5.25394619293e-05
++ yba_r2_b1_1=6.12756582877e-05
++ yba_r2_b0_2=-6.54992522629e-05
++ yba_r2_b1_2=9.27787596338e-05
++ yba_r2_b0_3=0.000109055511916
++ yba_r2_b1_3=1.84067431175e-05
++ yba_r2_b0_4=-0.00297494640279
++ yba_r2_b1_4=-0.00324553026683
++ yba_r2_b0_5=-0.000366814359513
++ yba_r2_b1_5=-0.000241786346258
++ yba_r2_b0_6=0.000276405688628
++ yba_r2_b1_6=1.09598964769e-05
++ yba_r2_b0_7=0.0084201178851
++ yba_r2_b1_7=0.00345573426282
++ yab_r2_d=0.00289797230751
++ yab_r2_e=-0.000644336303307
++ yab_r2_b0_1=0.00173259911536
++ yab_r2_b1_1=0.0286355135611
++ yab_r2_b0_2=-0.00449718249247
++ yab_r2_b1_2=-0.0312950731852
++ yab_r2_b0_3=0.000601894231893
++ yab_r2_b1_3=0.00072757117952
++ yab_r2_b0_4=0.0521832021078
++ yab_r2_b1_4=-0.0558327330966
++ yab_r2_b0_5=-0.0026561036027
++ yab_r2_b1_5=-0.00536010432134
++ yab_r2_b0_6=0.00333230165961
++ yab_r2_b1_6=0.00152443054478
++ yab_r2_b0_7=0.0829989113887
++ yab_r2_b1_7=0.0543349467789
++ ybb_r2_d=0.00110289786613
++ ybb_r2_e=0.00163442269924
++ ybb_r2_b0_1=0.00011134625099
++ ybb_r2_b1_1=0.000126404080151
++ ybb_r2_b0_2=-0.000455271002828
++ ybb_r2_b1_2=0.00546973476706
++ ybb_r2_b0_3=0.000497691393034
++ ybb_r2_b1_3=-0.00019396277315
++ ybb_r2_b0_4=-0.000983515403609
++ ybb_r2_b1_4=0.019280983899
++ ybb_r2_b0_5=-0.000775452244401
++ ybb_r2_b1_5=-0.00147001307251
++ ybb_r2_b0_6=0.00121273082937
++ ybb_r2_b1_6=0.000213806207171
++ ybb_r2_b0_7=0.0260315163884
++ ybb_r2_b1_7=0.0124505275994
++ yaa_f3_d=0.0021329907367
++ yaa_f3_e=0.00145129978227
++ yaa_f3_b0_1=8.20035320039e-05
++ yaa_f3_b1_1=0.000340208927245
++ yaa_f3_b0_2=-0.000434014318422
++ yaa_f3_b1_2=0.00522984477879
++ yaa_f3_b0_3=7.75055424883e-05
++ yaa_f3_b1_3=0.0178384988715
++ yaa_f3_b0_4=0.000428860039031
++ yaa_f3_b1_4=0.001985600026
++ yaa_f3_b0_5=-0.00257236278003
++ yaa_f3_b1_5=-0.00144415473424
++ yaa_f3_b0_6=0.00167812884007
++ yaa_f3_b1_6=-0.000140338595696
++ yaa_f3_b0_7=0.0227233606095
++ yaa_f3_b1_7=0.00839880297453
++ yba_f3_d=0.00793388239785
++ yba_f3_e=-0.00149937353835
++ yba_f3_b0_1=0.00194398529829
++ yba_f3_b1_1=0.0340321693073
++ yba_f3_b0_2=-0.00529953694399
++ yba_f3_b1_2=-0.0374007344703
++ yba_f3_b0_3=0.0596677570291
++ yba_f3_b1_3=-0.0627192509776
++ yba_f3_b0_4=-0.00480729650191
++ yba_f3_b1_4=0.000325802001401
++ yba_f3_b0_5=-0.000473256491863
++ yba_f3_b1_5=-0.00594069434317
++ yba_f3_b0_6=0.00419184940117
++ yba_f3_b1_6=0.00199099672837
++ yba_f3_b0_7=0.0933860561601
++ yba_f3_b1_7=0.0434803277648
++ yab_f3_d=0.000302967670041
++ yab_f3_e=-7.04771364773e-05
++ yab_f3_b0_1=5.17676221545e-05
++ yab_f3_b1_1=7.28298506391e-05
++ yab_f3_b0_2=-6.5030629272e-05
++ yab_f3_b1_2=8.19924636836e-05
++ yab_f3_b0_3=-0.00226876077359
++ yab_f3_b1_3=-0.00307322963285
++ yab_f3_b0_4=-0.000373457821333
++ yab_f3_b1_4=0.000254599789976
++ yab_f3_b0_5=-0.000226458973598
++ yab_f3_b1_5=-0.000480147603807
++ yab_f3_b0_6=0.000349934906626
++ yab_f3_b1_6=9.67636379367e-05
++ yab_f3_b0_7=0.00651040396607
++ yab_f3_b1_7=0.00240211780314
++ ybb_f3_d=0.00172217780546
++ ybb_f3_e=0.00153203941226
++ ybb_f3_b0_1=-0.00031896275494
++ ybb_f3_b1_1=0.00730704212676
++ ybb_f3_b0_2=-1.43159199541e-05
++ ybb_f3_b1_2=-0.00150228517375
++ ybb_f3_b0_3=0.000101711630946
++ ybb_f3_b1_3=0.0158726574194
++ ybb_f3_b0_4=-0.000577699594168
++ ybb_f3_b1_4=0.00148751426848
++ ybb_f3_b0_5=-0.0011871424742
++ ybb_f3_b1_5=-0.00193843361058
++ ybb_f3_b0_6=0.00148890893139
++ ybb_f3_b1_6=0.000476040305345
++ ybb_f3_b0_7=0.0302924380746
++ ybb_f3_b1_7=0.0117869908504
++ yaa_r3_d=0.00168893551129
++ yaa_r3_e=0.00154002215509
++ yaa_r3_b0_1=-0.000319688551414
++ yaa_r3_b1_1=0.00730522048537
++ yaa_r3_b0_2=-1.27261830411e-05
++ yaa_r3_b1_2=-0.00150817710161
++ yaa_r3_b0_3=0.00021020219133
++ yaa_r3_b1_3=0.0162282259581
++ yaa_r3_b0_4=-0.000728101828263
++ yaa_r3_b1_4=0.00124478661177
++ yaa_r3_b0_5=-0.000940959831947
++ yaa_r3_b1_5=-0.00190204646444
++ yaa_r3_b0_6=0.00141244796309
++ yaa_r3_b1_6=0.000518472547427
++ yaa_r3_b0_7=0.0300454600666
++ yaa_r3_b1_7=0.0116776514685
++ yba_r3_d=0.000304812770076
++ yba_r3_e=-7.06241369521e-05
++ yba_r3_b0_1=5.1559209645e-05
++ yba_r3_b1_1=7.22149950468e-05
++ yba_r3_b0_2=-6.4819778813e-05
++ yba_r3_b1_2=8.22472974369e-05
++ yba_r3_b0_3=-0.00229654295405
++ yba_r3_b1_3=-0.00310200654938
++ yba_r3_b0_4=-0.000308740436611
++ yba_r3_b1_4=0.000279305687602
++ yba_r3_b0_5=-0.000264458902348
++ yba_r3_b1_5=-0.000459308741947
++ yba_r3_b0_6=0.000349951315104
++ yba_r3_b1_6=8.36077872378e-05
++ yba_r3_b0_7=0.0065069280636
++ yba_r3_b1_7=0.00238848641477
++ yab_r3_d=0.00794827805276
++ yab_r3_e=-0.001499709101
++ yab_r3_b0_1=0.00194770618413
++ yab_r3_b1_1=0.0340567767849
++ yab_r3_b0_2=-0.00530978977039
++ yab_r3_b1_2=-0.0374461774875
++ yab_r3_b0_3=0.0602970175014
++ yab_r3_b1_3=-0.063524679608
++ yab_r3_b0_4=-0.00489301741059
++ yab_r3_b1_4=0.00153004260981
++ yab_r3_b0_5=-0.00131338273725
++ yab_r3_b1_5=-0.00640262279964
++ yab_r3_b0_6=0.00452556123524
++ yab_r3_b1_6=0.00192919989368
++ yab_r3_b0_7=0.0938521587233
++ yab_r3_b1_7=0.0435250797964
++ ybb_r3_d=0.00214048326352
++ ybb_r3_e=0.00145040614652
++ ybb_r3_b0_1=8.28567744825e-05
++ ybb_r3_b1_1=0.000346556240194
++ ybb_r3_b0_2=-0.00043559043122
++ ybb_r3_b1_2=0.00523048128519
++ ybb_r3_b0_3=-2.33913074452e-05
++ ybb_r3_b1_3=0.0178417959133
++ ybb_r3_b0_4=0.000224296016324
++ ybb_r3_b1_4=0.0017388518508
++ ybb_r3_b0_5=-0.00232240729661
++ ybb_r3_b1_5=-0.00145142557355
++ ybb_r3_b0_6=0.00162924897741
++ ybb_r3_b1_6=-8.41167689225e-05
++ ybb_r3_b0_7=0.0230695151157
++ ybb_r3_b1_7=0.0085683704898
++ scale_f_0=0.999999896706
++ scale_f_1=0.996448828112
++ scale_f_2=0.995137596751
++ scale_f_3=0.995560071959
++ scale_f_4=0.997297117762
++ scale_f_5=1.00000050244
++ scale_f_6=0.998659542933
++ scale_f_7=0.998245222718
++ scale_f_8=0.998477745535
++ scale_f_9=0.999126624534
++ scale_f_10=0.999999680826
++ scale_f_11=1.00010592354
++ scale_f_12=1.00025833476
++ scale_f_13=1.00034541683
++ scale_f_14=1.00028164374
++ scale_f_15=1.00000122284
 + scale_r_0=0.999999563451
 + scale_r_1=0.996450294194
 + scale_r_2=0.995140357715
 + scale_r_3=0.995562114983
 + scale_r_4=0.997299038918
 + scale_r_5=0.99999995308
-+ scale_r_6=0.998661157606
-+ scale_r_7=0.998247704235
-+ scale_r_8=0.998479654477
-+ scale_r_9=0.99912637017
++ scale_r_6=0.99866115761
++ scale_r_7=0.998247704241
++ scale_r_8=0.998479654483
++ scale_r_9=0.999126370174
 + scale_r_10=1.00000002413
 + scale_r_11=1.00010726463
-+ scale_r_12=1.00025863807
-+ scale_r_13=1.00034563445
-+ scale_r_14=1.0002889967
++ scale_r_12=1.00025863806
++ scale_r_13=1.00034563444
++ scale_r_14=1.00028899669
 + scale_r_15=0.999994567572
 + idd_f_0=0.00520687
 + idd_f_1=0.000256432666667
@@ -569,11 +569,16 @@
 + idd_r_1=0.000256432666667
 + idd_idle=0.000356553
 + r_iptat=15093.7153447
-+ isat_f0=0.0447723555615
-+ isat_f1=0.0410930116846
-+ isat_f2=0.0368131043308
-+ isat_f3=0.0301580419302
-+ isat_r0=0.0448726278804
-+ isat_r1=0.0411885235136
-+ isat_r2=0.0369023137658
-+ isat_r3=0.030235350609
++ below_t=5
++ above_t=10
++ code_t=9
++ isat_f0=0.0447723555677
++ isat_f1=0.0410930116889
++ isat_f2=0.0368131043263
++ isat_f3=0.0301580418869
++ isat_ratio_f=0.994944459072
++ isat_r0=0.044872627884
++ isat_r1=0.0411885235106
++ isat_r2=0.036902313774
++ isat_r3=0.0302353506124
++ isat_ratio_r=0.994948694859
