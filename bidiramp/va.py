@@ -71,17 +71,6 @@ def trim_knot(code):
     return max(knot for knot in FIT_CODES if knot < code), min(knot for knot in FIT_CODES if knot > code)
 
 
-def transfer_limit(parameters, direction, code):
-    """Transfer current limit at a code: straight lines between the fitted codes, raised or
-    lowered towards the trimmed code's own limit between its neighbouring fitted codes."""
-    suffix = SUFFIX[direction]
-    fitted = [parameters[f"fit_{slot}"] for slot in range(SLOTS)]
-    limit = interpolated([parameters[f"isat_{suffix}{slot}"] for slot in range(SLOTS)], code, fitted)
-    below, trimmed, above = (parameters[name] for name in ("below_t", "code_t", "above_t"))
-    share = min(max(min((code - below) / (trimmed - below), (above - code) / (above - trimmed)), 0.0), 1.0)
-    return max(limit * (1 + (parameters[f"isat_ratio_{suffix}"] - 1) * share), 1e-6)
-
-
 # the Verilog-A text
 
 HEADER = """\

@@ -284,18 +284,6 @@ def test_trim_knot_lies_between_fitted_codes(trimmed, knots):
     assert va.trim_knot(trimmed) == knots
 
 
-def test_transfer_limit_bends_to_the_trimmed_code_only():
-    parameters = synthetic_parameters([0.01, 0.02, 0.04, 0.08])
-    parameters.update({f"isat_{suffix}{slot}": limit for suffix in ("f", "r")
-                       for slot, limit in enumerate([0.04, 0.03, 0.02, 0.01])})
-    parameters.update({"code_t": 13, "below_t": 10, "above_t": 15, "isat_ratio_f": 0.5, "isat_ratio_r": 1.0})
-    for code, line in ((10, 0.02), (15, 0.01), (5, 0.03)):
-        assert va.transfer_limit(parameters, trim.FORWARD, code) == pytest.approx(line)
-    assert va.transfer_limit(parameters, trim.FORWARD, 13) == pytest.approx(0.5 * 0.014)
-    assert va.transfer_limit(parameters, trim.FORWARD, 14) == pytest.approx(0.012 * (1 - 0.5 * 0.5))
-    assert va.transfer_limit(parameters, trim.REVERSE, 13) == pytest.approx(0.014)
-
-
 def test_generated_verilog_a_is_committed():
     assert (Path(__file__).parents[1] / "model" / "bidiramp.va").read_text() == va.text()
 
