@@ -583,21 +583,19 @@ def simulate(run_dir, header, netlist, macro_files, root, fixture, command, hold
         if any(character.isspace() for character in str(path)):
             raise TrimError(f"{label} path {path} contains white space, which .include cannot take")
 
-    title = None
+    control = title = None
     if sweep_at:
         deck_name, table_name = SWEEP_DECK, SWEEP_TABLE
         control = sweep_block(table_name, *sweep_at)
         title = f"bidiramp gain of every code at 16 GHz, {sweep_at[0]:g} V and {sweep_at[1]:g} C"
     elif hold_at:
         deck_name, table_name = HOLD_DECK, HOLD_TABLE
-        control = control_block(table_name, hold_at)
     elif short:
         deck_name, table_name = FIND_DECK, FIND_TABLE
         control = control_block(table_name, short=True)
         title = "bidiramp trim code at 16 GHz, short search"
     else:
         deck_name, table_name = TRIM_DECK, TRIM_TABLE
-        control = control_block(table_name)
     deck = run_dir / deck_name
     table = run_dir / table_name
 
