@@ -631,7 +631,7 @@ def read_compression(folder, direction):
 
 
 def simulate_blocks(run_dir, header, netlist, root, hold_at):
-    """The code tables with the wideband sweeps, then the fitted codes in compression."""
+    """The code tables with the wideband sweeps, then the fitted and trimmed codes in compression."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     (run_dir / BLOCKS_TABLE).unlink(missing_ok=True)

@@ -44,14 +44,14 @@ def interpolated(values, code, fitted=FIT_CODES):
 def fitted_two_port(parameters, direction, code, frequency=trim.FREQUENCY, scaled=True):
     """The model's Y matrices at a code, at one frequency or an array of them."""
     suffix = SUFFIX[direction]
-    fitted = [parameters[f"fit_{slot}"] for slot in range(len(FIT_CODES))]
+    fitted = [parameters[f"fit_{slot}"] for slot in range(SLOTS)]
     s = 1j * 2 * math.pi * np.asarray(frequency, float) / parameters["w0"]
     denominators = [(parameters[f"a0_{index}"], parameters[f"a1_{index}"])
                     for index in range(1, SECTIONS + 1)]
     admittance = np.zeros(s.shape + (2, 2), complex)
     for term, (row, column) in TERMS.items():
         responses = []
-        for slot in range(len(FIT_CODES)):
+        for slot in range(SLOTS):
             name = f"{term}_{suffix}{slot}"
             numerators = [(parameters[f"{name}_b0_{index}"], parameters[f"{name}_b1_{index}"])
                           for index in range(1, SECTIONS + 1)]
