@@ -58,7 +58,7 @@ so a sink that needs more compliance should run from a negative rail.
 Operating conditions
 --------------------
 
-Power, settling and P1dB are from the clean-clone CI run of commit 7a975aa on 2026-12-21, whose full results follow.
+Power, settling and P1dB are from the clean-clone CI run of commit f507d1a on 2026-12-21, whose full results follow.
 
 ======================  ==========================================================
 supply                  1.425 to 1.575 V, 11.84 mW at code 15 (typical)
@@ -71,12 +71,12 @@ ports                   50 ohm source and load, output P1dB at 16 GHz -0.58 dBm 
 
 .. begin generated results
 
-.. Written by python3 -m bidiramp.datasheet (make datasheet) from the clean-clone CI run of commit 7a975aa, 2026-12-21.
+.. Written by python3 -m bidiramp.datasheet (make datasheet) from the clean-clone CI run of commit f507d1a, 2026-12-21.
 
 Results
 -------
 
-Every figure of the sign-off run (the clean-clone CI run of commit 7a975aa, 2026-12-21), each over the corners and, where the row
+Every figure of the sign-off run (the clean-clone CI run of commit f507d1a, 2026-12-21), each over the corners and, where the row
 asks for it, the 8 mismatch samples of each corner. The sign-off report of that run
 judges each row against its limit, and this table gives the spread. Where the source
 reads extracted, the run simulated the extracted core with the control block as a
@@ -145,7 +145,7 @@ Trim steps
 ----------
 
 Gain at 16 GHz in dB for every code at each corner, 27 C and 1.5 V, from the trim bench
-of the same run (the clean-clone CI run of commit 7a975aa, 2026-12-21).
+of the same run (the clean-clone CI run of commit f507d1a, 2026-12-21).
 
 ====  ======  ======  ========  ========  ========  ========
 code  tt fwd  tt rev  slow fwd  slow rev  fast fwd  fast rev
@@ -178,7 +178,7 @@ less reverse gain at the trimmed code) at each corner:
 Model against transistors
 -------------------------
 
-From the model bench of the same run (the clean-clone CI run of commit 7a975aa, 2026-12-21), at each corner's own supply and
+From the model bench of the same run (the clean-clone CI run of commit f507d1a, 2026-12-21), at each corner's own supply and
 temperature. The gain is the model's, forward then reverse, at the trimmed code. The
 errors are the larger direction's, those at unfitted codes the largest from 8 to 24 GHz
 at codes 3 and 12 in dB, and the P1dB the lower direction's. The IPTAT pin voltage is the

@@ -503,8 +503,9 @@ are open. Finding 19 was worked on with the model and sign-off time.
        slow finish dynamic gmin stepping (design failure notes, forward operating point at the
        slow corner). The swing runs at 3 ps, and the code-bus fault is caught by the DAC row.
        The model's compression runs stop past the 1 dB point. Still open: with the model's
-       compression at four or five codes a corner the clean-clone run of 7a975aa took 165
-       core-minutes and 1535 s (design failure notes, sign-off time with the per-code model).
+       compression at four or five codes a corner the clean-clone runs of 7a975aa and f507d1a
+       took 165 and 157 core-minutes, 1535 and 1402 s (design failure notes, sign-off time with
+       the per-code model).
      - The clean-clone CI run's own user time, printed by ``.ci/run``; tests of the short
        search against the full tables in tests/cases/trim/.
    * - V

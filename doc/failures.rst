@@ -570,8 +570,12 @@ machine with nothing else running:
      - 1535 s
      - 165.1 core-minutes
      - the model's compression also at the trimmed code
+   * - f507d1a
+     - 1402 s
+     - 156.8 core-minutes
+     - tidying only, with every figure the same as in the run of 7a975aa
 
-Neither run meets the aim, and the second costs more than the run of dd2e031. Time spent in
+No run meets the aim, and each costs more than the run of dd2e031. The spread between the last two, with the same figures, is run-to-run variation. Time spent in
 each bench's runs in the run of 7a975aa, taken from the run folders' file times and added over
 the runs (so a run that waited for a core counts its wait too, and the sum, 187 minutes, is
 above the user time):

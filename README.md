@@ -48,8 +48,8 @@ the design failures and the history of the sign-off runs.
 
 ## Results
 
-From `bash .ci/run` on a clean clone of commit 7a975aa (2026-12-21), alone on an 8-core
-machine: 1535 s of wall time and 165.1 core-minutes of user time (2.1 of system time). The 265
+From `bash .ci/run` on a clean clone of commit f507d1a (2026-12-21), alone on an 8-core
+machine: 1402 s of wall time and 156.8 core-minutes of user time (1.9 of system time). The 264
 tests passed, the core's own sign-off (`signoff/core.toml`: DRC, LVS of 145 devices, extraction,
 supply power) ended in SIGNOFF PASS, and the macro's (`signoff/bidiramp.toml`) in SIGNOFF OPEN:
 50 of its 51 rows met and both planted circuit faults caught, with the one miss listed in
