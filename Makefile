@@ -14,7 +14,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: netlist core-netlist bench trim crossed check test signoff plots datasheet layout layout-plot model sweeps clean
+.PHONY: netlist core-netlist bench trim crossed check test signoff plots datasheet layout layout-plot wide-space model sweeps clean
 
 netlist: $(NETLISTS) build/xschem/cells.spice
 
@@ -44,6 +44,11 @@ build/layout/bda_core.gds: layout/bda_core.tcl layout/extblock.py
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/bda_core.tcl </dev/null
 	klayout -b -r layout/extblock.py -rd gds=$@
+
+# the kit's Mn.e (space beside a line wider than 0.39 um) on the drawn core, which the
+# sign-off's DRC does not report
+wide-space: build/layout/bda_core.gds
+	$(PYTHON) -m bidiramp.wide_space $<
 
 # picture of the drawn core, doc/layout_core.png
 layout-plot: build/layout/bda_core.gds
@@ -107,7 +112,7 @@ signoff: netlist core-netlist layout model
 	  echo "== signoff run $$config"; signoff run $$config; \
 	done
 
-check: test signoff
+check: test wide-space signoff
 
 # Verilog-A model, compiled for ngspice
 model: build/model/bidiramp.osdi

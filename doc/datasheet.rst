@@ -269,6 +269,9 @@ target                      what it does
 ``make layout``             the core drawn by ``layout/bda_core.tcl`` into
                             ``build/layout/bda_core.gds``; ``signoff run signoff/core.toml``
                             then checks it alone (DRC, LVS, extraction, supply power)
+``make wide-space``         the kit's rule Mn.e on Metal2 to Metal5 of the drawn core: 0.24 um
+                            beside a line wider than 0.39 um over a run of more than 1.0 um,
+                            which the sign-off's DRC does not report; ``make check`` runs it
 ``make trim CORNER=slow``   the trim picker's short search, its code held at the corner's
 ``SEED=3``                  own supply and temperature
 ``make model``              ``model/bidiramp.va`` compiled by OpenVAF into

@@ -616,3 +616,21 @@ at about 120 CPU minutes when few run at once (trim 38, toggle 30, model about 2
 swing 8 and the rest about 9). So even without the model's compression the aim would need a cut
 in the trim or toggle runs, which neither the short search (the trim bench keeps its full
 table) nor the transient lengths (design failure notes above) could give.
+
+Metal2 strips beside the npn13G2 emitter pads
+---------------------------------------------
+
+The kit's rule M2.e asks 0.24 um of space beside a Metal2 line wider than 0.39 um over a
+parallel run of more than 1.0 um. The kit's npn13G2 cell has its emitter pad on Metal2, 1.85 um
+wide, reaching 0.785 um from the emitter on the base side and 0.77 um on the collector side.
+The stage arrays' collector and base strips started 1.0 um from the emitters, which kept the
+plain Metal2 space (M2.b, 0.21 um) but left 48 spaces of 0.215 and 0.23 um against M2.e in the
+drawn core of a3b407e. The sign-off's DRC, which runs the kit's KLayout deck, reported none, and
+neither did the kit's ``run_drc.py`` with its full rule set.
+
+Fix: the strips and their vias start 1.03 um from the emitters, 0.245 and 0.26 um from the
+pads. ``make wide-space`` (``bidiramp/wide_space.py``) checks Mn.e on Metal2 to Metal5 in
+``make check``, and its test draws the core with the old strips (a planted patch) and finds
+their spaces. In the extraction each emitter's capacitance to its base and to its collector's
+port fell by 0.6 fF, and ``signoff sim signoff/bidiramp.toml sparam --corner tt`` gave 8.92 and
+8.93 dB at code 10, forward and reverse, against 8.89 and 8.91 dB in the CI run of f507d1a.

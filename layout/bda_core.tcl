@@ -268,13 +268,17 @@ proc npn_array {x0 ytop rows active {buses 1}} {
 
     set xa [expr {[lindex $xs 1] - 0.975}]
     set xb [expr {[lindex $xs $active] + 0.975}]
-    set collectors [list [list [expr {[lindex $ys 0] + 1.0}] [expr {[lindex $ys 0] + 2.9}]]]
+    # Strips and their vias start 1.03 from the emitters: the kit cell's emitter pad on Metal2
+    # reaches 0.785 from the emitter on the base side and 0.77 on the collector side, and both
+    # it and a strip are wider than 0.39 over a run of 1.85, which asks 0.24 of space (M2.e)
+    set e 1.03
+    set collectors [list [list [expr {[lindex $ys 0] + $e}] [expr {[lindex $ys 0] + 2.9}]]]
     set bases {}
     for {set r 0} {$r < $rows - 1} {incr r} {
-        set strip [list [expr {[lindex $ys [expr {$r + 1}]] + 1.0}] [expr {[lindex $ys $r] - 1.0}]]
+        set strip [list [expr {[lindex $ys [expr {$r + 1}]] + $e}] [expr {[lindex $ys $r] - $e}]]
         if {$r % 2 == 0} { lappend bases $strip } else { lappend collectors $strip }
     }
-    lappend collectors [list [expr {[lindex $ys end] - 2.9}] [expr {[lindex $ys end] - 1.0}]]
+    lappend collectors [list [expr {[lindex $ys end] - 2.9}] [expr {[lindex $ys end] - $e}]]
 
     # Buses with vias straight onto each unit's collector and base bars: no Metal1 between the
     # bars, so the buses do not run over the shared rings
@@ -287,8 +291,8 @@ proc npn_array {x0 ytop rows active {buses 1}} {
             set yc [lindex $ys $r]
             set s [expr {$r % 2 ? -1 : 1}]
             foreach xc [lrange $xs 1 $active] {
-                via 1 [expr {$xc - 0.85}] [expr {$yc + $s * 1.03}] [expr {$xc + 0.85}] [expr {$yc + $s * 1.25}]
-                via 1 [expr {$xc - 0.8}] [expr {$yc - $s * 1.02}] [expr {$xc + 0.8}] [expr {$yc - $s * 1.24}]
+                via 1 [expr {$xc - 0.85}] [expr {$yc + $s * $e}] [expr {$xc + 0.85}] [expr {$yc + $s * 1.25}]
+                via 1 [expr {$xc - 0.8}] [expr {$yc - $s * $e}] [expr {$xc + 0.8}] [expr {$yc - $s * 1.25}]
             }
         }
     }
