@@ -345,7 +345,7 @@ and the README.
        a centred code raises the gain at code 15 at every corner.
      - high
      - A 5 ohm rsil base stop between each base cap and its array, and the stability bench at
-       codes 0 and 15 at every crossing of ``make crossed``. K is 1.066 or more at every
+       codes 0 and 15 at every crossing of ``make crossed``. K is 1.063 or more at every
        crossing and 1.15 or more at the locked corners.
      - Rows stability_k_* at the locked corners; ``make crossed`` (doc/crossed_corners.md).
    * - 16
@@ -424,7 +424,7 @@ schematic), but not the toggle or swing benches, which name inner nets of the dr
    * - R
      - The crossings of finding Q still miss: slow transistors with fast passives trim to code
        15 at 8.12 dB with a 3.86 dB span, and fast transistors with slow passives step by
-       0.538 dB (7.99 dB and 0.534 dB on the drawn core, ``make crossed``).
+       0.538 dB (8.02 dB and 0.535 dB on the drawn core of 5274d52, ``make crossed``).
      - high if those crossings count as process corners, outside sign-off as defined here
      - Open. A drive per LSB that grows with the code (the upper bits through a longer
        resistor) would flatten the steps in dB, but it gives up the fixed current ratio per
@@ -487,9 +487,9 @@ are open. Finding 19 was worked on with the model and sign-off time.
        code.
      - trim_span_mismatch and crossed_corners in signoff/pending.
    * - 18
-     - No retune of the present law meets both trim rows at the crossings (step 0.534 dB with
-       fast transistors and slow passives, span 3.856 dB with slow transistors and fast
-       passives).
+     - No retune of the present law meets both trim rows at the crossings (step 0.535 dB with
+       fast transistors and slow passives, span 3.861 dB with slow transistors and fast
+       passives, ``make crossed`` on 5274d52).
      - high
      - Open, as finding 17.
      - ``make crossed``; crossed_corners in signoff/pending.
