@@ -58,7 +58,7 @@ so a sink that needs more compliance should run from a negative rail.
 Operating conditions
 --------------------
 
-Power, settling and P1dB are from the clean-clone CI run of commit f507d1a on 2026-12-21, whose full results follow.
+Power, settling and P1dB are from the clean-clone CI run of commit bed642e on 2026-12-24, whose full results follow.
 
 ======================  ==========================================================
 supply                  1.425 to 1.575 V, 11.84 mW at code 15 (typical)
@@ -66,17 +66,17 @@ temperature             -40 to 85 C
 reference               50 uA PTAT at 27 C on IPTAT
 control inputs          DIR, EN, CODE[3:0], driven between VSS and VDD
 direction change        within 1 dB of the final gain in 6.8 ns (slow), 5.8 ns (tt)
-ports                   50 ohm source and load, output P1dB at 16 GHz -0.58 dBm (slow, model)
+ports                   50 ohm source and load, output P1dB at 16 GHz -0.68 dBm (slow, model)
 ======================  ==========================================================
 
 .. begin generated results
 
-.. Written by python3 -m bidiramp.datasheet (make datasheet) from the clean-clone CI run of commit f507d1a, 2026-12-21.
+.. Written by python3 -m bidiramp.datasheet (make datasheet) from the clean-clone CI run of commit bed642e, 2026-12-24.
 
 Results
 -------
 
-Every figure of the sign-off run (the clean-clone CI run of commit f507d1a, 2026-12-21), each over the corners and, where the row
+Every figure of the sign-off run (the clean-clone CI run of commit bed642e, 2026-12-24), each over the corners and, where the row
 asks for it, the 8 mismatch samples of each corner. The sign-off report of that run
 judges each row against its limit, and this table gives the spread. Where the source
 reads extracted, the run simulated the extracted core with the control block as a
@@ -85,87 +85,87 @@ schematic leaf, which is why the report itself labels those rows as schematic.
 ======================================================================================================================================================  ===============  ======================================  ======================================  ================
 figure                                                                                                                                                  limit            least (where)                           greatest (where)                        source
 ======================================================================================================================================================  ===============  ======================================  ======================================  ================
-trimmed S21 at 16 GHz, A to B, at each process corner, 27 C, 1.5 V (extracted)                                                                          8.5 to 9.5 dB    8.89 (tt temp=27 vdd=1.5)               9.00 (slow temp=27 vdd=1.5)             extracted
-trimmed S12 at 16 GHz, B to A, at each process corner, 27 C, 1.5 V (extracted)                                                                          8.5 to 9.5 dB    8.91 (tt temp=27 vdd=1.5)               9.02 (slow temp=27 vdd=1.5)             extracted
-trimmed S21 at 16 GHz, A to B, every mismatch sample at every process corner, 27 C, 1.5 V (extracted)                                                   8.5 to 9.5 dB    8.82 (tt temp=27 vdd=1.5 sample 6)      9.24 (tt temp=27 vdd=1.5 sample 4)      extracted
-trimmed S12 at 16 GHz, B to A, every mismatch sample at every process corner, 27 C, 1.5 V (extracted)                                                   8.5 to 9.5 dB    8.71 (tt temp=27 vdd=1.5 sample 1)      9.21 (fast temp=27 vdd=1.5 sample 6)    extracted
-largest gain change between adjacent codes, either direction, 16 GHz, 27 C, 1.5 V                                                                       at most 0.5 dB   0.409 (slow temp=27 vdd=1.5)            0.452 (fast temp=27 vdd=1.5)            extracted
+trimmed S21 at 16 GHz, A to B, at each process corner, 27 C, 1.5 V (extracted)                                                                          8.5 to 9.5 dB    8.92 (tt temp=27 vdd=1.5)               9.03 (slow temp=27 vdd=1.5)             extracted
+trimmed S12 at 16 GHz, B to A, at each process corner, 27 C, 1.5 V (extracted)                                                                          8.5 to 9.5 dB    8.93 (tt temp=27 vdd=1.5)               9.05 (slow temp=27 vdd=1.5)             extracted
+trimmed S21 at 16 GHz, A to B, every mismatch sample at every process corner, 27 C, 1.5 V (extracted)                                                   8.5 to 9.5 dB    8.85 (tt temp=27 vdd=1.5 sample 6)      9.26 (fast temp=27 vdd=1.5 sample 1)    extracted
+trimmed S12 at 16 GHz, B to A, every mismatch sample at every process corner, 27 C, 1.5 V (extracted)                                                   8.5 to 9.5 dB    8.74 (tt temp=27 vdd=1.5 sample 1)      9.23 (fast temp=27 vdd=1.5 sample 6)    extracted
+largest gain change between adjacent codes, either direction, 16 GHz, 27 C, 1.5 V                                                                       at most 0.5 dB   0.41 (slow temp=27 vdd=1.5)             0.453 (fast temp=27 vdd=1.5)            extracted
 largest gain change between adjacent codes, every mismatch sample, 16 GHz, 27 C, 1.5 V                                                                  at most 0.5 dB   0.397 (slow temp=27 vdd=1.5 sample 7)   0.463 (fast temp=27 vdd=1.5 sample 3)   extracted
-gain at code 15 less gain at code 0, the smaller direction, 16 GHz, 27 C, 1.5 V                                                                         at least 4 dB    4.16 (slow temp=27 vdd=1.5)             5.05 (fast temp=27 vdd=1.5)             extracted
-gain at code 15 less gain at code 0, every mismatch sample, 16 GHz, 27 C, 1.5 V                                                                         at least 4 dB    3.88 (slow temp=27 vdd=1.5 sample 7)    5.12 (fast temp=27 vdd=1.5 sample 5)    extracted
-S21 at 16 GHz with the code trimmed at 27 C and 1.5 V, over supply and temperature (extracted)                                                          7.5 to 10.5 dB   8.49 (tt temp=85 vdd=1.425)             9.42 (slow temp=-40 vdd=1.575)          extracted
-S12 at 16 GHz with the code trimmed at 27 C and 1.5 V, over supply and temperature (extracted)                                                          7.5 to 10.5 dB   8.51 (tt temp=85 vdd=1.425)             9.44 (slow temp=-40 vdd=1.575)          extracted
-lowest S21 from 8 to 24 GHz, forward (extracted)                                                                                                        at least 4 dB    6.01 (tt)                               6.31 (fast)                             extracted
-lowest S12 from 8 to 24 GHz, reverse (extracted)                                                                                                        at least 4 dB    6.02 (slow)                             6.33 (fast)                             extracted
-highest \|S11\| from 8 to 24 GHz, forward (extracted)                                                                                                   at most -6 dB    -7.61 (fast)                            -6.83 (slow)                            extracted
-highest \|S22\| from 8 to 24 GHz, forward (extracted)                                                                                                   at most -6 dB    -8.72 (fast)                            -7.55 (slow)                            extracted
-highest \|S11\| from 8 to 24 GHz, reverse (extracted)                                                                                                   at most -6 dB    -8.56 (fast)                            -7.41 (slow)                            extracted
-highest \|S22\| from 8 to 24 GHz, reverse (extracted)                                                                                                   at most -6 dB    -7.74 (fast)                            -6.95 (slow)                            extracted
-highest reverse transmission \|S12\| from 8 to 24 GHz while forward is active (extracted)                                                               at most -15 dB   -18.90 (fast)                           -17.64 (slow)                           extracted
-highest reverse transmission \|S21\| from 8 to 24 GHz while reverse is active (extracted)                                                               at most -15 dB   -18.90 (fast)                           -17.64 (slow)                           extracted
-half the peak-to-peak group delay from 8 to 24 GHz, forward (stretch)                                                                                   at most 10 ps    15.57 (fast)                            16.96 (slow)                            extracted
-half the peak-to-peak group delay from 8 to 24 GHz, reverse (stretch)                                                                                   at most 10 ps    15.57 (fast)                            16.96 (slow)                            extracted
+gain at code 15 less gain at code 0, the smaller direction, 16 GHz, 27 C, 1.5 V                                                                         at least 4 dB    4.16 (slow temp=27 vdd=1.5)             5.06 (fast temp=27 vdd=1.5)             extracted
+gain at code 15 less gain at code 0, every mismatch sample, 16 GHz, 27 C, 1.5 V                                                                         at least 4 dB    3.88 (slow temp=27 vdd=1.5 sample 7)    5.13 (fast temp=27 vdd=1.5 sample 5)    extracted
+S21 at 16 GHz with the code trimmed at 27 C and 1.5 V, over supply and temperature (extracted)                                                          7.5 to 10.5 dB   8.52 (tt temp=85 vdd=1.425)             9.45 (slow temp=-40 vdd=1.575)          extracted
+S12 at 16 GHz with the code trimmed at 27 C and 1.5 V, over supply and temperature (extracted)                                                          7.5 to 10.5 dB   8.54 (tt temp=85 vdd=1.425)             9.47 (slow temp=-40 vdd=1.575)          extracted
+lowest S21 from 8 to 24 GHz, forward (extracted)                                                                                                        at least 4 dB    6.06 (slow)                             6.36 (fast)                             extracted
+lowest S12 from 8 to 24 GHz, reverse (extracted)                                                                                                        at least 4 dB    6.07 (slow)                             6.38 (fast)                             extracted
+highest \|S11\| from 8 to 24 GHz, forward (extracted)                                                                                                   at most -6 dB    -7.65 (fast)                            -6.86 (slow)                            extracted
+highest \|S22\| from 8 to 24 GHz, forward (extracted)                                                                                                   at most -6 dB    -8.77 (fast)                            -7.58 (slow)                            extracted
+highest \|S11\| from 8 to 24 GHz, reverse (extracted)                                                                                                   at most -6 dB    -8.61 (fast)                            -7.44 (slow)                            extracted
+highest \|S22\| from 8 to 24 GHz, reverse (extracted)                                                                                                   at most -6 dB    -7.78 (fast)                            -6.98 (slow)                            extracted
+highest reverse transmission \|S12\| from 8 to 24 GHz while forward is active (extracted)                                                               at most -15 dB   -18.86 (fast)                           -17.60 (slow)                           extracted
+highest reverse transmission \|S21\| from 8 to 24 GHz while reverse is active (extracted)                                                               at most -15 dB   -18.86 (fast)                           -17.60 (slow)                           extracted
+half the peak-to-peak group delay from 8 to 24 GHz, forward (stretch)                                                                                   at most 10 ps    15.52 (fast)                            16.90 (slow)                            extracted
+half the peak-to-peak group delay from 8 to 24 GHz, reverse (stretch)                                                                                   at most 10 ps    15.52 (fast)                            16.90 (slow)                            extracted
 noise figure at 16 GHz, A to B, 50 ohm source (extracted)                                                                                               at most 6 dB     4.26 (slow)                             5.48 (fast)                             extracted
 noise figure at 16 GHz, B to A, 50 ohm source (extracted)                                                                                               at most 6 dB     4.25 (slow)                             5.47 (fast)                             extracted
 lowest Rollett K from 1 to 60 GHz, forward, codes 0 and 15                                                                                              at least 1       1.15 (slow)                             1.41 (fast)                             extracted
-lowest Rollett K from 1 to 60 GHz, reverse, codes 0 and 15                                                                                              at least 1       1.15 (slow)                             1.41 (fast)                             extracted
-lowest Rollett K from 1 to 60 GHz, idle (EN low)                                                                                                        at least 1       6.16 (slow)                             8.02 (fast)                             extracted
+lowest Rollett K from 1 to 60 GHz, reverse, codes 0 and 15                                                                                              at least 1       1.14 (slow)                             1.40 (fast)                             extracted
+lowest Rollett K from 1 to 60 GHz, idle (EN low)                                                                                                        at least 1       6.08 (slow)                             7.90 (fast)                             extracted
 highest \|S11 S22 - S12 S21\| from 1 to 60 GHz, forward, codes 0 and 15                                                                                 at most 1        0.876 (slow)                            0.913 (fast)                            extracted
 highest \|S11 S22 - S12 S21\| from 1 to 60 GHz, reverse, codes 0 and 15                                                                                 at most 1        0.876 (slow)                            0.913 (fast)                            extracted
 highest \|S11 S22 - S12 S21\| from 1 to 60 GHz, idle (EN low)                                                                                           at most 1        0.963 (slow)                            0.971 (fast)                            extracted
 from the DIR edge to the forward gain at 16 GHz staying within 1 dB of final (transistors)                                                              at most 10 ns    5.06 (fast)                             6.78 (slow)                             extracted
-from the DIR edge to the reverse gain at 16 GHz staying within 1 dB of final (transistors)                                                              at most 10 ns    4.75 (fast)                             6.44 (slow)                             extracted
+from the DIR edge to the reverse gain at 16 GHz staying within 1 dB of final (transistors)                                                              at most 10 ns    4.74 (fast)                             6.44 (slow)                             extracted
 largest peak-to-peak voltage at either port over the last 5 ns of an undriven window after each toggle (transistors)                                    at most 1 mV     0.00977 (slow)                          0.0112 (fast)                           extracted
-settled 16 GHz tone gain A to B after a toggle, whole circuit at the trimmed code (transistors)                                                         7.5 to 10.5 dB   8.72 (tt)                               8.72 (tt)                               extracted
-settled 16 GHz tone gain B to A after a toggle, whole circuit at the trimmed code (transistors)                                                         7.5 to 10.5 dB   8.80 (tt)                               8.80 (tt)                               extracted
-settled 16 GHz tone gain A to B after a toggle, whole circuit at the trimmed code (transistors)                                                         7.5 to 10.5 dB   8.65 (fast)                             9.11 (slow)                             extracted
-settled 16 GHz tone gain B to A after a toggle, whole circuit at the trimmed code (transistors)                                                         7.5 to 10.5 dB   8.73 (fast)                             9.19 (slow)                             extracted
-mean emitter current of the idle npn13G2 with -11 dBm available at 16 GHz on the active input, code 15                                                  at most 1 uA     0.0912 (tt)                             0.201 (fast)                            extracted
+settled 16 GHz tone gain A to B after a toggle, whole circuit at the trimmed code (transistors)                                                         7.5 to 10.5 dB   8.75 (tt)                               8.75 (tt)                               extracted
+settled 16 GHz tone gain B to A after a toggle, whole circuit at the trimmed code (transistors)                                                         7.5 to 10.5 dB   8.82 (tt)                               8.82 (tt)                               extracted
+settled 16 GHz tone gain A to B after a toggle, whole circuit at the trimmed code (transistors)                                                         7.5 to 10.5 dB   8.68 (fast)                             9.14 (slow)                             extracted
+settled 16 GHz tone gain B to A after a toggle, whole circuit at the trimmed code (transistors)                                                         7.5 to 10.5 dB   8.76 (fast)                             9.22 (slow)                             extracted
+mean emitter current of the idle npn13G2 with -11 dBm available at 16 GHz on the active input, code 15                                                  at most 1 uA     0.0709 (tt)                             0.231 (fast)                            extracted
 peak collector-emitter voltage of the active npn13G2 under the same drive, below the kit's minimum BVcbo (base held at low impedance)                   at most 3.8 V    1.59 (slow)                             1.78 (fast)                             extracted
-peak reverse emitter-base voltage of the idle npn13G2 under the same drive, below the kit's minimum BVebo                                               at most 1 V      0.275 (slow)                            0.31 (fast)                             extracted
+peak reverse emitter-base voltage of the idle npn13G2 under the same drive, below the kit's minimum BVebo                                               at most 1 V      0.276 (slow)                            0.311 (fast)                            extracted
 supply power, forward, code 15, from a transient (schematic)                                                                                            at most 27 mW    11.80 (tt)                              11.80 (tt)                              extracted
 supply power, reverse, code 15, from a transient (schematic)                                                                                            at most 27 mW    11.84 (tt)                              11.84 (tt)                              extracted
-model S21 and S12 at 16 GHz against the transistors, at the trimmed code, larger direction                                                              at most 0.5 dB   0.001 (slow)                            0.006 (fast)                            model, extracted
-output 1 dB compression at 16 GHz at the trimmed code, lower direction (model) (stretch)                                                                at least -2 dBm  -0.582 (slow)                           8.22 (fast)                             model
-largest current that both stages carry at the same time during either handover, averaged over one tone period (transistors)                             at most 10 uA    2.21 (fast)                             2.99 (slow)                             extracted
+model S21 and S12 at 16 GHz against the transistors, at the trimmed code, larger direction                                                              at most 0.5 dB   0.001 (slow)                            0.0058 (fast)                           model, extracted
+output 1 dB compression at 16 GHz at the trimmed code, lower direction (model) (stretch)                                                                at least -2 dBm  -0.68 (slow)                            8.21 (fast)                             model
+largest current that both stages carry at the same time during either handover, averaged over one tone period (transistors)                             at most 10 uA    2.22 (fast)                             2.99 (slow)                             extracted
 old ON_F below 10 % to new ON_R above 10 %, 100 fF loads (transistors)                                                                                  at least 0.4 ns  0.955 (fast)                            1.34 (slow)                             extracted
 old ON_R below 10 % to new ON_F above 10 %, 100 fF loads (transistors)                                                                                  at least 0.4 ns  0.934 (fast)                            1.33 (slow)                             extracted
 DIR at 50 % to ON_F at 90 %, 100 fF loads (transistors)                                                                                                 at most 3 ns     1.99 (fast)                             2.68 (slow)                             extracted
 DIR at 50 % to ON_R at 90 %, 100 fF loads (transistors)                                                                                                 at most 3 ns     1.76 (fast)                             2.44 (slow)                             extracted
 largest of min(ON_F, ON_R) over both toggles and an EN low window (transistors)                                                                         at most 0.15 V   0.00214 (slow)                          0.00229 (fast)                          extracted
 smallest gain step between adjacent codes, both directions, slow corner at 85 C and 1.425 V (extracted)                                                 at least 0 dB    0.167 (slow temp=85 vdd=1.425)          0.167 (slow temp=85 vdd=1.425)          extracted
-S21 at 16 GHz with the code trimmed at 27 C and 1.5 V, held at 85 C and 1.425 V, every mismatch sample of the slow corner (extracted)                   7.5 to 10.5 dB   8.44 (slow temp=85 vdd=1.425 sample 6)  8.72 (slow temp=85 vdd=1.425 sample 1)  extracted
-S12 at 16 GHz with the code trimmed at 27 C and 1.5 V, held at 85 C and 1.425 V, every mismatch sample of the slow corner (extracted)                   7.5 to 10.5 dB   8.35 (slow temp=85 vdd=1.425 sample 1)  8.68 (slow temp=85 vdd=1.425 sample 6)  extracted
-largest difference of model and transistors in the active direction's transmission, 8 to 24 GHz, codes 3 and 12, both directions (model and extracted)  at most 0.5 dB   0.0367 (fast)                           0.0837 (slow)                           model, extracted
-largest difference of model and transistors in S11, 8 to 24 GHz, codes 3 and 12, both directions (model and extracted)                                  at most 1 dB     0.062 (tt)                              0.132 (slow)                            model, extracted
-largest difference of model and transistors in S22, 8 to 24 GHz, codes 3 and 12, both directions (model and extracted)                                  at most 1 dB     0.0643 (tt)                             0.134 (slow)                            model, extracted
+S21 at 16 GHz with the code trimmed at 27 C and 1.5 V, held at 85 C and 1.425 V, every mismatch sample of the slow corner (extracted)                   7.5 to 10.5 dB   8.47 (slow temp=85 vdd=1.425 sample 6)  8.75 (slow temp=85 vdd=1.425 sample 1)  extracted
+S12 at 16 GHz with the code trimmed at 27 C and 1.5 V, held at 85 C and 1.425 V, every mismatch sample of the slow corner (extracted)                   7.5 to 10.5 dB   8.38 (slow temp=85 vdd=1.425 sample 1)  8.71 (slow temp=85 vdd=1.425 sample 6)  extracted
+largest difference of model and transistors in the active direction's transmission, 8 to 24 GHz, codes 3 and 12, both directions (model and extracted)  at most 0.5 dB   0.0371 (fast)                           0.0819 (slow)                           model, extracted
+largest difference of model and transistors in S11, 8 to 24 GHz, codes 3 and 12, both directions (model and extracted)                                  at most 1 dB     0.0633 (tt)                             0.111 (slow)                            model, extracted
+largest difference of model and transistors in S22, 8 to 24 GHz, codes 3 and 12, both directions (model and extracted)                                  at most 1 dB     0.0655 (tt)                             0.112 (slow)                            model, extracted
 ======================================================================================================================================================  ===============  ======================================  ======================================  ================
 
 Trim steps
 ----------
 
 Gain at 16 GHz in dB for every code at each corner, 27 C and 1.5 V, from the trim bench
-of the same run (the clean-clone CI run of commit f507d1a, 2026-12-21).
+of the same run (the clean-clone CI run of commit bed642e, 2026-12-24).
 
 ====  ======  ======  ========  ========  ========  ========
 code  tt fwd  tt rev  slow fwd  slow rev  fast fwd  fast rev
 ====  ======  ======  ========  ========  ========  ========
-0     5.41    5.42    5.20      5.21      5.48      5.50
-1     5.84    5.86    5.61      5.62      5.93      5.95
-2     6.25    6.27    5.99      6.01      6.37      6.38
-3     6.65    6.66    6.36      6.37      6.79      6.80
-4     7.02    7.04    6.70      6.72      7.19      7.21
-5     7.38    7.40    7.03      7.04      7.57      7.59
-6     7.72    7.73    7.34      7.35      7.94      7.96
-7     8.04    8.05    7.62      7.64      8.29      8.31
-8     8.34    8.35    7.89      7.91      8.63      8.65
-9     8.62    8.64    8.14      8.16      8.95 *    8.96 *
-10    8.89 *  8.91 *  8.38      8.39      9.25      9.26
-11    9.14    9.16    8.60      8.62      9.53      9.55
-12    9.38    9.39    8.81      8.82      9.80      9.82
-13    9.60    9.61    9.00 *    9.02 *    10.06     10.08
-14    9.81    9.82    9.18      9.20      10.30     10.32
-15    10.00   10.02   9.35      9.37      10.53     10.55
+0     5.43    5.44    5.22      5.24      5.50      5.52
+1     5.86    5.88    5.63      5.65      5.95      5.97
+2     6.28    6.29    6.02      6.03      6.39      6.41
+3     6.67    6.69    6.39      6.40      6.81      6.83
+4     7.05    7.07    6.73      6.75      7.21      7.23
+5     7.41    7.42    7.06      7.07      7.60      7.62
+6     7.74    7.76    7.36      7.38      7.97      7.98
+7     8.06    8.08    7.65      7.66      8.32      8.34
+8     8.37    8.38    7.92      7.93      8.65      8.67
+9     8.65    8.67    8.17      8.19      8.97 *    8.99 *
+10    8.92 *  8.93 *  8.41      8.42      9.27      9.29
+11    9.17    9.19    8.63      8.65      9.56      9.58
+12    9.41    9.42    8.84      8.85      9.83      9.85
+13    9.63    9.64    9.03 *    9.05 *    10.09     10.11
+14    9.84    9.85    9.22      9.23      10.33     10.35
+15    10.03   10.05   9.39      9.40      10.56     10.57
 ====  ======  ======  ========  ========  ========  ========
 
 The trimmed code of each corner is marked *. Step, span and direction balance (forward
@@ -173,12 +173,12 @@ less reverse gain at the trimmed code) at each corner:
 
 - tt: code 10, largest step 0.43 dB, span 4.60 dB, balance -0.29 to +0.44 dB over 8 samples
 - slow: code 13, largest step 0.41 dB, span 4.16 dB, balance -0.25 to +0.40 dB over 8 samples
-- fast: code 9, largest step 0.45 dB, span 5.05 dB, balance -0.32 to +0.47 dB over 8 samples
+- fast: code 9, largest step 0.45 dB, span 5.06 dB, balance -0.32 to +0.47 dB over 8 samples
 
 Model against transistors
 -------------------------
 
-From the model bench of the same run (the clean-clone CI run of commit f507d1a, 2026-12-21), at each corner's own supply and
+From the model bench of the same run (the clean-clone CI run of commit bed642e, 2026-12-24), at each corner's own supply and
 temperature. The gain is the model's, forward then reverse, at the trimmed code. The
 errors are the larger direction's, those at unfitted codes the largest from 8 to 24 GHz
 at codes 3 and 12 in dB, and the P1dB the lower direction's. The IPTAT pin voltage is the
@@ -187,9 +187,9 @@ transistors' with the bench's reference sink.
 ======  ====  ==========  ===============  ================  =====================================  =================  =========
 corner  code  gain (dB)   error at 16 GHz  error over codes  S21, S11, S22 error at unfitted codes  output P1dB model  IPTAT pin
 ======  ====  ==========  ===============  ================  =====================================  =================  =========
-tt      10    8.88, 8.90  0.005 dB         0.018 dB          0.05, 0.06, 0.06 dB                    6.55 dBm           0.531 V
-slow    13    9.27, 9.28  0.001 dB         0.018 dB          0.08, 0.13, 0.13 dB                    -0.58 dBm          0.404 V
-fast    9     8.83, 8.85  0.006 dB         0.016 dB          0.04, 0.07, 0.07 dB                    8.22 dBm           0.664 V
+tt      10    8.91, 8.93  0.005 dB         0.017 dB          0.05, 0.06, 0.07 dB                    6.54 dBm           0.531 V
+slow    13    9.30, 9.31  0.001 dB         0.018 dB          0.08, 0.11, 0.11 dB                    -0.68 dBm          0.404 V
+fast    9     8.86, 8.88  0.006 dB         0.016 dB          0.04, 0.07, 0.07 dB                    8.21 dBm           0.664 V
 ======  ====  ==========  ===============  ================  =====================================  =================  =========
 
 .. end generated results

@@ -337,7 +337,7 @@ and the README.
        them in straight lines, so port match, isolation and bandwidth follow the code, and
        the compression limit comes from a run at each of those codes. Three project rows
        compare model and transistors from 8 to 24 GHz at codes 3 and 12, which the fit never
-       sees. The clean-clone run of 7a975aa met them with at most 0.084 dB in S21 and 0.134 dB
+       sees. The clean-clone run of bed642e met them with at most 0.082 dB in S21 and 0.112 dB
        in S11 and S22 over tt, slow and fast.
      - Project rows model_codes, model_codes_s11 and model_codes_s22.
    * - 15
@@ -504,8 +504,9 @@ are open. Finding 19 was worked on with the model and sign-off time.
        slow corner). The swing runs at 3 ps, and the code-bus fault is caught by the DAC row.
        The model's compression runs stop past the 1 dB point. Still open: with the model's
        compression at four or five codes a corner the clean-clone runs of 7a975aa and f507d1a
-       took 165 and 157 core-minutes, 1535 and 1402 s (design failure notes, sign-off time with
-       the per-code model).
+       took 165 and 157 core-minutes, 1535 and 1402 s, and that of bed642e on another machine
+       131 core-minutes and 1206 s (design failure notes, sign-off time with the per-code
+       model).
      - The clean-clone CI run's own user time, printed by ``.ci/run``; tests of the short
        search against the full tables in tests/cases/trim/.
    * - V

@@ -552,7 +552,7 @@ Sign-off time with the per-code model
 -------------------------------------
 
 The aim was at most 100 core-minutes of user time and 20 minutes of wall time on 8 cores, from
-153 core-minutes and 23 minutes at dd2e031. Two clean-clone runs of ``bash .ci/run``, each on a
+153 core-minutes and 23 minutes at dd2e031. Clean-clone runs of ``bash .ci/run``, each on a
 machine with nothing else running:
 
 .. list-table::
@@ -574,8 +574,16 @@ machine with nothing else running:
      - 1402 s
      - 156.8 core-minutes
      - tidying only, with every figure the same as in the run of 7a975aa
+   * - bed642e
+     - 1206 s
+     - 131.5 core-minutes
+     - the stage arrays' strips 0.03 um narrower (Metal2 strips beside the npn13G2 emitter
+       pads, below), on another machine than the three before
 
-No run meets the aim, and each costs more than the run of dd2e031. The spread between the last two, with the same figures, is run-to-run variation. Time spent in
+No run meets the aim. The first three cost more than the run of dd2e031; the spread between
+7a975aa and f507d1a, with the same figures, is run-to-run variation. The run of bed642e ran the
+same benches on a machine of a later session, so its lower time measures the machine as much as
+the change. Time spent in
 each bench's runs in the run of 7a975aa, taken from the run folders' file times and added over
 the runs (so a run that waited for a core counts its wait too, and the sum, 187 minutes, is
 above the user time):
@@ -632,5 +640,7 @@ Fix: the strips and their vias start 1.03 um from the emitters, 0.245 and 0.26 u
 pads. ``make wide-space`` (``bidiramp/wide_space.py``) checks Mn.e on Metal2 to Metal5 in
 ``make check``, and its test draws the core with the old strips (a planted patch) and finds
 their spaces. In the extraction each emitter's capacitance to its base and to its collector's
-port fell by 0.6 fF, and ``signoff sim signoff/bidiramp.toml sparam --corner tt`` gave 8.92 and
-8.93 dB at code 10, forward and reverse, against 8.89 and 8.91 dB in the CI run of f507d1a.
+port fell by 0.6 fF. The clean-clone CI run of bed642e trims tt to code 10 at 8.92 and 8.93 dB,
+forward and reverse, against 8.89 and 8.91 dB in that of f507d1a, picks the same code at each
+corner (10, 13 and 9 at tt, slow and fast), and misses the same row, trim_span_mismatch, at
+3.88 dB.

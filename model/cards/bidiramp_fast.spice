@@ -5,564 +5,564 @@
 + fit_1=5
 + fit_2=10
 + fit_3=15
-+ a0_1=0.0419513548358
-+ a1_1=0.0955373196902
-+ a0_2=0.0469378968452
-+ a1_2=0.0626580464015
-+ a0_3=1.52967919114
-+ a1_3=0.12522882989
-+ a0_4=1.60525921633
-+ a1_4=0.138092901731
-+ a0_5=1.69377640324
-+ a1_5=0.162263477618
-+ a0_6=1.79398875516
-+ a1_6=0.19324977741
-+ a0_7=4.43744422876
-+ a1_7=2.55648537513
-+ yaa_f0_d=-0.00151990698052
-+ yaa_f0_e=0.00210567459981
-+ yaa_f0_b0_1=0.000173187022261
-+ yaa_f0_b1_1=-0.000248695822582
-+ yaa_f0_b0_2=-0.000499412369687
-+ yaa_f0_b1_2=0.00589851700677
-+ yaa_f0_b0_3=0.000626686569219
-+ yaa_f0_b1_3=-0.000197296434607
-+ yaa_f0_b0_4=-0.000394936073006
-+ yaa_f0_b1_4=0.00199960697216
-+ yaa_f0_b0_5=-0.0036104837185
-+ yaa_f0_b1_5=-0.00325964522608
-+ yaa_f0_b0_6=0.00461109455215
-+ yaa_f0_b1_6=0.0191047504954
-+ yaa_f0_b0_7=0.0334833391237
-+ yaa_f0_b1_7=0.0216817305405
-+ yba_f0_d=-0.005070041049
-+ yba_f0_e=0.000689261039219
-+ yba_f0_b0_1=0.00121069168649
-+ yba_f0_b1_1=0.0181114424756
-+ yba_f0_b0_2=-0.00286020957269
-+ yba_f0_b1_2=-0.0194134780781
-+ yba_f0_b0_3=0.000219870113907
-+ yba_f0_b1_3=-0.000423363607111
-+ yba_f0_b0_4=0.00217792329464
-+ yba_f0_b1_4=0.000941652847199
-+ yba_f0_b0_5=-0.00416538679502
-+ yba_f0_b1_5=0.0049771984158
-+ yba_f0_b0_6=0.0408694038892
-+ yba_f0_b1_6=-0.0501840715338
-+ yba_f0_b0_7=0.0666862161481
-+ yba_f0_b1_7=0.0685325155515
-+ yab_f0_d=-0.000812187134589
-+ yab_f0_e=0.000137920300681
-+ yab_f0_b0_1=5.51596164478e-05
-+ yab_f0_b1_1=3.59914379994e-05
-+ yab_f0_b0_2=-6.72010902077e-05
-+ yab_f0_b1_2=0.000116375401653
-+ yab_f0_b0_3=-8.28771973836e-05
-+ yab_f0_b1_3=-3.66688720881e-05
-+ yab_f0_b0_4=0.000250229813542
-+ yab_f0_b1_4=-0.000191548382953
-+ yab_f0_b0_5=0.000510324317502
-+ yab_f0_b1_5=0.000603149827419
-+ yab_f0_b0_6=-0.0051177455232
-+ yab_f0_b1_6=-0.00467325919841
-+ yab_f0_b0_7=0.0151056832607
-+ yab_f0_b1_7=0.00712313447233
-+ ybb_f0_d=-0.00257666526246
-+ ybb_f0_e=0.00230648202479
-+ ybb_f0_b0_1=-0.000333853973363
-+ ybb_f0_b1_1=0.00667750164254
-+ ybb_f0_b0_2=7.38601220216e-05
-+ ybb_f0_b1_2=-0.000749219163352
-+ ybb_f0_b0_3=0.000411662435179
-+ ybb_f0_b1_3=7.82104024347e-05
-+ ybb_f0_b0_4=-0.000971293884497
-+ ybb_f0_b1_4=0.00103173103019
-+ ybb_f0_b0_5=-0.00162240504409
-+ ybb_f0_b1_5=-0.00284822437809
-+ ybb_f0_b0_6=0.00314129006894
-+ ybb_f0_b1_6=0.0175725112808
-+ ybb_f0_b0_7=0.0408530622341
-+ ybb_f0_b1_7=0.0267536504467
-+ yaa_r0_d=-0.00254062232795
-+ yaa_r0_e=0.00230199332848
-+ yaa_r0_b0_1=-0.000334488392954
-+ yaa_r0_b1_1=0.00667898800903
-+ yaa_r0_b0_2=7.53166149281e-05
-+ yaa_r0_b1_2=-0.000758412219152
-+ yaa_r0_b0_3=0.000412768813136
-+ yaa_r0_b1_3=7.44458296549e-05
-+ yaa_r0_b0_4=-0.000949048949437
-+ yaa_r0_b1_4=0.00105578655754
-+ yaa_r0_b0_5=-0.00177275964692
-+ yaa_r0_b1_5=-0.00286715930468
-+ yaa_r0_b0_6=0.00349016464425
-+ yaa_r0_b1_6=0.017837773044
-+ yaa_r0_b0_7=0.0401125833045
-+ yaa_r0_b1_7=0.0263349943238
-+ yba_r0_d=-0.000808248377032
-+ yba_r0_e=0.000137450210018
-+ yba_r0_b0_1=5.49745619708e-05
-+ yba_r0_b1_1=3.52545425744e-05
-+ yba_r0_b0_2=-6.70156638889e-05
-+ yba_r0_b1_2=0.000116767620564
-+ yba_r0_b0_3=-8.36672072187e-05
-+ yba_r0_b1_3=-3.29890413364e-05
-+ yba_r0_b0_4=0.000233467908625
-+ yba_r0_b1_4=-0.00020122007313
-+ yba_r0_b0_5=0.000558294117808
-+ yba_r0_b1_5=0.000586514615353
-+ yba_r0_b0_6=-0.00514956673053
-+ yba_r0_b1_6=-0.00464509412187
-+ yba_r0_b0_7=0.0150940233234
-+ yba_r0_b1_7=0.00710027140294
-+ yab_r0_d=-0.0050896324617
-+ yab_r0_e=0.000694847390574
-+ yab_r0_b0_1=0.00121296154392
-+ yab_r0_b1_1=0.0181231383246
-+ yab_r0_b0_2=-0.00286565930659
-+ yab_r0_b1_2=-0.0194350600051
-+ yab_r0_b0_3=0.000165656061986
-+ yab_r0_b1_3=-0.000407537444241
-+ yab_r0_b0_4=0.00220530327552
-+ yab_r0_b1_4=0.000748382082084
-+ yab_r0_b0_5=-0.00368440666283
-+ yab_r0_b1_5=0.00530824692795
-+ yab_r0_b0_6=0.0404423128798
-+ yab_r0_b1_6=-0.0504178282572
-+ yab_r0_b0_7=0.0670137864451
-+ yab_r0_b1_7=0.0686600413455
-+ ybb_r0_d=-0.00156606876316
-+ ybb_r0_e=0.00211410068837
-+ ybb_r0_b0_1=0.000174117882948
-+ ybb_r0_b1_1=-0.000243978217784
-+ ybb_r0_b0_2=-0.000501016290776
-+ ybb_r0_b1_2=0.00590076995184
-+ ybb_r0_b0_3=0.000623345361647
-+ ybb_r0_b1_3=-0.000208341914954
-+ ybb_r0_b0_4=-0.000339367535384
-+ ybb_r0_b1_4=0.00201917972387
-+ ybb_r0_b0_5=-0.00374281121851
-+ ybb_r0_b1_5=-0.00321716808346
-+ ybb_r0_b0_6=0.00448387576358
-+ ybb_r0_b1_6=0.0187905483687
-+ ybb_r0_b0_7=0.0342650717206
-+ ybb_r0_b1_7=0.0221061518395
-+ yaa_f1_d=-5.6536863609e-05
-+ yaa_f1_e=0.00184018242844
-+ yaa_f1_b0_1=0.000140211417628
-+ yaa_f1_b1_1=-8.83088163927e-05
-+ yaa_f1_b0_2=-0.000474774318331
-+ yaa_f1_b1_2=0.00570030151884
-+ yaa_f1_b0_3=0.000229507032664
-+ yaa_f1_b1_3=1.91414462953e-05
-+ yaa_f1_b0_4=-0.000580651422519
-+ yaa_f1_b1_4=4.22577621035e-05
-+ yaa_f1_b0_5=-0.00091453370827
-+ yaa_f1_b1_5=0.0182508056025
-+ yaa_f1_b0_6=0.00185758974222
-+ yaa_f1_b1_6=-0.000452168477534
-+ yaa_f1_b0_7=0.0290710772052
-+ yaa_f1_b1_7=0.0164633656956
-+ yba_f1_d=-0.00156284975361
-+ yba_f1_e=9.71178080748e-05
-+ yba_f1_b0_1=0.00147966347649
-+ yba_f1_b1_1=0.0232232733262
-+ yba_f1_b0_2=-0.00365765264497
-+ yba_f1_b1_2=-0.0251464563094
-+ yba_f1_b0_3=0.00155692200322
-+ yba_f1_b1_3=0.000289036611668
-+ yba_f1_b0_4=-0.00400001595827
-+ yba_f1_b1_4=0.00441794812389
-+ yba_f1_b0_5=0.0507113054986
-+ yba_f1_b1_5=-0.0574962688314
-+ yba_f1_b0_6=-0.00135282058475
-+ yba_f1_b1_6=0.00133228018685
-+ yba_f1_b0_7=0.0729457978299
-+ yba_f1_b1_7=0.0629955211265
-+ yab_f1_d=-0.000307194835852
-+ yab_f1_e=4.00270333653e-05
-+ yab_f1_b0_1=5.40592947937e-05
-+ yab_f1_b1_1=5.05580613061e-05
-+ yab_f1_b0_2=-6.66060584989e-05
-+ yab_f1_b1_2=0.000103561768952
-+ yab_f1_b0_3=6.54674896605e-05
-+ yab_f1_b1_3=-6.4705815795e-05
-+ yab_f1_b0_4=0.00023736153905
-+ yab_f1_b1_4=0.000335294836107
-+ yab_f1_b0_5=-0.00399515059585
-+ yab_f1_b1_5=-0.00423845306319
-+ yab_f1_b0_6=0.000125226774185
-+ yab_f1_b1_6=0.000141564814999
-+ yab_f1_b0_7=0.0112390236597
-+ yab_f1_b1_7=0.00505773268215
-+ ybb_f1_d=-0.000921923472688
-+ ybb_f1_e=0.00200479781633
-+ ybb_f1_b0_1=-0.000332873796551
-+ ybb_f1_b1_1=0.00686552489585
-+ ybb_f1_b0_2=4.9819363961e-05
-+ ybb_f1_b1_2=-0.000987606404367
-+ ybb_f1_b0_3=0.000115074383302
-+ ybb_f1_b1_3=0.000295236691533
-+ ybb_f1_b0_4=-0.00130385110886
-+ ybb_f1_b1_4=-0.000633645612532
-+ ybb_f1_b0_5=0.000528370537651
-+ ybb_f1_b1_5=0.0160623022623
-+ ybb_f1_b0_6=0.001208501131
-+ ybb_f1_b1_6=0.00016741589035
-+ ybb_f1_b0_7=0.0363930714944
-+ ybb_f1_b1_7=0.0210501442984
-+ yaa_r1_d=-0.000910649653332
-+ yaa_r1_e=0.0020047454331
-+ yaa_r1_b0_1=-0.000333644040832
-+ yaa_r1_b1_1=0.00686566165266
-+ yaa_r1_b0_2=5.14260907388e-05
-+ yaa_r1_b1_2=-0.000995682506674
-+ yaa_r1_b0_3=0.000110177716587
-+ yaa_r1_b1_3=0.000310264609831
-+ yaa_r1_b0_4=-0.00138391338853
-+ yaa_r1_b1_4=-0.000681446363092
-+ yaa_r1_b0_5=0.000832482067369
-+ yaa_r1_b1_5=0.0163773206623
-+ yaa_r1_b0_6=0.00116305872623
-+ yaa_r1_b1_6=0.000123287342475
-+ yaa_r1_b0_7=0.0358526905068
-+ yaa_r1_b1_7=0.0207420156442
-+ yba_r1_d=-0.000305450667331
-+ yba_r1_e=4.00134617704e-05
-+ yba_r1_b0_1=5.38556113846e-05
-+ yba_r1_b1_1=4.98459182356e-05
-+ yba_r1_b0_2=-6.64011154506e-05
-+ yba_r1_b1_2=0.000103876222326
-+ yba_r1_b0_3=6.1168555432e-05
-+ yba_r1_b1_3=-6.58119737499e-05
-+ yba_r1_b0_4=0.000255508545051
-+ yba_r1_b1_4=0.000325134600346
-+ yba_r1_b0_5=-0.00401840198354
-+ yba_r1_b1_5=-0.00423007191544
-+ yba_r1_b0_6=0.000133882005315
-+ yba_r1_b1_6=0.000147975925907
-+ yba_r1_b0_7=0.0112378840737
-+ yba_r1_b1_7=0.00504383255173
-+ yab_r1_d=-0.00159733940108
-+ yab_r1_e=0.000105936633321
-+ yab_r1_b0_1=0.00148304691051
-+ yab_r1_b1_1=0.0232410855139
-+ yab_r1_b0_2=-0.00366520802295
-+ yab_r1_b1_2=-0.025176042515
-+ yab_r1_b0_3=0.00155395870495
-+ yab_r1_b1_3=0.000255571620698
-+ yab_r1_b0_4=-0.00379343781619
-+ yab_r1_b1_4=0.00454561952483
-+ yab_r1_b0_5=0.0506604682018
-+ yab_r1_b1_5=-0.0578449834569
-+ yab_r1_b0_6=-0.00144396913779
-+ yab_r1_b1_6=0.00148495584652
-+ yab_r1_b0_7=0.0733546757634
-+ yab_r1_b1_7=0.0631915179404
-+ ybb_r1_d=-6.98726021589e-05
-+ ybb_r1_e=0.00184237919502
-+ ybb_r1_b0_1=0.000141045390544
-+ ybb_r1_b1_1=-8.34231283876e-05
-+ ybb_r1_b0_2=-0.000476314623738
-+ ybb_r1_b1_2=0.00570223911327
-+ ybb_r1_b0_3=0.000234789094021
-+ ybb_r1_b1_3=2.66157087103e-05
-+ ybb_r1_b0_4=-0.000641745041415
-+ ybb_r1_b1_4=3.94323275816e-05
-+ ybb_r1_b0_5=-0.000994936484692
-+ ybb_r1_b1_5=0.0180503131632
-+ ybb_r1_b0_6=0.00182713490712
-+ ybb_r1_b1_6=-0.000485917155136
-+ ybb_r1_b0_7=0.029629007455
-+ ybb_r1_b1_7=0.0167455887369
-+ yaa_f2_d=0.00109787362076
-+ yaa_f2_e=0.00163529027399
-+ yaa_f2_b0_1=0.00011060246206
-+ yaa_f2_b1_1=0.000121500434572
-+ yaa_f2_b0_2=-0.000453800379704
-+ yaa_f2_b1_2=0.00546809991317
-+ yaa_f2_b0_3=0.000530440846914
-+ yaa_f2_b1_3=-0.00019342523303
-+ yaa_f2_b0_4=-0.000909562636768
-+ yaa_f2_b1_4=0.0193950629187
-+ yaa_f2_b0_5=-0.000704422536442
-+ yaa_f2_b1_5=-0.00136510792618
-+ yaa_f2_b0_6=0.00117285069571
-+ yaa_f2_b1_6=0.000202598338827
-+ yaa_f2_b0_7=0.0256043549925
-+ yaa_f2_b1_7=0.0122552242303
-+ yba_f2_d=0.00291475506498
-+ yba_f2_e=-0.000649396391957
-+ yba_f2_b0_1=0.00172857841984
-+ yba_f2_b1_1=0.0286112783368
-+ yba_f2_b0_2=-0.00448782751311
-+ yba_f2_b1_2=-0.0312561557462
-+ yba_f2_b0_3=0.000506520760856
-+ yba_f2_b1_3=0.000649194981354
-+ yba_f2_b0_4=0.0520322982509
-+ yba_f2_b1_4=-0.0552661483428
-+ yba_f2_b0_5=-0.0026154424841
-+ yba_f2_b1_5=-0.00583695212588
-+ yba_f2_b0_6=0.00346472461208
-+ yba_f2_b1_6=0.00162027750241
-+ yba_f2_b0_7=0.0826083316492
-+ yba_f2_b1_7=0.0541913228736
-+ yab_f2_d=6.75824425728e-05
-+ yab_f2_e=-2.96193229774e-05
-+ yab_f2_b0_1=5.27321397856e-05
-+ yab_f2_b1_1=6.18434901893e-05
-+ yab_f2_b0_2=-6.56966483546e-05
-+ yab_f2_b1_2=9.25407977431e-05
-+ yab_f2_b0_3=0.00010351368762
-+ yab_f2_b1_3=2.09718424208e-05
-+ yab_f2_b0_4=-0.00294840468783
-+ yab_f2_b1_4=-0.00323376580735
-+ yab_f2_b0_5=-0.000399257670683
-+ yab_f2_b1_5=-0.000257265851739
-+ yab_f2_b0_6=0.000287368530405
-+ yab_f2_b1_6=9.09303844038e-06
-+ yab_f2_b0_7=0.00841966090893
-+ yab_f2_b1_7=0.00346469852614
-+ ybb_f2_d=0.00045633302519
-+ ybb_f2_e=0.00175840520468
-+ ybb_f2_b0_1=-0.000326679773054
-+ ybb_f2_b1_1=0.00708802730615
-+ ybb_f2_b0_2=1.88297906539e-05
-+ ybb_f2_b1_2=-0.00124782872164
-+ ybb_f2_b0_3=0.000459109364204
-+ ybb_f2_b1_3=0.000106689919828
-+ ybb_f2_b0_4=-0.00184269737794
-+ ybb_f2_b1_4=0.0166228650247
-+ ybb_f2_b0_5=0.00079586444046
-+ ybb_f2_b1_5=-0.00162944816215
-+ ybb_f2_b0_6=0.000790690950835
-+ ybb_f2_b1_6=0.000791037242274
-+ ybb_f2_b0_7=0.0330029529235
-+ ybb_f2_b1_7=0.0162523519501
-+ yaa_r2_d=0.000444749162894
-+ yaa_r2_e=0.00176254345456
-+ yaa_r2_b0_1=-0.000327511079685
-+ yaa_r2_b1_1=0.0070865850663
-+ yaa_r2_b0_2=2.0510098491e-05
-+ yaa_r2_b1_2=-0.0012545128401
-+ yaa_r2_b0_3=0.000419061759693
-+ yaa_r2_b1_3=0.000105052009849
-+ yaa_r2_b0_4=-0.00164976618778
-+ yaa_r2_b1_4=0.0168930872067
-+ yaa_r2_b0_5=0.000779068220265
-+ yaa_r2_b1_5=-0.00169701193138
-+ yaa_r2_b0_6=0.00079496697006
-+ yaa_r2_b1_6=0.000801857726023
-+ yaa_r2_b0_7=0.0326346320013
-+ yaa_r2_b1_7=0.0160470074672
-+ yba_r2_d=6.81081874772e-05
-+ yba_r2_e=-2.94422444295e-05
-+ yba_r2_b0_1=5.25394619293e-05
-+ yba_r2_b1_1=6.12756582877e-05
-+ yba_r2_b0_2=-6.54992522629e-05
-+ yba_r2_b1_2=9.27787596338e-05
-+ yba_r2_b0_3=0.000109055511916
-+ yba_r2_b1_3=1.84067431175e-05
-+ yba_r2_b0_4=-0.00297494640279
-+ yba_r2_b1_4=-0.00324553026683
-+ yba_r2_b0_5=-0.000366814359513
-+ yba_r2_b1_5=-0.000241786346258
-+ yba_r2_b0_6=0.000276405688628
-+ yba_r2_b1_6=1.09598964769e-05
-+ yba_r2_b0_7=0.0084201178851
-+ yba_r2_b1_7=0.00345573426282
-+ yab_r2_d=0.00289797230751
-+ yab_r2_e=-0.000644336303307
-+ yab_r2_b0_1=0.00173259911536
-+ yab_r2_b1_1=0.0286355135611
-+ yab_r2_b0_2=-0.00449718249247
-+ yab_r2_b1_2=-0.0312950731852
-+ yab_r2_b0_3=0.000601894231893
-+ yab_r2_b1_3=0.00072757117952
-+ yab_r2_b0_4=0.0521832021078
-+ yab_r2_b1_4=-0.0558327330966
-+ yab_r2_b0_5=-0.0026561036027
-+ yab_r2_b1_5=-0.00536010432134
-+ yab_r2_b0_6=0.00333230165961
-+ yab_r2_b1_6=0.00152443054478
-+ yab_r2_b0_7=0.0829989113887
-+ yab_r2_b1_7=0.0543349467789
-+ ybb_r2_d=0.00110289786613
-+ ybb_r2_e=0.00163442269924
-+ ybb_r2_b0_1=0.00011134625099
-+ ybb_r2_b1_1=0.000126404080151
-+ ybb_r2_b0_2=-0.000455271002828
-+ ybb_r2_b1_2=0.00546973476706
-+ ybb_r2_b0_3=0.000497691393034
-+ ybb_r2_b1_3=-0.00019396277315
-+ ybb_r2_b0_4=-0.000983515403609
-+ ybb_r2_b1_4=0.019280983899
-+ ybb_r2_b0_5=-0.000775452244401
-+ ybb_r2_b1_5=-0.00147001307251
-+ ybb_r2_b0_6=0.00121273082937
-+ ybb_r2_b1_6=0.000213806207171
-+ ybb_r2_b0_7=0.0260315163884
-+ ybb_r2_b1_7=0.0124505275994
-+ yaa_f3_d=0.0021329907367
-+ yaa_f3_e=0.00145129978227
-+ yaa_f3_b0_1=8.20035320039e-05
-+ yaa_f3_b1_1=0.000340208927245
-+ yaa_f3_b0_2=-0.000434014318422
-+ yaa_f3_b1_2=0.00522984477879
-+ yaa_f3_b0_3=7.75055424883e-05
-+ yaa_f3_b1_3=0.0178384988715
-+ yaa_f3_b0_4=0.000428860039031
-+ yaa_f3_b1_4=0.001985600026
-+ yaa_f3_b0_5=-0.00257236278003
-+ yaa_f3_b1_5=-0.00144415473424
-+ yaa_f3_b0_6=0.00167812884007
-+ yaa_f3_b1_6=-0.000140338595696
-+ yaa_f3_b0_7=0.0227233606095
-+ yaa_f3_b1_7=0.00839880297453
-+ yba_f3_d=0.00793388239785
-+ yba_f3_e=-0.00149937353835
-+ yba_f3_b0_1=0.00194398529829
-+ yba_f3_b1_1=0.0340321693073
-+ yba_f3_b0_2=-0.00529953694399
-+ yba_f3_b1_2=-0.0374007344703
-+ yba_f3_b0_3=0.0596677570291
-+ yba_f3_b1_3=-0.0627192509776
-+ yba_f3_b0_4=-0.00480729650191
-+ yba_f3_b1_4=0.000325802001401
-+ yba_f3_b0_5=-0.000473256491863
-+ yba_f3_b1_5=-0.00594069434317
-+ yba_f3_b0_6=0.00419184940117
-+ yba_f3_b1_6=0.00199099672837
-+ yba_f3_b0_7=0.0933860561601
-+ yba_f3_b1_7=0.0434803277648
-+ yab_f3_d=0.000302967670041
-+ yab_f3_e=-7.04771364773e-05
-+ yab_f3_b0_1=5.17676221545e-05
-+ yab_f3_b1_1=7.28298506391e-05
-+ yab_f3_b0_2=-6.5030629272e-05
-+ yab_f3_b1_2=8.19924636836e-05
-+ yab_f3_b0_3=-0.00226876077359
-+ yab_f3_b1_3=-0.00307322963285
-+ yab_f3_b0_4=-0.000373457821333
-+ yab_f3_b1_4=0.000254599789976
-+ yab_f3_b0_5=-0.000226458973598
-+ yab_f3_b1_5=-0.000480147603807
-+ yab_f3_b0_6=0.000349934906626
-+ yab_f3_b1_6=9.67636379367e-05
-+ yab_f3_b0_7=0.00651040396607
-+ yab_f3_b1_7=0.00240211780314
-+ ybb_f3_d=0.00172217780546
-+ ybb_f3_e=0.00153203941226
-+ ybb_f3_b0_1=-0.00031896275494
-+ ybb_f3_b1_1=0.00730704212676
-+ ybb_f3_b0_2=-1.43159199541e-05
-+ ybb_f3_b1_2=-0.00150228517375
-+ ybb_f3_b0_3=0.000101711630946
-+ ybb_f3_b1_3=0.0158726574194
-+ ybb_f3_b0_4=-0.000577699594168
-+ ybb_f3_b1_4=0.00148751426848
-+ ybb_f3_b0_5=-0.0011871424742
-+ ybb_f3_b1_5=-0.00193843361058
-+ ybb_f3_b0_6=0.00148890893139
-+ ybb_f3_b1_6=0.000476040305345
-+ ybb_f3_b0_7=0.0302924380746
-+ ybb_f3_b1_7=0.0117869908504
-+ yaa_r3_d=0.00168893551129
-+ yaa_r3_e=0.00154002215509
-+ yaa_r3_b0_1=-0.000319688551414
-+ yaa_r3_b1_1=0.00730522048537
-+ yaa_r3_b0_2=-1.27261830411e-05
-+ yaa_r3_b1_2=-0.00150817710161
-+ yaa_r3_b0_3=0.00021020219133
-+ yaa_r3_b1_3=0.0162282259581
-+ yaa_r3_b0_4=-0.000728101828263
-+ yaa_r3_b1_4=0.00124478661177
-+ yaa_r3_b0_5=-0.000940959831947
-+ yaa_r3_b1_5=-0.00190204646444
-+ yaa_r3_b0_6=0.00141244796309
-+ yaa_r3_b1_6=0.000518472547427
-+ yaa_r3_b0_7=0.0300454600666
-+ yaa_r3_b1_7=0.0116776514685
-+ yba_r3_d=0.000304812770076
-+ yba_r3_e=-7.06241369521e-05
-+ yba_r3_b0_1=5.1559209645e-05
-+ yba_r3_b1_1=7.22149950468e-05
-+ yba_r3_b0_2=-6.4819778813e-05
-+ yba_r3_b1_2=8.22472974369e-05
-+ yba_r3_b0_3=-0.00229654295405
-+ yba_r3_b1_3=-0.00310200654938
-+ yba_r3_b0_4=-0.000308740436611
-+ yba_r3_b1_4=0.000279305687602
-+ yba_r3_b0_5=-0.000264458902348
-+ yba_r3_b1_5=-0.000459308741947
-+ yba_r3_b0_6=0.000349951315104
-+ yba_r3_b1_6=8.36077872378e-05
-+ yba_r3_b0_7=0.0065069280636
-+ yba_r3_b1_7=0.00238848641477
-+ yab_r3_d=0.00794827805276
-+ yab_r3_e=-0.001499709101
-+ yab_r3_b0_1=0.00194770618413
-+ yab_r3_b1_1=0.0340567767849
-+ yab_r3_b0_2=-0.00530978977039
-+ yab_r3_b1_2=-0.0374461774875
-+ yab_r3_b0_3=0.0602970175014
-+ yab_r3_b1_3=-0.063524679608
-+ yab_r3_b0_4=-0.00489301741059
-+ yab_r3_b1_4=0.00153004260981
-+ yab_r3_b0_5=-0.00131338273725
-+ yab_r3_b1_5=-0.00640262279964
-+ yab_r3_b0_6=0.00452556123524
-+ yab_r3_b1_6=0.00192919989368
-+ yab_r3_b0_7=0.0938521587233
-+ yab_r3_b1_7=0.0435250797964
-+ ybb_r3_d=0.00214048326352
-+ ybb_r3_e=0.00145040614652
-+ ybb_r3_b0_1=8.28567744825e-05
-+ ybb_r3_b1_1=0.000346556240194
-+ ybb_r3_b0_2=-0.00043559043122
-+ ybb_r3_b1_2=0.00523048128519
-+ ybb_r3_b0_3=-2.33913074452e-05
-+ ybb_r3_b1_3=0.0178417959133
-+ ybb_r3_b0_4=0.000224296016324
-+ ybb_r3_b1_4=0.0017388518508
-+ ybb_r3_b0_5=-0.00232240729661
-+ ybb_r3_b1_5=-0.00145142557355
-+ ybb_r3_b0_6=0.00162924897741
-+ ybb_r3_b1_6=-8.41167689225e-05
-+ ybb_r3_b0_7=0.0230695151157
-+ ybb_r3_b1_7=0.0085683704898
-+ scale_f_0=0.999999896706
-+ scale_f_1=0.996448828112
-+ scale_f_2=0.995137596751
-+ scale_f_3=0.995560071959
-+ scale_f_4=0.997297117762
-+ scale_f_5=1.00000050244
-+ scale_f_6=0.998659542933
-+ scale_f_7=0.998245222718
-+ scale_f_8=0.998477745535
-+ scale_f_9=0.999126624534
-+ scale_f_10=0.999999680826
-+ scale_f_11=1.00010592354
-+ scale_f_12=1.00025833476
-+ scale_f_13=1.00034541683
-+ scale_f_14=1.00028164374
-+ scale_f_15=1.00000122284
-+ scale_r_0=0.999999563451
-+ scale_r_1=0.996450294194
-+ scale_r_2=0.995140357715
-+ scale_r_3=0.995562114983
-+ scale_r_4=0.997299038918
-+ scale_r_5=0.99999995308
-+ scale_r_6=0.99866115761
-+ scale_r_7=0.998247704241
-+ scale_r_8=0.998479654483
-+ scale_r_9=0.999126370174
-+ scale_r_10=1.00000002413
-+ scale_r_11=1.00010726463
-+ scale_r_12=1.00025863806
-+ scale_r_13=1.00034563444
-+ scale_r_14=1.00028899669
-+ scale_r_15=0.999994567572
++ a0_1=0.0419821005972
++ a1_1=0.0955685958675
++ a0_2=0.0469498860246
++ a1_2=0.062685059611
++ a0_3=1.53703468453
++ a1_3=0.124902040666
++ a0_4=1.61339395218
++ a1_4=0.137705298504
++ a0_5=1.70338839522
++ a1_5=0.161978226543
++ a0_6=1.80467767985
++ a1_6=0.193195025604
++ a0_7=4.48475367667
++ a1_7=2.6064856216
++ yaa_f0_d=-0.00156434204791
++ yaa_f0_e=0.00210631738292
++ yaa_f0_b0_1=0.000174689873499
++ yaa_f0_b1_1=-0.000247955975009
++ yaa_f0_b0_2=-0.000501367718761
++ yaa_f0_b1_2=0.00590473585469
++ yaa_f0_b0_3=0.000623559695318
++ yaa_f0_b1_3=-0.000184020637657
++ yaa_f0_b0_4=-0.000438325257761
++ yaa_f0_b1_4=0.00194364054239
++ yaa_f0_b0_5=-0.00346356943331
++ yaa_f0_b1_5=-0.00320006837623
++ yaa_f0_b0_6=0.00451674900471
++ yaa_f0_b1_6=0.01909269485
++ yaa_f0_b0_7=0.0340507131067
++ yaa_f0_b1_7=0.0219927130965
++ yba_f0_d=-0.00514963835809
++ yba_f0_e=0.000683838190205
++ yba_f0_b0_1=0.00121352701848
++ yba_f0_b1_1=0.0182089466002
++ yba_f0_b0_2=-0.00286583162
++ yba_f0_b1_2=-0.0195094043048
++ yba_f0_b0_3=0.000274484513903
++ yba_f0_b1_3=-0.000424224315376
++ yba_f0_b0_4=0.00207979864171
++ yba_f0_b1_4=0.00109580255572
++ yba_f0_b0_5=-0.00440030739165
++ yba_f0_b1_5=0.00461664728123
++ yba_f0_b0_6=0.0412121314507
++ yba_f0_b1_6=-0.0499625147002
++ yba_f0_b0_7=0.0684076890691
++ yba_f0_b1_7=0.0692840916991
++ yab_f0_d=-0.000844697138479
++ yab_f0_e=0.00014081246142
++ yab_f0_b0_1=5.55287232105e-05
++ yab_f0_b1_1=3.7513734584e-05
++ yab_f0_b0_2=-6.75662350356e-05
++ yab_f0_b1_2=0.000115573604243
++ yab_f0_b0_3=-7.73368886165e-05
++ yab_f0_b1_3=-3.82741993349e-05
++ yab_f0_b0_4=0.00025187800987
++ yab_f0_b1_4=-0.000173274221499
++ yab_f0_b0_5=0.000466150591318
++ yab_f0_b1_5=0.00058759429207
++ yab_f0_b0_6=-0.00509865815298
++ yab_f0_b1_6=-0.0046838752645
++ yab_f0_b0_7=0.0153855619384
++ yab_f0_b1_7=0.00731255587729
++ ybb_f0_d=-0.00265721126225
++ ybb_f0_e=0.00231159913149
++ ybb_f0_b0_1=-0.000335367430181
++ ybb_f0_b1_1=0.00669070063417
++ ybb_f0_b0_2=7.50676672915e-05
++ ybb_f0_b1_2=-0.000753701319602
++ ybb_f0_b0_3=0.000414218134965
++ ybb_f0_b1_3=8.68222838683e-05
++ ybb_f0_b0_4=-0.00100432454086
++ ybb_f0_b1_4=0.00100254207445
++ ybb_f0_b0_5=-0.00152994255045
++ ybb_f0_b1_5=-0.00281614097983
++ ybb_f0_b0_6=0.00307172500351
++ ybb_f0_b1_6=0.0175591061537
++ ybb_f0_b0_7=0.0416816728278
++ ybb_f0_b1_7=0.02723936425
++ yaa_r0_d=-0.0026204353905
++ yaa_r0_e=0.00230715472817
++ yaa_r0_b0_1=-0.000336013428856
++ yaa_r0_b1_1=0.00669216324009
++ yaa_r0_b0_2=7.65384077747e-05
++ yaa_r0_b1_2=-0.000762908919652
++ yaa_r0_b0_3=0.000415569641083
++ yaa_r0_b1_3=8.30988742238e-05
++ yaa_r0_b0_4=-0.000983072232453
++ yaa_r0_b1_4=0.00102704527958
++ yaa_r0_b0_5=-0.00168007673717
++ yaa_r0_b1_5=-0.0028365635079
++ yaa_r0_b0_6=0.00342274283814
++ yaa_r0_b1_6=0.0178260630099
++ yaa_r0_b0_7=0.0409295889005
++ yaa_r0_b1_7=0.0268133417575
++ yba_r0_d=-0.000840758921228
++ yba_r0_e=0.000140361584357
++ yba_r0_b0_1=5.53425320361e-05
++ yba_r0_b1_1=3.67675680026e-05
++ yba_r0_b0_2=-6.73797239209e-05
++ yba_r0_b1_2=0.000115971746912
++ yba_r0_b0_3=-7.8236681759e-05
++ yba_r0_b1_3=-3.45710314211e-05
++ yba_r0_b0_4=0.000235223445878
++ yba_r0_b1_4=-0.000183281939473
++ yba_r0_b0_5=0.000514847487795
++ yba_r0_b1_5=0.000571279372907
++ yba_r0_b0_6=-0.00513128647446
++ yba_r0_b1_6=-0.00465564283547
++ yba_r0_b0_7=0.0153739743587
++ yba_r0_b1_7=0.00728920311835
++ yab_r0_d=-0.00517098864131
++ yab_r0_e=0.000689750836967
++ yab_r0_b0_1=0.00121580894408
++ yab_r0_b1_1=0.0182208221802
++ yab_r0_b0_2=-0.00287130715602
++ yab_r0_b1_2=-0.0195311914358
++ yab_r0_b0_3=0.000219727299329
++ yab_r0_b1_3=-0.000409122646491
++ yab_r0_b0_4=0.00211161749149
++ yab_r0_b1_4=0.000903533565656
++ yab_r0_b0_5=-0.00392157959782
++ yab_r0_b1_5=0.00495067596028
++ yab_r0_b0_6=0.0407825910183
++ yab_r0_b1_6=-0.0501999384389
++ yab_r0_b0_7=0.0687498601734
++ yab_r0_b1_7=0.0694179761577
++ ybb_r0_d=-0.00161269319032
++ ybb_r0_e=0.0021149903448
++ ybb_r0_b0_1=0.000175645927109
++ ybb_r0_b1_1=-0.000243107459428
++ ybb_r0_b0_2=-0.00050299829126
++ ybb_r0_b1_2=0.00590692989686
++ ybb_r0_b0_3=0.000621057458846
++ ybb_r0_b1_3=-0.000195164603243
++ ybb_r0_b0_4=-0.000383744901349
++ ybb_r0_b1_4=0.0019655447483
++ ybb_r0_b0_5=-0.00360033714706
++ ybb_r0_b1_5=-0.00316085975185
++ ybb_r0_b0_6=0.00439293539535
++ ybb_r0_b1_6=0.0187785932602
++ ybb_r0_b0_7=0.034850329092
++ ybb_r0_b1_7=0.0224288007817
++ yaa_f1_d=-8.29012075657e-05
++ yaa_f1_e=0.00184194566707
++ yaa_f1_b0_1=0.000141470178029
++ yaa_f1_b1_1=-8.82034723486e-05
++ yaa_f1_b0_2=-0.000476466762718
++ yaa_f1_b1_2=0.00570671875972
++ yaa_f1_b0_3=0.00023313924847
++ yaa_f1_b1_3=1.28660403903e-05
++ yaa_f1_b0_4=-0.00056108779976
++ yaa_f1_b1_4=8.47760162652e-05
++ yaa_f1_b0_5=-0.000876923037021
++ yaa_f1_b1_5=0.0182298781324
++ yaa_f1_b0_6=0.00179539729022
++ yaa_f1_b1_6=-0.000459038818017
++ yaa_f1_b0_7=0.0295247344544
++ yaa_f1_b1_7=0.0166345504691
++ yba_f1_d=-0.00162273438056
++ yba_f1_e=9.65889604012e-05
++ yba_f1_b0_1=0.00148293556116
++ yba_f1_b1_1=0.023343742633
++ yba_f1_b0_2=-0.003664558921
++ yba_f1_b1_2=-0.0252666360008
++ yba_f1_b0_3=0.0015248683854
++ yba_f1_b1_3=0.000267990707436
++ yba_f1_b0_4=-0.00381147000241
++ yba_f1_b1_4=0.00428708808468
++ yba_f1_b0_5=0.0503835931285
++ yba_f1_b1_5=-0.0573069299722
++ yba_f1_b0_6=-0.00112281930266
++ yba_f1_b1_6=0.00131247469214
++ yba_f1_b0_7=0.0748580502494
++ yba_f1_b1_7=0.0635108201862
++ yab_f1_d=-0.000323309852335
++ yab_f1_e=4.13922979647e-05
++ yab_f1_b0_1=5.43412568307e-05
++ yab_f1_b1_1=5.13584942975e-05
++ yab_f1_b0_2=-6.68839783437e-05
++ yab_f1_b1_2=0.000103135446058
++ yab_f1_b0_3=6.47566061011e-05
++ yab_f1_b1_3=-6.31649775113e-05
++ yab_f1_b0_4=0.000228302614201
++ yab_f1_b1_4=0.000324427946664
++ yab_f1_b0_5=-0.00400725376531
++ yab_f1_b1_5=-0.00422379621904
++ yab_f1_b0_6=0.000132245656596
++ yab_f1_b1_6=0.000130555746592
++ yab_f1_b0_7=0.0114159925976
++ yab_f1_b1_7=0.00516288643971
++ ybb_f1_d=-0.000979668791893
++ ybb_f1_e=0.00201059234162
++ ybb_f1_b0_1=-0.000334496136902
++ ybb_f1_b1_1=0.00687843454332
++ ybb_f1_b0_2=5.11486021183e-05
++ ybb_f1_b1_2=-0.000992288564362
++ ybb_f1_b0_3=0.00012054765721
++ ybb_f1_b1_3=0.00028497802547
++ ybb_f1_b0_4=-0.00127133522621
++ ybb_f1_b1_4=-0.000579654608108
++ ybb_f1_b0_5=0.000508179461504
++ ybb_f1_b1_5=0.0160346695412
++ ybb_f1_b0_6=0.0011753811712
++ ybb_f1_b1_6=0.000154551798752
++ ybb_f1_b0_7=0.0370944392393
++ ybb_f1_b1_7=0.0213709987932
++ yaa_r1_d=-0.000968144576594
++ yaa_r1_e=0.00201058485552
++ yaa_r1_b0_1=-0.000335276951319
++ yaa_r1_b1_1=0.00687856018993
++ yaa_r1_b0_2=5.27681107413e-05
++ yaa_r1_b1_2=-0.00100038524216
++ yaa_r1_b0_3=0.000115744400139
++ yaa_r1_b1_3=0.000299998840438
++ yaa_r1_b0_4=-0.00135142204397
++ yaa_r1_b1_4=-0.000626865628584
++ yaa_r1_b0_5=0.000813614070099
++ yaa_r1_b1_5=0.016349430786
++ yaa_r1_b0_6=0.0011297719551
++ yaa_r1_b1_6=0.000110685674459
++ yaa_r1_b0_7=0.0365466495904
++ yaa_r1_b1_7=0.0210587400674
++ yba_r1_d=-0.000321686232492
++ yba_r1_e=4.14153860462e-05
++ yba_r1_b0_1=5.41369443022e-05
++ yba_r1_b1_1=5.06419462172e-05
++ yba_r1_b0_2=-6.66784137003e-05
++ yba_r1_b1_2=0.000103453261732
++ yba_r1_b0_3=6.04428382437e-05
++ yba_r1_b1_3=-6.43248438713e-05
++ yba_r1_b0_4=0.000246719904048
++ yba_r1_b1_4=0.000314393182211
++ yba_r1_b0_5=-0.0040309730973
++ yba_r1_b1_5=-0.00421556580123
++ yba_r1_b0_6=0.000141064705358
++ yba_r1_b1_6=0.000137069454048
++ yba_r1_b0_7=0.0114155081228
++ yba_r1_b1_7=0.00514904229524
++ yab_r1_d=-0.00165976074513
++ yab_r1_e=0.000105806321463
++ yab_r1_b0_1=0.00148634365611
++ yab_r1_b1_1=0.0233618749517
++ yab_r1_b0_2=-0.00367215696434
++ yab_r1_b1_2=-0.0252965376258
++ yab_r1_b0_3=0.00152293749322
++ yab_r1_b1_3=0.000234223287791
++ yab_r1_b0_4=-0.00360516948181
++ yab_r1_b1_4=0.00441762845372
++ yab_r1_b0_5=0.0503310916308
++ yab_r1_b1_5=-0.0576603051408
++ yab_r1_b0_6=-0.00121319872934
++ yab_r1_b1_6=0.00146662214499
++ yab_r1_b0_7=0.0752847989462
++ yab_r1_b1_7=0.0637166917126
++ ybb_r1_d=-9.72261765439e-05
++ ybb_r1_e=0.00184425327194
++ ybb_r1_b0_1=0.000142322430694
++ ybb_r1_b1_1=-8.32422148095e-05
++ ybb_r1_b0_2=-0.000478027022518
++ ybb_r1_b1_2=0.00570862588641
++ ybb_r1_b0_3=0.000238413782646
++ ybb_r1_b1_3=2.05000892542e-05
++ ybb_r1_b0_4=-0.00062310088234
++ ybb_r1_b1_4=8.12074683915e-05
++ ybb_r1_b0_5=-0.000958245239925
++ ybb_r1_b1_5=0.0180302897388
++ ybb_r1_b0_6=0.001765693298
++ ybb_r1_b1_6=-0.000493707060101
++ ybb_r1_b0_7=0.030093556351
++ ybb_r1_b1_7=0.0169224767467
++ yaa_f2_d=0.00108709257033
++ yaa_f2_e=0.00163721900532
++ yaa_f2_b0_1=0.000111608546743
++ yaa_f2_b1_1=0.000121411650436
++ yaa_f2_b0_2=-0.000455235840302
++ yaa_f2_b1_2=0.00547435405018
++ yaa_f2_b0_3=0.000532034876046
++ yaa_f2_b1_3=-0.000194991623844
++ yaa_f2_b0_4=-0.000883113286837
++ yaa_f2_b1_4=0.019343075246
++ yaa_f2_b0_5=-0.000699008351186
++ yaa_f2_b1_5=-0.00126458654061
++ yaa_f2_b0_6=0.00113367395868
++ yaa_f2_b1_6=0.00016764707301
++ yaa_f2_b0_7=0.0259647926328
++ yaa_f2_b1_7=0.0123101258109
++ yba_f2_d=0.00287850543443
++ yba_f2_e=-0.000643967253664
++ yba_f2_b0_1=0.00173242979617
++ yba_f2_b1_1=0.0287571156611
++ yba_f2_b0_2=-0.00449624660473
++ yba_f2_b1_2=-0.0314022641747
++ yba_f2_b0_3=0.000464075049552
++ yba_f2_b1_3=0.000575151601202
++ yba_f2_b0_4=0.0521988414558
++ yba_f2_b1_4=-0.0550614608963
++ yba_f2_b0_5=-0.00275438694523
++ yba_f2_b1_5=-0.00584856102045
++ yba_f2_b0_6=0.0035261143512
++ yba_f2_b1_6=0.00152819940899
++ yba_f2_b0_7=0.0846837333864
++ yba_f2_b1_7=0.0544113653727
++ yab_f2_d=6.13285210613e-05
++ yab_f2_e=-2.89449518621e-05
++ yab_f2_b0_1=5.29672846963e-05
++ yab_f2_b1_1=6.2226672039e-05
++ yab_f2_b0_2=-6.59242753781e-05
++ yab_f2_b1_2=9.2343444923e-05
++ yab_f2_b0_3=9.78428298021e-05
++ yab_f2_b1_3=2.03267108029e-05
++ yab_f2_b0_4=-0.00294116910867
++ yab_f2_b1_4=-0.00323821865973
++ yab_f2_b0_5=-0.000409093746291
++ yab_f2_b1_5=-0.000247909430171
++ yab_f2_b0_6=0.000283252862367
++ yab_f2_b1_6=1.18422459931e-06
++ yab_f2_b0_7=0.00852860889067
++ yab_f2_b1_7=0.00351490434937
++ ybb_f2_d=0.000418730867338
++ ybb_f2_e=0.00176401344296
++ ybb_f2_b0_1=-0.000328397267666
++ ybb_f2_b1_1=0.00710110205918
++ ybb_f2_b0_2=2.0253519007e-05
++ ybb_f2_b1_2=-0.0012530548314
++ ybb_f2_b0_3=0.000459837836041
++ ybb_f2_b1_3=9.99882704206e-05
++ ybb_f2_b0_4=-0.00180966837407
++ ybb_f2_b1_4=0.0165858500923
++ ybb_f2_b0_5=0.000762121540521
++ ybb_f2_b1_5=-0.00153461967027
++ ybb_f2_b0_6=0.000770517092899
++ ybb_f2_b1_6=0.000748167566534
++ ybb_f2_b0_7=0.0335978131069
++ ybb_f2_b1_7=0.0164311868919
++ yaa_r2_d=0.000406782802602
++ yaa_r2_e=0.00176825228928
++ yaa_r2_b0_1=-0.000329237864766
++ yaa_r2_b1_1=0.00709965428883
++ yaa_r2_b0_2=2.19450743104e-05
++ yaa_r2_b1_2=-0.00125976084641
++ yaa_r2_b0_3=0.000419806518713
++ yaa_r2_b1_3=9.8160626593e-05
++ yaa_r2_b0_4=-0.00161696692681
++ yaa_r2_b1_4=0.0168574573708
++ yaa_r2_b0_5=0.000745546764228
++ yaa_r2_b1_5=-0.00160340055932
++ yaa_r2_b0_6=0.00077574660946
++ yaa_r2_b1_6=0.000759421855471
++ yaa_r2_b0_7=0.0332267908662
++ yaa_r2_b1_7=0.0162251567819
++ yba_r2_d=6.17269471494e-05
++ yba_r2_e=-2.8739353287e-05
++ yba_r2_b0_1=5.27743797631e-05
++ yba_r2_b1_1=6.16602223708e-05
++ yba_r2_b0_2=-6.57267056276e-05
++ yba_r2_b1_2=9.25813003377e-05
++ yba_r2_b0_3=0.000103513690742
++ yba_r2_b1_3=1.77654257015e-05
++ yba_r2_b0_4=-0.00296789317451
++ yba_r2_b1_4=-0.00325010559583
++ yba_r2_b0_5=-0.000376545924086
++ yba_r2_b1_5=-0.000232364862663
++ yba_r2_b0_6=0.000272235043719
++ yba_r2_b1_6=3.12204941259e-06
++ yba_r2_b0_7=0.00852964096871
++ yba_r2_b1_7=0.0035061298544
++ yab_r2_d=0.00286032373215
++ yab_r2_e=-0.000638754787501
++ yab_r2_b0_1=0.00173647392321
++ yab_r2_b1_1=0.0287817224315
++ yab_r2_b0_2=-0.00450564861968
++ yab_r2_b1_2=-0.0314415641898
++ yab_r2_b0_3=0.000560316953381
++ yab_r2_b1_3=0.000654505480512
++ yab_r2_b0_4=0.052353180289
++ yab_r2_b1_4=-0.0556281641593
++ yab_r2_b0_5=-0.00279889900604
++ yab_r2_b1_5=-0.00537247141983
++ yab_r2_b0_6=0.00339303647134
++ yab_r2_b1_6=0.00143201511409
++ yab_r2_b0_7=0.0850870657948
++ yab_r2_b1_7=0.0545604761689
++ ybb_r2_d=0.00109146078807
++ ybb_r2_e=0.00163647103734
++ ybb_r2_b0_1=0.000112367956199
++ ybb_r2_b1_1=0.000126363691664
++ ybb_r2_b0_2=-0.000456723437962
++ ybb_r2_b1_2=0.00547597359491
++ ybb_r2_b0_3=0.000498709476713
++ ybb_r2_b1_3=-0.000195842003931
++ ybb_r2_b0_4=-0.000957151628291
++ ybb_r2_b1_4=0.0192297567579
++ ybb_r2_b0_5=-0.000771172782787
++ ybb_r2_b1_5=-0.00137006485664
++ ybb_r2_b0_6=0.00117436931796
++ ybb_r2_b1_6=0.000178441802091
++ ybb_r2_b0_7=0.0264004057526
++ ybb_r2_b1_7=0.0125088064386
++ yaa_f3_d=0.00213650914291
++ yaa_f3_e=0.00145304085161
++ yaa_f3_b0_1=8.27840689265e-05
++ yaa_f3_b1_1=0.00034012586258
++ yaa_f3_b0_2=-0.000435217682827
++ yaa_f3_b1_2=0.00523582492378
++ yaa_f3_b0_3=5.65557675023e-05
++ yaa_f3_b1_3=0.017869244181
++ yaa_f3_b0_4=0.000452493554817
++ yaa_f3_b1_4=0.0019081598513
++ yaa_f3_b0_5=-0.00252554321652
++ yaa_f3_b1_5=-0.00134965597524
++ yaa_f3_b0_6=0.00162116560022
++ yaa_f3_b1_6=-0.000172896760309
++ yaa_f3_b0_7=0.0229951108386
++ yaa_f3_b1_7=0.00835070022385
++ yba_f3_d=0.00794494063711
++ yba_f3_e=-0.001493166909
++ yba_f3_b0_1=0.00194816529414
++ yba_f3_b1_1=0.0342021900209
++ yba_f3_b0_2=-0.00530928439402
++ yba_f3_b1_2=-0.0375719472091
++ yba_f3_b0_3=0.05984991784
++ yba_f3_b1_3=-0.0628355076118
++ yba_f3_b0_4=-0.00464539196191
++ yba_f3_b1_4=0.000536115461039
++ yba_f3_b0_5=-0.000829124238554
++ yba_f3_b1_5=-0.00581691989306
++ yba_f3_b0_6=0.00423177414151
++ yba_f3_b1_6=0.0018151408992
++ yba_f3_b0_7=0.0955251524218
++ yba_f3_b1_7=0.0433053481147
++ yab_f3_d=0.000301947253237
++ yab_f3_e=-7.00401337648e-05
++ yab_f3_b0_1=5.19806255991e-05
++ yab_f3_b1_1=7.30562715983e-05
++ yab_f3_b0_2=-6.52340909334e-05
++ yab_f3_b1_2=8.18781735189e-05
++ yab_f3_b0_3=-0.00228380090546
++ yab_f3_b1_3=-0.00308496591876
++ yab_f3_b0_4=-0.000352202834484
++ yab_f3_b1_4=0.000252298531198
++ yab_f3_b0_5=-0.000234757831474
++ yab_f3_b1_5=-0.000457251741398
++ yab_f3_b0_6=0.00034146418088
++ yab_f3_b1_6=8.54184020176e-05
++ yab_f3_b0_7=0.00657861101803
++ yab_f3_b1_7=0.00241994865287
++ ybb_f3_d=0.00170341547947
++ ybb_f3_e=0.00153708581215
++ ybb_f3_b0_1=-0.000320741716612
++ ybb_f3_b1_1=0.00732046041953
++ ybb_f3_b0_2=-1.28294658957e-05
++ ybb_f3_b1_2=-0.00150813332385
++ ybb_f3_b0_3=6.74067745493e-05
++ ybb_f3_b1_3=0.0158935085639
++ ybb_f3_b0_4=-0.00053088647911
++ ybb_f3_b1_4=0.00142255359369
++ ybb_f3_b0_5=-0.00117799732879
++ ybb_f3_b1_5=-0.00183688568735
++ ybb_f3_b0_6=0.00144466292658
++ ybb_f3_b1_6=0.000431500298845
++ ybb_f3_b0_7=0.0307854817254
++ ybb_f3_b1_7=0.011836884789
++ yaa_r3_d=0.00166904412622
++ yaa_r3_e=0.00154525454281
++ yaa_r3_b0_1=-0.000321471242712
++ yaa_r3_b1_1=0.00731867729627
++ yaa_r3_b0_2=-1.12341017314e-05
++ yaa_r3_b1_2=-0.00151406970481
++ yaa_r3_b0_3=0.000175379547458
++ yaa_r3_b1_3=0.0162521041327
++ yaa_r3_b0_4=-0.000682034360912
++ yaa_r3_b1_4=0.00117690105183
++ yaa_r3_b0_5=-0.000929776790297
++ yaa_r3_b1_5=-0.00180185631528
++ yaa_r3_b0_6=0.00136855999786
++ yaa_r3_b1_6=0.000475361666606
++ yaa_r3_b0_7=0.0305397606849
++ yaa_r3_b1_7=0.0117308065438
++ yba_r3_d=0.000303818539961
++ yba_r3_e=-7.01932308989e-05
++ yba_r3_b0_1=5.17710614172e-05
++ yba_r3_b1_1=7.24379534421e-05
++ yba_r3_b0_2=-6.50223006001e-05
++ yba_r3_b1_2=8.21349179997e-05
++ yba_r3_b0_3=-0.00231173279599
++ yba_r3_b1_3=-0.00311431595608
++ yba_r3_b0_4=-0.000286886984876
++ yba_r3_b1_4=0.000277735796858
++ yba_r3_b0_5=-0.000273193660978
++ yba_r3_b1_5=-0.000436328832888
++ yba_r3_b0_6=0.000341420235821
++ yba_r3_b1_6=7.20859227407e-05
++ yba_r3_b0_7=0.00657503254153
++ yba_r3_b1_7=0.00240595998361
++ yab_r3_d=0.00795927616145
++ yab_r3_e=-0.00149346755201
++ yab_r3_b0_1=0.00195188872876
++ yab_r3_b1_1=0.0342269904443
++ yab_r3_b0_2=-0.00531956732698
++ yab_r3_b1_2=-0.037617702306
++ yab_r3_b0_3=0.0604941558268
++ yab_r3_b1_3=-0.0636459730336
++ yab_r3_b0_4=-0.0047450502125
++ yab_r3_b1_4=0.00175101482055
++ yab_r3_b0_5=-0.00167700615593
++ yab_r3_b1_5=-0.00628177391551
++ yab_r3_b0_6=0.00457041883106
++ yab_r3_b1_6=0.00175072629639
++ yab_r3_b0_7=0.0960040138349
++ yab_r3_b1_7=0.0433492867872
++ ybb_r3_d=0.00214300084098
++ ybb_r3_e=0.00145235162548
++ ybb_r3_b0_1=8.36573339625e-05
++ ybb_r3_b1_1=0.000346564590573
++ ybb_r3_b0_2=-0.000436814844028
++ ybb_r3_b1_2=0.00523642203084
++ ybb_r3_b0_3=-4.68091486213e-05
++ ybb_r3_b1_3=0.0178739740411
++ ybb_r3_b0_4=0.000249220413923
++ ybb_r3_b1_4=0.00165847183289
++ ybb_r3_b0_5=-0.00227475992628
++ ybb_r3_b1_5=-0.00135644565376
++ ybb_r3_b0_6=0.00157214805153
++ ybb_r3_b1_6=-0.00011630556409
++ ybb_r3_b0_7=0.0233495940115
++ ybb_r3_b1_7=0.00852451904214
++ scale_f_0=0.999999405095
++ scale_f_1=0.996447948985
++ scale_f_2=0.99513713552
++ scale_f_3=0.995559801647
++ scale_f_4=0.9972970852
++ scale_f_5=0.999999570256
++ scale_f_6=0.998661400274
++ scale_f_7=0.998247794887
++ scale_f_8=0.998480453559
++ scale_f_9=0.999127430951
++ scale_f_10=0.999999473911
++ scale_f_11=1.00010967983
++ scale_f_12=1.00026234073
++ scale_f_13=1.00034880229
++ scale_f_14=1.00028962506
++ scale_f_15=1.00000633053
++ scale_r_0=0.999999964749
++ scale_r_1=0.996450282042
++ scale_r_2=0.995139379842
++ scale_r_3=0.995561307993
++ scale_r_4=0.997298455659
++ scale_r_5=0.999999883608
++ scale_r_6=0.9986624979
++ scale_r_7=0.998249809136
++ scale_r_8=0.998481955452
++ scale_r_9=0.999128322307
++ scale_r_10=0.999999555686
++ scale_r_11=1.00010934303
++ scale_r_12=1.00026259353
++ scale_r_13=1.00035063621
++ scale_r_14=1.00028774602
++ scale_r_15=1.00000632986
 + idd_f_0=0.00520687
 + idd_f_1=0.000256432666667
 + idd_r_0=0.00520687
@@ -572,13 +572,13 @@
 + below_t=5
 + above_t=10
 + code_t=9
-+ isat_f0=0.0447723555677
-+ isat_f1=0.0410930116889
-+ isat_f2=0.0368131043263
-+ isat_f3=0.0301580418869
-+ isat_ratio_f=0.994944459072
-+ isat_r0=0.044872627884
-+ isat_r1=0.0411885235106
-+ isat_r2=0.036902313774
-+ isat_r3=0.0302353506124
-+ isat_ratio_r=0.994948694859
++ isat_f0=0.0446758926673
++ isat_f1=0.040986686816
++ isat_f2=0.0366856998268
++ isat_f3=0.0297139173486
++ isat_ratio_f=0.994815858785
++ isat_r0=0.0447747209199
++ isat_r1=0.041080810046
++ isat_r2=0.0367735771028
++ isat_r3=0.0297892561934
++ isat_ratio_r=0.994820000907
