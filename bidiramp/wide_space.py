@@ -29,23 +29,22 @@ SHOWN = 5
 
 
 def deck_dir():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks"
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+    return kit / "libs.tech/klayout/tech/drc/rule_decks"
 
 
-def kit_rule(deck=None):
+def kit_rule():
     """(space, width, run) in um of Mn.e from the kit's rule table"""
-    deck = deck or deck_dir()
-    table = json.loads((deck / "sg13g2_tech_default.json").read_text())
+    table = json.loads((deck_dir() / "sg13g2_tech_default.json").read_text())
     try:
         return tuple(float(table["drc_rules"][key]) for key in ("Mn_e", "Mn_e_w", "Mn_e_cr"))
     except KeyError as missing:
         raise ValueError(f"the kit's rule table has no {missing}") from None
 
 
-def kit_layers(deck=None):
+def kit_layers():
     """GDS layer and datatype of each metal in METALS, from the kit's layer definitions"""
-    deck = deck or deck_dir()
-    text = (deck / "layers_def.drc").read_text()
+    text = (deck_dir() / "layers_def.drc").read_text()
     layers = {}
     for name in METALS:
         found = re.search(rf"^{name}_drw\s*=\s*get_polygons\((\d+),\s*(\d+)\)", text, re.M)
@@ -67,10 +66,11 @@ def violations(metal, dbu, space, width, run):
             or not (kdb.Edges([pair.second]) & wide).is_empty()]
 
 
-def check(gds, deck=None):
-    """{metal: [(x, y, space)]} in um for the single top cell of gds"""
-    space, width, run = kit_rule(deck)
-    layers = kit_layers(deck)
+def check(gds):
+    """The kit's (space, width, run) and {metal: [(x, y, space)]} in um for the single top cell
+    of gds"""
+    space, width, run = kit_rule()
+    layers = kit_layers()
     if not Path(gds).is_file():
         raise ValueError(f"there is no file {gds}")
     layout = kdb.Layout()
@@ -90,7 +90,7 @@ def check(gds, deck=None):
                              for pair in violations(metal, dbu, space, width, run))
     if not drawn:
         raise ValueError(f"{gds} holds no {', '.join(METALS)}")
-    return found
+    return (space, width, run), found
 
 
 def main(argv=None):
@@ -99,8 +99,7 @@ def main(argv=None):
         print("usage: python3 -m bidiramp.wide_space GDS", file=sys.stderr)
         return 2
     try:
-        space, width, run = kit_rule()
-        found = check(argv[0])
+        (space, width, run), found = check(argv[0])
     except (OSError, ValueError, RuntimeError) as error:
         print(f"wide-line space: can't run: {error}")
         return 2

@@ -38,7 +38,7 @@ def lines(gap, width_a=1.0, width_b=1.0, run=3.0):
 
 
 def count(path):
-    return sum(len(places) for places in wide_space.check(path).values())
+    return sum(len(places) for places in wide_space.check(path)[1].values())
 
 
 def test_rule_and_layers_come_from_the_kit():
@@ -61,7 +61,8 @@ def test_spaces_beside_wide_lines(tmp_path, shapes, expected):
 
 
 def test_space_reported_with_its_metal_place_and_figure(tmp_path):
-    found = wide_space.check(write(tmp_path / "case.gds", lines(0.23), layer=METAL3))
+    rule, found = wide_space.check(write(tmp_path / "case.gds", lines(0.23), layer=METAL3))
+    assert rule == (0.24, 0.39, 1.0)
     assert found["metal2"] == []
     [(x, y, space)] = found["metal3"]
     assert (x, y, space) == pytest.approx((2.5, 1.115, 0.23))
@@ -103,7 +104,7 @@ def test_core_drawn_with_strips_at_the_emitter_pads_fails(tmp_path):
     rc = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
     subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), "layout/bda_core.tcl"],
                    cwd=tmp_path, stdin=subprocess.DEVNULL, capture_output=True, check=True, timeout=300)
-    found = wide_space.check(tmp_path / "build/layout/bda_core.gds")
+    _, found = wide_space.check(tmp_path / "build/layout/bda_core.gds")
     assert found["metal2"], "no M2.e space found in the patched core"
     assert all(0.21 <= space < 0.24 for _, _, space in found["metal2"])
     assert not any(found[metal] for metal in ("metal3", "metal4", "metal5"))
